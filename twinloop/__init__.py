@@ -1,0 +1,1 @@
+"""Measurement, trim and loop-model code of the twin-loop BPSK demodulator."""

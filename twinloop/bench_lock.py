@@ -1,0 +1,94 @@
+"""Lock bench: band trim, then acquisition from a VCO started off the carrier."""
+
+import os
+import sys
+
+import numpy as np
+
+from twinloop import blocks, measure, trim, waves
+from twinloop.spice import Bench, SimError
+
+STOP_S = 500e-9
+FLIPS_S = [200e-9, 300e-9, 400e-9]
+# preamble bit (unmodulated carrier) then bits 0, 1, 0
+SENT = [1, 0, 1, 0]
+BLANK_S = 10e-9
+CARRIER_DEG = 30.0
+
+
+def trim_band(bench):
+    """Band code at 25 C and 1.20 V that puts the carrier at the middle of the lock window."""
+    _, amplitude, centre = blocks.vco_frequency(bench, 16, 0.18, temp=25, vdd=1.2, tag="trim")
+    top, bottom, gain, offset = blocks.pd_characteristic(bench, amplitude, centre, temp=25, vdd=1.2, tag="trim")
+    middle = (top + bottom) / 2
+    print(f"window at 25 C: tune {top:.3f} to {bottom:.3f} V, A {gain:.3f} V, Vdc {offset:.3f} V")
+    code, reads = trim.band_code(
+        lambda value: blocks.vco_frequency(bench, value, middle, temp=25, vdd=1.2, tag="band")[0],
+        blocks.CARRIER_HZ)
+    for value in sorted(reads):
+        print(f"band code {value}: {reads[value] / 1e6:.1f} MHz")
+    return code
+
+
+def lock_run(bench, code, tune, amplitude):
+    """Whole macro from a kicked tank and a held tune, carrier on at t = 0."""
+    body = (
+        "vsupply vdd 0 {vdd}\n"
+        "ven en 0 {vdd}\n"
+        + blocks.inline()
+        + blocks.band_pins(code)
+        + blocks.pins("bal", trim.sign_magnitude(0))
+        + blocks.modulator(FLIPS_S, carrier_deg=CARRIER_DEG)
+        + f"* start the tank near its steady swing\nikick tp tn pulse(0 {2e-3 * amplitude / 0.3:.4g} 0 20p 20p 200p 1)\n"
+        + f".ic v(tune)={tune:.5f}\n"
+        + blocks.OPTIONS
+        + f".tran 2p {STOP_S:g} 0 4p\n.save v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n"
+        ".control\nrun\n" + blocks.SAVE + "wrdata lock.txt v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n.endc\n")
+    bench.run("lock", body)
+    return waves.read(bench.folder / "lock.txt", ["time", "v(tp)", "v(tn)", "v(data)"])
+
+
+def main():
+    bench = Bench()
+    try:
+        offset_hz = float(os.environ["SIGNOFF_FOFF_MHZ"]) * 1e6
+    except (KeyError, ValueError):
+        print("SIGNOFF_FOFF_MHZ is not set", file=sys.stderr)
+        return 2
+
+    code = trim_band(bench)
+    tune, start_hz, amplitude, _ = blocks.tune_for(bench, code, blocks.CARRIER_HZ + offset_hz)
+    print(f"start: band {code}, tune {tune:.4f} V gives {start_hz / 1e6:.1f} MHz, swing {amplitude:.3f} V")
+
+    wave = lock_run(bench, code, tune, amplitude)
+    t = wave["time"]
+    tank = wave["v(tp)"] - wave["v(tn)"]
+    rising = measure.crossings(t, tank)
+    phase = measure.carrier_phase(rising, blocks.CARRIER_HZ, CARRIER_DEG)
+
+    early = rising[(rising > 0.3e-9) & (rising < 3e-9)]
+    if early.size >= 3:
+        print(f"start_offset_mhz = {((early.size - 1) / (early[-1] - early[0]) - blocks.CARRIER_HZ) / 1e6:.2f}")
+
+    blanks = [(flip - 1e-9, flip + BLANK_S) for flip in FLIPS_S]
+    settled, final = measure.acquisition(rising, phase, (STOP_S - 40e-9, STOP_S), blanks=blanks)
+    print(f"phase at lock: {final:.1f} deg modulo 180")
+    if settled is not None:
+        print(f"acq_ns = {settled * 1e9:.3f}")
+    else:
+        print("the phase never settled, so no acquisition time is printed")
+
+    samples = measure.sample_bits(t, wave["v(data)"], bench.vdd / 2, 100e-9, blocks.BIT_S, len(SENT))
+    print(f"data samples: {samples.tolist()}")
+    print(f"bit_errors = {measure.bit_errors(samples, SENT)}")
+    print(f"kick_deg = {measure.kick(rising, phase, FLIPS_S):.2f}")
+    print(f"simulations run: {bench.count}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimError, measure.MeasureError, waves.WaveError) as error:
+        print(f"lock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

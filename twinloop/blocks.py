@@ -1,0 +1,132 @@
+"""Block simulations shared by the command benches."""
+
+import re
+
+import numpy as np
+
+from twinloop import measure, waves
+from twinloop.spice import ROOT, SimError
+
+CARRIER_HZ = 2.45e9
+BIT_S = 100e-9
+PATTERN = 0xB385
+# -15 dBm available from 50 ohm is 56.2 mV peak across a matched load
+SOURCE_PEAK_V = 0.1125
+
+SAVE = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
+OPTIONS = ".option method=gear reltol=1e-4\n"
+
+
+def pattern_bits(word=PATTERN, count=16):
+    """Bits of the test pattern, MSB first."""
+    return [(word >> (count - 1 - index)) & 1 for index in range(count)]
+
+
+def pins(prefix, levels):
+    """Voltage sources that hold static logic pins at 0 or vdd."""
+    return "".join(f"v{prefix}{index} {prefix}{index} 0 {{{level}*vdd}}\n" for index, level in enumerate(levels))
+
+
+def band_pins(code):
+    return pins("band", [(code >> bit) & 1 for bit in range(5)])
+
+
+def inline(name="demod", path="cells/demod.spice"):
+    """Body of a hand-written subcircuit, placed at the top level so that a bench reaches its inner nets.
+
+    The ports keep their own names, so the bench names its nodes as the macro's ports; vss is grounded here.
+    """
+    text = (ROOT / path).read_text()
+    found = re.search(rf"(?ms)^\.subckt {name}\b.*?\n(.*?)^\.ends", text)
+    if not found:
+        raise SimError(f"no subcircuit {name} in {path}")
+    body = re.sub(r"\n\+", " ", found.group(1))
+    lines = [line for line in body.split("\n") if line.strip() and not line.startswith("*")]
+    return "\n".join(lines + ["vground vss 0 0"]) + "\n"
+
+
+def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9):
+    """Bi-phase modulated carrier behind 50 ohm; the carrier sign changes linearly over flip_s at each flip."""
+    points = ["0 1"]
+    sign = 1
+    for moment in flips:
+        points.append(f"{moment - flip_s / 2:.6g} {sign}")
+        sign = -sign
+        points.append(f"{moment + flip_s / 2:.6g} {sign}")
+    return (f"vsign sign 0 pwl({' '.join(points)})\n"
+            f"bsource source 0 v = {peak} * v(sign) * sin(2*pi*{CARRIER_HZ}*time + {np.radians(carrier_deg):.9g})\n"
+            "rsource source rf_in 50\n")
+
+
+def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
+    """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by both LO quads."""
+    name = f"vco_{tag}{code}_{tune:.4f}".replace(".", "p").replace("-", "m")
+    body = (
+        "vsupply vdd 0 {vdd}\n"
+        "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
+        "xvco tp tn ct tune band0 band1 band2 band3 band4 pvco vdd 0 vco\n"
+        "xcoil tp tn ct coil\n"
+        "xquadu rfq rfq tp tn ifup ifun vrf vlo npd vdd 0 gilbert\n"
+        "xquadl rfq rfq tn tp ifdp ifdn vrf vlo npd vdd 0 gilbert\n"
+        "vrfq rfq 0 0\n"
+        "xwtp tp 0 cparasitic C=25f\nxwtn tn 0 cparasitic C=25f\n"
+        f"vtune tunesource 0 {tune}\nrtune tunesource tune 300\n"
+        + band_pins(code) +
+        "* kick the tank so that it starts at once\n"
+        "ikick tp tn pulse(0 2m 0 20p 20p 200p 1)\n"
+        + OPTIONS +
+        f".tran 2p {stop:g} 0 4p\n.save v(tp) v(tn) v(ct)\n"
+        ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(tp) v(tn) v(ct)\n.endc\n")
+    bench.run(name, body, temp, vdd)
+    wave = waves.read(bench.folder / f"{name}.txt", ["time", "v(tp)", "v(tn)"])
+    t, diff = wave["time"], wave["v(tp)"] - wave["v(tn)"]
+    late = t > stop / 2
+    frequency = measure.frequency(t, diff, start=stop / 2)
+    return frequency, float(np.max(np.abs(diff[late])) / 2), float(np.mean(wave["v(ct)"][late]))
+
+
+def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, tag=""):
+    """Filtered loop outputs U and L while the LO phase turns once against the carrier, and the lock window.
+
+    The LO comes from sources at the tank's measured DC level and amplitude behind the tank's own
+    resistance, so that the characteristic is taken at the swing that the VCO gives at this corner.
+    """
+    name = f"pd_{tag}"
+    settle, span = 10e-9, 1.05 / beat
+    stop = settle + span
+    lo_hz = CARRIER_HZ + beat
+    body = (
+        "vsupply vdd 0 {vdd}\n"
+        "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
+        "xpad rf_in pad 0 pad\n"
+        "xbalun pad op on nbal vdd 0 balun\n"
+        "xcore op on tp tn tn tp tune data 0 0 0 0 0 0 0 vrf vlo npd nsum ncmp ndac vdd 0 core\n"
+        f"vlop lops 0 sin({lo_dc} {lo_peak} {lo_hz} 0 0 0)\n"
+        f"vlon lons 0 sin({lo_dc} {lo_peak} {lo_hz} 0 0 180)\n"
+        "rlop lops tp 100\nrlon lons tn 100\n"
+        "* tune node loaded as by the varactors\n"
+        "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
+        + modulator([]) + OPTIONS +
+        f".tran 2p {stop:g} 0 4p\n.save v(xcore.u) v(xcore.l)\n"
+        ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(xcore.u) v(xcore.l)\n.endc\n")
+    bench.run(name, body, temp, vdd)
+    wave = waves.read(bench.folder / f"{name}.txt", ["time", "v(xcore.u)", "v(xcore.l)"])
+    t = wave["time"]
+    upper = measure.smooth(t, wave["v(xcore.u)"], 2 / CARRIER_HZ)
+    lower = measure.smooth(t, wave["v(xcore.l)"], 2 / CARRIER_HZ)
+    keep = t > settle
+    return measure.lock_window(2 * np.pi * beat * t[keep], upper[keep], lower[keep])
+
+
+def tune_for(bench, code, target_hz, low=0.0, high=0.6, reads=7, temp=None, vdd=None):
+    """Tune voltage at which the VCO runs at target_hz, by bisection with a fixed number of reads."""
+    result = None
+    for _ in range(reads):
+        middle = (low + high) / 2
+        frequency, amplitude, centre = vco_frequency(bench, code, middle, temp, vdd, tag="tune")
+        result = (middle, frequency, amplitude, centre)
+        if frequency < target_hz:
+            low = middle
+        else:
+            high = middle
+    return result

@@ -1,0 +1,77 @@
+"""Running ngspice from the command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Hierarchy above the leaf cells, and the models that are not leaf cells
+UPPER = ["cells/coil.spice", "cells/pad.spice", "cells/core.spice", "cells/demod.spice"]
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"Timestep too small|timestep too small|no such command|Unable to open|"
+                    r"^Undefined parameter|^Too (few|many) parameters", re.M)
+
+
+class SimError(RuntimeError):
+    """An ngspice run that failed or left its results worthless."""
+
+
+class Bench:
+    """Header, netlists and folder of one corner of a command bench, from the environment that signoff sets."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.corner = environ["SIGNOFF_CORNER"]
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except (KeyError, OSError, ValueError) as error:
+            raise SimError(f"bench environment incomplete: {error}") from None
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        self.count = 0
+
+    def header_at(self, temp=None, vdd=None):
+        """The corner's header with another temperature or supply."""
+        text = self.header
+        if temp is not None:
+            text, found = re.subn(r"(?m)^\.temp .*$", f".temp {temp:g}", text)
+            if found != 1:
+                raise SimError("header has no single .temp line")
+        if vdd is not None:
+            text, found = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd:g}", text)
+            if found != 1:
+                raise SimError("header has no single .param vdd line")
+        return text
+
+    def run(self, name, body, temp=None, vdd=None, upper=True):
+        """Run one deck made of the header, the netlists and body; returns the log text."""
+        includes = [f'.include "{self.netlist}"']
+        if upper:
+            includes += [f'.include "{ROOT / path}"' for path in UPPER]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* {name}\n{self.header_at(temp, vdd)}" + "\n".join(includes) + f"\n{body}\n.end\n")
+        log = self.folder / f"{name}.log"
+        self.count += 1
+        print(f"running {name}", flush=True)
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        found = _ERROR.search(text)
+        if done.returncode != 0 or found:
+            reason = found.group(0) if found else f"exit code {done.returncode}"
+            raise SimError(f"ngspice failed in {name}: {reason}; see {log}")
+        return text
+
+
+def measured(text, name):
+    """Value of a 'name = number' line that a deck printed."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if not found:
+        raise SimError(f"no value printed for {name}")
+    return float(found[-1])
