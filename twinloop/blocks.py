@@ -34,15 +34,19 @@ def band_pins(code):
 def inline(name="demod", path="cells/demod.spice"):
     """Body of a hand-written subcircuit, placed at the top level so that a bench reaches its inner nets.
 
-    The ports keep their own names, so the bench names its nodes as the macro's ports; vss is grounded here.
+    The ports keep their own names, so the bench names its nodes as the macro's ports, except vss,
+    which becomes ground. A 0 V source from vss to ground stopped a 2.2 us run with 'timestep too small'.
     """
     text = (ROOT / path).read_text()
     found = re.search(rf"(?ms)^\.subckt {name}\b.*?\n(.*?)^\.ends", text)
     if not found:
         raise SimError(f"no subcircuit {name} in {path}")
     body = re.sub(r"\n\+", " ", found.group(1))
-    lines = [line for line in body.split("\n") if line.strip() and not line.startswith("*")]
-    return "\n".join(lines + ["vground vss 0 0"]) + "\n"
+    lines = []
+    for line in body.split("\n"):
+        if line.strip() and not line.startswith("*"):
+            lines.append(" ".join("0" if word == "vss" else word for word in line.split()))
+    return "\n".join(lines) + "\n"
 
 
 def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9):

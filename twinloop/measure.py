@@ -244,3 +244,18 @@ def lock_window(phase, upper, lower, low=0.30, high=0.70, floor=0.06, ceiling=0.
 
     offset = tune_at(0.0) if np.any(level < bin_width / 2) else float("nan")
     return tune_at(high), tune_at(low), float(amplitude), offset
+
+
+def envelope(t, v, span):
+    """Largest magnitude of v in consecutive windows of span seconds, at the windows' ends."""
+    t, v = _check(t, v)
+    edges = np.arange(t[0], t[-1] + span, span)
+    index = np.searchsorted(t, edges)
+    ends, peaks = [], []
+    for start, stop in zip(index[:-1], index[1:]):
+        if stop > start:
+            ends.append(t[stop - 1])
+            peaks.append(np.max(np.abs(v[start:stop])))
+    if len(peaks) < 3:
+        raise MeasureError("fewer than three windows for the envelope")
+    return np.array(ends), np.array(peaks)
