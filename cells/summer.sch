@@ -18,8 +18,8 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=dn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=s2}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=2u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration, straightens the window at the pair's cut-off} 840 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=20u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {source tie, about 10 ohm, keeps the full pair gm for a wide lock window} 840 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 1 {name=l9 lab=s1}
 C {lab_pin.sym} 800 30 0 1 {name=l10 lab=s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}

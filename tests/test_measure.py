@@ -198,6 +198,9 @@ def test_lock_window_of_a_clipped_cosine():
     upper = 0.6 + 0.2 * np.cos(phase)
     lower = 0.6 - 0.2 * np.cos(phase)
     assert measure.lock_window(phase, upper, lower)[2] == pytest.approx(0.2, rel=1e-3)
+    high_clip = measure.lock_window(phase, np.clip(0.45 + 0.6 * np.cos(phase), 0.03, 0.9),
+                                    np.clip(0.45 - 0.6 * np.cos(phase), 0.03, 0.9))
+    assert high_clip[2] == pytest.approx(0.6, rel=0.02)
 
 
 def test_lock_window_needs_a_full_turn():

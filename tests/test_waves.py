@@ -33,3 +33,9 @@ def test_garbled_file_fails(tmp_path):
         waves.read(write(tmp_path, " time v(a)\n 0 1\n 1e-9 2\n 2e-9 3\n"), ["v(c)"])
     with pytest.raises(WaveError):
         waves.read(write(tmp_path, " time v(a)\n"))
+
+
+def test_repeated_time_keeps_the_later_sample(tmp_path):
+    columns = waves.read(write(tmp_path, " time v(a)\n 0 1\n 1e-9 2\n 1e-9 5\n 2e-9 3\n"))
+    assert list(columns["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(columns["v(a)"]) == [1.0, 5.0, 3.0]

@@ -211,12 +211,13 @@ def smooth(t, v, span):
     return np.convolve(v, kernel, mode="same")
 
 
-def lock_window(phase, upper, lower, low=0.30, high=0.70, floor=0.06, ceiling=0.70, bin_width=0.02):
+def lock_window(phase, upper, lower, low=0.30, high=0.70, margin=0.03, bin_width=0.02):
     """Tune voltages at |c| = high and |c| = low, amplitude A and offset Vdc, from the two loop outputs.
 
     phase is the LO phase against the carrier (radians) over at least one full turn. U - L is fitted as
-    2 A cos(phase - phase0) + d on the samples where neither output is clipped (between floor and ceiling),
-    which gives the characteristic c = cos(phase - phase0); the tune min(U, L) is then read at the two |c|.
+    2 A cos(phase - phase0) + d on the samples where neither output is clipped (both further than margin
+    from the lowest and the highest level reached), which gives the characteristic c = cos(phase - phase0);
+    the tune min(U, L) is then read at the two |c|.
     """
     phase = np.asarray(phase, dtype=float)
     upper = np.asarray(upper, dtype=float)
@@ -225,7 +226,9 @@ def lock_window(phase, upper, lower, low=0.30, high=0.70, floor=0.06, ceiling=0.
         raise MeasureError("phase, U and L must be equal arrays of twenty or more samples")
     if np.ptp(phase) < 2 * np.pi:
         raise MeasureError("the LO phase did not turn once")
-    linear = (np.minimum(upper, lower) > floor) & (np.maximum(upper, lower) < ceiling)
+    bottom = min(upper.min(), lower.min()) + margin
+    top = max(upper.max(), lower.max()) - margin
+    linear = (np.minimum(upper, lower) > bottom) & (np.maximum(upper, lower) < top)
     if np.count_nonzero(linear) < 10:
         raise MeasureError("too few unclipped samples to fit the characteristic")
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])

@@ -27,6 +27,9 @@ def read(path, names=None):
         raise WaveError(f"{path}: a sample is not finite")
     if np.any(np.diff(table[:, 0]) < 0):
         raise WaveError(f"{path}: time runs backwards")
+    # ngspice writes a breakpoint twice with the same time; keep the later sample
+    keep = np.append(np.diff(table[:, 0]) > 0, True)
+    table = table[keep]
     columns = {name: table[:, index] for index, name in enumerate(header)}
     for name in names or []:
         if name.lower() not in columns:
