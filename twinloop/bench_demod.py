@@ -11,8 +11,9 @@ from twinloop.spice import Bench, SimError
 RAMP_S = 100e-9
 DATA_START_S = 500e-9
 STOP_S = 2.2e-6
-# tank noise current, one draw every 20 ps, sized to the tank's .noise density (vco_start deck)
-NOISE_RMS_A = 2e-6
+# Tank noise: .noise at tt gives 7.3 pA/sqrt(Hz) across the tank near 2.45 GHz, so a draw every
+# 20 ps needs sigma = 7.3p / sqrt(2 * 20p) = 1.15 uA (as in the vco_start deck).
+NOISE_RMS_A = 1.15e-6
 # An 8 ps step limit runs 2.6 times faster than 4 ps and gave the same data in a 300 ns trial.
 
 

@@ -46,8 +46,12 @@ def main():
     read = reader(bench)
     code, reads = trim.balance_code(lambda value: read(value)[0])
     print(f"search reads: {dict(sorted(reads.items()))}, chosen code {code}")
+    if code <= -63 and read(-63)[0] == 1:
+        raise MeasureError("data is 1 even at code -63, so this sample's offset lies beyond the trim range")
+    if read(code)[0] != 1:
+        raise MeasureError(f"data is 0 even at code {code}, so this sample's offset lies beyond the trim range")
     below = code - 1
-    if read(code)[0] != 1 or read(below)[0] != 0:
+    if read(below)[0] != 0:
         raise MeasureError(f"the data pin does not flip between codes {below} and {code}")
     trip = (read(code)[1] + read(below)[1]) / 2
     offset = {value: 1e3 * (read(value)[1] - trip) for value in (code, 0, 63, -63)}
