@@ -11,221 +11,291 @@ C {opin.sym} -600 90 0 0 {name=p4 lab=data}
 C {ipin.sym} -600 120 0 0 {name=p5 lab=ncmp}
 C {iopin.sym} -600 150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 180 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Mnb w=2u l=0.5u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pb}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ncmp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {5 units, 100 uA into the PMOS diode} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mpb w=8u l=0.5u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l5 lab=pb}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pb}
-C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
-T {PMOS diode, 20 uA a unit, short Vdsat} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=Mpt w=8u l=0.5u ng=1 m=20 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l9 lab=s}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pb}
-C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {tail 400 uA, wide for headroom at 1.08 V} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mp1 w=24u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l13 lab=a}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=u}
-C {lab_pin.sym} 920 -30 0 0 {name=l15 lab=s}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
-T {input pair, wide for gm and low Vsg} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Mp2 w=24u l=0.13u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=b}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=l}
-C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=s}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vdd}
-T {input pair, wide for gm and low Vsg} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=Mn1 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=a}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=a}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
-T {load diode, sets the copies} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Mn2 w=2u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l25 lab=b}
-C {lab_pin.sym} -20 300 0 0 {name=l26 lab=b}
-C {lab_pin.sym} 20 330 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
-T {load diode, sets the copies} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=Mna w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l29 lab=qa}
-C {lab_pin.sym} 280 300 0 0 {name=l30 lab=a}
-C {lab_pin.sym} 320 330 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 320 300 0 0 {name=l32 lab=vss}
-T {half copy of Ia} 340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=Mqa w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 330 0 0 {name=l33 lab=qa}
-C {lab_pin.sym} 580 300 0 0 {name=l34 lab=qa}
-C {lab_pin.sym} 620 270 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 620 300 0 0 {name=l36 lab=vdd}
-T {PMOS diode for Ia} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=Mnb2 w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l37 lab=qb}
-C {lab_pin.sym} 880 300 0 0 {name=l38 lab=b}
-C {lab_pin.sym} 920 330 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 920 300 0 0 {name=l40 lab=vss}
-T {half copy of Ib} 940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=Mqb w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=qb}
-C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=qb}
-C {lab_pin.sym} 1220 270 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1220 300 0 0 {name=l44 lab=vdd}
-T {PMOS diode for Ib} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=Mdpa w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 330 0 0 {name=l45 lab=d}
-C {lab_pin.sym} 1480 300 0 0 {name=l46 lab=qa}
-C {lab_pin.sym} 1520 270 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1520 300 0 0 {name=l48 lab=vdd}
-T {data, Ia against Ib} 1540 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=Mdnb w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l49 lab=d}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=b}
-C {lab_pin.sym} 20 630 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
-T {data, Ia against Ib} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=Mdp w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 630 0 0 {name=l53 lab=data}
-C {lab_pin.sym} 280 600 0 0 {name=l54 lab=d}
-C {lab_pin.sym} 320 570 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 320 600 0 0 {name=l56 lab=vdd}
-T {data driver} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=Mdn w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l57 lab=data}
-C {lab_pin.sym} 580 600 0 0 {name=l58 lab=d}
-C {lab_pin.sym} 620 630 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 620 600 0 0 {name=l60 lab=vss}
-T {data driver} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=Mlpa w=2u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 630 0 0 {name=l61 lab=yl}
-C {lab_pin.sym} 880 600 0 0 {name=l62 lab=qa}
-C {lab_pin.sym} 920 570 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 920 600 0 0 {name=l64 lab=vdd}
-T {2 x Ia against Ib sets the dead zone} 940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mlnb w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l65 lab=yl}
-C {lab_pin.sym} 1180 600 0 0 {name=l66 lab=b}
-C {lab_pin.sym} 1220 630 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 1220 600 0 0 {name=l68 lab=vss}
-T {2 x Ia against Ib sets the dead zone} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=Mupb w=2u l=0.13u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 630 0 0 {name=l69 lab=yu}
-C {lab_pin.sym} 1480 600 0 0 {name=l70 lab=qb}
-C {lab_pin.sym} 1520 570 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1520 600 0 0 {name=l72 lab=vdd}
-T {2 x Ib against Ia sets the dead zone} 1540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=Muna w=1.0u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l73 lab=yu}
-C {lab_pin.sym} -20 900 0 0 {name=l74 lab=a}
-C {lab_pin.sym} 20 930 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 20 900 0 0 {name=l76 lab=vss}
-T {2 x Ib against Ia sets the dead zone} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 900 0 0 {name=Mhcu w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 930 0 0 {name=l77 lab=hsu}
-C {lab_pin.sym} 280 900 0 0 {name=l78 lab=pb}
-C {lab_pin.sym} 320 870 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 320 900 0 0 {name=l80 lab=vdd}
-T {hold charge current, one unit} 340 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=Mhpu w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l81 lab=hu}
-C {lab_pin.sym} 580 900 0 0 {name=l82 lab=yu}
-C {lab_pin.sym} 620 870 0 0 {name=l83 lab=hsu}
-C {lab_pin.sym} 620 900 0 0 {name=l84 lab=vdd}
-T {hold start} 640 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mhnu w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 870 0 0 {name=l85 lab=hu}
-C {lab_pin.sym} 880 900 0 0 {name=l86 lab=yu}
-C {lab_pin.sym} 920 930 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 920 900 0 0 {name=l88 lab=vss}
-T {fast opening} 940 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=Chcapu model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 870 0 0 {name=l89 lab=hu}
-C {lab_pin.sym} 1200 930 0 0 {name=l90 lab=vss}
-T {32 fF, about 1.5 ns hold} 1240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=Mi1pu w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 930 0 0 {name=l91 lab=hbu}
-C {lab_pin.sym} 1480 900 0 0 {name=l92 lab=hu}
-C {lab_pin.sym} 1520 870 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 1520 900 0 0 {name=l94 lab=vdd}
-T {inverter} 1540 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Mi1nu w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l95 lab=hbu}
-C {lab_pin.sym} -20 1200 0 0 {name=l96 lab=hu}
-C {lab_pin.sym} 20 1230 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 20 1200 0 0 {name=l98 lab=vss}
-T {inverter} 40 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=Mi2pu w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1230 0 0 {name=l99 lab=gu}
-C {lab_pin.sym} 280 1200 0 0 {name=l100 lab=hbu}
-C {lab_pin.sym} 320 1170 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 320 1200 0 0 {name=l102 lab=vdd}
-T {inverter} 340 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=Mi2nu w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1170 0 0 {name=l103 lab=gu}
-C {lab_pin.sym} 580 1200 0 0 {name=l104 lab=hbu}
-C {lab_pin.sym} 620 1230 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 620 1200 0 0 {name=l106 lab=vss}
-T {inverter} 640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=Mhcl w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1230 0 0 {name=l107 lab=hsl}
-C {lab_pin.sym} 880 1200 0 0 {name=l108 lab=pb}
-C {lab_pin.sym} 920 1170 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 920 1200 0 0 {name=l110 lab=vdd}
-T {hold charge current, one unit} 940 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=Mhpl w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1230 0 0 {name=l111 lab=hl}
-C {lab_pin.sym} 1180 1200 0 0 {name=l112 lab=yl}
-C {lab_pin.sym} 1220 1170 0 0 {name=l113 lab=hsl}
-C {lab_pin.sym} 1220 1200 0 0 {name=l114 lab=vdd}
-T {hold start} 1240 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mhnl w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 0 {name=l115 lab=hl}
-C {lab_pin.sym} 1480 1200 0 0 {name=l116 lab=yl}
-C {lab_pin.sym} 1520 1230 0 0 {name=l117 lab=vss}
-C {lab_pin.sym} 1520 1200 0 0 {name=l118 lab=vss}
-T {fast opening} 1540 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=Chcapl model=cap_cmim w=4.6u l=4.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l119 lab=hl}
-C {lab_pin.sym} 0 1530 0 0 {name=l120 lab=vss}
-T {32 fF, about 1.5 ns hold} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=Mi1pl w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 1530 0 0 {name=l121 lab=hbl}
-C {lab_pin.sym} 280 1500 0 0 {name=l122 lab=hl}
-C {lab_pin.sym} 320 1470 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 320 1500 0 0 {name=l124 lab=vdd}
-T {inverter} 340 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=Mi1nl w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 0 {name=l125 lab=hbl}
-C {lab_pin.sym} 580 1500 0 0 {name=l126 lab=hl}
-C {lab_pin.sym} 620 1530 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 620 1500 0 0 {name=l128 lab=vss}
-T {inverter} 640 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=Mi2pl w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 1530 0 0 {name=l129 lab=gl}
-C {lab_pin.sym} 880 1500 0 0 {name=l130 lab=hbl}
-C {lab_pin.sym} 920 1470 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 920 1500 0 0 {name=l132 lab=vdd}
-T {inverter} 940 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Mi2nl w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l133 lab=gl}
-C {lab_pin.sym} 1180 1500 0 0 {name=l134 lab=hbl}
-C {lab_pin.sym} 1220 1530 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 1220 1500 0 0 {name=l136 lab=vss}
-T {inverter} 1240 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=Msu w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1470 0 0 {name=l137 lab=u}
-C {lab_pin.sym} 1480 1500 0 0 {name=l138 lab=gu}
-C {lab_pin.sym} 1520 1530 0 0 {name=l139 lab=tune}
-C {lab_pin.sym} 1520 1500 0 0 {name=l140 lab=vss}
-T {loop switch, 250 ohm at ss} 1540 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Msl w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 0 {name=l141 lab=l}
-C {lab_pin.sym} -20 1800 0 0 {name=l142 lab=gl}
-C {lab_pin.sym} 20 1830 0 0 {name=l143 lab=tune}
-C {lab_pin.sym} 20 1800 0 0 {name=l144 lab=vss}
-T {loop switch, 250 ohm at ss} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1u w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=u}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=p}
+T {lead network, 100 kohm, tau about 5 ns} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1u model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=u}
+C {lab_pin.sym} 400 30 0 0 {name=l4 lab=p}
+T {198 fF, six times the gate and resistor load on p} 440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1l w=0.5u l=192u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=l}
+C {lab_pin.sym} 800 30 0 0 {name=l6 lab=q}
+T {lead network, 100 kohm, tau about 5 ns} 840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1l model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=l}
+C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=q}
+T {198 fF, six times the gate and resistor load on q} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R3p w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l9 lab=p}
+C {lab_pin.sym} 1600 30 0 0 {name=l10 lab=vdd}
+T {50 kohm to vdd lifts p to about 0.85 V for the NMOS pair} 1640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R3q w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 -30 0 0 {name=l11 lab=q}
+C {lab_pin.sym} 2000 30 0 0 {name=l12 lab=vdd}
+T {50 kohm to vdd lifts q to about 0.85 V for the NMOS pair} 2040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R2 w=0.5u l=384u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 270 0 0 {name=l13 lab=p}
+C {lab_pin.sym} 0 330 0 0 {name=l14 lab=q}
+T {200 kohm, with R1 and R3 gives k = 0.75} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=Mt w=2u l=0.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 0 {name=l15 lab=t}
+C {lab_pin.sym} 380 300 0 0 {name=l16 lab=ncmp}
+C {lab_pin.sym} 420 330 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 420 300 0 0 {name=l18 lab=vss}
+T {tail, 10 units, 200 uA at tt} 440 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M1 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l19 lab=a}
+C {lab_pin.sym} 780 300 0 0 {name=l20 lab=p}
+C {lab_pin.sym} 820 330 0 0 {name=l21 lab=t}
+C {lab_pin.sym} 820 300 0 0 {name=l22 lab=vss}
+T {input pair, wide for gm at 100 uA each} 840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M2 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l23 lab=b}
+C {lab_pin.sym} 1180 300 0 0 {name=l24 lab=q}
+C {lab_pin.sym} 1220 330 0 0 {name=l25 lab=t}
+C {lab_pin.sym} 1220 300 0 0 {name=l26 lab=vss}
+T {input pair, wide for gm at 100 uA each} 1240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 300 0 0 {name=Ma w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 330 0 0 {name=l27 lab=a}
+C {lab_pin.sym} 1580 300 0 0 {name=l28 lab=a}
+C {lab_pin.sym} 1620 270 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1620 300 0 0 {name=l30 lab=vdd}
+T {diode load} 1640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=Mb w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 330 0 0 {name=l31 lab=b}
+C {lab_pin.sym} 1980 300 0 0 {name=l32 lab=b}
+C {lab_pin.sym} 2020 270 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 2020 300 0 0 {name=l34 lab=vdd}
+T {diode load} 2040 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mac w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 0 {name=l35 lab=a}
+C {lab_pin.sym} -20 600 0 0 {name=l36 lab=b}
+C {lab_pin.sym} 20 570 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 20 600 0 0 {name=l38 lab=vdd}
+T {cross-coupled, 0.75 of the diode, gain without a latch} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=Mbc w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 0 {name=l39 lab=b}
+C {lab_pin.sym} 380 600 0 0 {name=l40 lab=a}
+C {lab_pin.sym} 420 570 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 420 600 0 0 {name=l42 lab=vdd}
+T {cross-coupled, 0.75 of the diode, gain without a latch} 440 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=Mi1p w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 630 0 0 {name=l43 lab=selb}
+C {lab_pin.sym} 780 600 0 0 {name=l44 lab=a}
+C {lab_pin.sym} 820 570 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 820 600 0 0 {name=l46 lab=vdd}
+T {strong PMOS, trip above the balanced load level} 840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=Mi1n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l47 lab=selb}
+C {lab_pin.sym} 1180 600 0 0 {name=l48 lab=a}
+C {lab_pin.sym} 1220 630 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l50 lab=vss}
+T {weak NMOS, trip above the balanced load level} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=Mi2p w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 630 0 0 {name=l51 lab=sel}
+C {lab_pin.sym} 1580 600 0 0 {name=l52 lab=b}
+C {lab_pin.sym} 1620 570 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 1620 600 0 0 {name=l54 lab=vdd}
+T {strong PMOS, trip above the balanced load level} 1640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=Mi2n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 0 {name=l55 lab=sel}
+C {lab_pin.sym} 1980 600 0 0 {name=l56 lab=b}
+C {lab_pin.sym} 2020 630 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 2020 600 0 0 {name=l58 lab=vss}
+T {weak NMOS, trip above the balanced load level} 2040 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 900 0 0 {name=Rdel w=0.5u l=28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 870 0 0 {name=l59 lab=sel}
+C {lab_pin.sym} 0 930 0 0 {name=l60 lab=dly}
+T {hold delay, 14.6 kohm} 40 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=Cdel model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 870 0 0 {name=l61 lab=dly}
+C {lab_pin.sym} 400 930 0 0 {name=l62 lab=vss}
+T {hold delay, 96 fF, about 1.7 ns at tt} 440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=Mi3p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 930 0 0 {name=l63 lab=dlyb}
+C {lab_pin.sym} 780 900 0 0 {name=l64 lab=dly}
+C {lab_pin.sym} 820 870 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 820 900 0 0 {name=l66 lab=vdd}
+T {delay buffer, minimum} 840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=Mi3n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l67 lab=dlyb}
+C {lab_pin.sym} 1180 900 0 0 {name=l68 lab=dly}
+C {lab_pin.sym} 1220 930 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 1220 900 0 0 {name=l70 lab=vss}
+T {delay buffer, minimum} 1240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=Mi4p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 0 {name=l71 lab=seld}
+C {lab_pin.sym} 1580 900 0 0 {name=l72 lab=dlyb}
+C {lab_pin.sym} 1620 870 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 1620 900 0 0 {name=l74 lab=vdd}
+T {delay buffer, minimum} 1640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=Mi4n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 870 0 0 {name=l75 lab=seld}
+C {lab_pin.sym} 1980 900 0 0 {name=l76 lab=dlyb}
+C {lab_pin.sym} 2020 930 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 2020 900 0 0 {name=l78 lab=vss}
+T {delay buffer, minimum} 2040 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=Mgu1 w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 0 {name=l79 lab=gu1}
+C {lab_pin.sym} -20 1200 0 0 {name=l80 lab=selb}
+C {lab_pin.sym} 20 1170 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 20 1200 0 0 {name=l82 lab=vdd}
+T {NOR into the switch gate, opens in one stage} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=Mgu2 w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 0 {name=l83 lab=gu}
+C {lab_pin.sym} 380 1200 0 0 {name=l84 lab=dlyb}
+C {lab_pin.sym} 420 1170 0 0 {name=l85 lab=gu1}
+C {lab_pin.sym} 420 1200 0 0 {name=l86 lab=vdd}
+T {NOR into the switch gate, opens in one stage} 440 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=Mgu3 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l87 lab=gu}
+C {lab_pin.sym} 780 1200 0 0 {name=l88 lab=selb}
+C {lab_pin.sym} 820 1230 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l90 lab=vss}
+T {NOR into the switch gate, opens in one stage} 840 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=Mgu4 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1170 0 0 {name=l91 lab=gu}
+C {lab_pin.sym} 1180 1200 0 0 {name=l92 lab=dlyb}
+C {lab_pin.sym} 1220 1230 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 1220 1200 0 0 {name=l94 lab=vss}
+T {NOR into the switch gate, opens in one stage} 1240 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1200 0 0 {name=Mgl1 w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1230 0 0 {name=l95 lab=gl1}
+C {lab_pin.sym} 1580 1200 0 0 {name=l96 lab=sel}
+C {lab_pin.sym} 1620 1170 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 1620 1200 0 0 {name=l98 lab=vdd}
+T {NOR into the switch gate, opens in one stage} 1640 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=Mgl2 w=6u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1230 0 0 {name=l99 lab=gl}
+C {lab_pin.sym} 1980 1200 0 0 {name=l100 lab=seld}
+C {lab_pin.sym} 2020 1170 0 0 {name=l101 lab=gl1}
+C {lab_pin.sym} 2020 1200 0 0 {name=l102 lab=vdd}
+T {NOR into the switch gate, opens in one stage} 2040 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mgl3 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l103 lab=gl}
+C {lab_pin.sym} -20 1500 0 0 {name=l104 lab=sel}
+C {lab_pin.sym} 20 1530 0 0 {name=l105 lab=vss}
+C {lab_pin.sym} 20 1500 0 0 {name=l106 lab=vss}
+T {NOR into the switch gate, opens in one stage} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=Mgl4 w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l107 lab=gl}
+C {lab_pin.sym} 380 1500 0 0 {name=l108 lab=seld}
+C {lab_pin.sym} 420 1530 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 420 1500 0 0 {name=l110 lab=vss}
+T {NOR into the switch gate, opens in one stage} 440 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=Msu w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l111 lab=u}
+C {lab_pin.sym} 780 1500 0 0 {name=l112 lab=gu}
+C {lab_pin.sym} 820 1530 0 0 {name=l113 lab=tune}
+C {lab_pin.sym} 820 1500 0 0 {name=l114 lab=vss}
+T {loop switch, 212 ohm at tune 0.3 V at ss} 840 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Msl w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l115 lab=l}
+C {lab_pin.sym} 1180 1500 0 0 {name=l116 lab=gl}
+C {lab_pin.sym} 1220 1530 0 0 {name=l117 lab=tune}
+C {lab_pin.sym} 1220 1500 0 0 {name=l118 lab=vss}
+T {loop switch, 212 ohm at tune 0.3 V at ss} 1240 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=Rll w=2u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l119 lab=tune}
+C {lab_pin.sym} 1600 1530 0 0 {name=l120 lab=mid}
+T {lag-lead resistor, 300 ohm} 1640 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=Cll model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l121 lab=mid}
+C {lab_pin.sym} 2000 1530 0 0 {name=l122 lab=vss}
+T {lag-lead capacitor, 5.9 pF} 2040 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rd1u w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l123 lab=u}
+C {lab_pin.sym} 0 1830 0 0 {name=l124 lab=pd}
+T {data divider, 62 kohm} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=Rd1l w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 1770 0 0 {name=l125 lab=l}
+C {lab_pin.sym} 400 1830 0 0 {name=l126 lab=qd}
+T {data divider, 62 kohm} 440 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=Rd2p w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 1770 0 0 {name=l127 lab=pd}
+C {lab_pin.sym} 800 1830 0 0 {name=l128 lab=vdd}
+T {data divider, 31 kohm to vdd} 840 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=Rd2q w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1770 0 0 {name=l129 lab=qd}
+C {lab_pin.sym} 1200 1830 0 0 {name=l130 lab=vdd}
+T {data divider, 31 kohm to vdd} 1240 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=Mdt w=2u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=l131 lab=dt}
+C {lab_pin.sym} 1580 1800 0 0 {name=l132 lab=ncmp}
+C {lab_pin.sym} 1620 1830 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} 1620 1800 0 0 {name=l134 lab=vss}
+T {data tail, 2 units, 40 uA} 1640 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Md1 w=4u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 0 {name=l135 lab=da}
+C {lab_pin.sym} 1980 1800 0 0 {name=l136 lab=qd}
+C {lab_pin.sym} 2020 1830 0 0 {name=l137 lab=dt}
+C {lab_pin.sym} 2020 1800 0 0 {name=l138 lab=vss}
+T {data pair, long for matching} 2040 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=Md2 w=4u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l139 lab=db}
+C {lab_pin.sym} -20 2100 0 0 {name=l140 lab=pd}
+C {lab_pin.sym} 20 2130 0 0 {name=l141 lab=dt}
+C {lab_pin.sym} 20 2100 0 0 {name=l142 lab=vss}
+T {data pair, long for matching} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=Mda w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2130 0 0 {name=l143 lab=da}
+C {lab_pin.sym} 380 2100 0 0 {name=l144 lab=da}
+C {lab_pin.sym} 420 2070 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 420 2100 0 0 {name=l146 lab=vdd}
+T {mirror, long for output resistance} 440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=Mdb w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2130 0 0 {name=l147 lab=db}
+C {lab_pin.sym} 780 2100 0 0 {name=l148 lab=db}
+C {lab_pin.sym} 820 2070 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 820 2100 0 0 {name=l150 lab=vdd}
+T {mirror, long for output resistance} 840 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=Mdax w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2130 0 0 {name=l151 lab=dx}
+C {lab_pin.sym} 1180 2100 0 0 {name=l152 lab=da}
+C {lab_pin.sym} 1220 2070 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 1220 2100 0 0 {name=l154 lab=vdd}
+T {mirror, long for output resistance} 1240 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=Mdx w=1u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 0 {name=l155 lab=dx}
+C {lab_pin.sym} 1580 2100 0 0 {name=l156 lab=dx}
+C {lab_pin.sym} 1620 2130 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 1620 2100 0 0 {name=l158 lab=vss}
+T {NMOS mirror, long for output resistance} 1640 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=1u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 0 {name=l159 lab=od}
+C {lab_pin.sym} 1980 2100 0 0 {name=l160 lab=dx}
+C {lab_pin.sym} 2020 2130 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 2020 2100 0 0 {name=l162 lab=vss}
+T {NMOS mirror, long for output resistance} 2040 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mdbo w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2430 0 0 {name=l163 lab=od}
+C {lab_pin.sym} -20 2400 0 0 {name=l164 lab=db}
+C {lab_pin.sym} 20 2370 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 20 2400 0 0 {name=l166 lab=vdd}
+T {mirror, long for output resistance} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=Md5p w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 0 {name=l167 lab=odb}
+C {lab_pin.sym} 380 2400 0 0 {name=l168 lab=od}
+C {lab_pin.sym} 420 2370 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} 420 2400 0 0 {name=l170 lab=vdd}
+T {weak PMOS, trip near the balanced od level} 440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Md5n w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 0 {name=l171 lab=odb}
+C {lab_pin.sym} 780 2400 0 0 {name=l172 lab=od}
+C {lab_pin.sym} 820 2430 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 820 2400 0 0 {name=l174 lab=vss}
+T {strong NMOS, trip near the balanced od level} 840 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=Md6p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2430 0 0 {name=l175 lab=data}
+C {lab_pin.sym} 1180 2400 0 0 {name=l176 lab=odb}
+C {lab_pin.sym} 1220 2370 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 1220 2400 0 0 {name=l178 lab=vdd}
+T {data driver} 1240 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=Md6n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l179 lab=data}
+C {lab_pin.sym} 1580 2400 0 0 {name=l180 lab=odb}
+C {lab_pin.sym} 1620 2430 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 1620 2400 0 0 {name=l182 lab=vss}
+T {data driver} 1640 2440 0 0 0.2 0.2 {}
