@@ -22,10 +22,13 @@ First review
      - At a carrier flip the selected branch carries the inverted error until the handover, so the
        phase kicks by 21 to 45 degrees, and a 3 ns flip slips the loop by 180 degrees.
      - Blocks lock and demodulation
-     - Handover blanked by a dead zone and a hold in ``cmp``, break before make. RF port short of
-       hard limiting. Benches use 1 ns bi-phase flips.
+     - Handover opened early by an adaptive threshold (U - L through a lead network), a hold of
+       about 1.6 ns, break before make, and a lag-lead on the tune. RF port short of hard limiting.
+       Benches use 1 ns bi-phase flips.
      - ``lock`` prints ``kick_deg`` after each of its three flips. ``lock_bits`` and ``demod_tt``.
-       The sweep of kick against flip time waits for the loop model.
+       The kick is 14.6 degrees at tt and 26 degrees at ss_cold in the middle of the window, so the
+       budget of 15 degrees is still open (``flip_kick`` in the pending list). The sweep of kick
+       against flip time waits for the loop model.
    * - DR2
      - An acquisition time that restarts at every data edge reads the last edge, and 25 % of a
        2 ns acquisition is one carrier period.
@@ -109,9 +112,12 @@ Second review
      - The handover hold freezes a tune that has already moved, and no fixed dead zone suits both
        window edges.
      - Blocks lock at the window edges
-     - Not fixed yet. A lag-lead network on the tune node, so that the tune relaxes to its average
-       during the hold, is the planned fix.
-     - Listed in the pending list. The kick at both window edges is to be run on transistors.
+     - A lag-lead of 300 ohm and 5.9 pF on the tune node, so that the tune relaxes to its average
+       during the hold, and a threshold that scales with the locked |U - L| instead of a fixed dead
+       zone.
+     - Whole-loop runs at tt near both window edges kick 21 to 23 and 7.7 degrees with no bit
+       error. The ss_cold window edges are not run yet, so the case stays in the pending list
+       (``flip_kick``).
    * - SR4
      - A VCO left 10 MHz off passes an acquisition judged only up to 200 ns, and bits sampled once
        per bit agree with the 10 MHz beat.

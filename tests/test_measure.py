@@ -217,3 +217,21 @@ def test_smooth_removes_a_ripple():
     v = 1.0 + 0.2 * np.sin(2 * np.pi * 4.9e9 * t)
     flat = measure.smooth(t, v, 1 / 4.9e9)
     assert np.max(np.abs(flat[1000:-1000] - 1.0)) < 0.01
+
+
+@pytest.mark.parametrize("peak", [0.7, 4.0])
+def test_characteristic_peak_of_a_loaded_cosine(peak):
+    phase = np.linspace(0, 2.2 * np.pi, 5000)
+    upper = 0.45 + 0.5 * np.cos(phase - peak)
+    lower = 0.45 - 0.5 * np.cos(phase - peak)
+    # the lower branch lags where it drives the tune node, which must not move the zero crossings much
+    loaded = np.where(lower < upper, lower + 0.05 * np.abs(np.cos(phase - peak)), lower)
+    assert measure.characteristic_peak(phase, upper, loaded) == pytest.approx(peak, abs=0.02)
+    assert measure.characteristic_peak(phase, lower, upper) == pytest.approx(np.mod(peak + np.pi, 2 * np.pi),
+                                                                             abs=0.02)
+
+
+def test_characteristic_peak_needs_both_crossings():
+    phase = np.linspace(0, 1.0, 100)
+    with pytest.raises(MeasureError):
+        measure.characteristic_peak(phase, 0.5 + 0.1 * phase, 0.4 + 0 * phase)

@@ -89,37 +89,66 @@ def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
     return frequency, float(np.max(np.abs(diff[late])) / 2), float(np.mean(wave["v(ct)"][late]))
 
 
-def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, tag=""):
-    """Filtered loop outputs U and L while the LO phase turns once against the carrier, and the lock window.
-
-    The LO comes from sources at the tank's measured DC level and amplitude behind the tank's own
-    resistance, so that the characteristic is taken at the swing that the VCO gives at this corner.
-    """
-    name = f"pd_{tag}"
-    settle, span = 10e-9, 1.05 / beat
-    stop = settle + span
-    lo_hz = CARRIER_HZ + beat
-    body = (
+def _pd_deck(lo_source, stop, name):
+    """PD path (bias, pad, balun, core) with the LO from a bench source and a carrier at rf_in."""
+    return (
         "vsupply vdd 0 {vdd}\n"
         "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
         "xpad rf_in pad 0 pad\n"
         "xbalun pad op on nbal vdd 0 balun\n"
         "xcore op on tp tn tn tp tune data 0 0 0 0 0 0 0 vrf vlo npd nsum ncmp ndac vdd 0 core\n"
-        f"vlop lops 0 sin({lo_dc} {lo_peak} {lo_hz} 0 0 0)\n"
-        f"vlon lons 0 sin({lo_dc} {lo_peak} {lo_hz} 0 0 180)\n"
+        + lo_source +
         "rlop lops tp 100\nrlon lons tn 100\n"
         "* tune node loaded as by the varactors\n"
         "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
         + modulator([]) + OPTIONS +
         f".tran 2p {stop:g} 0 4p\n.save v(xcore.u) v(xcore.l)\n"
         ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(xcore.u) v(xcore.l)\n.endc\n")
-    bench.run(name, body, temp, vdd)
+
+
+def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hold=30e-9, tag=""):
+    """Lock window from the PD and summer characteristic: tune at |c| = 0.7 and 0.3, A and Vdc.
+
+    The LO comes from sources at the tank's measured DC level and swing. A first run turns the LO phase
+    once against the carrier and finds where U - L peaks from its zero crossings, which the tune
+    node's load does not bend. A second run holds the LO at four static phases where c = 0.7, 0.3,
+    -0.3 and -0.7, long enough for the lag-lead on the tune to settle, and reads min(U, L) at each.
+    """
+    settle, span = 10e-9, 1.05 / beat
+    name = f"pd_{tag}"
+    lo_hz = CARRIER_HZ + beat
+    sweep = (f"vlop lops 0 sin({lo_dc} {lo_peak} {lo_hz} 0 0 0)\n"
+             f"vlon lons 0 sin({lo_dc} {lo_peak} {lo_hz} 0 0 180)\n")
+    bench.run(name, _pd_deck(sweep, settle + span, name), temp, vdd)
     wave = waves.read(bench.folder / f"{name}.txt", ["time", "v(xcore.u)", "v(xcore.l)"])
     t = wave["time"]
     upper = measure.smooth(t, wave["v(xcore.u)"], 2 / CARRIER_HZ)
     lower = measure.smooth(t, wave["v(xcore.l)"], 2 / CARRIER_HZ)
     keep = t > settle
-    return measure.lock_window(2 * np.pi * beat * t[keep], upper[keep], lower[keep])
+    phase = 2 * np.pi * beat * t[keep]
+    peak = measure.characteristic_peak(phase, upper[keep], lower[keep])
+    zeros = np.abs(np.cos(phase - peak)) < 0.02
+    offset = float(np.mean((upper[keep] + lower[keep])[zeros] / 2))
+
+    static = f"{name}_static"
+    levels = [0.70, 0.30, -0.30, -0.70]
+    angles = [peak + np.arccos(level) for level in levels]
+    steps = " ".join(f"{index * hold + (0.1e-9 if index else 0):.6g} {angle:.6f} {(index + 1) * hold:.6g} {angle:.6f}"
+                     for index, angle in enumerate(angles))
+    held = (f"vlophase lophase 0 pwl({steps})\n"
+            f"blop lops 0 v = {lo_dc} + {lo_peak} * sin(2*pi*{CARRIER_HZ}*time + v(lophase))\n"
+            f"blon lons 0 v = {lo_dc} - {lo_peak} * sin(2*pi*{CARRIER_HZ}*time + v(lophase))\n")
+    bench.run(static, _pd_deck(held, len(levels) * hold, static), temp, vdd)
+    wave = waves.read(bench.folder / f"{static}.txt", ["time", "v(xcore.u)", "v(xcore.l)"])
+    t = wave["time"]
+    tune = []
+    for index in range(len(levels)):
+        last = (t > (index + 1) * hold - 10e-9) & (t <= (index + 1) * hold)
+        tune.append(min(np.mean(wave["v(xcore.u)"][last]), np.mean(wave["v(xcore.l)"][last])))
+    top, bottom = (tune[0] + tune[3]) / 2, (tune[1] + tune[2]) / 2
+    if not top < bottom:
+        raise measure.MeasureError(f"the tune at |c| = 0.7 ({top:.3f} V) is not below that at 0.3 ({bottom:.3f} V)")
+    return top, bottom, (bottom - top) / 0.4, offset
 
 
 def tune_for(bench, code, target_hz, low=0.0, high=0.6, reads=7, temp=None, vdd=None):

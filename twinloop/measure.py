@@ -262,3 +262,19 @@ def envelope(t, v, span):
     if len(peaks) < 3:
         raise MeasureError("fewer than three windows for the envelope")
     return np.array(ends), np.array(peaks)
+
+
+def characteristic_peak(phase, upper, lower):
+    """LO phase (radians, in [0, 2 pi)) at which U - L peaks, from where U - L crosses zero.
+
+    U - L falls through zero a quarter turn after its peak and rises through zero a quarter turn before
+    it. Near a crossing both loop switches are open, so these points are free of the tune node's load.
+    """
+    phase = np.asarray(phase, dtype=float)
+    difference = np.asarray(upper, dtype=float) - np.asarray(lower, dtype=float)
+    falling = crossings(phase, difference, 0.0, "fall")
+    rising = crossings(phase, difference, 0.0, "rise")
+    if falling.size == 0 or rising.size == 0:
+        raise MeasureError("U - L does not cross zero both ways")
+    estimates = np.concatenate([falling - np.pi / 2, rising + np.pi / 2])
+    return np.mod(np.radians(circular_mean(np.degrees(estimates), period=360.0)), 2 * np.pi)

@@ -31,9 +31,14 @@ lock transient, with the carrier in the middle of the window unless stated.
 |---|---|---|---|
 | 1 | Comparator with a fixed dead zone of about 0.1 V and a 1.5 ns hold, no tune network | 70 deg | Locks and demodulates at tt; at ss_cold the kick reaches 89 deg and the loop slips 180 deg (one bit error) |
 | 2 | Separate dead-zone detector with a resistor between the pair sources, lag-lead of 300 ohm and 5.9 pF on the tune | 21 to 23 deg | The dead zone follows the bias current, 0.15 V at ss_cold, 0.30 V at tt and none at ff_hot; near the window's low-|c| edge it is as wide as the locked separation, so the loop never closes there |
+| 3 | Adaptive handover: U - L passes a lead network (DC gain 0.25, time constant about 5 ns) before the switch comparator, so the closed switch opens once |U - L| has fallen by about a quarter of its locked value; hold of about 1.6 ns, same lag-lead | 14.6 deg in the middle, 21 to 23 deg near the high-|c| edge, 7.7 deg near the low-|c| edge | 26 deg at ss_cold in the middle, no bit error at any point run; the ss_cold window edges and ff_hot were not run on the whole loop |
 
-The cause is that any fixed threshold on |U - L| must stay below the smallest locked separation
-(about 0.3 V), so it opens the switch only near the crossing.
+The cause of the first two failures is that any fixed threshold on |U - L| must stay below the
+smallest locked separation (about 0.3 V), so it opens the switch only near the crossing. The third
+attempt scales the threshold with the locked separation itself. A lead gain of 0.2 (k = 0.8) was
+tried as well and rejected, because at tt the loop hunted for 200 ns before it settled. Note that the
+switch closes only while |U - L| exceeds about 0.2 V at DC, which is close to the locked separation
+at the low-|c| edge of the window at ss_cold.
 
 ## Lock window short of 2.40 GHz
 
