@@ -29,11 +29,42 @@ of the leaf cells, as the table says; nothing is extracted yet.
 
 ## Characteristics
 
-RESULTS
+Figures from the CI sign-off run of commit 1532773, on the schematic netlists. Lock figures are the
+worst over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above the carrier.
+
+| Quantity | Conditions | Value | Unit |
+|---|---|---|---|
+| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, every corner | 4.8 to 25.7 | ns |
+| Bit errors after lock | preamble and 3 bits, every corner | 0 | bits |
+| Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot, middle of the window | 17.7 / 26.8 / 11.4 | deg |
+| Bit errors in the 16-bit pattern from power-up | tt | 0 | bits |
+| Data valid after power-up | tt, read from the plot below | about 0.15 | us |
+| Supply power while demodulating | tt | 12.73 | mW |
+| Input match S11, 2.40 to 2.50 GHz | worst over corners, -20 and 85 C | -11.09 | dB |
+| Lock window after trim, covered at -20 and 85 C | tt / ss_cold / ff_hot | 2395.8 to 2521.7 / 2413.7 to 2512.0 / 2381.8 to 2517.8 | MHz |
+| Bias settling after a 100 ns ramp | worst | 16.9 | ns |
+| VCO start-up from power-up | worst | 190.5 | ns |
+| Largest voltage across a VCO device | worst, bulk included | 1.35 | V |
+| Untrimmed comparator-input offset | tt, 33 of 40 samples | 8.2 mean, 39 sigma | mV |
+| Trimmed offset | tt, 33 of 40 samples | 0.67 to 0.87 | mV |
+
+Note that 7 of the 40 mismatch samples have an offset beyond the balance DAC's range of about
++-96 mV, so they cannot be trimmed. The band's low end misses 2400 MHz at ss_cold. Both are open
+items of the design.
 
 ## Main curves
 
-CURVES
+![Lock transient at tt](lock_tt.png)
+
+The lock transient starts with the tank kicked to its swing and the tune at the voltage that puts the
+VCO 10 MHz above the carrier. The loop settles within 26 ns, then each carrier flip at 200, 300 and
+400 ns turns the data over and kicks the phase by about 18 degrees, which settles in about 10 ns.
+
+![Demodulation from power-up at tt](demod_tt.png)
+
+The whole macro is powered up by a 100 ns supply ramp with en tied to vdd, and the carrier is present
+from the start. The data is valid from about 0.15 us, and the 16-bit pattern sent from 0.5 us is
+recovered without error.
 
 ## Trim
 

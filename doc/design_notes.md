@@ -71,3 +71,11 @@ mirrors (0.13 um PMOS with a gain of 10 into 262 ohm), whose mismatch the summer
 straight to the output. Longer mirrors, or a DAC with a wider range at the same step, are the fixes
 to try. The trim bench reports a sample beyond the range as unmeasured rather than guessing its trip
 point.
+
+## Lock window bent by the tune network
+
+With the 5.9 pF lag-lead on the tune, the PD characteristic taken from a 20 MHz beat came out with
+Vdc 60 mV low and a window of only 0.10 to 0.23 V at tt, because the selected branch drove the large
+capacitor through the switch while the phase turned. The characteristic is now read at four static LO
+phases (c = 0.7, 0.3, -0.3 and -0.7), each held 30 ns, after the beat run has found the phase of the
+peak from the zero crossings of U - L, where both switches are open. At tt this gives 0.074 to 0.275 V.
