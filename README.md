@@ -69,7 +69,7 @@ from the runs in the table above, is:
 
 | Bench | Runs | CPU time a run | What a run holds |
 |---|---|---|---|
-| lock | 3 corners x 2 offsets | 10 to 13 min | Band trim (about 9 VCO reads and the static PD characteristic), 7 reads to start the VCO off the carrier, and a 500 ns transient of the whole macro |
+| lock | 3 corners x 2 offsets | 10 to 14 min | Band trim (about 9 VCO reads and the static PD characteristic), 7 reads to start the VCO off the carrier, and a 500 ns transient of the whole macro |
 | demod | tt | about 24 min | Band trim and a 2.2 us transient of the whole macro from power-up |
 | band | 3 corners | about 10 min | Band trim, then the window at -20 and 85 C |
 | trim | 40 samples at tt | about 1 min | 7 search reads of the data pin and 12 reads of U - L, each a 6 ns transient of the PD path |

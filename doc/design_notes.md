@@ -79,3 +79,9 @@ Vdc 60 mV low and a window of only 0.10 to 0.23 V at tt, because the selected br
 capacitor through the switch while the phase turned. The characteristic is now read at four static LO
 phases (c = 0.7, 0.3, -0.3 and -0.7), each held 30 ns, after the beat run has found the phase of the
 peak from the zero crossings of U - L, where both switches are open. At tt this gives 0.074 to 0.275 V.
+
+## Repeated time points in the waveform file
+
+A full 2.2 us demodulation run ended in 'time must rise from sample to sample', because ngspice writes
+a breakpoint twice with the same time. The waveform reader now keeps the later of two samples at the
+same time, and a unit test covers it.
