@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists demo test pytest signoff clean
+.PHONY: all netlists demo test pytest signoff trim-search clean
 
 all: netlists
 
@@ -34,6 +34,14 @@ signoff: netlists
 	done; exit $$status
 
 test: pytest signoff
+
+# Production trim through the pins at three corners and two mismatch samples, outside CI
+trim-search: netlists
+	signoff sim sweeps/trim_search.toml search & \
+	signoff sim sweeps/trim_search.toml sample_high --corner tt & \
+	signoff sim sweeps/trim_search.toml sample_low --corner tt & \
+	wait
+	$(PYTHON) -m twinloop.trim_report > doc/trim_search.md
 
 clean:
 	rm -rf build spec

@@ -85,3 +85,13 @@ peak from the zero crossings of U - L, where both switches are open. At tt this 
 A full 2.2 us demodulation run ended in 'time must rise from sample to sample', because ngspice writes
 a breakpoint twice with the same time. The waveform reader now keeps the later of two samples at the
 same time, and a unit test covers it.
+
+## Lock-range edge from the beat rate
+
+The production band search first took each edge of a band code's lock range from the rate of the
+`data` beat with the carrier 250 MHz outside, through a slip model in which the tune sweeps the whole
+range once a half turn. At tt and band 16 the carrier 250 MHz above the range gave a 159 MHz beat,
+but the one 250 MHz below gave a 400 MHz beat, and 150 MHz below still 300 MHz, so the two reads gave
+no range at all. The loop filter averages a fast beat, so the tune no longer reaches the range's lower
+end and the VCO runs near its top. The edges are now found by halving a bracket between a carrier that
+locks and one that beats, four reads a side, and the beat only places the first read of the bracket.
