@@ -128,7 +128,8 @@ def test_edge_of_a_loop_that_follows_every_carrier_fails():
         production.edge(lambda code, carrier: Read("locked"), 16, +1, 2.45e9)
 
 
-def test_procedure_on_a_known_macro():
+def test_procedure_on_a_known_macro(monkeypatch):
+    monkeypatch.setattr(production, "CENTRE_LESS_MIDDLE_HZ", 0.0)
     macro = FakeMacro()
     result = production.production_trim(macro.read_data, macro.read_band)
     # the middle reaches 2.45 GHz at band 16.4
@@ -139,7 +140,15 @@ def test_procedure_on_a_known_macro():
     assert macro.reads <= 2 * 7 + production.SCAN_READS + 1 + 4 * (production.EDGE_TRIES + production.EDGE_READS)
 
 
-def test_procedure_scans_to_a_locking_code():
+def test_procedure_with_a_window_above_the_middle(monkeypatch):
+    # a window centre 21 MHz above the range's middle moves the choice by 1.5 steps, from 16.4 to 17.9
+    monkeypatch.setattr(production, "CENTRE_LESS_MIDDLE_HZ", 21e6)
+    macro = FakeMacro()
+    assert production.production_trim(macro.read_data, macro.read_band)["band"] == 18
+
+
+def test_procedure_scans_to_a_locking_code(monkeypatch):
+    monkeypatch.setattr(production, "CENTRE_LESS_MIDDLE_HZ", 0.0)
     macro = FakeMacro()
     # a narrow range that reaches 2.45 GHz only near band 28
     macro.range_of = lambda band: (2.45e9 + 14e6 * (28 - band) - 40e6, 2.45e9 + 14e6 * (28 - band) + 40e6)

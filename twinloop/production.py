@@ -79,7 +79,7 @@ def classify(t, data, threshold, flip_s=DWELL_S, settle_s=SETTLE_S, turn_window_
     return Read("silent")
 
 
-def choose_band(middles, target_hz=TARGET_HZ, centre_less_middle_hz=CENTRE_LESS_MIDDLE_HZ, codes=BAND_CODES):
+def choose_band(middles, target_hz=TARGET_HZ, centre_less_middle_hz=None, codes=BAND_CODES):
     """Band code whose window centre lies nearest the target, from the lock range's middle at two codes."""
     if len(middles) != 2:
         raise MeasureError("the band choice needs the lock range's middle at exactly two codes")
@@ -87,6 +87,8 @@ def choose_band(middles, target_hz=TARGET_HZ, centre_less_middle_hz=CENTRE_LESS_
     step = (first_hz - second_hz) / (second - first)
     if not step > 0:
         raise MeasureError(f"the lock range does not fall as the band code rises ({step / 1e6:.2f} MHz a step)")
+    if centre_less_middle_hz is None:
+        centre_less_middle_hz = CENTRE_LESS_MIDDLE_HZ
     centre = first_hz + centre_less_middle_hz
     code = first + int(round((centre - target_hz) / step))
     return min(max(code, 0), codes - 1), step
