@@ -24,15 +24,15 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=nr}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=pr}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=6u w=1u ng=1 m=27 model=sg13_lv_nmos spiceprefix=X}
-T {27 cells, LSB = 20 uA / 27} 1240 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=12u w=2u ng=1 m=31 model=sg13_lv_nmos spiceprefix=X}
+T {31 cells, LSB = 20 uA / 31 for a 1.3 mV step} 1240 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=nr}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=nr}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M10 l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bit 0, own instance, long for matching} 40 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 1 {name=l17 lab=c0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M10 l=12u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0, own instance, 12 um long and 2 um wide for matching} 40 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 270 0 1 {name=l17 lab=d0}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=nr}
 C {lab_pin.sym} 20 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l20 lab=vss}
@@ -48,9 +48,9 @@ C {lab_pin.sym} 820 270 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l26 lab=bal0_b}
 C {lab_pin.sym} 820 330 0 1 {name=l27 lab=c0}
 C {lab_pin.sym} 820 300 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M11 l=6u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {bit 1, own instance, long for matching} 1240 220 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 1 {name=l29 lab=c1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M11 l=12u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1, own instance, 12 um long and 2 um wide for matching} 1240 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 270 0 1 {name=l29 lab=d1}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=nr}
 C {lab_pin.sym} 1220 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1220 300 0 1 {name=l32 lab=vss}
@@ -66,9 +66,9 @@ C {lab_pin.sym} 420 570 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=l38 lab=bal1_b}
 C {lab_pin.sym} 420 630 0 1 {name=l39 lab=c1}
 C {lab_pin.sym} 420 600 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M12 l=6u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-T {bit 2, own instance, long for matching} 840 520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 1 {name=l41 lab=c2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M12 l=12u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2, own instance, 12 um long and 2 um wide for matching} 840 520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 570 0 1 {name=l41 lab=d2}
 C {lab_pin.sym} 780 600 0 0 {name=l42 lab=nr}
 C {lab_pin.sym} 820 630 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l44 lab=vss}
@@ -84,9 +84,9 @@ C {lab_pin.sym} 20 870 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l50 lab=bal2_b}
 C {lab_pin.sym} 20 930 0 1 {name=l51 lab=c2}
 C {lab_pin.sym} 20 900 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M13 l=6u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-T {bit 3, own instance, long for matching} 440 820 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 870 0 1 {name=l53 lab=c3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M13 l=12u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3, own instance, 12 um long and 2 um wide for matching} 440 820 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 870 0 1 {name=l53 lab=d3}
 C {lab_pin.sym} 380 900 0 0 {name=l54 lab=nr}
 C {lab_pin.sym} 420 930 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 420 900 0 1 {name=l56 lab=vss}
@@ -102,9 +102,9 @@ C {lab_pin.sym} 1220 870 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1180 900 0 0 {name=l62 lab=bal3_b}
 C {lab_pin.sym} 1220 930 0 1 {name=l63 lab=c3}
 C {lab_pin.sym} 1220 900 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M14 l=6u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-T {bit 4, own instance, long for matching} 40 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=c4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M14 l=12u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4, first half, own instance so its width error is drawn apart} 40 1120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1170 0 1 {name=l65 lab=d4}
 C {lab_pin.sym} -20 1200 0 0 {name=l66 lab=nr}
 C {lab_pin.sym} 20 1230 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l68 lab=vss}
@@ -120,9 +120,9 @@ C {lab_pin.sym} 820 1170 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l74 lab=bal4_b}
 C {lab_pin.sym} 820 1230 0 1 {name=l75 lab=c4}
 C {lab_pin.sym} 820 1200 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M15 l=6u w=1u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-T {bit 5, own instance, long for matching} 1240 1120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1170 0 1 {name=l77 lab=c5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M15 l=12u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5, quarter 1, own instance so its width error is drawn apart} 1240 1120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1170 0 1 {name=l77 lab=d5}
 C {lab_pin.sym} 1180 1200 0 0 {name=l78 lab=nr}
 C {lab_pin.sym} 1220 1230 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l80 lab=vss}
@@ -234,6 +234,82 @@ C {lab_pin.sym} 420 2670 0 1 {name=l149 lab=outl}
 C {lab_pin.sym} 380 2700 0 0 {name=l150 lab=bal6}
 C {lab_pin.sym} 420 2730 0 1 {name=l151 lab=sum}
 C {lab_pin.sym} 420 2700 0 1 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3000 0 0 {name=M70 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0 cascode, one 0.5 um unit per cell so every cell sees the same drain voltage} 1640 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2970 0 1 {name=l201 lab=c0}
+C {lab_pin.sym} 1580 3000 0 0 {name=l202 lab=cas}
+C {lab_pin.sym} 1620 3030 0 1 {name=l203 lab=d0}
+C {lab_pin.sym} 1620 3000 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=M71 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1 cascode, one 0.5 um unit per cell so every cell sees the same drain voltage} 2040 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 2970 0 1 {name=l205 lab=c1}
+C {lab_pin.sym} 1980 3000 0 0 {name=l206 lab=cas}
+C {lab_pin.sym} 2020 3030 0 1 {name=l207 lab=d1}
+C {lab_pin.sym} 2020 3000 0 1 {name=l208 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3000 0 0 {name=M72 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2 cascode, one 0.5 um unit per cell so every cell sees the same drain voltage} 2440 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2420 2970 0 1 {name=l209 lab=c2}
+C {lab_pin.sym} 2380 3000 0 0 {name=l210 lab=cas}
+C {lab_pin.sym} 2420 3030 0 1 {name=l211 lab=d2}
+C {lab_pin.sym} 2420 3000 0 1 {name=l212 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 3000 0 0 {name=M73 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3 cascode, one 0.5 um unit per cell so every cell sees the same drain voltage} 2840 2920 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 2970 0 1 {name=l213 lab=c3}
+C {lab_pin.sym} 2780 3000 0 0 {name=l214 lab=cas}
+C {lab_pin.sym} 2820 3030 0 1 {name=l215 lab=d3}
+C {lab_pin.sym} 2820 3000 0 1 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=M74 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4 cascode, one 0.5 um unit per cell so every cell sees the same drain voltage} 1640 3220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3270 0 1 {name=l217 lab=c4}
+C {lab_pin.sym} 1580 3300 0 0 {name=l218 lab=cas}
+C {lab_pin.sym} 1620 3330 0 1 {name=l219 lab=d4}
+C {lab_pin.sym} 1620 3300 0 1 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3300 0 0 {name=M75 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5 cascode, one 0.5 um unit per cell so every cell sees the same drain voltage} 2040 3220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 3270 0 1 {name=l221 lab=c5}
+C {lab_pin.sym} 1980 3300 0 0 {name=l222 lab=cas}
+C {lab_pin.sym} 2020 3330 0 1 {name=l223 lab=d5}
+C {lab_pin.sym} 2020 3300 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3600 0 0 {name=M80 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1:1 reference copy into the cascode bias} 840 3520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 3630 0 1 {name=l225 lab=cas}
+C {lab_pin.sym} 780 3600 0 0 {name=l226 lab=pr}
+C {lab_pin.sym} 820 3570 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 820 3600 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3600 0 0 {name=M81 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode bias diode, about 0.8 V at 20 uA} 1240 3520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 3570 0 1 {name=l229 lab=cas}
+C {lab_pin.sym} 1180 3600 0 0 {name=l230 lab=cas}
+C {lab_pin.sym} 1220 3630 0 1 {name=l231 lab=vss}
+C {lab_pin.sym} 1220 3600 0 1 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M14b l=12u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 4, second half, own instance so its width error is drawn apart} 2040 1120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 1170 0 1 {name=l401 lab=d4}
+C {lab_pin.sym} 1980 1200 0 0 {name=l402 lab=nr}
+C {lab_pin.sym} 2020 1230 0 1 {name=l403 lab=vss}
+C {lab_pin.sym} 2020 1200 0 1 {name=l404 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1500 0 0 {name=M15b l=12u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5, quarter 2, own instance so its width error is drawn apart} 3240 1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 1470 0 1 {name=l405 lab=d5}
+C {lab_pin.sym} 3180 1500 0 0 {name=l406 lab=nr}
+C {lab_pin.sym} 3220 1530 0 1 {name=l407 lab=vss}
+C {lab_pin.sym} 3220 1500 0 1 {name=l408 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1500 0 0 {name=M15c l=12u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5, quarter 3, own instance so its width error is drawn apart} 3640 1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3620 1470 0 1 {name=l409 lab=d5}
+C {lab_pin.sym} 3580 1500 0 0 {name=l410 lab=nr}
+C {lab_pin.sym} 3620 1530 0 1 {name=l411 lab=vss}
+C {lab_pin.sym} 3620 1500 0 1 {name=l412 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1500 0 0 {name=M15d l=12u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {bit 5, quarter 4, own instance so its width error is drawn apart} 4040 1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4020 1470 0 1 {name=l413 lab=d5}
+C {lab_pin.sym} 3980 1500 0 0 {name=l414 lab=nr}
+C {lab_pin.sym} 4020 1530 0 1 {name=l415 lab=vss}
+C {lab_pin.sym} 4020 1500 0 1 {name=l416 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1600 3600 0 0 {name=C1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+T {0.94 pF, holds the cascode gates still when the switches toggle} 1640 3520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 3570 0 1 {name=l500 lab=cas}
+C {lab_pin.sym} 1600 3630 0 1 {name=l501 lab=vss}
 C {ipin.sym} -400 0 0 0 {name=p153 lab=bal0}
 C {ipin.sym} -400 40 0 0 {name=p154 lab=bal1}
 C {ipin.sym} -400 80 0 0 {name=p155 lab=bal2}

@@ -1,68 +1,168 @@
 """Trim bench: balance search with RF off on one mismatch sample."""
 
+import re
 import sys
-
-import numpy as np
+from dataclasses import dataclass
 
 from twinloop import blocks, trim, waves
 from twinloop.measure import MeasureError
 from twinloop.spice import Bench, SimError
 
-READ_S = 6e-9
+VDD = 1.2
+BAND_CODE = 16
+# With RF off both branches rest at Vdc, and so does the tune
+VCO_TUNE_V = 0.45
 CARRIES = (15, 31, 47)
+SWEEP = [-63, -48, -47, -32, -31, -16, -15, 0, 15, 16, 31, 32, 47, 48, 63]
+# U - L settles to 0.05 mV within 4 ns of a code change, the major carry included; the first-stage
+# output needs 6 ns after the LO starts
+START_HOLD_S = 4e-9
+TRIP_START_HOLD_S = 6e-9
+HOLD_S = 4e-9
+EDGE_S = 50e-12
+WINDOW_PERIODS = 2
+STEP_S = 16e-12
+EXTRA_RUNS = 2
 
 
-def reader(bench):
-    """Reads of the data pin and of U - L at a balance code, with RF off and the tank at its DC level."""
-    cache = {}
+@dataclass
+class LocalOscillator:
+    frequency: float
+    amplitude: float
+    centre: float
 
-    def read(code):
-        if code not in cache:
-            name = f"bal_{code:+d}".replace("+", "p").replace("-", "m")
-            body = (
-                "vsupply vdd 0 {vdd}\n"
-                "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
-                "xpad rf_in pad 0 pad\nrsource rf_in 0 50\n"
-                "xbalun pad op on nbal vdd 0 balun\n"
-                "xcore op on tank tank tank tank tune data bal0 bal1 bal2 bal3 bal4 bal5 bal6 "
-                "vrf vlo npd nsum ncmp ndac vdd 0 core\n"
-                "vtank tank 0 0.6\n"
-                "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
-                + blocks.pins("bal", trim.sign_magnitude(code)) + blocks.OPTIONS
-                + f".tran 5p {READ_S:g}\n.save v(data) v(xcore.u) v(xcore.l)\n"
-                ".control\nrun\n" + blocks.SAVE + f"wrdata {name}.txt v(data) v(xcore.u) v(xcore.l)\n.endc\n")
-            bench.run(name, body, temp=25, vdd=1.2)
-            wave = waves.read(bench.folder / f"{name}.txt", ["time", "v(data)", "v(xcore.u)", "v(xcore.l)"])
-            late = wave["time"] > READ_S / 2
-            cache[code] = (int(np.mean(wave["v(data)"][late]) > 0.6),
-                           float(np.mean(wave["v(xcore.u)"][late] - wave["v(xcore.l)"][late])))
-        return cache[code]
 
-    return read
+def holds(codes, start):
+    """Hold time of each code; the first read also waits for the LO to start."""
+    return [start] + [HOLD_S] * (len(codes) - 1)
+
+
+def pin_sources(codes, times):
+    """Piecewise-linear pin sources that step through the codes, one hold each."""
+    levels = [trim.sign_magnitude(code) for code in codes]
+    lines = []
+    for pin in range(7):
+        points = [f"0 {VDD * levels[0][pin]:g}"]
+        moment = 0.0
+        for index in range(1, len(codes)):
+            moment += times[index - 1]
+            points.append(f"{moment:.6g} {VDD * levels[index - 1][pin]:g} "
+                          f"{moment + EDGE_S:.6g} {VDD * levels[index][pin]:g}")
+        lines.append(f"vbal{pin} bal{pin} 0 pwl({' '.join(points)})\n")
+    return "".join(lines)
+
+
+def measured(log, name):
+    """Value of a measure that ngspice printed with its span after it."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s", log)
+    if len(found) != 1:
+        raise SimError(f"{len(found)} values printed for {name}, not one")
+    return float(found[0])
+
+
+def read_codes(bench, name, codes, lo, start=START_HOLD_S):
+    """U - L, the data comparator's first-stage output and the data pin at each code, in one transient.
+
+    The codes follow one another with the LO running, and each is read over the last LO periods of its hold.
+    """
+    times = holds(codes, start)
+    window = WINDOW_PERIODS / lo.frequency
+    stop = sum(times)
+    body = (
+        "vsupply vdd 0 {vdd}\n"
+        "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
+        "xpad rf_in pad 0 pad\nrsource rf_in 0 50\n"
+        "xbalun pad op on nbal vdd 0 balun\n"
+        "* the lower loop sees the LO wires swapped\n"
+        "xcore op on tp tn tn tp tune data bal0 bal1 bal2 bal3 bal4 bal5 bal6 "
+        "vrf vlo npd nsum ncmp ndac vdd 0 core\n"
+        f"vlop lops 0 sin({lo.centre:.6g} {lo.amplitude:.6g} {lo.frequency:.6g} 0 0 0)\n"
+        f"vlon lons 0 sin({lo.centre:.6g} {lo.amplitude:.6g} {lo.frequency:.6g} 0 0 180)\n"
+        "rlop lops tp 100\nrlon lons tn 100\n"
+        "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
+        + pin_sources(codes, times) + blocks.OPTIONS
+        + f".tran {STEP_S:g} {stop:.6g}\n"
+        ".save v(xcore.u) v(xcore.l) v(xcore.xcmp.da) v(xcore.xcmp.db) v(data)\n"
+        ".control\nrun\n"
+        "let ul = v(xcore.u) - v(xcore.l)\n"
+        "let stage = v(xcore.xcmp.da) - v(xcore.xcmp.db)\n")
+    end = 0.0
+    for index, hold in enumerate(times):
+        end += hold
+        span = f"from={end - window:.6g} to={end:.6g}"
+        body += (f"meas tran ul_{index} avg ul {span}\n"
+                 f"meas tran stage_{index} avg stage {span}\n"
+                 f"meas tran data_{index} avg v(data) {span}\n")
+    body += ".endc\n"
+    log = bench.run(name, body, temp=25, vdd=VDD)
+    reads, data = {}, {}
+    for index, code in enumerate(codes):
+        reads[code] = (measured(log, f"ul_{index}"), measured(log, f"stage_{index}"))
+        data[code] = int(measured(log, f"data_{index}") > VDD / 2)
+    return reads, data
 
 
 def main():
     bench = Bench()
-    read = reader(bench)
-    code, reads = trim.balance_code(lambda value: read(value)[0])
-    print(f"search reads: {dict(sorted(reads.items()))}, chosen code {code}")
-    if code <= -63 and read(-63)[0] == 1:
-        raise MeasureError("data is 1 even at code -63, so this sample's offset lies beyond the trim range")
-    if read(code)[0] != 1:
-        raise MeasureError(f"data is 0 even at code {code}, so this sample's offset lies beyond the trim range")
-    below = code - 1
-    if read(below)[0] != 0:
-        raise MeasureError(f"the data pin does not flip between codes {below} and {code}")
-    trip = (read(code)[1] + read(below)[1]) / 2
-    offset = {value: 1e3 * (read(value)[1] - trip) for value in (code, 0, 63, -63)}
-    neighbours = [(value, value + 1) for value in (code - 1, code) if -63 <= value and value + 1 <= 63]
-    neighbours += [(sign * low, sign * (low + 1)) for low in CARRIES for sign in (1, -1)]
-    step = max(abs(1e3 * (read(b)[1] - read(a)[1])) for a, b in neighbours)
-    print(f"offset_mv = {offset[code]:.3f}")
+
+    # Measure the tank that drives the LO
+    frequency, amplitude, centre = blocks.vco_frequency(bench, BAND_CODE, VCO_TUNE_V, temp=25, vdd=VDD, tag="lo")
+    lo = LocalOscillator(frequency, amplitude, centre)
+    print(f"LO from the tank at band code {BAND_CODE}: {frequency / 1e9:.4f} GHz, "
+          f"{1e3 * amplitude:.1f} mV peak a side, {centre:.3f} V DC", flush=True)
+
+    # Read the range ends, code 0 and the magnitude carries
+    reads, data = read_codes(bench, "sweep", SWEEP, lo)
+
+    # Read around the predicted trip until two adjacent codes bracket it
+    beyond = None
+    try:
+        for attempt in range(EXTRA_RUNS + 1):
+            try:
+                code, residual, trip = trim.trimmed_code(reads)
+                near = [value for value in (code - 1, code + 1) if -63 <= value <= 63 and value not in reads]
+            except trim.TrimError:
+                if attempt == EXTRA_RUNS:
+                    raise
+                guess = trim.predicted_code(reads)
+                near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in reads]
+            else:
+                if not near:
+                    break
+                if attempt == EXTRA_RUNS:
+                    raise trim.TrimError(f"the neighbours of code {code} were not read")
+            if not near:
+                raise trim.TrimError(f"no new code to read near code {guess}")
+            more, more_data = read_codes(bench, f"bracket{attempt}", near, lo, TRIP_START_HOLD_S)
+            reads.update(more)
+            data.update(more_data)
+    except trim.BeyondRange as error:
+        beyond = str(error)
+
+    if beyond is not None:
+        # Take the trip from the end codes' slope, and the end code as the best trim
+        end = 63 if reads[63][1] < 0 else -63
+        inner = 48 if end > 0 else -48
+        (ul_end, stage_end), (ul_inner, stage_inner) = reads[end], reads[inner]
+        trip = ul_end - stage_end * (ul_end - ul_inner) / (stage_end - stage_inner)
+        code, residual = end, ul_end - trip
+        print(f"the trip lies beyond the balance range ({beyond}); trip extrapolated from codes {inner} and {end}")
+
+    # Report where the data pin turns, for comparison with the first stage
+    order = sorted(data)
+    turns = [f"{low} and {high}" for low, high in zip(order, order[1:]) if data[low] == 0 and data[high] == 1]
+    print(f"first-stage trip {1e3 * trip:.3f} mV of U - L, chosen code {code}; "
+          f"the data pin turns to 1 between codes {', '.join(turns) or '(no turn among the codes read)'}")
+
+    pairs = [(low, low + 1) for low in (code - 1, code) if -63 <= low and low + 1 <= 63 and beyond is None]
+    pairs += [(sign * low, sign * (low + 1)) for low in CARRIES for sign in (1, -1)]
+    step = trim.largest_step(reads, [tuple(sorted(pair)) for pair in pairs])
+    offset = {value: 1e3 * (reads[value][0] - trip) for value in (0, 63, -63)}
+    print(f"offset_mv = {1e3 * residual:.3f}")
     print(f"untrimmed_mv = {offset[0]:.3f}")
     print(f"offset_top_mv = {offset[63]:.3f}")
     print(f"offset_bottom_mv = {offset[-63]:.3f}")
-    print(f"step_mv = {step:.3f}")
+    print(f"step_mv = {1e3 * step:.3f}")
     print(f"simulations run: {bench.count}")
     return 0
 
@@ -70,6 +170,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimError, MeasureError, waves.WaveError) as error:
+    except (SimError, MeasureError, trim.TrimError, waves.WaveError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,7 @@
 """Production trim: band and balance codes picked from tester-style reads."""
 
+import math
+
 
 def band_code(read_frequency, target_hz, bits=5):
     """Band code whose frequency lies nearest the target; the frequency falls as the code rises.
@@ -52,3 +54,71 @@ def balance_code(read_data, bits=7):
         else:
             low = middle
     return high, reads
+
+
+class TrimError(ValueError):
+    """Balance reads from which no trip or trim code can be taken."""
+
+
+class BeyondRange(TrimError):
+    """The first stage does not cross zero anywhere in the balance range."""
+
+
+def _checked(reads):
+    if not reads:
+        raise TrimError("no balance reads")
+    for code, value in reads.items():
+        if not isinstance(code, int) or len(value) != 2:
+            raise TrimError(f"read {code!r}: {value!r} is not a code with U - L and the first-stage output")
+        if not all(math.isfinite(part) for part in value):
+            raise TrimError(f"read at code {code} is not finite: {value!r}")
+    return sorted(reads)
+
+
+def predicted_code(reads):
+    """Code just below the first-stage trip, interpolated linearly between the codes read so far.
+
+    reads maps a balance code to (U - L, first-stage output); both rise with the code.
+    """
+    codes = _checked(reads)
+    stage = [reads[code][1] for code in codes]
+    if stage[0] >= 0 or stage[-1] < 0:
+        raise BeyondRange(f"the first stage reads {stage[0]:+.4g} at code {codes[0]} and {stage[-1]:+.4g} at code {codes[-1]}")
+    for low, high, below, above in zip(codes, codes[1:], stage, stage[1:]):
+        if below < 0 <= above:
+            return low + int((high - low) * -below / (above - below))
+    raise TrimError("the first stage never rises through zero")
+
+
+def first_stage_trip(reads):
+    """U - L at which the first stage crosses zero, interpolated between the two adjacent codes that bracket it.
+
+    Returns the lower code of the bracket and the trip.
+    """
+    codes = _checked(reads)
+    brackets = [code for code in codes
+                if code + 1 in reads and reads[code][1] < 0 <= reads[code + 1][1]]
+    if len(brackets) != 1:
+        raise TrimError(f"{len(brackets)} adjacent pairs of codes bracket the first-stage trip, not one")
+    low = brackets[0]
+    (ul_low, stage_low), (ul_high, stage_high) = reads[low], reads[low + 1]
+    return low, ul_low + (ul_high - ul_low) * -stage_low / (stage_high - stage_low)
+
+
+def trimmed_code(reads):
+    """Code of the bracketing pair whose residual, U - L less the first-stage trip, is nearer zero.
+
+    Returns the code, its residual and the trip.
+    """
+    low, trip = first_stage_trip(reads)
+    residual = {code: reads[code][0] - trip for code in (low, low + 1)}
+    code = min(residual, key=lambda value: (abs(residual[value]), value))
+    return code, residual[code], trip
+
+
+def largest_step(reads, pairs):
+    """Largest change of U - L between the two codes of any pair."""
+    missing = [code for pair in pairs for code in pair if code not in reads]
+    if missing or not pairs:
+        raise TrimError(f"steps need reads at codes {sorted(set(missing))}")
+    return max(abs(reads[high][0] - reads[low][0]) for low, high in pairs)
