@@ -38,3 +38,72 @@ def test_balance_code_brackets_the_trip(trip):
     code, reads = trim.balance_code(lambda value: int(value >= trip))
     assert code == trip
     assert len(reads) <= 7
+
+
+def line_reads(trip_code, step=1.3e-3, gain=0.35, codes=range(-63, 64)):
+    """U - L and a first-stage output that crosses zero at a known fraction of a code."""
+    return {code: (step * code, gain * step * (code - trip_code)) for code in codes}
+
+
+def test_trimmed_code_residual_is_measured():
+    reads = {4: (-3.0e-3, -0.9e-3), 5: (-1.0e-3, 0.1e-3), 9: (7.0e-3, 4.0e-3)}
+    code, residual, trip = trim.trimmed_code(reads)
+    assert trip == pytest.approx(-1.2e-3)
+    assert code == 5
+    assert residual == pytest.approx(0.2e-3)
+
+
+def test_trimmed_code_picks_the_nearer_code_in_both_orders():
+    low_nearer = {10: (2.0e-3, -0.2e-3), 11: (3.3e-3, 1.1e-3)}
+    high_nearer = {10: (2.0e-3, -1.1e-3), 11: (3.3e-3, 0.2e-3)}
+    for reads, expected in ((low_nearer, 10), (high_nearer, 11)):
+        forward = trim.trimmed_code(reads)
+        backward = trim.trimmed_code(dict(reversed(list(reads.items()))))
+        assert forward == backward
+        assert forward[0] == expected
+    assert trim.trimmed_code(low_nearer)[1] == pytest.approx(-0.2e-3)
+    assert trim.trimmed_code(high_nearer)[1] == pytest.approx(0.2e-3)
+
+
+def test_trip_follows_the_first_stage_not_the_step():
+    code, residual, trip = trim.trimmed_code(line_reads(-20.25))
+    assert code == -20
+    assert trip == pytest.approx(-20.25 * 1.3e-3)
+    assert residual == pytest.approx(0.25 * 1.3e-3)
+
+
+@pytest.mark.parametrize("reads", [
+    {},
+    {3: (1e-3, -1e-3), 5: (2e-3, 1e-3)},
+    {3: (1e-3, 1e-3), 4: (2e-3, 2e-3)},
+    {3: (1e-3, -1e-3), 4: (2e-3, float("nan"))},
+    {3: (1e-3, -1e-3), 4: (2e-3,)},
+    {3.5: (1e-3, -1e-3), 4: (2e-3, 1e-3)},
+    {1: (0.0, -1e-3), 2: (1e-3, 1e-3), 3: (2e-3, -1e-3), 4: (3e-3, 1e-3)},
+])
+def test_trimmed_code_rejects_garbled_reads(reads):
+    with pytest.raises(trim.TrimError):
+        trim.trimmed_code(reads)
+
+
+def test_predicted_code_interpolates_between_sparse_reads():
+    sparse = {code: value for code, value in line_reads(22.6).items() if code in (-63, 0, 15, 16, 31, 63)}
+    assert trim.predicted_code(sparse) == 22
+    sparse = {code: value for code, value in line_reads(-40.2).items() if code in (-63, -48, -32, 0, 63)}
+    assert trim.predicted_code(sparse) == -41
+
+
+@pytest.mark.parametrize("trip_code", [70.0, -70.0])
+def test_predicted_code_beyond_the_range(trip_code):
+    with pytest.raises(trim.BeyondRange):
+        trim.predicted_code(line_reads(trip_code, codes=(-63, 0, 63)))
+
+
+def test_largest_step_in_both_orders():
+    reads = {0: (0.0, 0.0), 1: (1.3e-3, 0.0), 15: (19.0e-3, 0.0), 16: (21.1e-3, 0.0)}
+    assert trim.largest_step(reads, [(0, 1), (15, 16)]) == pytest.approx(2.1e-3)
+    assert trim.largest_step(reads, [(15, 16), (0, 1)]) == pytest.approx(2.1e-3)
+    with pytest.raises(trim.TrimError):
+        trim.largest_step(reads, [(0, 1), (31, 32)])
+    with pytest.raises(trim.TrimError):
+        trim.largest_step(reads, [])

@@ -72,6 +72,103 @@ straight to the output. Longer mirrors, or a DAC with a wider range at the same 
 to try. The trim bench reports a sample beyond the range as unmeasured rather than guessing its trip
 point.
 
+That first cut measured the trip from the data pin with the tank held at 0.6 V DC, and printed half a
+step as the trimmed offset. The trim bench now runs the balance search with the LO from sources at the
+tank's DC level and swing, read from one VCO run at band code 16 with the tune at 0.45 V in the same
+sample (about 2.61 GHz, 0.38 to 0.39 V peak a side, 0.59 V DC). It reads U - L and the data
+comparator's first-stage output (`da - db` in the comparator) at code 0, both range ends and the
+magnitude carries in one transient, predicts the trip code from these reads, and reads four codes
+around it in a second transient. The trip is interpolated in U - L between the two adjacent codes
+whose first-stage outputs bracket zero, and the code whose residual is nearer zero is chosen.
+
+### Summer and balance DAC
+
+The output mirror keeps its 0.13 um length, because a 0.5 um mirror cannot hold the summer's
+bandwidth (see below). Its input is four 6 um instances and its output forty, all of one geometry, so
+that the kit's per-instance length and threshold draws average. The half tails are eight 2 um
+instances each. At tt (1.20 V, 25 C, inputs at the PD's resting 0.904 V, DAC at code 0, loaded by the
+filter and comparator) the summer compares as follows.
+
+| Figure | Before | After |
+|---|---|---|
+| Vdc | 0.4778 V | 0.4762 V |
+| Gain, PD output to summer output | 2.799 | 2.814 |
+| Output resistance at 1 MHz | 201.7 ohm | 202.8 ohm |
+| -3 dB frequency at the output | 378 MHz | 379 MHz |
+| Pole of the mirror node | 399 MHz | 400 MHz |
+| Current of each summer | 1.93 mA | 1.93 mA |
+| U - L sigma of the two summers alone, 40 samples, DC | 20.8 mV | 8.7 mV |
+
+The summer's own pole is therefore near 0.4 GHz, not above 2 GHz, both before and after. A loop that
+crosses over near 300 MHz loses about 37 degrees to it, which may be part of the ringing after a
+carrier flip.
+
+The DAC cells are 2 um by 12 um with a cascode each (one 0.5 um unit per cell), bits 4 and 5 are two
+and four separate instances of eight cells, and the cascode gate is held by 0.94 pF. The reference
+has 31 cells, so the LSB is 20 uA / 31. The full-scale step at tt is 1.31 mV in a DC run of the
+summers and DAC (0.86 mV at ss, 1.08 V, -20 C and 1.83 mV at ff, 1.32 V, 85 C, against 1.53, 1.03
+and 2.08 mV before).
+
+### Results over 40 samples
+
+`signoff sim signoff/demod.toml trim --corner tt --samples 40 -j 2`, schematic netlists:
+
+| Figure | Mean | Sigma | Range | Row |
+|---|---|---|---|---|
+| offset_mv (trimmed residual) | 0.00 mV | 0.41 mV | -0.72 to 0.66 mV | met, 3 sigma within -1.22 to 1.22 mV |
+| untrimmed_mv | -4.13 mV | 24.1 mV | -47.3 to 38.8 mV | reported for all 40 |
+| offset_top_mv | 77.5 mV | 23.0 mV | 35.6 to 116.1 mV | met, mean - 3 sigma = 8.4 mV |
+| offset_bottom_mv | -85.7 mV | 25.2 mV | -132.5 to -35.0 mV | met, mean + 3 sigma = -10.2 mV |
+| step_mv | 1.44 mV | 0.11 mV | 1.21 to 1.70 mV | met, largest 1.70 mV |
+
+No sample lies beyond the range, and the full-scale step is 1.30 mV ((77.5 + 85.7) mV / 126). The
+run took 42.4 CPU-minutes, 64 s a sample. The mean at code 0 is within 5 mV, but the sigma of
+24.1 mV is above the budget's 20 mV. Its shares, from the same 40 samples, are the comparator's
+first-stage trip (sigma 20.7 mV in U - L) and U - L at code 0 (sigma 21.8 mV, of which the summers
+give about 8.7 mV and the Gilbert cells most of the rest). Both shares lie in cells that this work
+did not change. Two changes were tried on copies of those netlists:
+
+| Change | Run | Result |
+|---|---|---|
+| Gilbert loads R6, R7 from 1 um by 3.4 um to 4 um by 13.6 um (same value) | 20 samples, LO running, codes 0 and 16 | U - L sigma at code 0 from 26.4 to 12.8 mV |
+| Data comparator pair Md1, Md2 4 um by 1 um, loads Mda, Mdb and their copies Mdax, Mdbo 8 um by 1 um | 40 samples, DC, tank held | first-stage trip sigma from 21.8 to 8.4 mV |
+| Both together | 20 samples, LO running | U - L sigma 12.9 mV, trip sigma 14.3 mV, offset sigma 21.9 mV |
+
+With the LO running the trip spreads more than in the DC run, so the LO ripple on U and L that
+reaches the comparator's divided inputs is a likely further share. Neither change has been run through
+the lock, band or demodulation benches.
+
+### Failures met
+
+- A 0.5 um output mirror (24 um input, ten 24 um outputs) gave 7.9 mV of U - L sigma for the two
+  summers, but Vdc fell to 0.427 V, the gain to 1.77 and the output's -3 dB frequency to 143 MHz. The
+  mirror node's pole is the device's transit frequency divided by eleven, so no 0.5 um mirror with a
+  current gain of ten keeps the bandwidth. The mirror stays at 0.13 um, split into instances, and the
+  0.5 um rule is not met for M5 and M7.
+- Stepping all codes in one transient first jumped from code 63 to -63. The lead network of the
+  switch comparator saw the 0.24 V step, closed the upper switch for a moment and tied U to the
+  floating tune node at 0.23 V, which dragged U down by 70 mV for tens of ns. The codes are now read
+  in rising order, 15 codes apart at most.
+- After a code change U - L kept drifting by 0.4 mV for more than 20 ns, because the toggling cells'
+  drains coupled into the DAC's reference gate line (about 12 pF, with a time constant near 30 ns). Cascodes and the 0.94 pF on
+  their gate line removed the tail, and U - L now settles to 0.05 mV within 4 ns.
+- With the first cascodes, whose widths only roughly followed the bit current, the cells sat at
+  drain voltages from 0.37 to 0.42 V, and the step at the 31 to 32 carry was 1.50 mV against 1.29 to
+  1.34 mV at the other carries at tt. One cascode unit per cell made the drain voltages equal within
+  2 mV and the carry steps follow their neighbours.
+- The first-stage output settles about 0.7 ns behind U - L, so the first read of a transient holds
+  6 ns after the LO starts.
+- The data pin does not turn where the first stage does. Over the 40 samples it turns between 47
+  codes below and 62 codes above the chosen code, and in 5 samples it does not turn at any code read,
+  because the comparator's second stage and output inverter add an offset of their own (about 20 to
+  90 mV in U - L). A production search through the data pin alone therefore trims to a different
+  point, and for those 5 samples finds none.
+- The kit draws mismatch in netlist order, so adding a device changes every later draw. Samples of
+  two netlist versions cannot be compared one by one, only as spreads.
+
+Not run with the new summer and DAC: the lock, demodulation, vco_start and bias_start benches, and the
+trim bench at any corner but tt.
+
 ## Lock window bent by the tune network
 
 With the 5.9 pF lag-lead on the tune, the PD characteristic taken from a 20 MHz beat came out with
