@@ -107,3 +107,19 @@ def test_largest_step_in_both_orders():
         trim.largest_step(reads, [(0, 1), (31, 32)])
     with pytest.raises(trim.TrimError):
         trim.largest_step(reads, [])
+
+
+@pytest.mark.parametrize("trip_code, end", [(70.0, 63), (-75.0, -63)])
+def test_end_trip_extrapolates_past_the_end(trip_code, end):
+    reads = line_reads(trip_code, codes=(-63, -48, 0, 48, 63))
+    code, residual, trip = trim.end_trip(reads)
+    assert code == end
+    assert trip == pytest.approx(trip_code * 1.3e-3)
+    assert residual == pytest.approx((end - trip_code) * 1.3e-3)
+
+
+def test_end_trip_refuses_a_trip_inside_the_range():
+    with pytest.raises(trim.TrimError):
+        trim.end_trip(line_reads(10.0, codes=(-63, -48, 0, 48, 63)))
+    with pytest.raises(trim.TrimError):
+        trim.end_trip(line_reads(70.0, codes=(-63, 0, 63)))

@@ -140,13 +140,9 @@ def main():
         beyond = str(error)
 
     if beyond is not None:
-        # Take the trip from the end codes' slope, and the end code as the best trim
-        end = 63 if reads[63][1] < 0 else -63
-        inner = 48 if end > 0 else -48
-        (ul_end, stage_end), (ul_inner, stage_inner) = reads[end], reads[inner]
-        trip = ul_end - stage_end * (ul_end - ul_inner) / (stage_end - stage_inner)
-        code, residual = end, ul_end - trip
-        print(f"the trip lies beyond the balance range ({beyond}); trip extrapolated from codes {inner} and {end}")
+        # Extrapolate the trip beyond the end code
+        code, residual, trip = trim.end_trip(reads)
+        print(f"the trip lies beyond the balance range ({beyond}); trip extrapolated past code {code}")
 
     # Report where the data pin turns, for comparison with the first stage
     order = sorted(data)
@@ -154,9 +150,11 @@ def main():
     print(f"first-stage trip {1e3 * trip:.3f} mV of U - L, chosen code {code}; "
           f"the data pin turns to 1 between codes {', '.join(turns) or '(no turn among the codes read)'}")
 
+    # Take the steps beside the chosen code and at the magnitude carries
     pairs = [(low, low + 1) for low in (code - 1, code) if -63 <= low and low + 1 <= 63 and beyond is None]
     pairs += [(sign * low, sign * (low + 1)) for low in CARRIES for sign in (1, -1)]
     step = trim.largest_step(reads, [tuple(sorted(pair)) for pair in pairs])
+    # Print the figures; a sample beyond the range prints them for diagnosis and fails
     offset = {value: 1e3 * (reads[value][0] - trip) for value in (0, 63, -63)}
     print(f"offset_mv = {1e3 * residual:.3f}")
     print(f"untrimmed_mv = {offset[0]:.3f}")
@@ -164,6 +162,9 @@ def main():
     print(f"offset_bottom_mv = {offset[-63]:.3f}")
     print(f"step_mv = {1e3 * step:.3f}")
     print(f"simulations run: {bench.count}")
+    if beyond is not None:
+        print("trim bench failed: this sample's offset lies beyond the balance range", file=sys.stderr)
+        return 1
     return 0
 
 

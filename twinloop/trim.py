@@ -122,3 +122,25 @@ def largest_step(reads, pairs):
     if missing or not pairs:
         raise TrimError(f"steps need reads at codes {sorted(set(missing))}")
     return max(abs(reads[high][0] - reads[low][0]) for low, high in pairs)
+
+
+def end_trip(reads, inner=48, end=63):
+    """Trip extrapolated from the two reads at the end of the range where the first stage does not cross.
+
+    Returns the end code, its residual and the trip.
+    """
+    _checked(reads)
+    if reads.get(end, (0, -1))[1] < 0 and reads.get(-end, (0, -1))[1] < 0:
+        sign = 1
+    elif reads.get(end, (0, 1))[1] >= 0 and reads.get(-end, (0, 1))[1] >= 0:
+        sign = -1
+    else:
+        raise TrimError("the first stage crosses zero inside the range")
+    outer, near = sign * end, sign * inner
+    if outer not in reads or near not in reads:
+        raise TrimError(f"extrapolation needs reads at codes {near} and {outer}")
+    (ul_outer, stage_outer), (ul_near, stage_near) = reads[outer], reads[near]
+    if stage_outer == stage_near:
+        raise TrimError(f"the first stage does not change between codes {near} and {outer}")
+    trip = ul_outer - stage_outer * (ul_outer - ul_near) / (stage_outer - stage_near)
+    return outer, ul_outer - trip, trip
