@@ -166,8 +166,10 @@ the lock, band or demodulation benches.
 - The kit draws mismatch in netlist order, so adding a device changes every later draw. Samples of
   two netlist versions cannot be compared one by one, only as spreads.
 
-Not run with the new summer and DAC: the lock, demodulation, vco_start and bias_start benches, and the
-trim bench at any corner but tt.
+With the new summer and DAC the band bench at tt gives 2394.5 to 2520.3 MHz (2395.8 MHz at the low
+end before), and the lock bench at tt and +10 MHz acquires in 6.9 ns with no bit error and a kick of
+17.6 degrees. Not run with them: the lock and band benches at ss_cold and ff_hot, the demodulation,
+vco_start and bias_start benches, and the trim bench at any corner but tt.
 
 ## Lock window bent by the tune network
 
