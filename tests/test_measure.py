@@ -235,3 +235,66 @@ def test_characteristic_peak_needs_both_crossings():
     phase = np.linspace(0, 1.0, 100)
     with pytest.raises(MeasureError):
         measure.characteristic_peak(phase, 0.5 + 0.1 * phase, 0.4 + 0 * phase)
+
+
+def flip_response(flips, shapes, before=40.0, after=40.0, stop=None):
+    """Phase at each carrier crossing: before until the first flip, then after plus each flip's response."""
+    stop = stop if stop is not None else flips[-1] + 100e-9
+    times = np.arange(0, stop, 1 / 2.45e9)
+    phase = np.where(times < flips[0], before, after)
+    for flip, shape in zip(flips, shapes):
+        later = times >= flip
+        phase = phase + np.where(later, shape(np.where(later, times - flip, 0.0)), 0.0)
+    return times, np.mod(phase, 180.0)
+
+
+def damped(peak, zeta, natural_hz=100e6):
+    omega = 2 * np.pi * natural_hz
+    decay, ringing = zeta * omega, omega * np.sqrt(1 - zeta ** 2)
+    return lambda t: peak * np.exp(-decay * t) * np.sin(ringing * t)
+
+
+@pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
+@pytest.mark.parametrize("peak", [18.0, -25.0])
+def test_ring_ratio_of_a_damped_sinusoid(zeta, peak):
+    expected = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    times, phase = flip_response([200e-9], [damped(peak, zeta)], before=175.0, after=170.0)
+    assert measure.ring_ratio(times, phase, [200e-9]) == pytest.approx(expected, rel=0.03)
+
+
+def test_ring_ratio_picks_the_worse_flip_in_either_order():
+    light, heavy = 0.25, 0.6
+    for first, second in ((light, heavy), (heavy, light)):
+        times, phase = flip_response([200e-9, 300e-9], [damped(20.0, first), damped(-12.0, second)])
+        expected = np.exp(-np.pi * light / np.sqrt(1 - light ** 2))
+        assert measure.ring_ratio(times, phase, [200e-9, 300e-9]) == pytest.approx(expected, rel=0.03)
+
+
+def test_ring_ratio_without_an_opposite_extremum():
+    tau = 3e-9
+    times, phase = flip_response([100e-9], [lambda t: 15.0 * np.e * (t / tau) * np.exp(-t / tau)])
+    assert measure.ring_ratio(times, phase, [100e-9]) == 0.0
+
+
+def test_ring_ratio_judges_from_the_settled_value():
+    # the lock point moves by 4 degrees at the flip, which must not read as ringing
+    times, phase = flip_response([100e-9], [lambda t: 16.0 * np.exp(-t / 3e-9) + 4.0])
+    assert measure.ring_ratio(times, phase, [100e-9]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ring_ratio_of_missing_or_garbled_input_fails():
+    times, phase = flip_response([200e-9], [damped(18.0, 0.4)])
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(times, phase, [])
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(times, phase, [times[-1] - 20e-9])
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(times[:-1], phase, [200e-9])
+    broken = phase.copy()
+    broken[600] = np.nan
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(times, broken, [200e-9])
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(times, np.full(times.shape, 40.0), [200e-9])
+    with pytest.raises(MeasureError):
+        measure.ring_ratio(times[:0], phase[:0], [200e-9])

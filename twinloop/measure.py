@@ -119,6 +119,42 @@ def kick(times, phase, flips, before=5e-9, after=20e-9):
     return worst
 
 
+def ring_ratio(times, phase, flips, span=40e-9, settle=(60e-9, 90e-9), floor=1.0):
+    """Ringing of the phase error after each flip: the second extremum over the first, worst over the flips.
+
+    The phase error is the phase (degrees, modulo 180) less its settled value, the circular mean from
+    flip + settle[0] to flip + settle[1]. Within span after the flip, the first extremum e1 is the error
+    of largest magnitude, and the second is the largest excursion of opposite sign after it. The ratio is
+    that excursion over |e1|, or 0 where the error never crosses to the other side. For a damped
+    sinusoid it is exp(-pi zeta / sqrt(1 - zeta^2)), so 0.16 is a damping of 0.5. A flip whose first
+    extremum is below floor degrees, or with fewer than three samples in either window, fails.
+    """
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if times.ndim != 1 or times.shape != phase.shape or times.size < 2:
+        raise MeasureError("crossing times and phases must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phase))):
+        raise MeasureError("a crossing time or phase is not finite")
+    if span > settle[0] or settle[0] >= settle[1]:
+        raise MeasureError("the response span must end before the settled window, which must not be empty")
+    worst = None
+    for flip in flips:
+        late = (times >= flip + settle[0]) & (times < flip + settle[1])
+        inside = (times >= flip) & (times < flip + span)
+        if np.count_nonzero(late) < 3 or np.count_nonzero(inside) < 3:
+            raise MeasureError(f"too few crossings after the flip at {flip:g} s")
+        error = wrap(phase[inside] - circular_mean(phase[late]))
+        first = int(np.argmax(np.abs(error)))
+        if abs(error[first]) < floor:
+            raise MeasureError(f"the phase barely moves after the flip at {flip:g} s, so it has no ring to judge")
+        opposite = -np.sign(error[first]) * error[first + 1:]
+        ratio = max(0.0, float(opposite.max())) / abs(error[first]) if opposite.size else 0.0
+        worst = ratio if worst is None else max(worst, ratio)
+    if worst is None:
+        raise MeasureError("no flip to judge")
+    return worst
+
+
 def sample_bits(t, v, threshold, first_start, bit_period, count, points=(0.3, 0.45, 0.6, 0.75, 0.9)):
     """Logic level (0 or 1) of v at several points of each bit, as an array of count rows."""
     t, v = _check(t, v)
