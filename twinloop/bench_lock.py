@@ -9,6 +9,7 @@ from twinloop import blocks, measure, trim, waves
 from twinloop.spice import Bench, SimError
 
 STOP_S = 500e-9
+STEP_S = 4e-12
 FLIPS_S = [200e-9, 300e-9, 400e-9]
 # preamble bit (unmodulated carrier) then bits 0, 1, 0
 SENT = [1, 0, 1, 0]
@@ -42,7 +43,7 @@ def lock_run(bench, code, tune, amplitude):
         + f"* start the tank near its steady swing\nikick tp tn pulse(0 {2e-3 * amplitude / 0.3:.4g} 0 20p 20p 200p 1)\n"
         + f".ic v(tune)={tune:.5f}\n"
         + blocks.OPTIONS
-        + f".tran 2p {STOP_S:g} 0 4p\n.save v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n"
+        + f".tran 2p {STOP_S:g} 0 {STEP_S:g}\n.save v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n"
         ".control\nrun\n" + blocks.SAVE + "wrdata lock.txt v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n.endc\n")
     bench.run("lock", body)
     return waves.read(bench.folder / "lock.txt", ["time", "v(tp)", "v(tn)", "v(data)"])
@@ -82,6 +83,7 @@ def main():
     print(f"data samples: {samples.tolist()}")
     print(f"bit_errors = {measure.bit_errors(samples, SENT)}")
     print(f"kick_deg = {measure.kick(rising, phase, FLIPS_S):.2f}")
+    print(f"ring_ratio = {measure.ring_ratio(rising, phase, FLIPS_S):.3f}")
     print(f"simulations run: {bench.count}")
     return 0
 
