@@ -188,23 +188,31 @@ T {NOR into the switch gate, opens in one stage} 440 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=Msu w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 0 {name=l111 lab=u}
 C {lab_pin.sym} 780 1500 0 0 {name=l112 lab=gu}
-C {lab_pin.sym} 820 1530 0 0 {name=l113 lab=tune}
+C {lab_pin.sym} 820 1530 0 0 {name=l113 lab=sw}
 C {lab_pin.sym} 820 1500 0 0 {name=l114 lab=vss}
-T {loop switch, 212 ohm at tune 0.3 V at ss} 840 1540 0 0 0.2 0.2 {}
+T {loop switch, 212 ohm at 0.3 V at ss, small against the 4 kohm behind it} 840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Msl w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l115 lab=l}
 C {lab_pin.sym} 1180 1500 0 0 {name=l116 lab=gl}
-C {lab_pin.sym} 1220 1530 0 0 {name=l117 lab=tune}
+C {lab_pin.sym} 1220 1530 0 0 {name=l117 lab=sw}
 C {lab_pin.sym} 1220 1500 0 0 {name=l118 lab=vss}
-T {loop switch, 212 ohm at tune 0.3 V at ss} 1240 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=Rll w=2u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1470 0 0 {name=l119 lab=tune}
-C {lab_pin.sym} 1600 1530 0 0 {name=l120 lab=mid}
-T {lag-lead resistor, 300 ohm} 1640 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=Cll model=cap_cmim w=63u l=63u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l121 lab=mid}
-C {lab_pin.sym} 2000 1530 0 0 {name=l122 lab=vss}
-T {lag-lead capacitor, 5.9 pF} 2040 1540 0 0 0.2 0.2 {}
+T {loop switch, 212 ohm at 0.3 V at ss, small against the 4 kohm behind it} 1240 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=Rser w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l183 lab=sw}
+C {lab_pin.sym} 1600 1530 0 0 {name=l184 lab=tune}
+T {series 2 kohm, so the lag-lead draws little from U and L and a static read settles} 1640 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=Cff model=cap_cmim w=23.1u l=23.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l185 lab=sw}
+C {lab_pin.sym} 2000 1530 0 0 {name=l186 lab=tune}
+T {0.8 pF across Rser, twice Rll times the varactor load over Rser, a lead that keeps the tune pole fast} 2040 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=Rll w=2u l=3.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1620 0 0 {name=l119 lab=tune}
+C {lab_pin.sym} 0 1680 0 0 {name=l120 lab=mid}
+T {lag-lead resistor, 500 ohm, high-frequency gain 0.17 puts the crossover below the PD and summer poles} 40 1690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1650 0 0 {name=Cll model=cap_cmim w=96.6u l=96.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1620 0 0 {name=l121 lab=mid}
+C {lab_pin.sym} 400 1680 0 0 {name=l122 lab=vss}
+T {lag-lead capacitor, 14 pF, zero near 23 MHz} 440 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rd1u w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l123 lab=u}
 C {lab_pin.sym} 0 1830 0 0 {name=l124 lab=pd}
