@@ -190,13 +190,13 @@ C {lab_pin.sym} 820 1470 0 0 {name=l111 lab=u}
 C {lab_pin.sym} 780 1500 0 0 {name=l112 lab=gu}
 C {lab_pin.sym} 820 1530 0 0 {name=l113 lab=sw}
 C {lab_pin.sym} 820 1500 0 0 {name=l114 lab=vss}
-T {loop switch, 212 ohm at 0.3 V at ss, small against the 4 kohm behind it} 840 1540 0 0 0.2 0.2 {}
+T {loop switch, 212 ohm at 0.3 V at ss, small against the 2 kohm behind it} 840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=Msl w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l115 lab=l}
 C {lab_pin.sym} 1180 1500 0 0 {name=l116 lab=gl}
 C {lab_pin.sym} 1220 1530 0 0 {name=l117 lab=sw}
 C {lab_pin.sym} 1220 1500 0 0 {name=l118 lab=vss}
-T {loop switch, 212 ohm at 0.3 V at ss, small against the 4 kohm behind it} 1240 1540 0 0 0.2 0.2 {}
+T {loop switch, 212 ohm at 0.3 V at ss, small against the 2 kohm behind it} 1240 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=Rser w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1470 0 0 {name=l183 lab=sw}
 C {lab_pin.sym} 1600 1530 0 0 {name=l184 lab=tune}
