@@ -100,13 +100,14 @@ supply, with the trimmed band code and the VCO started 10 MHz above that carrier
 | ss_cold | 2437.1 MHz, band 15 | \|c\| near 0.70 | 34.13 | 0 | 18.45 | 0.072 | bench copy, carrier moved, 4 ps |
 | ss_cold | 2509.8 MHz, band 15 | \|c\| near 0.34 | no lock | 4 | | | bench copy, carrier moved, 8 ps |
 | ff_hot | 2402.5 MHz, band 25 | \|c\| near 0.66 | 19.74 | 0 | 8.70 | 0.086 | bench copy, carrier moved, 4 ps |
-FF_LOWC
+| ff_hot | 2511.3 MHz, band 25 | \|c\| near 0.34 | 9.69 | 0 | 2.94 | 0.068 | bench copy, carrier moved, 4 ps |
+| tt, -10 MHz | 2450 MHz, band 19 | trimmed | 6.52 | 0 | 10.01 | 0.055 | `signoff sim signoff/demod.toml lock --corner tt --at foff_mhz=-10` |
 | tt, old network | 2450 MHz, band 19 | trimmed | 25.7 | 0 | 17.71 | 0.423 | `signoff sim`, before these changes |
 
 The ring ratio is met at every point that locks, with the largest value (0.086) at the ff_hot
-high-|c| edge. The kick is within 15 deg at tt and ff_hot and at the ff_hot edge, and misses it at
+high-|c| edge. The kick is within 15 deg at tt, at ff_hot and at both ff_hot edges, and misses it at
 ss_cold (15.3 deg trimmed, 18.5 deg at the high-|c| edge), where the hold lasts about 3 ns. The
-lock rows were run at +10 MHz only, except TTM10.
+-10 MHz start was run at tt only, and ss_cold and ff_hot were run at +10 MHz only.
 
 ### Step limit of the lock bench
 
