@@ -99,10 +99,10 @@ C {lab_pin.sym} 1220 570 0 1 {name=l59 lab=nbal}
 C {lab_pin.sym} 1180 600 0 0 {name=l60 lab=enb}
 C {lab_pin.sym} 1220 630 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1220 600 0 1 {name=l62 lab=vss}
-T {20 uA copy of the core} 1640 510 0 0 0.2 0.2 {}
+T {20 uA copy of the vgs/R line, A holds over temperature} 1640 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M16 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 630 0 1 {name=l63 lab=npd}
-C {lab_pin.sym} 1580 600 0 0 {name=l64 lab=pb}
+C {lab_pin.sym} 1580 600 0 0 {name=l64 lab=pvco}
 C {lab_pin.sym} 1620 570 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1620 600 0 1 {name=l66 lab=vdd}
 T {NMOS unit diode} 2040 510 0 0 0.2 0.2 {}
@@ -117,10 +117,10 @@ C {lab_pin.sym} 20 870 0 1 {name=l71 lab=npd}
 C {lab_pin.sym} -20 900 0 0 {name=l72 lab=enb}
 C {lab_pin.sym} 20 930 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 20 900 0 1 {name=l74 lab=vss}
-T {20 uA copy of the core} 440 810 0 0 0.2 0.2 {}
+T {20 uA copy of the vgs/R line, Vdc holds over temperature} 440 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=M19 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 1 {name=l75 lab=nsum}
-C {lab_pin.sym} 380 900 0 0 {name=l76 lab=pb}
+C {lab_pin.sym} 380 900 0 0 {name=l76 lab=pvco}
 C {lab_pin.sym} 420 870 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 420 900 0 1 {name=l78 lab=vdd}
 T {NMOS unit diode} 840 810 0 0 0.2 0.2 {}
@@ -171,14 +171,14 @@ C {lab_pin.sym} 1220 1170 0 1 {name=l107 lab=ndac}
 C {lab_pin.sym} 1180 1200 0 0 {name=l108 lab=enb}
 C {lab_pin.sym} 1220 1230 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 1220 1200 0 1 {name=l110 lab=vss}
-T {20 uA copy of M1} 1640 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M28 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower, weak inversion leaves headroom at 1.08 V} 1640 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=M28 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1170 0 1 {name=l111 lab=pvco}
-C {lab_pin.sym} 1580 1200 0 0 {name=l112 lab=ng}
-C {lab_pin.sym} 1620 1230 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 1580 1200 0 0 {name=l112 lab=vy}
+C {lab_pin.sym} 1620 1230 0 1 {name=l113 lab=xs}
 C {lab_pin.sym} 1620 1200 0 1 {name=l114 lab=vss}
-T {PMOS unit diode} 2040 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=M29 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS unit diode of the vgs/R line} 2040 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=M29 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1230 0 1 {name=l115 lab=pvco}
 C {lab_pin.sym} 1980 1200 0 0 {name=l116 lab=pvco}
 C {lab_pin.sym} 2020 1170 0 1 {name=l117 lab=vdd}
@@ -233,6 +233,33 @@ C {lab_pin.sym} 820 1770 0 1 {name=l147 lab=vlo}
 C {lab_pin.sym} 780 1800 0 0 {name=l148 lab=enb}
 C {lab_pin.sym} 820 1830 0 1 {name=l149 lab=vss}
 C {lab_pin.sym} 820 1800 0 1 {name=l150 lab=vss}
+T {vgs/R reference} -400 1900 0 0 0.4 0.4 {}
+T {20 uA copy of the core into M38} 1240 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=M37 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 1 {name=l151 lab=vdd}
+C {lab_pin.sym} 1180 1800 0 0 {name=l152 lab=pb}
+C {lab_pin.sym} 1220 1830 0 1 {name=l153 lab=vy}
+C {lab_pin.sym} 1220 1800 0 1 {name=l154 lab=vdd}
+T {sets xs to one vgs, W/L of 2.7 for a slight rise with temperature} 1640 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M38 l=1.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 1 {name=l155 lab=vy}
+C {lab_pin.sym} 1580 1800 0 0 {name=l156 lab=xs}
+C {lab_pin.sym} 1620 1830 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 1620 1800 0 1 {name=l158 lab=vss}
+T {22 kohm, 20 uA at tt} 2040 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=R4 w=1u l=84u model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1770 0 0 {name=l159 lab=xs}
+C {lab_pin.sym} 2000 1830 0 0 {name=l160 lab=vss}
+T {dominant pole of the follower loop} 40 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=C1 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l161 lab=vy}
+C {lab_pin.sym} 0 2130 0 0 {name=l162 lab=vss}
+T {holds the follower off when disabled} 440 2010 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l163 lab=vy}
+C {lab_pin.sym} 380 2100 0 0 {name=l164 lab=enb}
+C {lab_pin.sym} 420 2130 0 1 {name=l165 lab=vss}
+C {lab_pin.sym} 420 2100 0 1 {name=l166 lab=vss}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {opin.sym} -400 30 0 0 {name=p2 lab=nbal}
 C {opin.sym} -400 60 0 0 {name=p3 lab=npd}

@@ -89,11 +89,11 @@ C {lab_pin.sym} 20 1170 0 1 {name=l47 lab=sb}
 C {lab_pin.sym} -20 1200 0 0 {name=l48 lab=npd}
 C {lab_pin.sym} 20 1230 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R6 w=1u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, keeps ifp above 0.7 V at 1.08 V} 440 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R6 w=1u l=3.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {load, A near 0.55 V with ifp above 0.7 V at 1.08 V} 440 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1170 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 400 1230 0 1 {name=l52 lab=ifp}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R7 w=1u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R7 w=1u l=3.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {load, matches R6} 840 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1170 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 800 1230 0 1 {name=l54 lab=ifn}

@@ -16,24 +16,24 @@ C {ipin.sym} -600 240 0 0 {name=p9 lab=band4}
 C {ipin.sym} -600 270 0 0 {name=p10 lab=pvco}
 C {iopin.sym} -600 300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 330 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=4u l=0.5u ng=1 m=56 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=51 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pvco}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 56 units of 20 uA: sets the tank swing} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 51 units of the vgs/R line: 0.30 V a side} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tn}
 C {lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {pair, ct near 0.59 V at 0.56 mA each} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 w=12u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pair, wide so it switches fully at ss and 85 C} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=tn}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=tp}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
-T {pair, ct near 0.59 V at 0.56 mA each} 640 40 0 0 0.2 0.2 {}
+T {pair, matches M2} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l13 lab=tp}
 C {lab_pin.sym} 0 330 0 0 {name=l14 lab=gp}
@@ -62,14 +62,6 @@ C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R2 model=rppd w=0.5u l=60u m=1 b=0 body
 C {lab_pin.sym} 300 570 0 0 {name=l27 lab=gn}
 C {lab_pin.sym} 300 630 0 0 {name=l28 lab=gbias}
 T {gate feed, 31 kohm} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R3 model=rppd w=0.5u l=50u m=1 b=0 body=vss spiceprefix=X}
-C {lab_pin.sym} 600 570 0 0 {name=l29 lab=ct}
-C {lab_pin.sym} 600 630 0 0 {name=l30 lab=gbias}
-T {gbias = 0.75 ct puts the C-V step at tune 0.18 V} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R4 model=rppd w=0.5u l=150u m=1 b=0 body=vss spiceprefix=X}
-C {lab_pin.sym} 900 570 0 0 {name=l31 lab=gbias}
-C {lab_pin.sym} 900 630 0 0 {name=l32 lab=vss}
-T {divider, 6 uA from ct} 940 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=19.2u l=19.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l34 lab=vss}
@@ -216,3 +208,23 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l118 lab=band4}
 C {lab_pin.sym} 1220 2430 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=l120 lab=vss}
 T {DC path only} 1240 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M25 w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 0 {name=l344 lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l345 lab=pvco}
+C {lab_pin.sym} 1220 630 0 0 {name=l346 lab=gbias}
+C {lab_pin.sym} 1220 600 0 0 {name=l347 lab=vdd}
+T {20 uA copy of the vgs/R line into M26} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M26 w=4u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l368 lab=gbias}
+C {lab_pin.sym} 1480 600 0 0 {name=l369 lab=gbias}
+C {lab_pin.sym} 1520 630 0 0 {name=l370 lab=gs}
+C {lab_pin.sym} 1520 600 0 0 {name=l371 lab=vss}
+T {varactor gate bias: one vgs tracks the varactor's vth} 1540 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 0 {name=l392 lab=gbias}
+C {lab_pin.sym} 1800 630 0 0 {name=l393 lab=vss}
+T {holds gbias against the 2f ripple} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=R5 model=rppd w=1u l=15u m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 0 {name=l300 lab=gs}
+C {lab_pin.sym} 2100 630 0 0 {name=l301 lab=vss}
+T {4 kohm lifts gbias by a fixed 80 mV onto the steep part of C-V} 2140 640 0 0 0.2 0.2 {}
