@@ -224,7 +224,11 @@ C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 1800 570 0 0 {name=l392 lab=gbias}
 C {lab_pin.sym} 1800 630 0 0 {name=l393 lab=vss}
 T {holds gbias against the 2f ripple} 1840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=R5 model=rppd w=1u l=15u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=R5 model=rppd w=1u l=5u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l300 lab=gs}
-C {lab_pin.sym} 2100 630 0 0 {name=l301 lab=vss}
-T {4 kohm lifts gbias by a fixed 80 mV onto the steep part of C-V} 2140 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 630 0 0 {name=l301 lab=gr}
+T {with R7, lifts gbias by 80 mV onto the steep part of C-V} 2140 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2400 600 0 0 {name=R7 model=rsil w=0.5u l=190u m=1 b=0 body=vss spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=l302 lab=gr}
+C {lab_pin.sym} 2400 630 0 0 {name=l303 lab=vss}
+T {rsil, +3100 ppm/K raises gbias at 85 C with the window's tune} 2440 640 0 0 0.2 0.2 {}
