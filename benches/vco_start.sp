@@ -28,7 +28,7 @@ Xwtn tn 0 cparasitic C=25f
 Inoise tp tn dc 0 trrandom(2 10p 0 1.63u 0)
 
 .option method=gear reltol=1e-4
-.save v(tp) v(tn) v(ct) v(tune) v(pvco) v(vdd) v(xvco.gbias) v(xvco.gs) v(xvco.gn) v(xvco.gp) v(xvco.xn0) v(xvco.xn1) v(xvco.xn2) v(xvco.xn3) v(xvco.xn4) v(xvco.xp0) v(xvco.xp1) v(xvco.xp2) v(xvco.xp3) v(xvco.xp4)
+.save v(tp) v(tn) v(ct) v(tune) v(pvco) v(vdd) v(xvco.gbias) v(xvco.gs) v(xvco.gr) v(xvco.gn) v(xvco.gp) v(xvco.xn0) v(xvco.xn1) v(xvco.xn2) v(xvco.xn3) v(xvco.xn4) v(xvco.xp0) v(xvco.xp1) v(xvco.xp2) v(xvco.xp3) v(xvco.xp4)
 .tran 4p 300n
 
 .control
@@ -37,6 +37,6 @@ run
 * Write the tank and every VCO net for the start-up and stress measurement
 set wr_singlescale
 set wr_vecnames
-wrdata vco_start.txt v(tp) v(tn) v(ct) v(tune) v(pvco) v(vdd) v(xvco.gbias) v(xvco.gs) v(xvco.gn) v(xvco.gp) v(xvco.xn0) v(xvco.xn1) v(xvco.xn2) v(xvco.xn3) v(xvco.xn4) v(xvco.xp0) v(xvco.xp1) v(xvco.xp2) v(xvco.xp3) v(xvco.xp4)
+wrdata vco_start.txt v(tp) v(tn) v(ct) v(tune) v(pvco) v(vdd) v(xvco.gbias) v(xvco.gs) v(xvco.gr) v(xvco.gn) v(xvco.gp) v(xvco.xn0) v(xvco.xn1) v(xvco.xn2) v(xvco.xn3) v(xvco.xn4) v(xvco.xp0) v(xvco.xp1) v(xvco.xp2) v(xvco.xp3) v(xvco.xp4)
 .endc
 .end
