@@ -164,3 +164,15 @@ now saves gs and gr as well, and the check fails in this way whenever a VCO net 
 The VCO now reaches 10 % of its final swing 238 ns after the start of power-up at ss_cold and 85 C
 (190.5 ns before), against the 250 ns row. The tail is about 8 % smaller at tt, and the vgs/R line
 settles through the 0.5 pF on the follower's gate. This is met, with little margin.
+
+## Window at 1.08 V on the crossings
+
+The band bench's static window was run at two crossings with the code trimmed at 25 C and 1.20 V
+(tt: code 16, ff with best-case passives: code 21), from a private header with the crossing's supply.
+At tt and 1.08 V the window covers 2403.3 to 2506.1 MHz (A 0.389 V and 0.383 V, Vdc 0.404 V and
+0.423 V at -20 and 85 C), so the low end misses 2400 MHz there. A falls at 1.08 V for the reason
+given in the note on the summer: the IF swing at the characteristic's peak falls by 13 % from 1.20 to
+1.08 V, and the vgs/R line by about 2 to 5 %. A private copy of the summer with its output mirrors
+0.5 um long did not change the fall of Vdc (0.90 of its 1.20 V value either way, ss and 25 C), so the
+supply rejection of the bias line and the balun is the next step. The crossings tt at 1.32 V, ss with
+best-case passives and ff with worst-case passives have not been run.
