@@ -174,5 +174,7 @@ At tt and 1.08 V the window covers 2403.3 to 2506.1 MHz (A 0.389 V and 0.383 V, 
 given in the note on the summer: the IF swing at the characteristic's peak falls by 13 % from 1.20 to
 1.08 V, and the vgs/R line by about 2 to 5 %. A private copy of the summer with its output mirrors
 0.5 um long did not change the fall of Vdc (0.90 of its 1.20 V value either way, ss and 25 C), so the
-supply rejection of the bias line and the balun is the next step. The crossings tt at 1.32 V, ss with
+supply rejection of the bias line and the balun is the next step. At ff with best-case passives and
+1.08 V the window covers only 2430.1 to 2525.6 MHz: at 85 C A is 0.368 V and the window sits at 0.198
+to 0.345 V of tune, on the flat part of C-V (2447.2 to 2512.3 MHz before). The crossings tt at 1.32 V, ss with
 best-case passives and ff with worst-case passives have not been run.
