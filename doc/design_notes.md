@@ -178,5 +178,6 @@ supply rejection of the bias line and the balun is the next step. At ff with bes
 1.08 V the window covers only 2430.1 to 2525.6 MHz: at 85 C A is 0.368 V and the window sits at 0.198
 to 0.345 V of tune, on the flat part of C-V (2447.2 to 2512.3 MHz before). At tt and 1.32 V the window covers
 2356.7 to 2523.1 MHz (A 0.524 V and 0.571 V). At ss with best-case passives and 1.08 V (code 22) the
-window at -20 C covers only 2410.6 to 2524.5 MHz (A 0.379 V, Vdc 0.379 V). The crossing ff with
+window covers only 2452.4 to 2524.5 MHz (A 0.379 V and 0.304 V, Vdc 0.379 V and 0.411 V at -20
+and 85 C), so this crossing misses the band by far (2444.7 to 2500.3 MHz before). The crossing ff with
 worst-case passives has not been run.
