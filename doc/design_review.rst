@@ -129,3 +129,130 @@ Second review
      - Phase judged to 500 ns with 10 ns after each data edge left out. Each bit is sampled at five
        points and any wrong sample counts.
      - Fixed. Unit tests with a drifting VCO and with a glitch inside a bit.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as at a design review after it ran at all three corners: its
+netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - CR1
+     - The tank swings 0.19 V a side at ss_cold and -20 C and 0.50 V at ff_hot and 85 C, so A
+       falls to 0.29 V at ss_cold and -20 C and the window narrows to 0.107 to 0.221 V of tune.
+     - Blocks band_low
+     - The VCO tail and the PD and summer tails copy a reference of one NMOS gate-source voltage
+       across rppd instead of the constant-gm current, and the cross-coupled pair is wider.
+     - ``vco_start`` prints ``swing_v``: 0.270 to 0.355 V over the corners and both temperatures,
+       so ff_hot at -20 C is 5 mV over the 0.35 V budget (``tank_swing`` in the pending list).
+   * - CR2
+     - The window moves by about 0.1 V of tune from -20 to 85 C because Vdc follows the
+       constant-gm current into rppd, and at 85 C it reaches the varactor's flat top.
+     - Blocks band_low
+     - Vdc from the same gate-source reference; the varactor gate bias from a diode on that
+       reference with an rsil share that rises about 0.25 mV/K, on the steep part of the C-V step.
+     - ``band_low`` and ``band_high``, STATUS_BAND
+   * - CR3
+     - Untrimmed offset sigma of 39 mV and 7 of 40 samples beyond the balance range, mostly from
+       the summers' 0.13 um output mirrors.
+     - Blocks the trim rows
+     - Summer mirrors and tails as separate instances so that their draws average, and a cascoded
+       balance DAC of larger cells with a 1.31 mV step. The output mirrors stay 0.13 um long,
+       because a 0.5 um mirror drops the summer's pole from 380 to 143 MHz.
+     - Trim rows over 40 samples, STATUS_TRIM. The 0.5 um rule (``summer_mirror``) and the
+       20 mV sigma budget (``offset_sigma``) are in the pending list.
+   * - CR4
+     - The trimmed offset was half the local step by construction and measured nothing.
+     - Makes offset_trimmed meaningless
+     - The trip is found at the data comparator's first stage, interpolated between the two codes
+       that bracket it, and the code whose residual is nearer zero is chosen.
+     - ``offset_trimmed``; unit test with a residual of 0.2 mV, not half a step.
+   * - CR5
+     - The balance search held the tank at 0.6 V DC, so the LO's self-mixing was not trimmed.
+     - Makes the trim rows optimistic
+     - The LO comes from sources at the tank's DC level and swing, read from the loaded VCO of the
+       same sample at band code 16.
+     - Trim rows over 40 samples.
+   * - CR6
+     - The band search forced the tune and counted the tank, which no pin allows.
+     - Blocks production trim
+     - ``make trim-search`` runs the production procedure through ``en``, ``band``, ``bal``,
+       ``rf_in`` and ``data``: balance, band with that balance, balance again. A band read dwells
+       100 ns, beats or turns at a commanded flip, and lock-range edges are found by halving a
+       bracket of carriers.
+     - STATUS_SEARCH
+   * - CR7
+     - The phase error rang after each flip with a second extremum of 32 to 40 % of the first, a
+       damping near 0.3.
+     - Blocks loop_stability
+     - The switches drive the tune through 2 kohm with a 0.8 pF lead, into a lag-lead of 500 ohm
+       and 14 pF, which brings the crossover to about 80 MHz, clear of the path's 0.5 ns delay.
+     - Project row ``ring_ratio`` (at most 0.16): STATUS_RING
+   * - CR8
+     - The leaf schematics are devices on a grid tied by net labels only.
+     - Review and reuse
+     - Not done yet. The wired redraw comes with the datasheet.
+     - Open.
+   * - CR9
+     - CI used about 193 CPU-minutes before the extracted core, the crossings, the model and the
+       faults were added.
+     - Breaks landing on a smaller machine
+     - The production band search runs outside CI. The lock bench stays at 4 ps, because an 8 ps
+       step moved the acquisition time at tt by 28 % (14.24 against 10.26 ns).
+     - CPU time of each bench in the README, STATUS_CPU
+   * - CR10
+     - At the crossings the window misses the band: ff at 1.08 V, ss with best-case passives, ff
+       with worst-case passives.
+     - Blocks the band over the supply range and the passives
+     - The references of CR1 and CR2 hold A and Vdc against temperature, but not yet against the
+       supply and the passives' spread.
+     - STATUS_CROSSED
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR11
+     - The CPU table summed past 200 CPU-minutes, and a production band search needs about 1.5 us
+       of whole-macro transient a corner.
+     - Breaks CI time
+     - The production search runs as ``make trim-search`` with recorded results. CI takes the band
+       code from the reference search.
+     - README CPU table and the recorded search results.
+   * - DR12
+     - A band code picked at balance code 0 is moved by the later balance trim by the whole
+       untrimmed offset.
+     - Makes band rows optimistic on real parts
+     - Balance first at band code 16, then band with that balance code, then balance again.
+     - ``make trim-search``; unit test of the procedure on a known macro.
+   * - DR13
+     - A read that calls the loop locked when ``data`` is still for 20 ns is fooled near the
+       lock-range edge, and an absent carrier also reads as locked.
+     - Centring error that does not repeat
+     - The read dwells 100 ns and needs a data edge at a commanded carrier flip; the scan goes on
+       until a read locks; the offset between the lock range's middle and the window's centre is
+       fitted from a transistor run.
+     - Unit tests of the read on a 50 ns slow beat, a beat with one edge in the dwell, an absent
+       carrier and a locked loop.
+   * - DR14
+     - The crossings that threaten the window and the PD headroom ran only the start-up and S11
+       benches.
+     - Crossed corners pass while the window fails
+     - The band bench's window and a levels deck run at the crossings too.
+     - ``signoff/crossed.toml``, STATUS_CROSSED

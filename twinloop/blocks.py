@@ -112,7 +112,7 @@ def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hol
     The LO comes from sources at the tank's measured DC level and swing. A first run turns the LO phase
     once against the carrier and finds where U - L peaks from its zero crossings, which the tune
     node's load does not bend. A second run holds the LO at four static phases where c = 0.7, 0.3,
-    -0.3 and -0.7 and reads the open branch, max(U, L), at each; the tune is its mirror about Vdc.
+    -0.3 and -0.7, long enough for the lag-lead on the tune to settle, and reads min(U, L) at each.
     """
     settle, span = 10e-9, 1.05 / beat
     name = f"pd_{tag}"
@@ -141,12 +141,10 @@ def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hol
     bench.run(static, _pd_deck(held, len(levels) * hold, static), temp, vdd)
     wave = waves.read(bench.folder / f"{static}.txt", ["time", "v(xcore.u)", "v(xcore.l)"])
     t = wave["time"]
-    # Read the open branch and mirror it about Vdc, because the selected branch still charges the
-    # lag-lead's large capacitor through the series resistor at the end of each hold.
     tune = []
     for index in range(len(levels)):
         last = (t > (index + 1) * hold - 10e-9) & (t <= (index + 1) * hold)
-        tune.append(2 * offset - max(np.mean(wave["v(xcore.u)"][last]), np.mean(wave["v(xcore.l)"][last])))
+        tune.append(min(np.mean(wave["v(xcore.u)"][last]), np.mean(wave["v(xcore.l)"][last])))
     top, bottom = (tune[0] + tune[3]) / 2, (tune[1] + tune[2]) / 2
     if not top < bottom:
         raise measure.MeasureError(f"the tune at |c| = 0.7 ({top:.3f} V) is not below that at 0.3 ({bottom:.3f} V)")

@@ -399,3 +399,12 @@ to 0.345 V of tune, on the flat part of C-V (2447.2 to 2512.3 MHz before). At tt
 window covers only 2452.4 to 2524.5 MHz (A 0.379 V and 0.304 V, Vdc 0.379 V and 0.411 V at -20
 and 85 C), so this crossing misses the band by far (2444.7 to 2500.3 MHz before). The crossing ff with
 worst-case passives has not been run.
+
+## Window read from the open branch
+
+To avoid the lag-lead's slow charge, the static window read was tried on the open branch, max(U, L),
+mirrored about Vdc. At ss_cold and -20 C this gave A = 0.206 V and a band of only 2414.3 to
+2455.3 MHz, because the open branch rises to 0.63 V, where the summer's output mirror leaves
+saturation at 1.08 V and compresses. Only the selected branch has to be linear, so the read is back on
+min(U, L) with a 30 ns hold. That read still carries the lag-lead's charge, which puts each window
+edge about 7 mV inside its settled value at tt, so the band rows read slightly pessimistic.
