@@ -111,8 +111,8 @@ def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hol
 
     The LO comes from sources at the tank's measured DC level and swing. A first run turns the LO phase
     once against the carrier and finds where U - L peaks from its zero crossings, which the tune
-    node's load does not bend. A second run holds the LO at four static phases where c = 0.7, 0.3,
-    -0.3 and -0.7, long enough for the lag-lead on the tune to settle, and reads min(U, L) at each.
+    node's load does not bend. A second run holds the LO at static phases where c = 0.7, -0.7, 0.3
+    and -0.3, each after a step at the same |c| that charges the tune network, and reads min(U, L).
     """
     settle, span = 10e-9, 1.05 / beat
     name = f"pd_{tag}"
@@ -130,8 +130,10 @@ def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hol
     zeros = np.abs(np.cos(phase - peak)) < 0.02
     offset = float(np.mean((upper[keep] + lower[keep])[zeros] / 2))
 
+    # Hold each |c| for three steps and read the last two, because the selected branch charges the
+    # lag-lead's large capacitor through the series resistor for tens of nanoseconds after a jump.
     static = f"{name}_static"
-    levels = [0.70, 0.30, -0.30, -0.70]
+    levels = [0.70, 0.70, -0.70, 0.30, 0.30, -0.30]
     angles = [peak + np.arccos(level) for level in levels]
     steps = " ".join(f"{index * hold + (0.1e-9 if index else 0):.6g} {angle:.6f} {(index + 1) * hold:.6g} {angle:.6f}"
                      for index, angle in enumerate(angles))
@@ -145,7 +147,7 @@ def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hol
     for index in range(len(levels)):
         last = (t > (index + 1) * hold - 10e-9) & (t <= (index + 1) * hold)
         tune.append(min(np.mean(wave["v(xcore.u)"][last]), np.mean(wave["v(xcore.l)"][last])))
-    top, bottom = (tune[0] + tune[3]) / 2, (tune[1] + tune[2]) / 2
+    top, bottom = (tune[1] + tune[2]) / 2, (tune[4] + tune[5]) / 2
     if not top < bottom:
         raise measure.MeasureError(f"the tune at |c| = 0.7 ({top:.3f} V) is not below that at 0.3 ({bottom:.3f} V)")
     return top, bottom, (bottom - top) / 0.4, offset

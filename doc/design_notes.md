@@ -408,3 +408,22 @@ mirrored about Vdc. At ss_cold and -20 C this gave A = 0.206 V and a band of onl
 saturation at 1.08 V and compresses. Only the selected branch has to be linear, so the read is back on
 min(U, L) with a 30 ns hold. That read still carries the lag-lead's charge, which puts each window
 edge about 7 mV inside its settled value at tt, so the band rows read slightly pessimistic.
+
+## Data pin away from the first-stage trip
+
+The trim bench finds the trimmed residual at the data comparator's first stage, but that stage has
+diode loads and a gain near one, so the second stage's offset is not divided down. Over the 40
+samples at tt the data pin turns between 47 codes below and 62 codes above the code chosen at the
+first stage, and in 5 samples at none of the codes read. A production trim through the data pin alone
+therefore trims to a different point than the trim rows judge.
+
+A redesign of the data path was tried: a divider of four 11.7 kohm resistors with no capacitors, a
+first stage of 16u/1u separate instances on 20 kohm loads (gain 5.2), a second resistor-loaded stage
+(gain 4.1) and a mirror-loaded decision stage, 0.22 mA in all. On the comparator alone it cut the
+trip's sigma from about 21 to 5.9 mV over 40 samples, with the data pin within 1.2 mV of the preamp's
+trip. In the trim bench over 40 samples, the pin turned within -1 to +2 codes of the chosen code in
+the 24 samples where it was read, but 10 samples failed the pin read and 6 found no trip, because the
+preamp settles in about 4 ns, longer than the bench's 4 ns holds, and both U and L step at the sign
+change and the 15/16 carry. Its decision also takes 3.1 to 3.6 ns at ss_cold. The redesign is not in
+the macro yet. The next step is a faster preamp or longer holds at the carries within the trim
+bench's CPU budget.
