@@ -26,9 +26,10 @@ First review
        about 1.6 ns, break before make, and a lag-lead on the tune. RF port short of hard limiting.
        Benches use 1 ns bi-phase flips.
      - ``lock`` prints ``kick_deg`` after each of its three flips. ``lock_bits`` and ``demod_tt``.
-       The kick is 17.7 degrees at tt, 26.8 at ss_cold and 11.4 at ff_hot, so the budget of 15
-       degrees is still open (``flip_kick`` in the pending list). No bit error at any corner. The sweep of kick
-       against flip time waits for the loop model.
+       With the damped tune network the kick is 5.2 degrees at tt, 14.3 at ss_cold and 7.1 at
+       ff_hot (VCO started 10 MHz above), but 18.5 at the ss_cold high-|c| edge, so the budget of
+       15 degrees is still open (``flip_kick``). The sweep of kick against flip time waits for the
+       loop model.
    * - DR2
      - An acquisition time that restarts at every data edge reads the last edge, and 25 % of a
        2 ns acquisition is one carrier period.
@@ -51,8 +52,8 @@ First review
        170 MHz and the phase margin at 20 to 39 degrees.
      - Blocks loop_stability
      - 6 nH coil, summer output below 300 ohm, filter resistor of 56 ohm, switch below 250 ohm.
-     - ``loop_stability`` waits for the loop model and is pending. The tt lock transient settles after
-       each flip without sustained ringing; the other corners are judged by their figures only.
+     - ``loop_stability`` waits for the loop model and is pending. The ring ratio of the flip
+       response stands in for it until then (see CR7).
    * - DR5
      - The balun followers cannot bias a tailed RF pair under a quad at 1.08 V.
      - Blocks every lock row
@@ -159,7 +160,7 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks band_low
      - Vdc from the same gate-source reference; the varactor gate bias from a diode on that
        reference with an rsil share that rises about 0.25 mV/K, on the steep part of the C-V step.
-     - ``band_low`` and ``band_high``, STATUS_BAND
+     - ``band_low`` and ``band_high``, both met at every corner in single-corner runs (ss_cold 2398.2 to 2515.7 MHz, the tightest), without the one band step of margin at the low end (``band_margin``).
    * - CR3
      - Untrimmed offset sigma of 39 mV and 7 of 40 samples beyond the balance range, mostly from
        the summers' 0.13 um output mirrors.
@@ -167,7 +168,7 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Summer mirrors and tails as separate instances so that their draws average, and a cascoded
        balance DAC of larger cells with a 1.31 mV step. The output mirrors stay 0.13 um long,
        because a 0.5 um mirror drops the summer's pole from 380 to 143 MHz.
-     - Trim rows over 40 samples, STATUS_TRIM. The 0.5 um rule (``summer_mirror``) and the
+     - Trim rows over 40 samples, met over 40 samples at tt in a single-bench run (trimmed 3 sigma within 1.22 mV, largest step 1.70 mV, untrimmed sigma 24.1 mV). The 0.5 um rule (``summer_mirror``) and the
        20 mV sigma budget (``offset_sigma``) are in the pending list.
    * - CR4
      - The trimmed offset was half the local step by construction and measured nothing.
@@ -188,14 +189,14 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
        ``rf_in`` and ``data``: balance, band with that balance, balance again. A band read dwells
        100 ns, beats or turns at a commanded flip, and lock-range edges are found by halving a
        bracket of carriers.
-     - STATUS_SEARCH
+     - recorded at the three corners in the trim search table of the documentation; the two mismatch samples are not run yet (``band_trim_pins``).
    * - CR7
      - The phase error rang after each flip with a second extremum of 32 to 40 % of the first, a
        damping near 0.3.
      - Blocks loop_stability
      - The switches drive the tune through 2 kohm with a 0.8 pF lead, into a lag-lead of 500 ohm
        and 14 pF, which brings the crossover to about 80 MHz, clear of the path's 0.5 ns delay.
-     - Project row ``ring_ratio`` (at most 0.16): STATUS_RING
+     - Project row ``ring_ratio`` (at most 0.16): 0.032 to 0.054 at tt, ss_cold and ff_hot with the VCO 10 MHz above the carrier, and at most 0.086 at the window edges run. At the ss_cold low-|c| edge the loop does not lock (``lock_low_edge``).
    * - CR8
      - The leaf schematics are devices on a grid tied by net labels only.
      - Review and reuse
@@ -207,14 +208,14 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Breaks landing on a smaller machine
      - The production band search runs outside CI. The lock bench stays at 4 ps, because an 8 ps
        step moved the acquisition time at tt by 28 % (14.24 against 10.26 ns).
-     - CPU time of each bench in the README, STATUS_CPU
+     - CPU time of each bench in the README, with the crossings and the fault added (see the README).
    * - CR10
      - At the crossings the window misses the band: ff at 1.08 V, ss with best-case passives, ff
        with worst-case passives.
      - Blocks the band over the supply range and the passives
      - The references of CR1 and CR2 hold A and Vdc against temperature, but not yet against the
        supply and the passives' spread.
-     - STATUS_CROSSED
+     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.407 V, pending). The window still misses 2.40 GHz at tt and 1.08 V, ff and 1.08 V, and ss with best-case passives (``crossed_band``).
 
 Review of the revised plan
 --------------------------
@@ -255,4 +256,4 @@ Review of the revised plan
        benches.
      - Crossed corners pass while the window fails
      - The band bench's window and a levels deck run at the crossings too.
-     - ``signoff/crossed.toml``, STATUS_CROSSED
+     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.407 V, pending). The window still misses 2.40 GHz at tt and 1.08 V, ff and 1.08 V, and ss with best-case passives (``crossed_band``).

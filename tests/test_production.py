@@ -137,7 +137,7 @@ def test_procedure_on_a_known_macro(monkeypatch):
     assert result["step_hz"] == pytest.approx(14e6, rel=0.1)
     assert result["first_balance"] == 11
     assert result["balance"] == 11
-    assert macro.reads <= 2 * 7 + production.SCAN_READS + 1 + 4 * (production.EDGE_TRIES + production.EDGE_READS)
+    assert macro.reads <= 2 * 7 + production.SCAN_READS + 2 + 4 * (production.EDGE_TRIES + production.EDGE_READS)
 
 
 def test_procedure_with_a_window_above_the_middle(monkeypatch):
@@ -192,3 +192,12 @@ def test_mismatch_header_rejects_a_garbled_header():
         mismatch_header(HEADER.replace(".option seed=1 ", ".option "), 3)
     with pytest.raises(SimError):
         mismatch_header(HEADER.replace("cap_typ", "cap_typ_mismatch"), 3)
+
+
+def test_second_code_on_the_other_side():
+    # a range that stops locking six codes up must be measured six codes down instead
+    macro = FakeMacro()
+    plain = macro.read_band
+    macro.read_band = lambda band, balance, carrier: Read("beat", 2e-9) if band > 19 else plain(band, balance, carrier)
+    result = production.production_trim(macro.read_data, macro.read_band)
+    assert sorted(result["ranges"]) == [10, 16]

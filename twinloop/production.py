@@ -167,11 +167,16 @@ def production_trim(read_data, read_band):
         return result
 
     locked, scanned = band_scan(band_read)
-    second = locked + SECOND_CODE_DISTANCE if locked + SECOND_CODE_DISTANCE < BAND_CODES else locked - SECOND_CODE_DISTANCE
     ranges = {locked: edges_at(band_read, locked)}
-    expected = sum(ranges[locked]) / 2 - (second - locked) * NOMINAL_STEP_HZ
-    if not band_read(second, expected).locked:
-        raise MeasureError(f"band {second} does not lock at {expected / 1e6:.1f} MHz, where its range should centre")
+
+    # Try the second code on either side, because the band step grows towards the low codes.
+    for second in (locked + SECOND_CODE_DISTANCE, locked - SECOND_CODE_DISTANCE):
+        expected = sum(ranges[locked]) / 2 - (second - locked) * NOMINAL_STEP_HZ
+        if 0 <= second < BAND_CODES and band_read(second, expected).locked:
+            break
+    else:
+        raise MeasureError(f"neither band {locked - SECOND_CODE_DISTANCE} nor {locked + SECOND_CODE_DISTANCE} "
+                           "locks where its range should centre")
     ranges[second] = edges_at(band_read, second, expected)
     middles = {code: (low + high) / 2 for code, (low, high) in ranges.items()}
     band, step = choose_band(middles)
