@@ -8,10 +8,10 @@ FOLDER = Path("build/signoff")
 BAND_LOW_MHZ, BAND_HIGH_MHZ = 2400.0, 2500.0
 
 
-def cases(folder=FOLDER):
+def cases(runs):
     """Each case's summary, or the reason it has none, from the search runs' folders."""
     found = []
-    for run in sorted(folder.glob("trim_search.sim.*/spec/*/*")):
+    for run in runs:
         summary = run / "trim_search.json"
         if summary.is_file():
             found.append(json.loads(summary.read_text()))
@@ -20,7 +20,7 @@ def cases(folder=FOLDER):
         lines = [line for line in log.read_text().splitlines() if line.strip()] if log.is_file() else []
         found.append({"case": run.name, "failed": lines[-1] if lines else "no log"})
     if not found:
-        raise SystemExit("no trim search runs under build/signoff")
+        raise SystemExit("no trim search runs given or found under build/signoff")
     return found
 
 
@@ -47,7 +47,8 @@ def main():
         "| Case | Band code | Reference code | Difference | Balance, first and final | Window at -20 and 85 C (MHz) | Covers 2400 to 2500 MHz |",
         "|---|---|---|---|---|---|---|",
     ]
-    found = cases()
+    runs = [Path(name) for name in sys.argv[1:]] or sorted(FOLDER.glob("trim_search.sim.*/spec/*/*"))
+    found = cases(runs)
     lines += [row(case) for case in found]
     fits = [case["centre_less_middle_mhz"] for case in found if "failed" not in case]
     if fits:

@@ -12,9 +12,9 @@ rf_in ─► pad ─► balun ══(MIM)══► gilbert U ─► summer U ─
                   ║                ▲ LO straight        ▲ bal        │             │
                   ╚══(MIM)══► gilbert L ─► summer L ─► lpf L ──L──┬──┼─────────────┘
                                    ▲ LO swapped          baldac    │  │  switches, dead zone, hold
-                  vco ══(MIM)═════╩══► LO                          └──┴──► tune ─► varactors
+                  vco ══(MIM)═════╩══► LO                          └──┴──► lead-lag ─► tune ─► varactors
                   ▲ band[4:0]   coil 6 nH, Q 10
-bias (constant-gm, start-up, en) ─► every block
+bias (constant-gm and gate-source references, start-up, en) ─► every block
 ```
 
 ## Results
@@ -58,7 +58,8 @@ the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is 
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the netlists and runs the whole demodulator from power-up at the typical corner, then prints the sent and the recovered pattern |
-| `make test` | Runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | Runs the Python tests, then `signoff run` on every configuration in `signoff/` (the locked corners in `demod.toml`, the crossed corners in `crossed.toml`) |
+| `make trim-search` | Runs the production trim through the pins on the whole macro at the three corners and two mismatch samples, and writes `doc/trim_search.md`; it takes about an hour a case and is not part of CI |
 
 `.ci/run` installs what these need, builds, runs `make test` and prints the pending list.
 

@@ -68,8 +68,26 @@ recovered without error.
 
 ## Trim
 
-Both codes are chosen at 25 C and 1.20 V. The band search steps the band code in a
-successive-approximation search and reads the VCO frequency with the tune held at the middle of the
-lock window, then picks the code nearest 2.45 GHz. The balance search applies no RF and steps the
-balance code in a binary search of seven reads of the data pin, which brackets the comparator's trip
-point between two codes.
+Both codes are chosen at 25 C and 1.20 V with the tester's view of the macro only: you set `en`,
+`band` and `bal`, drive `rf_in` through 50 ohm with an unmodulated carrier or terminate it, and read
+`data`. The procedure runs in three steps.
+
+1. Balance at band code 16 with `rf_in` terminated and the VCO running. A binary search of seven reads
+   of `data` finds the code at which the pin turns.
+2. Band, with that balance code. A read applies the carrier for 140 ns and then flips it by 180
+   degrees. The loop counts as locked only if `data` holds still through the last 100 ns of the dwell
+   and turns at the flip. The search scans codes until a read locks, finds the lock range of that code
+   and of a code six steps away by halving a bracket of carrier frequencies, four reads a side, and
+   picks the code whose window centre lies nearest 2.45 GHz. The window centre lies 10.8 MHz above the
+   lock range's middle at tt, a design constant fitted from one transistor run of these reads.
+3. Balance again at the chosen band code.
+
+`make trim-search` runs this procedure on the whole macro at the three corners and writes the codes,
+the code that the reference search picks with the tune held, and the window at the chosen code to
+`doc/trim_search.md`. The procedure takes about 1.5 us of whole-macro transient per part, which is too
+long for every CI run, so the benches in CI take the band code from the reference search.
+
+Note that the data comparator's first stage has little gain today, so the code at which `data` turns
+can lie tens of codes away from the code that the trim rows judge at the first stage. Until the data
+path is redesigned, a balance code trimmed through the pin alone does not reach the trimmed offset of
+the characteristics table.

@@ -154,6 +154,11 @@ of attempt 4 are:
 | ff_hot | -20 C | 0.545 | 0.485 | 0.035 to 0.253 | 2364.2 to 2538.3 |
 | ff_hot | 85 C | 0.558 | 0.508 | 0.140 to 0.363 | 2374.2 to 2536.1 |
 
+With the damped tune network of the loop in place, the 30 ns static read of the window was bent by
+the lag-lead's charge and gave 2400.7 MHz at ss_cold, a miss by 0.7 MHz. Each |c| is now held for a
+charging step before the two reads (see the note on the open-branch read), and ss_cold gives 2398.2
+to 2515.7 MHz, met by 1.8 MHz at the low end.
+
 ## Slow whole-macro transient
 
 The 2.2 us demodulation run took 42 CPU minutes with a 4 ps step limit. An 8 ps limit ran a 300 ns
@@ -427,3 +432,32 @@ preamp settles in about 4 ns, longer than the bench's 4 ns holds, and both U and
 change and the 15/16 carry. Its decision also takes 3.1 to 3.6 ns at ss_cold. The redesign is not in
 the macro yet. The next step is a faster preamp or longer holds at the carries within the trim
 bench's CPU budget.
+
+## Crossed corners
+
+Each block's shortest bench was run once at the crossings that the ranges allow, with
+`signoff sim signoff/crossed.toml BENCH` for the levels deck, s11, bias_start and vco_start, and
+`signoff sim sweeps/crossed_band.toml band --corner X` for the window. The band code is trimmed at
+25 C and 1.20 V at the crossing's process and passives, and the window is read at -20 and 85 C at the
+crossing's supply. Swing and IF level come from the levels deck, locked to an unmodulated carrier.
+
+| Crossing | S11 (dB) | Bias settling (ns) | VCO start (ns) | VCO stress (V) | Tank swing a side (V) | Lowest IF level (V) | Window (MHz) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C | -13.47 | 15.7 | 213.5 | 1.114 | 0.312 | 0.704 | not run |
+| ff, 1.32 V, -20 C | -15.36 | 0 | 168.0 | 1.339 | 0.315 | 0.943 | not run |
+| ff, 1.08 V, 85 C | -14.12 | 11.5 | 216.0 | 1.103 | 0.267 | 0.701 | 2408.2 to 2524.8, misses 2400 |
+| tt, 1.08 V | -13.46 | 0 | 201.0 | 1.110 | 0.320 | 0.731 | 2405.2 to 2512.2, misses 2400 |
+| tt, 1.32 V | -14.97 | 0 | 175.0 | 1.345 | 0.341 | 0.962 | 2356.7 to 2523.1 before the tune network changed |
+| ss, best-case passives | -13.47 | 0 | 181.5 | 1.124 | 0.407, over 0.35 | 0.776 | 2440.1 to 2512.9, misses 2400 |
+| ff, worst-case passives | -14.32 | 0 | 216.0 | 1.336 | 0.253 | 0.972 | 2345.8 to 2540.7, met |
+
+S11, bias start-up, VCO start-up and stress, the balun swing and the IF headroom hold at every
+crossing, and they are kept as rows of `signoff/crossed.toml` with the tank swing. Two things fail.
+The tank swings 0.407 V a side at ss with best-case passives, because the gate-source reference's
+current rises as rppd falls, so that row is pending. The window misses 2.40 GHz wherever the supply is
+1.08 V with a code trimmed at 1.20 V, because A falls by about 18 % and Vdc by 12 % from 1.20 to
+1.08 V while the varactor bias does not follow, and at ss with best-case passives, where the window
+sits 40 MHz high. The band's supply rejection is the next repair. The two crossings not run for the
+window lie between the locked corners in process and differ from them only in the passives.
+The levels deck starts from an operating point that ngspice reaches only by its transient fallback,
+so its levels are read over the second half of the 80 ns run, after the tank and the filters settle.
