@@ -189,7 +189,7 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
        ``rf_in`` and ``data``: balance, band with that balance, balance again. A band read dwells
        100 ns, beats or turns at a commanded flip, and lock-range edges are found by halving a
        bracket of carriers.
-     - recorded at the three corners in the trim search table of the documentation; the two mismatch samples are not run yet (``band_trim_pins``).
+     - run at tt and ss_cold on the repaired circuit, where the window offset fitted before the repairs chose codes 4 steps from the reference search's; refit and rerun are open (``band_trim_pins``).
    * - CR7
      - The phase error rang after each flip with a second extremum of 32 to 40 % of the first, a
        damping near 0.3.

@@ -78,8 +78,10 @@ Both codes are chosen at 25 C and 1.20 V with the tester's view of the macro onl
    degrees. The loop counts as locked only if `data` holds still through the last 100 ns of the dwell
    and turns at the flip. The search scans codes until a read locks, finds the lock range of that code
    and of a code six steps away by halving a bracket of carrier frequencies, four reads a side, and
-   picks the code whose window centre lies nearest 2.45 GHz. The window centre lies 10.8 MHz above the
-   lock range's middle at tt, a design constant fitted from one transistor run of these reads.
+   picks the code whose window centre lies nearest 2.45 GHz. The offset between the window centre and the
+   lock range's middle is a design constant fitted from one transistor run of these reads at tt. The
+   value in the procedure (10.8 MHz) was fitted before the corner repairs, and the repaired circuit
+   gives about -50 MHz, so the procedure must be refitted before you use it.
 3. Balance again at the chosen band code.
 
 `make trim-search` runs this procedure on the whole macro at the three corners and writes the codes,

@@ -461,3 +461,15 @@ sits 40 MHz high. The band's supply rejection is the next repair. The two crossi
 window lie between the locked corners in process and differ from them only in the passives.
 The levels deck starts from an operating point that ngspice reaches only by its transient fallback,
 so its levels are read over the second half of the 80 ns run, after the tank and the filters settle.
+
+## Stale window offset in the production band search
+
+The offset between the window centre and the lock range's middle (10.8 MHz) was fitted at tt on the
+circuit before the corner repairs. On the repaired circuit the first `make trim-search` runs fitted
+-50.6 MHz at tt and -58.4 MHz at ss_cold, because the new tune network and VCO bias move the lock
+range against the window. With the stale offset the search chose band 20 at tt against the reference
+search's 16, and band 15 at ss_cold against 11, so the window at ss_cold and -20 C covered only 2313.4
+to 2447.8 MHz. At ff_hot the first run stopped when the code six steps up did not lock where its range
+was expected; the search now tries the other side as well. The offset must be refitted on the
+repaired circuit and the search rerun at the three corners and the two mismatch samples, so
+`doc/trim_search.md` is not written yet.
