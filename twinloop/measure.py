@@ -129,12 +129,7 @@ def ring_ratio(times, phase, flips, span=40e-9, settle=(60e-9, 90e-9), floor=1.0
     sinusoid it is exp(-pi zeta / sqrt(1 - zeta^2)), so 0.16 is a damping of 0.5. A flip whose first
     extremum is below floor degrees, or with fewer than three samples in either window, fails.
     """
-    times = np.asarray(times, dtype=float)
-    phase = np.asarray(phase, dtype=float)
-    if times.ndim != 1 or times.shape != phase.shape or times.size < 2:
-        raise MeasureError("crossing times and phases must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phase))):
-        raise MeasureError("a crossing time or phase is not finite")
+    times, phase = _check(times, phase)
     if span > settle[0] or settle[0] >= settle[1]:
         raise MeasureError("the response span must end before the settled window, which must not be empty")
     worst = None
