@@ -5,8 +5,12 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+DRAWN := $(filter-out lib leaf core,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/layout/core.gds)
 
-.PHONY: all netlists demo test pytest signoff trim-search clean
+.PHONY: all netlists layout demo test pytest signoff trim-search clean
 
 all: netlists
 
@@ -18,6 +22,21 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Draw each leaf in Magic; a script error leaves no GDS, and stdin is closed so that Magic exits
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/leaf.tcl layout/gds_fix.py
+	@mkdir -p build/layout
+	@rm -f $@
+	LEAF=$* $(MAGIC) layout/leaf.tcl </dev/null
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:%=layout/%.tcl)
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/core.tcl </dev/null
+	@test -s $@ || { echo "no layout written for core"; exit 1; }
 
 # Main job: the whole demodulator from power-up at tt, with the recovered pattern
 demo: netlists

@@ -473,3 +473,12 @@ to 2447.8 MHz. At ff_hot the first run stopped when the code six steps up did no
 was expected; the search now tries the other side as well. The offset must be refitted on the
 repaired circuit and the search rerun at the three corners and the two mismatch samples, so
 `doc/trim_search.md` is not written yet.
+
+## Layout of lpf
+
+The first GDS of the filter failed LVS because its resistor had no EXTBlock, and the first marker
+that was added covered only the two contact heads. Magic writes the rppd body on its own layers
+(52/0 and the PolyRes marker 128/0), not on GatPoly, so the marker script now merges the heads with
+the body before growing them by 0.18 um. The same run showed both filter wires at the resistor's
+centre. Magic's `findlabel` leaves the box where it was when the box still belongs to another cell,
+so a terminal is now looked up only after `select top cell` in the device's own cell.
