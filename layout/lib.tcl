@@ -41,7 +41,7 @@ proc lay::cellbox {def} {
 }
 
 # Place a device or cell with its bounding box's lower-left at (x, y)
-# Orientations: N, h (mirrored left to right), v (upside down), 180
+# Orientations: N, h (mirrored left to right), v (upside down), 180, 90 (quarter turn)
 proc lay::place {inst def x y {orient N}} {
     variable placed
     set child [lay::cellbox $def]
@@ -62,8 +62,8 @@ proc lay::place {inst def x y {orient N}} {
     lassign [lay::flip $orient $cx2 $cy2] bx by
     set dx [expr {$x - min($ax, $bx)}]
     set dy [expr {$y - min($ay, $by)}]
-    set w [expr {abs($cx2 - $cx1)}]
-    set h [expr {abs($cy2 - $cy1)}]
+    set w [expr {abs($bx - $ax)}]
+    set h [expr {abs($by - $ay)}]
     dict set placed $inst [dict create def $def orient $orient dx $dx dy $dy \
         box [list $x $y [expr {$x + $w}] [expr {$y + $h}]]]
     return $inst
@@ -81,6 +81,7 @@ proc lay::flip {orient x y} {
         h   {return [list [expr {-$x}] $y]}
         v   {return [list $x [expr {-$y}]]}
         180 {return [list [expr {-$x}] [expr {-$y}]]}
+        90  {return [list $y [expr {-$x}]]}
         default {error "orientation $orient not supported"}
     }
 }
@@ -109,6 +110,23 @@ proc lay::term {inst label} {
     lassign [lay::flip [dict get $p orient] $x $y] fx fy
     return [list [lay::snap [expr {$fx + [dict get $p dx]}]] \
                  [lay::snap [expr {$fy + [dict get $p dy]}]]]
+}
+
+# Offset of a port label from the lower-left corner of an oriented cell
+proc lay::anchor {def label {orient N}} {
+    lassign [lay::cellbox $def] cx1 cy1 cx2 cy2
+    load $def -silent
+    select top cell
+    if {[catch {findlabel $label}]} {
+        lay::home
+        error "no port $label in $def"
+    }
+    lassign [box values] x1 y1 x2 y2
+    lay::home
+    lassign [lay::flip $orient [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] px py
+    lassign [lay::flip $orient $cx1 $cy1] ax ay
+    lassign [lay::flip $orient $cx2 $cy2] bx by
+    return [list [expr {$px - min($ax, $bx)}] [expr {$py - min($ay, $by)}]]
 }
 
 # Round to the 5 nm grid
@@ -144,11 +162,26 @@ proc lay::elbow {hlayer vlayer x1 y1 x2 y2 {width 0.4}} {
     lay::wire $vlayer $x2 $y1 $x2 $y2 $width
 }
 
+# Run a Metal2 drop from a port straight up or down to a Metal1 track and join it
+proc lay::drop {inst label y {width 0.2}} {
+    lassign [lay::term $inst $label] x ty
+    lay::wire metal2 $x $ty $x $y $width
+    lay::via metal1 metal2 $x $y
+    return $x
+}
+
+# Substrate tie row under a Metal1 strip
+proc lay::ptap {x1 y1 x2 y2} {
+    lay::rect psd $x1 $y1 $x2 $y2
+    lay::rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    lay::rect metal1 $x1 $y1 $x2 $y2
+}
+
 # Drop a via stack centred on a point between two metals
 proc lay::via {from to x y} {
     set order {metal1 metal2 metal3 metal4 metal5 metal6}
     set cuts {via1 via2 via3 via4 via5}
-    set sizes {0.40 0.40 0.40 0.40 1.30}
+    set sizes {0.30 0.40 0.40 0.40 1.30}
     set i [lsearch $order $from]
     set j [lsearch $order $to]
     if {$i < 0 || $j < 0} {error "via from $from to $to"}
@@ -176,6 +209,12 @@ proc lay::edgepin {name x y} {
     lay::via metal2 metal3 $x $y
     lay::rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     lay::pin $name metal3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Metal3 pin on the bottom edge reaching up to a wire above the vss rail
+proc lay::bottompin {name x y {from metal1}} {
+    lay::via $from metal3 $x $y
+    lay::pin $name metal3 [expr {$x - 0.6}] 0 [expr {$x + 0.6}] [expr {$y + 0.6}]
 }
 
 # Power rail on Metal1 and Metal2 across the cell, with its Metal3 pin at the left end

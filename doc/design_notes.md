@@ -482,3 +482,22 @@ that was added covered only the two contact heads. Magic writes the rppd body on
 the body before growing them by 0.18 um. The same run showed both filter wires at the resistor's
 centre. Magic's `findlabel` leaves the box where it was when the box still belongs to another cell,
 so a terminal is now looked up only after `select top cell` in the device's own cell.
+
+## Layout of gilbert
+
+The RF pair is drawn as twelve single-finger units (w = 4 um) in the order ABBAABBAABBA, the LO
+quad as eight units (w = 5 um) in the order 3456 6543, and each tail source as eighteen units
+(w = 2 um) in ABBA groups. Every row has a dummy at both ends with gate, source and drain on vss.
+Each net runs on its own Metal1 track along the rows and every unit joins it by a Metal2 drop,
+so a row has its gates on one side and its sources and drains on the other.
+
+- The first extraction shorted the four gate nets. The wire from the bottom plate of the lower LO
+  capacitor ran 0.3 um from the grp track, and the two wires touched. The plate stacks now sit at
+  heights clear of the gate tracks.
+- The two output pins, 0.6 um apart on adjacent tracks, shorted through their via pads. They now
+  sit 5.5 um apart and are reached by short Metal2 jogs.
+- Substrate ties painted as a single contact region had no Activ enclosure around their contacts
+  (Cnt.c, Cnt.g2). A tie is now p+ diffusion with the contact region 0.12 um inside it.
+- The degeneration resistor (rppd, w = 2 um, l = 0.3 um) is drawn as the schematic gives it and
+  fails Rppd.a, Rppd.e and Sal.a, whose minimum length is 0.5 um. A resistor of the same 39 ohm
+  with l = 0.5 um (w = 3.33 um) would pass, but the schematic must change first.
