@@ -32,7 +32,7 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/leaf.tcl layout/gds_fix.p
 	LEAF=$* $(MAGIC) layout/leaf.tcl </dev/null
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
 
-build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:%=layout/%.tcl)
+build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:%=layout/%.tcl) $(NETLISTS)
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) layout/core.tcl </dev/null

@@ -58,7 +58,7 @@ proc draw_gilbert {} {
 
     # Draw the tracks and ties along the rows
     foreach net {npd sa sb xa xb grp grn glp gln xaq xbq ifp ifn} {
-        lay::wire metal1 $rowx [dict get $y $net] $width [dict get $y $net] 0.3
+        lay::wire metal1 $rowx [dict get $y $net] [expr {$width - 0.6}] [dict get $y $net] 0.3
     }
     foreach net {vssA vssB vssC vssD vssE vssF} {
         set ty [dict get $y $net]

@@ -112,7 +112,7 @@ proc lay::term {inst label} {
                  [lay::snap [expr {$fy + [dict get $p dy]}]]]
 }
 
-# Offset of a port label from the lower-left corner of an oriented cell
+# Offsets of a port label's centre and box from the lower-left corner of an oriented cell
 proc lay::anchor {def label {orient N}} {
     lassign [lay::cellbox $def] cx1 cy1 cx2 cy2
     load $def -silent
@@ -124,9 +124,15 @@ proc lay::anchor {def label {orient N}} {
     lassign [box values] x1 y1 x2 y2
     lay::home
     lassign [lay::flip $orient [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]] px py
+    lassign [lay::flip $orient $x1 $y1] lx1 ly1
+    lassign [lay::flip $orient $x2 $y2] lx2 ly2
     lassign [lay::flip $orient $cx1 $cy1] ax ay
     lassign [lay::flip $orient $cx2 $cy2] bx by
-    return [list [expr {$px - min($ax, $bx)}] [expr {$py - min($ay, $by)}]]
+    set ox [expr {min($ax, $bx)}]
+    set oy [expr {min($ay, $by)}]
+    return [list [expr {$px - $ox}] [expr {$py - $oy}] \
+        [expr {min($lx1, $lx2) - $ox}] [expr {min($ly1, $ly2) - $oy}] \
+        [expr {max($lx1, $lx2) - $ox}] [expr {max($ly1, $ly2) - $oy}]]
 }
 
 # Round to the 5 nm grid

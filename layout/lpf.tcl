@@ -16,7 +16,7 @@ proc draw_lpf {} {
 
     # Set the outline from the capacitor and its top plate stack
     set viax [expr {$cx2 + 1.2}]
-    set width [expr {$viax + 0.65}]
+    set width [expr {$viax + 1.0}]
     set height [expr {$cy2 + 1.0}]
     lay::rail vss 0 2.4 $width
 
@@ -27,7 +27,7 @@ proc draw_lpf {} {
     # Bring the top plate out and down to the output
     lay::wire metal6 $topx $topy $viax $topy 2.0
     lay::via metal2 metal6 $viax $topy
-    lay::wire metal2 $outx $outy $viax $outy 0.3
+    lay::wire metal2 $outx $outy [expr {$width - 0.6}] $outy 0.3
     lay::edgepin out [expr {$width - 0.6}] $outy
 
     # Tie the bottom plate and the guard ring to vss

@@ -501,3 +501,19 @@ so a row has its gates on one side and its sources and drains on the other.
 - The degeneration resistor (rppd, w = 2 um, l = 0.3 um) is drawn as the schematic gives it and
   fails Rppd.a, Rppd.e and Sal.a, whose minimum length is 0.5 um. A resistor of the same 39 ohm
   with l = 0.5 um (w = 3.33 um) would pass, but the schematic must change first.
+
+## Layout of core
+
+`layout/core.tcl` reads the instances of the core netlist and the port order of each leaf's
+netlist, so the table of nets and the pins each joins comes from the netlists. The floorplan
+table gives each instance its row slot, orientation and tier. Every net has its own Metal3 bus
+under the row. A pin on a side edge runs on Metal3 to its own Metal4 riser in the channel beside
+the instance, and a pin on the bottom edge drops on Metal4 straight to its bus. The DAC sits above
+the comparator on the axis, and its bottom pins first turn on Metal3 tracks in the gap between
+them. Channels and slots are widened to the larger of each mirrored pair, so the twins stay
+mirror images. The ports of the core are labelled on their buses at the left edge.
+
+With only the Gilbert cells and the filters drawn, LVS of the assembly against the core netlist
+without the summers, the DAC, the comparator and the wire estimates matched, and DRC showed only the
+degeneration resistors of the two Gilbert cells. `signoff/core.toml` cannot pass LVS while the core
+netlist holds the three estimated wire capacitors (xwu, xwl, xwt), which are ideal elements.
