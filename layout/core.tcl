@@ -119,12 +119,15 @@ proc draw_core {} {
             } elseif {$lx2 >= $w - $edge} {
                 set side right
                 set channel [expr {$slot + 1}]
+            } elseif {$ly2 >= $h - $edge} {
+                set side top
+                set channel [expr {$ox < $w / 2.0 ? $slot : $slot + 1}]
             } else {
                 error "pin $port of $inst ($ox, $oy) is on no edge"
             }
 
             # Order the risers of a channel: left neighbour, upper tier, right neighbour
-            if {$tier == 1} {
+            if {$tier == 1 || $side eq "top"} {
                 set part 1
             } elseif {$side eq "right"} {
                 set part 0
@@ -196,17 +199,35 @@ proc draw_core {} {
     }
     set rowy [expr {$y + $margin}]
 
-    # Leave tracks under the upper tier for its bottom pins
+    # Leave a band of tracks over the row for top pins and for the upper tier's bottom pins
     set gapy [dict create]
     set y [expr {$rowy + [tcl::mathfunc::max 0.0 {*}$tierh] + $margin}]
     foreach link $links {
-        if {[dict get $link tier] == 1 && [dict get $link side] eq "bottom"} {
+        set side [dict get $link side]
+        set tier [dict get $link tier]
+        if {($side eq "top" && $tier == 0) || ($side eq "bottom" && $tier == 1)} {
             set w [core_width [dict get $link net]]
             dict set gapy "[dict get $link inst] [dict get $link port]" [expr {$y + $w / 2.0}]
             set y [expr {$y + $w + $spacing}]
         }
     }
     set uppery [expr {$y + $margin}]
+
+    # Leave a band over the upper tier for its top pins
+    set upperh 0.0
+    dict for {inst spec} $placed {
+        if {[lindex $spec 3] == 1} {
+            set upperh [expr {max($upperh, [lindex [dict get $sizes $inst] 1])}]
+        }
+    }
+    set y [expr {$uppery + $upperh + $margin}]
+    foreach link $links {
+        if {[dict get $link side] eq "top" && [dict get $link tier] == 1} {
+            set w [core_width [dict get $link net]]
+            dict set gapy "[dict get $link inst] [dict get $link port]" [expr {$y + $w / 2.0}]
+            set y [expr {$y + $w + $spacing}]
+        }
+    }
 
     # Place the instances
     lay::cell core
@@ -235,7 +256,7 @@ proc draw_core {} {
         }
         set rx [lay::snap [expr {[lindex $chanx $channel] + $offset}]]
         set sy $py
-        if {$side eq "bottom"} {
+        if {$side in {top bottom}} {
             set sy [dict get $gapy "$inst $port"]
             lay::via metal3 metal4 $px $py
             lay::wire metal4 $px $py $px $sy $w

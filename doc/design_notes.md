@@ -513,7 +513,15 @@ the comparator on the axis, and its bottom pins first turn on Metal3 tracks in t
 them. Channels and slots are widened to the larger of each mirrored pair, so the twins stay
 mirror images. The ports of the core are labelled on their buses at the left edge.
 
+A pin on the top edge of a row instance rises on Metal4 into a band of Metal3 tracks over the row,
+which it shares with the DAC's bottom pins, and turns to a riser there. The first assembly with
+the summers and the DAC from their own branches shorted vdd to vss: the DAC's top vdd pin had
+been sent down through the DAC to that band, on the same Metal4 line as its bottom vss pin. The
+upper tier's top pins now rise into a band of their own over the DAC.
+
 With only the Gilbert cells and the filters drawn, LVS of the assembly against the core netlist
 without the summers, the DAC, the comparator and the wire estimates matched, and DRC showed only the
-degeneration resistors of the two Gilbert cells. `signoff/core.toml` cannot pass LVS while the core
+degeneration resistors of the two Gilbert cells. With the summers and the DAC added from their
+branches as they stood (not merged here), LVS against the core netlist without the comparator and
+the wire estimates matched as well, with the same DRC result. `signoff/core.toml` cannot pass LVS while the core
 netlist holds the three estimated wire capacitors (xwu, xwl, xwt), which are ideal elements.
