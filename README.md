@@ -57,14 +57,15 @@ and the data comparator's gain.
 
 ## Commands
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice and the `signoff` command, which is
+You need the IHP SG13G2 PDK under `PDK_ROOT`, xschem, ngspice, Magic, KLayout and the `signoff` command, which is
 the project's sign-off tool. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make demo` | Builds the netlists and runs the whole demodulator from power-up at the typical corner, then prints the sent and the recovered pattern |
-| `make test` | Runs the Python tests, then `signoff run` on every configuration in `signoff/` (the locked corners in `demod.toml`, the crossed corners in `crossed.toml`) |
+| `make layout` | Draws every leaf that has a script in `layout/` and the core in Magic, and writes `build/layout/CELL.gds` with the rppd markers added by KLayout's Python module (`PYTHON_EXE`) |
+| `make test` | Runs the Python tests, then draws the layouts and runs `signoff run` on every configuration in `signoff/` (the locked corners in `demod.toml`, the crossed corners in `crossed.toml`, the drawn core in `core.toml`) |
 | `make trim-search` | Runs the production trim through the pins on the whole macro at the three corners and two mismatch samples, and writes `doc/trim_search.md`; it takes about an hour a case and is not part of CI |
 
 `.ci/run` installs what these need, builds, runs `make test` and prints the pending list.
