@@ -29,9 +29,9 @@ SECOND_CODE_DISTANCE = 6
 NOMINAL_STEP_HZ = 15e6
 
 # Window centre less the lock range's middle, fitted at tt from one transistor run of the edge reads
-# and the reference window at band 16 (schematic, before the corner repairs); every search prints its
-# own fit beside it.
-CENTRE_LESS_MIDDLE_HZ = 10.8e6
+# and the reference window at band 16 on the repaired schematic; every search prints its own fit
+# beside it.
+CENTRE_LESS_MIDDLE_HZ = -50.6e6
 
 
 @dataclass
