@@ -49,8 +49,8 @@ C {lab_pin.sym} 420 570 0 1 {name=l21 lab=xb}
 C {lab_pin.sym} 380 600 0 0 {name=l22 lab=grn}
 C {lab_pin.sym} 420 630 0 1 {name=l23 lab=sb}
 C {lab_pin.sym} 420 600 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R5 w=2u l=0.3u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {degeneration keeps the RF port short of limiting} 840 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R5 w=2.7u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {degeneration keeps the RF port short of limiting; 74 ohm at the kit's 0.5 um minimum length} 840 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 570 0 1 {name=l25 lab=sa}
 C {lab_pin.sym} 800 630 0 1 {name=l26 lab=sb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M3 l=0.2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -16,6 +16,9 @@ SOURCE_PEAK_V = 0.1125
 SAVE = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
 OPTIONS = ".option method=gear reltol=1e-4\n"
 
+# The PD path's filtered outputs read the same at 8 ps as at 4 ps within 0.1 mV, at half the CPU time
+PD_STEP_S = 8e-12
+
 
 def pattern_bits(word=PATTERN, count=16):
     """Bits of the test pattern, MSB first."""
@@ -102,7 +105,7 @@ def _pd_deck(lo_source, stop, name):
         "* tune node loaded as by the varactors\n"
         "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
         + modulator([]) + OPTIONS +
-        f".tran 2p {stop:g} 0 4p\n.save v(xcore.u) v(xcore.l)\n"
+        f".tran 2p {stop:g} 0 {PD_STEP_S:g}\n.save v(xcore.u) v(xcore.l)\n"
         ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(xcore.u) v(xcore.l)\n.endc\n")
 
 

@@ -1,7 +1,9 @@
 """Running ngspice from the command benches."""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -35,6 +37,7 @@ class Bench:
             raise SimError(f"bench environment incomplete: {error}") from None
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.count = 0
+        atexit.register(print_cpu)
 
     def header_at(self, temp=None, vdd=None):
         """The corner's header with another temperature or supply."""
@@ -67,6 +70,12 @@ class Bench:
             reason = found.group(0) if found else f"exit code {done.returncode}"
             raise SimError(f"ngspice failed in {name}: {reason}; see {log}")
         return text
+
+
+def print_cpu():
+    """Print the CPU time that this bench's ngspice runs took, for the README's budget table."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}", flush=True)
 
 
 def measured(text, name):

@@ -165,6 +165,16 @@ The 2.2 us demodulation run took 42 CPU minutes with a 4 ps step limit. An 8 ps 
 trial 2.6 times faster with the same data, so the demodulation bench uses 8 ps. The lock bench keeps
 4 ps because its figure is a phase.
 
+### Step limit of the PD path reads
+
+The band and lock benches read the lock window from two PD-path transients (the LO swept once
+against the carrier, then held at six static phases), and these took about 5 of the 15 CPU-minutes
+of a band run. At tt, with the LO at 0.30 V peak on 0.62 V, the same reads at an 8 ps step limit gave
+the tune at |c| = 0.7 and 0.3, A and Vdc within 0.1 mV of the 4 ps reads (0.0612, 0.2528, 0.4790 and
+0.4564 V) in 2.6 CPU-minutes against 5.0, because U and L are filtered far below the carrier. The
+PD-path reads now use 8 ps. The VCO reads stay at 4 ps, because a frequency read moves with the step
+(2357.4 MHz at 4 ps against 2348.8 MHz at 8 ps, band 16 and tune 0.06 V) and costs only seconds.
+
 ## Offset beyond the trim range
 
 Over 40 mismatch samples at tt the untrimmed comparator-input offset is 17.7 mV mean and 34.4 mV
