@@ -37,7 +37,23 @@ class Bench:
             raise SimError(f"bench environment incomplete: {error}") from None
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.count = 0
-        atexit.register(print_cpu)
+
+        # report the CPU time of a real bench run when it ends
+        if environ is os.environ:
+            atexit.register(print_cpu)
+
+    def upper(self):
+        """Hand-written levels to include, less any that the netlist already holds (the drawn core)."""
+        try:
+            defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", self.netlist.read_text()))
+        except OSError as error:
+            raise SimError(f"netlist unreadable: {error}") from None
+        paths = []
+        for path in UPPER:
+            names = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", (ROOT / path).read_text()))
+            if not names & defined:
+                paths.append(path)
+        return paths
 
     def header_at(self, temp=None, vdd=None):
         """The corner's header with another temperature or supply."""
@@ -56,7 +72,7 @@ class Bench:
         """Run one deck made of the header, the netlists and body; returns the log text."""
         includes = [f'.include "{self.netlist}"']
         if upper:
-            includes += [f'.include "{ROOT / path}"' for path in UPPER]
+            includes += [f'.include "{ROOT / path}"' for path in self.upper()]
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* {name}\n{self.header_at(temp, vdd)}" + "\n".join(includes) + f"\n{body}\n.end\n")
         log = self.folder / f"{name}.log"

@@ -1,0 +1,38 @@
+"""Tests of the command benches' deck assembly"""
+
+import pytest
+
+from twinloop.spice import UPPER, Bench, SimError
+
+
+def make_bench(tmp_path, netlist_text):
+    # write a corner header and a netlist as signoff would
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    if netlist_text is not None:
+        netlist.write_text(netlist_text)
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+               "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.2"}
+    return Bench(environ)
+
+
+def test_schematic_leaves_take_every_upper_level(tmp_path):
+    print("leaf netlists only")
+    bench = make_bench(tmp_path, ".subckt gilbert a b\n.ends\n.subckt cmp u l\n.ends\n")
+    assert bench.upper() == UPPER
+
+
+def test_drawn_core_drops_its_schematic(tmp_path):
+    print("extracted core in the netlist")
+    bench = make_bench(tmp_path, ".subckt bias a\n.ends\n.SUBCKT core rfp rfn\n.ends\n")
+    assert "cells/core.spice" not in bench.upper()
+    assert "cells/demod.spice" in bench.upper()
+    assert len(bench.upper()) == len(UPPER) - 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("netlist absent")
+    bench = make_bench(tmp_path, None)
+    with pytest.raises(SimError):
+        bench.upper()
