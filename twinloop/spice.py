@@ -1,7 +1,9 @@
 """Running ngspice from the command benches."""
 
+import atexit
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -36,6 +38,23 @@ class Bench:
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.count = 0
 
+        # report the CPU time of a real bench run when it ends
+        if environ is os.environ:
+            atexit.register(print_cpu)
+
+    def upper(self):
+        """Hand-written levels to include, less any that the netlist already holds (the drawn core)."""
+        try:
+            defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", self.netlist.read_text()))
+        except OSError as error:
+            raise SimError(f"netlist unreadable: {error}") from None
+        paths = []
+        for path in UPPER:
+            names = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", (ROOT / path).read_text()))
+            if not names & defined:
+                paths.append(path)
+        return paths
+
     def header_at(self, temp=None, vdd=None):
         """The corner's header with another temperature or supply."""
         text = self.header
@@ -53,7 +72,7 @@ class Bench:
         """Run one deck made of the header, the netlists and body; returns the log text."""
         includes = [f'.include "{self.netlist}"']
         if upper:
-            includes += [f'.include "{ROOT / path}"' for path in UPPER]
+            includes += [f'.include "{ROOT / path}"' for path in self.upper()]
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* {name}\n{self.header_at(temp, vdd)}" + "\n".join(includes) + f"\n{body}\n.end\n")
         log = self.folder / f"{name}.log"
@@ -67,6 +86,12 @@ class Bench:
             reason = found.group(0) if found else f"exit code {done.returncode}"
             raise SimError(f"ngspice failed in {name}: {reason}; see {log}")
         return text
+
+
+def print_cpu():
+    """Print the CPU time that this bench's ngspice runs took, for the README's budget table."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}", flush=True)
 
 
 def measured(text, name):
