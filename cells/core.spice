@@ -18,9 +18,4 @@ xlpfl sl l vss lpf
 
 * comparator, hold and loop switches
 xcmp u l tune data ncmp vdd vss cmp
-
-* estimated routing between the twins and the comparator
-xwu u vss cparasitic C=15f
-xwl l vss cparasitic C=15f
-xwt tune vss cparasitic C=20f
 .ends core

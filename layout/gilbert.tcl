@@ -90,7 +90,7 @@ proc draw_gilbert {} {
         6 [list G [dict get $y gln] D [dict get $y ifn] S [dict get $y xbq]]]
 
     # Degenerate the pair between sa and sb
-    set r5 [lay::gen sg13g2::rppd {w 2 l 0.3 lmin 0.3 bar 0 guard 0}]
+    set r5 [lay::gen sg13g2::rppd {w 2.7 l 0.5 bar 0 guard 0}]
     lay::place r5 $r5 [expr {$rowend + 0.8}] 13.0 90
     set ends [lsort -real -index 0 [list [lay::term r5 R1] [lay::term r5 R2]]]
     foreach end $ends net {sa sb} {
