@@ -269,7 +269,7 @@ proc draw_core {} {
         dict lappend reach $net $rx
     }
 
-    # Draw the buses and label the core's ports at the left edge
+    # Draw the buses, label the core's ports at the left edge and name the inner nets at the right end
     set ports [core_ports cells/core.spice core]
     dict for {net xs} $reach {
         set by [dict get $busy $net]
@@ -281,6 +281,9 @@ proc draw_core {} {
             lay::pin $net metal3 0 [expr {$by - $w / 2.0}] 1.2 [expr {$by + $w / 2.0}]
         }
         lay::wire metal3 [expr {$x1 + $w / 2.0}] $by $x2 $by $w
+        if {$net ni $ports} {
+            lay::tag $net metal3 $x2 $by
+        }
     }
     foreach port $ports {
         if {![dict exists $reach $port]} {

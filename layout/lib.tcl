@@ -209,6 +209,12 @@ proc lay::pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
+# Name a net with a plain label, so that benches can probe it in the extracted netlist
+proc lay::tag {name layer x y} {
+    box values [lay::snap $x] [lay::snap $y] [lay::snap $x] [lay::snap $y]
+    label $name c $layer
+}
+
 # Metal3 pin of 1.2 um on the cell edge, with the stack down to Metal2 under it
 proc lay::edgepin {name x y} {
     set h 0.6
