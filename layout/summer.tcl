@@ -1,0 +1,53 @@
+# Offset summer layout
+
+source [file join [file dirname [info script]] rows.tcl]
+
+proc draw_summer {} {
+    # Tail units in ABBA order, dummies at the row ends
+    set tail [list [list mos XMD1 2 0.5 1 vss vss vss]]
+    set order {31 41 42 32 33 43 44 34 35 45 46 36 37 47 48 38}
+    foreach unit $order {
+        set drain [expr {$unit < 40 ? "s1" : "s2"}]
+        lappend tail [list mos XM$unit 2 0.5 1 $drain nsum vss]
+    }
+    lappend tail [list mos XMD2 2 0.5 1 vss vss vss]
+
+    # Input pair as two halves each, ABBA
+    set pair [list \
+        [list mos XMD3 6 0.3 1 vss vss vss] \
+        [list mos XM1A 6 0.3 6 bal inp s1] \
+        [list mos XM2A 6 0.3 6 dn inn s2] \
+        [list mos XM2B 6 0.3 6 dn inn s2] \
+        [list mos XM1B 6 0.3 6 bal inp s1] \
+        [list mos XMD4 6 0.3 1 vss vss vss]]
+
+    set resistors [list [list res XR1 20 0.5 s1 s2] [list res XR2 4 3.77 out vss]]
+
+    # Mirror units on four rows, the four input units around the centre
+    set output 1
+    set input 1
+    set dummy 4
+    set mirror {}
+    foreach pattern {OOOOOOOOOOO OOOOIOIOOOO OOOOIOIOOOO OOOOOOOOOOO} {
+        set row [list [list mos XMD[incr dummy] 1.5 0.13 4 vdd vdd vdd]]
+        foreach unit [split $pattern ""] {
+            if {$unit eq "I"} {
+                lappend row [list mos XM5$input 1.5 0.13 4 bal bal vdd]
+                incr input
+            } else {
+                lappend row [list mos XM7[format %02d $output] 1.5 0.13 4 out bal vdd]
+                incr output
+            }
+        }
+        lappend row [list mos XMD[incr dummy] 1.5 0.13 4 vdd vdd vdd]
+        lappend mirror $row
+    }
+
+    set rows [list {ptap} [list nmos $tail] [list res $resistors] {ptap} [list nmos $pair] {ptap} {ntap}]
+    foreach row $mirror {
+        lappend rows [list pmos $row] {ntap}
+    }
+    lappend rows [list pmos [list [list mos XM6 6 0.13 4 dn dn vdd]]]
+
+    rows::build $rows {{inp left} {inn left} {nsum bottom} {bal right} {out right}} {out 1.0 vdd 1.0 vss 1.0 s1 0.6 s2 0.6 bal 0.6 dn 0.6}
+}
