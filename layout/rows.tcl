@@ -7,17 +7,8 @@ namespace eval rows {
     variable widths {}
 }
 
-proc rows::snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
 proc rows::rect {layer x1 y1 x2 y2} {
-    set xa [snap [expr {min($x1, $x2)}]]
-    set xb [snap [expr {max($x1, $x2)}]]
-    set ya [snap [expr {min($y1, $y2)}]]
-    set yb [snap [expr {max($y1, $y2)}]]
-    box values $xa $ya $xb $yb
-    paint $layer
+    lay::rect $layer $x1 $y1 $x2 $y2
 }
 
 proc rows::via1 {x y} {
@@ -64,7 +55,7 @@ proc rows::res_geometry {w l} {
 proc rows::place {name gencell origin_x origin_y args} {
     set def [magic::gencell_makecell sg13g2::$gencell {*}$args]
     box values 0 0 0 0
-    set inst [getcell $def child 0 0 parent [snap $origin_x] [snap $origin_y]]
+    set inst [getcell $def child 0 0 parent [lay::snap $origin_x] [lay::snap $origin_y]]
     select cell $inst
     identify $name
     select clear
@@ -397,7 +388,7 @@ proc rows::pin_height {ys taken} {
     set middle [expr {($low + $high) / 2.0}]
     for {set k 0} {$k < 400} {incr k} {
         set step [expr {($k % 2 == 0 ? 1 : -1) * ($k / 2) * 0.25}]
-        set y [snap [expr {$middle + $step}]]
+        set y [lay::snap [expr {$middle + $step}]]
         set clear 1
         foreach v $ys { if {abs($v - $y) < 0.6} { set clear 0 } }
         foreach t $taken { if {abs($t - $y) < 1.5} { set clear 0 } }
@@ -407,10 +398,5 @@ proc rows::pin_height {ys taken} {
 }
 
 proc rows::pin_label {net x1 y1 x2 y2} {
-    variable port_index
-    if {![info exists port_index]} { set port_index 0 }
-    incr port_index
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $net c metal3
-    port make $port_index
+    lay::pin $net metal3 $x1 $y1 $x2 $y2
 }

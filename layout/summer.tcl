@@ -3,6 +3,8 @@
 source [file join [file dirname [info script]] rows.tcl]
 
 proc draw_summer {} {
+    lay::cell summer
+
     # Tail units in ABBA order, dummies at the row ends
     set tail [list [list mos XMD1 2 0.5 1 vss vss vss]]
     set order {31 41 42 32 33 43 44 34 35 45 46 36 37 47 48 38}
