@@ -5,6 +5,7 @@ namespace eval rows {
     variable rail 2.4
     variable tracks {}
     variable widths {}
+    variable result {}
 }
 
 proc rows::rect {layer x1 y1 x2 y2} {
@@ -123,6 +124,7 @@ proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
     variable rail
     variable tracks {}
     variable widths $net_widths
+    variable result
 
     # Count the tracks of each net
     set count [dict create]
@@ -160,7 +162,13 @@ proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
     set x 0.3
     foreach net $left {
         dict set riser_x $net [expr {$x + [half $net]}]
-        set x [expr {$x + 2 * [half $net] + 0.35}]
+        set step [expr {2 * [half $net] + 0.35}]
+
+        # Space the risers of edge pins for their 1 um metal3 pads
+        if {[dict exists $side_of $net] && [dict get $side_of $net] in {bottom top}} {
+            set step [expr {max($step, 1.4)}]
+        }
+        set x [expr {$x + $step}]
     }
     set x0 [expr {$x + 0.3}]
     set right_channel 0.3
@@ -175,6 +183,7 @@ proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
     set nwell_y ""
     set right_edge 0
     set strips {}
+    set row_y [dict create]
     set row_index 0
     foreach row $row_list {
         set kind [lindex $row 0]
@@ -209,6 +218,7 @@ proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
             set x [expr {$origin_x + $half + $gap}]
         }
         set right_edge [expr {max($right_edge, $x - $gap)}]
+        dict set row_y $row_index [list $base $top]
         set y [expr {$top + 0.2}]
         foreach net [side_nets $row above] {
             dict set track_y $row_index above $net [expr {$y + [half $net]}]
@@ -372,6 +382,14 @@ proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
             pin_label $net [expr {$width - 1.0}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]
         }
     }
+
+    dict set result riser_x $riser_x
+    dict set result riser_span $riser_span
+    dict set result track_y $track_y
+    dict set result size [list $width $height]
+    dict set result row_y $row_y
+    dict set result span [list $x0 $right_edge]
+    dict set result pins $used_y
 
     # Cover the PMOS rows with one well
     if {$nwell_y ne ""} {
