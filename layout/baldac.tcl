@@ -90,7 +90,7 @@ proc draw_baldac {} {
 
     set pins {{bal0 bottom} {bal1 bottom} {bal2 bottom} {bal3 bottom} {bal4 bottom}
         {bal5 bottom} {bal6 bottom} {ndac bottom} {outu left} {outl right}}
-    rows::build $rows $pins {vdd 1.0 vss 1.0}
+    rows::build $rows $pins
 
     # Cascode bypass over the lower array, bottom plate to the vss rail
     lassign [dict get $rows::result span] x0 x1

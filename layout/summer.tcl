@@ -51,5 +51,5 @@ proc draw_summer {} {
     }
     lappend rows [list pmos [list [list mos XM6 6 0.13 4 dn dn vdd]]]
 
-    rows::build $rows {{inp left} {inn left} {nsum bottom} {bal right} {out right}} {out 1.0 vdd 1.0 vss 1.0 s1 0.6 s2 0.6 bal 0.6 dn 0.6}
+    rows::build $rows {{inp left} {inn left} {nsum bottom} {bal right} {out right}} {out 1.0 vdd 1.0 vss 1.0 s1 1.2 s2 1.2 bal 0.6 dn 0.6}
 }
