@@ -6,6 +6,7 @@ namespace eval rows {
     variable tracks {}
     variable widths {}
     variable result {}
+    variable order {}
 }
 
 proc rows::rect {layer x1 y1 x2 y2} {
@@ -101,7 +102,29 @@ proc rows::side_nets {row side} {
             if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
         }
     }
-    return $nets
+
+    # Put the listed nets nearest the devices, in their listed order
+    variable order
+    set listed {}
+    foreach net $order {
+        if {$net in $nets} { lappend listed $net }
+    }
+    foreach net $nets {
+        if {$net ni $listed} { lappend listed $net }
+    }
+    return $listed
+}
+
+# Move the listed nets to the outer end of a channel
+proc rows::outermost {nets listed} {
+    set result {}
+    foreach net $listed {
+        if {$net in $nets} { lappend result $net }
+    }
+    foreach net $nets {
+        if {$net ni $result} { lappend result $net }
+    }
+    return $result
 }
 
 proc rows::element_extent {element} {
@@ -118,13 +141,17 @@ proc rows::element_extent {element} {
 # Draw rows of devices bottom to top, joined by metal1 tracks and metal2 risers
 # rows: {kind elements}, kind nmos, pmos, res, ptap or ntap
 # pins: {net side}, side left, right, bottom or top
-# net_widths: track and riser width of the nets that carry current
-proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
+# options: widths (track and riser width of the nets that carry current),
+# order (nets nearest the devices first), left and right (risers from the edge inwards)
+proc rows::build {row_list pin_list {options {}}} {
     variable gap
     variable rail
     variable tracks {}
-    variable widths $net_widths
+    variable widths {}
+    variable order {}
     variable result
+    if {[dict exists $options widths]} { set widths [dict get $options widths] }
+    if {[dict exists $options order]} { set order [dict get $options order] }
 
     # Count the tracks of each net
     set count [dict create]
@@ -155,7 +182,12 @@ proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
     }
     dict for {net n} $count {
         if {$n > 1 && [lsearch -exact $left $net] < 0 && [lsearch -exact $right $net] < 0} {
-            if {$internal_side eq "left"} { lappend left $net } else { lappend right $net }
+            lappend right $net
+        }
+    }
+    foreach side {left right} {
+        if {[dict exists $options $side]} {
+            set $side [outermost [set $side] [dict get $options $side]]
         }
     }
     set riser_x [dict create]
@@ -201,7 +233,7 @@ proc rows::build {row_list pin_list {net_widths {}} {internal_side right}} {
             continue
         }
         set y [expr {$cursor + 0.3}]
-        foreach net [side_nets $row below] {
+        foreach net [lreverse [side_nets $row below]] {
             dict set track_y $row_index below $net [expr {$y + [half $net]}]
             set y [expr {$y + 2 * [half $net] + 0.25}]
         }

@@ -51,5 +51,11 @@ proc draw_summer {} {
     }
     lappend rows [list pmos [list [list mos XM6 6 0.13 4 dn dn vdd]]]
 
-    rows::build $rows {{inp left} {inn left} {nsum bottom} {bal right} {out right}} {out 1.0 vdd 1.0 vss 1.0 s1 1.2 s2 1.2 bal 0.6 dn 0.6}
+    # Keep the mirror node between supply tracks, away from out and the sources
+    set options {
+        widths {out 1.0 vdd 1.0 vss 1.0 s1 1.2 s2 1.2}
+        order {out s1 s2 dn vdd vss bal}
+        right {bal dn s2 s1 out}
+    }
+    rows::build $rows {{inp left} {inn left} {nsum bottom} {bal right} {out right}} $options
 }
