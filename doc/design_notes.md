@@ -482,3 +482,51 @@ that was added covered only the two contact heads. Magic writes the rppd body on
 the body before growing them by 0.18 um. The same run showed both filter wires at the resistor's
 centre. Magic's `findlabel` leaves the box where it was when the box still belongs to another cell,
 so a terminal is now looked up only after `select top cell` in the device's own cell.
+
+## Layout of summer
+
+The summer and the DAC are drawn by `layout/rows.tcl` from a list of rows that each cell's script
+gives. Each device is a kit generator cell with its gate contacts on top. Its sources and drains
+drop on Metal2 to Metal1 tracks below the row, and its gates are strapped on Metal1 and lifted on
+Metal2 to tracks above the row. Metal2 risers in a channel at each side join the tracks of a net and
+carry its pin. From the bottom up the summer has the half tails (sixteen units in ABBA order), the
+two resistors, the input pair (M1 and M2 as two halves of six fingers each, in ABBA order), four rows
+of mirror units with the four input units around the centre, and M6. Each matched row has a shorted
+dummy at both ends. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um, and
+the mirror node is kept between supply tracks, away from out and the sources.
+
+| Result | Value |
+|---|---|
+| Size | 52.5 um x 90.3 um |
+| DRC, LVS | pass (scratch analog configuration of the leaf) |
+| Wiring capacitance of bal, out | 157 fF, 176 fF (of which 106 fF and 157 fF to vdd) |
+| Wiring capacitance of s1, s2, dn | 69 fF, 74 fF, 61 fF |
+
+Only capacitance is extracted. The tracks between the pair and the 10 ohm source tie add a few ohms
+in series with it (Metal1 at about 0.12 ohm per square), which is not simulated. The wiring on the
+mirror node lowers its pole below the 400 MHz of the schematic. The extracted core has not been
+simulated yet.
+
+The first DRC run found Metal2 ends 0.20 um apart (M2.b, 0.21 um), where the gate lift of one row
+met the drain drop of the next row at the same x. The rows are now 0.3 um apart. Widening the
+source and output tracks then broke M1.e (0.22 um beside a line wider than 0.3 um over more than
+1 um), so the tracks are now 0.25 um apart.
+
+## Layout of baldac
+
+The 94 unit cells (2 um by 12 um) are separate devices in twelve rows of eight, with a shorted
+dummy at both ends of each row and two fillers. The rows come in pairs mirrored about the centre of
+the array: bit 5 in four rows, the reference diode M4 in four rows (one unit short), bit 4 in two,
+and bits 0 to 3 interleaved in the two centre rows. Bit 0's single unit sits next to the centre. The
+cascodes of a bit are one device with a finger per cell, and the switches, inverters and bias sit in
+rows above the array. The 25 um MIM capacitor lies over the lower array with its bottom plate
+dropped to the vss rail and its top plate taken on TopMetal1 to the cas riser.
+
+| Result | Value |
+|---|---|
+| Size | 163.4 um x 148.5 um |
+| DRC, LVS | pass (scratch analog configuration of the leaf) |
+| Wiring capacitance of nr, cas | 1069 fF, 146 fF |
+
+The cell is large because each row of units carries its own tracks, and the rows above the array
+are a third as wide as it. Its tracks reach the right channel across the whole width.
