@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] rows.tcl]
 proc draw_baldac {} {
     lay::cell baldac
 
-    # Unit cells of each bit and of the diode, as separate devices
+    # Name the unit cells
     set pool(r) {}
     for {set i 1} {$i <= 31} {incr i} { lappend pool(r) XM4_$i }
     set pool(0) {XM10}
@@ -22,7 +22,7 @@ proc draw_baldac {} {
     }
     set drain {r nr 0 d0 1 d1 2 d2 3 d3 4 d4 5 d5}
 
-    # Array rows in mirrored pairs about the centre, with the odd units next to it
+    # Mirror the array rows about the centre
     set plan {
         55555555 rrrrrrrr 55555555 rrrrrrrr 44444444 32310323
         323F1323 44444444 rrrrFrrr 55555555 rrrrrrrr 55555555
@@ -49,7 +49,7 @@ proc draw_baldac {} {
         if {[llength $pool($slot)] > 0} { error "units left over: $pool($slot)" }
     }
 
-    # Cascodes, one finger per unit cell
+    # Give each cell a cascode finger
     set cascodes [list [list mos XMD[incr dummy] 0.5 0.13 1 vss vss vss]]
     foreach bit {0 1 2 3 4 5} {
         lappend cascodes [list mos XM7$bit 0.5 0.13 [expr {1 << $bit}] c$bit cas d$bit]
@@ -57,7 +57,7 @@ proc draw_baldac {} {
     lappend cascodes [list mos XMD[incr dummy] 0.5 0.13 1 vss vss vss]
     lappend rows [list nmos $cascodes]
 
-    # Steer and dump switches side by side, then the sign switches
+    # Pair steer and dump switches
     set switches {}
     foreach bit {0 1 2 3 4 5} width {1 1 1 2 4 8} {
         lappend switches [list mos XM2$bit $width 0.13 1 sum bal$bit c$bit]
@@ -67,7 +67,7 @@ proc draw_baldac {} {
     lappend switches [list mos XM61 8 0.13 1 outl bal6 sum]
     lappend rows {ptap} [list nmos $switches] {ptap}
 
-    # Inverter pull-downs and the NMOS bias devices
+    # Add pull-downs and NMOS bias
     set lower {}
     foreach bit {0 1 2 3 4 5 6} {
         lappend lower [list mos XM5$bit 0.5 0.13 1 bal${bit}_b bal$bit vss]
@@ -76,7 +76,7 @@ proc draw_baldac {} {
     lappend lower [list mos XM81 1 4 1 cas cas vss]
     lappend rows [list nmos $lower] {ntap}
 
-    # Inverter pull-ups and the reference mirror with its dummies
+    # Add pull-ups and the reference mirror
     set upper {}
     foreach bit {0 1 2 3 4 5 6} {
         lappend upper [list mos XM4$bit 1 0.13 1 bal${bit}_b bal$bit vdd]
@@ -92,7 +92,7 @@ proc draw_baldac {} {
         {bal5 bottom} {bal6 bottom} {ndac bottom} {outu left} {outl right}}
     rows::build $rows $pins
 
-    # Cascode bypass over the lower array, bottom plate to the vss rail
+    # Drop the bypass bottom plate to vss
     lassign [dict get $rows::result span] x0 x1
     set rail $rows::rail
     set centre [expr {($x0 + $x1) / 2.0}]
@@ -101,7 +101,8 @@ proc draw_baldac {} {
     lay::wire metal5 $centre [expr {$cy1 + 1.0}] $centre [expr {$rail / 2.0}] 2.0
     lay::via metal2 metal5 $centre [expr {$rail / 2.0}]
 
-    # Top plate across to the cas riser, landing between its first two tracks
+    # Take the top plate to cas
+    # The stack lands between the riser's first two tracks, clear of its Via1 cuts.
     lassign [lay::term c1 C1] topx topy
     set riser [dict get $rows::result riser_x cas]
     lassign [dict get $rows::result riser_span cas] first second

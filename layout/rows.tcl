@@ -21,7 +21,8 @@ proc rows::via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Geometry of the kit's MOS generator around its origin
+# Offsets of the kit's MOS cell from its origin
+# With gate contacts on top only, the cell puts the diffusion's centre 0.095 um below its origin.
 proc rows::mos_geometry {w l nf} {
     set pitch [expr {$l + 0.38}]
     set cy -0.095
@@ -40,7 +41,7 @@ proc rows::mos_geometry {w l nf} {
     dict set g stub [expr {$cy - $contact - 0.04}]
     dict set g gate_y [expr {$cy + $w / 2.0 + 0.22}]
     dict set g bottom [expr {$cy - $w / 2.0}]
-    dict set g top [expr {$cy + $w / 2.0 + 0.22 + 0.30}]
+    dict set g top [expr {$cy + $w / 2.0 + 0.22 + 0.45}]
     return $g
 }
 
@@ -48,7 +49,6 @@ proc rows::res_geometry {w l} {
     dict set g half [expr {$w / 2.0 + 0.3}]
     dict set g bottom [expr {-$l / 2.0 - 0.6}]
     dict set g top [expr {$l / 2.0 + 0.6}]
-    dict set g band_in [expr {$l / 2.0 + 0.055}]
     dict set g band_out [expr {$l / 2.0 + 0.425}]
     dict set g band_half [expr {$w / 2.0 - 0.07}]
     return $g
@@ -64,7 +64,7 @@ proc rows::place {name gencell origin_x origin_y args} {
     return $name
 }
 
-# Record a connection point on a track of a row
+# Record a connection on a track
 proc rows::connect {key x half} {
     variable tracks
     dict lappend tracks $key [expr {$x - $half}] [expr {$x + $half}]
@@ -76,17 +76,7 @@ proc rows::half {net} {
     return 0.15
 }
 
-proc rows::element_half {element} {
-    lassign $element kind
-    if {$kind eq "res"} {
-        lassign $element kind name w l
-        return [dict get [res_geometry $w l] half]
-    }
-    lassign $element kind name w l nf
-    return [dict get [mos_geometry $w $l $nf] half]
-}
-
-# Track order of one side of a row: nets in order of first use
+# List the nets of one side of a row
 proc rows::side_nets {row side} {
     set nets {}
     foreach element [lindex $row 1] {
@@ -103,7 +93,7 @@ proc rows::side_nets {row side} {
         }
     }
 
-    # Put the listed nets nearest the devices, in their listed order
+    # Put the listed nets nearest
     variable order
     set listed {}
     foreach net $order {
@@ -130,19 +120,14 @@ proc rows::outermost {nets listed} {
 proc rows::element_extent {element} {
     lassign $element kind name w l nf
     if {$kind eq "res"} {
-        set g [res_geometry $w $l]
-    } else {
-        set g [mos_geometry $w $l $nf]
-        dict set g top [expr {[dict get $g gate_y] + 0.45}]
+        return [res_geometry $w $l]
     }
-    return $g
+    return [mos_geometry $w $l $nf]
 }
 
-# Draw rows of devices bottom to top, joined by metal1 tracks and metal2 risers
-# rows: {kind elements}, kind nmos, pmos, res, ptap or ntap
-# pins: {net side}, side left, right, bottom or top
-# options: widths (track and riser width of the nets that carry current),
-# order (nets nearest the devices first), left and right (risers from the edge inwards)
+# Draw rows bottom to top, joined by Metal1 tracks and Metal2 risers
+# A row is {kind elements} with kind nmos, pmos, res, ptap or ntap, and a pin is {net side}.
+# Options give track widths, the nets nearest the devices, and the outermost risers.
 proc rows::build {row_list pin_list {options {}}} {
     variable gap
     variable rail
@@ -168,7 +153,7 @@ proc rows::build {row_list pin_list {options {}}} {
         }
     }
 
-    # Assign risers to the channels, pins outermost
+    # Assign risers to the channels
     set left {}
     set right {}
     set side_of [dict create]
@@ -208,7 +193,7 @@ proc rows::build {row_list pin_list {options {}}} {
         set right_channel [expr {$right_channel + 2 * [half $net] + 0.35}]
     }
 
-    # Stack rows, tracks and tie strips
+    # Stack rows, tracks and strips
     set cursor [expr {$rail + 0.5}]
     set placed {}
     set track_y [dict create]
@@ -267,7 +252,7 @@ proc rows::build {row_list pin_list {options {}}} {
         set x [expr {$x - 2 * [half $net] - 0.35}]
     }
 
-    # Place the devices and drop their terminals onto the tracks
+    # Place devices and drop terminals
     foreach item $placed {
         lassign $item row_index kind element origin_x origin_y
         if {$kind eq "res"} {
@@ -304,7 +289,7 @@ proc rows::build {row_list pin_list {options {}}} {
             incr k
         }
 
-        # Strap the gate contacts and jump up to the gate track
+        # Strap and lift the gates
         set gates [dict get $geometry gates]
         set gy [expr {$origin_y + [dict get $geometry gate_y]}]
         rect metal1 [expr {$origin_x + [lindex $gates 0] - 0.08}] [expr {$gy - 0.08}] [expr {$origin_x + [lindex $gates end] + 0.08}] [expr {$gy + 0.08}]
@@ -327,7 +312,7 @@ proc rows::build {row_list pin_list {options {}}} {
         connect [list $row_index strip $net] $right_edge 0.0
     }
 
-    # Draw the tracks and their vias to the risers
+    # Draw the tracks
     dict for {row_index sides} $track_y {
         dict for {side nets} $sides {
             dict for {net y} $nets {
@@ -369,7 +354,7 @@ proc rows::build {row_list pin_list {options {}}} {
         rect metal2 [expr {$rx - $rh}] [expr {[lindex $ys 0] - 0.25}] [expr {$rx + $rh}] [expr {[lindex $ys end] + 0.25}]
     }
 
-    # Draw the rails with their pins
+    # Draw the rails and their pins
     set pin_x [expr {$width - 4.0}]
     foreach {net y1 y2} [list vss 0 $rail vdd [expr {$height - $rail}] $height] {
         rect metal1 0 $y1 $width $y2
@@ -431,7 +416,7 @@ proc rows::build {row_list pin_list {options {}}} {
     return [list $width $height]
 }
 
-# Pin height on a riser, clear of its own vias and of the other pins on that edge
+# Find a pin height clear of the riser's vias and the other pins
 proc rows::pin_height {ys taken} {
     set low [lindex $ys 0]
     set high [lindex $ys end]

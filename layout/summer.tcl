@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] rows.tcl]
 proc draw_summer {} {
     lay::cell summer
 
-    # Tail units in ABBA order, dummies at the row ends
+    # Order the tail units ABBA
     set tail [list [list mos XMD1 2 0.5 1 vss vss vss]]
     set order {31 41 42 32 33 43 44 34 35 45 46 36 37 47 48 38}
     foreach unit $order {
@@ -14,7 +14,7 @@ proc draw_summer {} {
     }
     lappend tail [list mos XMD2 2 0.5 1 vss vss vss]
 
-    # Input pair as two halves each, ABBA
+    # Split the input pair ABBA
     set pair [list \
         [list mos XMD3 6 0.3 1 vss vss vss] \
         [list mos XM1A 6 0.3 6 bal inp s1] \
@@ -25,7 +25,7 @@ proc draw_summer {} {
 
     set resistors [list [list res XR1 20 0.5 s1 s2] [list res XR2 4 3.77 out vss]]
 
-    # Mirror units on four rows, the four input units around the centre
+    # Centre the mirror inputs
     set output 1
     set input 1
     set dummy 4
@@ -51,7 +51,8 @@ proc draw_summer {} {
     }
     lappend rows [list pmos [list [list mos XM6 6 0.13 4 dn dn vdd]]]
 
-    # Keep the mirror node between supply tracks, away from out and the sources
+    # Shield the mirror node
+    # Tracks of bal lie between supply tracks, so that out and the sources couple little into it.
     set options {
         widths {out 1.0 vdd 1.0 vss 1.0 s1 1.2 s2 1.2}
         order {out s1 s2 dn vdd vss bal}
