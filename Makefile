@@ -32,7 +32,7 @@ build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/leaf.tcl layout/gds_fix.p
 	LEAF=$* $(MAGIC) layout/leaf.tcl </dev/null
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
 
-build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:%=layout/%.tcl)
+build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:%=layout/%.tcl) $(NETLISTS)
 	@mkdir -p build/layout
 	@rm -f $@
 	$(MAGIC) layout/core.tcl </dev/null
@@ -46,7 +46,7 @@ demo: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \

@@ -483,6 +483,49 @@ the body before growing them by 0.18 um. The same run showed both filter wires a
 centre. Magic's `findlabel` leaves the box where it was when the box still belongs to another cell,
 so a terminal is now looked up only after `select top cell` in the device's own cell.
 
+## Layout of gilbert
+
+The RF pair is drawn as twelve single-finger units (w = 4 um) in the order ABBAABBAABBA, the LO
+quad as eight units (w = 5 um) in the order 3456 6543, and each tail source as eighteen units
+(w = 2 um) in ABBA groups. Every row has a dummy at both ends with gate, source and drain on vss.
+Each net runs on its own Metal1 track along the rows and every unit joins it by a Metal2 drop,
+so a row has its gates on one side and its sources and drains on the other.
+
+- The first extraction shorted the four gate nets. The wire from the bottom plate of the lower LO
+  capacitor ran 0.3 um from the grp track, and the two wires touched. The plate stacks now sit at
+  heights clear of the gate tracks.
+- The two output pins, 0.6 um apart on adjacent tracks, shorted through their via pads. They now
+  sit 5.5 um apart and are reached by short Metal2 jogs.
+- Substrate ties painted as a single contact region had no Activ enclosure around their contacts
+  (Cnt.c, Cnt.g2). A tie is now p+ diffusion with the contact region 0.12 um inside it.
+- The degeneration resistor (rppd, w = 2 um, l = 0.3 um) is drawn as the schematic gives it and
+  fails Rppd.a, Rppd.e and Sal.a, whose minimum length is 0.5 um. A resistor of the same 39 ohm
+  with l = 0.5 um (w = 3.33 um) would pass, but the schematic must change first.
+
+## Layout of core
+
+`layout/core.tcl` reads the instances of the core netlist and the port order of each leaf's
+netlist, so the table of nets and the pins each joins comes from the netlists. The floorplan
+table gives each instance its row slot, orientation and tier. Every net has its own Metal3 bus
+under the row. A pin on a side edge runs on Metal3 to its own Metal4 riser in the channel beside
+the instance, and a pin on the bottom edge drops on Metal4 straight to its bus. The DAC sits above
+the comparator on the axis, and its bottom pins first turn on Metal3 tracks in the gap between
+them. Channels and slots are widened to the larger of each mirrored pair, so the twins stay
+mirror images. The ports of the core are labelled on their buses at the left edge.
+
+A pin on the top edge of a row instance rises on Metal4 into a band of Metal3 tracks over the row,
+which it shares with the DAC's bottom pins, and turns to a riser there. The first assembly with
+the summers and the DAC from their own branches shorted vdd to vss: the DAC's top vdd pin had
+been sent down through the DAC to that band, on the same Metal4 line as its bottom vss pin. The
+upper tier's top pins now rise into a band of their own over the DAC.
+
+With only the Gilbert cells and the filters drawn, LVS of the assembly against the core netlist
+without the summers, the DAC, the comparator and the wire estimates matched, and DRC showed only the
+degeneration resistors of the two Gilbert cells. With the summers and the DAC added from their
+branches as they stood (not merged here), LVS against the core netlist without the comparator and
+the wire estimates matched as well, with the same DRC result. `signoff/core.toml` cannot pass LVS while the core
+netlist holds the three estimated wire capacitors (xwu, xwl, xwt), which are ideal elements.
+
 ## Layout of summer
 
 The summer and the DAC are drawn by `layout/rows.tcl` from a list of rows that each cell's script
