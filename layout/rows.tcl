@@ -3,7 +3,6 @@
 namespace eval rows {
     variable gap 0.8
     variable rail 2.4
-    variable tracks {}
     variable widths {}
     variable result {}
     variable order {}
@@ -64,12 +63,6 @@ proc rows::place {name gencell origin_x origin_y args} {
     return $name
 }
 
-# Record a connection on a track
-proc rows::connect {key x half} {
-    variable tracks
-    dict lappend tracks $key [expr {$x - $half}] [expr {$x + $half}]
-}
-
 proc rows::half {net} {
     variable widths
     if {[dict exists $widths $net]} { return [expr {[dict get $widths $net] / 2.0}] }
@@ -80,6 +73,7 @@ proc rows::half {net} {
 proc rows::side_nets {row side} {
     set nets {}
     foreach element [lindex $row 1] {
+        if {$element eq "|"} continue
         set kind [lindex $element 0]
         if {$kind eq "res"} {
             lassign $element kind name w l top bottom
@@ -125,32 +119,143 @@ proc rows::element_extent {element} {
     return [mos_geometry $w $l $nf]
 }
 
+# Offsets of the drops from a resistor's terminal bands, one per micron of width
+proc rows::res_stubs {w l} {
+    set band [dict get [res_geometry $w $l] band_half]
+    set count [expr {int((2 * $band - 0.5) / 1.0) + 1}]
+    set step [expr {$count > 1 ? (2 * $band - 0.5) / ($count - 1) : 0}]
+    set offsets {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend offsets [expr {-$band + 0.25 + $k * $step}]
+    }
+    return $offsets
+}
+
+# List the track connections of an element as side, net, x and half width
+proc rows::ports {element origin_x} {
+    set result {}
+    if {[lindex $element 0] eq "res"} {
+        lassign $element kind name w l top bottom
+        foreach x [res_stubs $w $l] {
+            lappend result [list above $top [expr {$origin_x + $x}] 0.35]
+            lappend result [list below $bottom [expr {$origin_x + $x}] 0.35]
+        }
+        return $result
+    }
+    lassign $element kind name w l nf d g s
+    set k 0
+    foreach cx [dict get [mos_geometry $w $l $nf] columns] {
+        lappend result [list below [expr {$k % 2 == 0 ? $d : $s}] [expr {$origin_x + $cx}] 0.25]
+        incr k
+    }
+    lappend result [list above $g $origin_x 0.25]
+    return $result
+}
+
+# Share track heights between nets whose spans do not overlap, nearest nets first
+proc rows::slots {nets spans} {
+    set slots {}
+    foreach net $nets {
+        lassign [dict get $spans $net] low high
+        set done 0
+        for {set i 0} {$i < [llength $slots] && !$done} {incr i} {
+            set fits 1
+            foreach other [lindex $slots $i] {
+                lassign [dict get $spans $other] a b
+                if {!($high + 0.4 < $a || $b + 0.4 < $low)} { set fits 0 }
+            }
+            if {$fits} {
+                lset slots $i [concat [lindex $slots $i] [list $net]]
+                set done 1
+            }
+        }
+        if {!$done} { lappend slots [list $net] }
+    }
+    return $slots
+}
+
 # Draw rows bottom to top, joined by Metal1 tracks and Metal2 risers
 # A row is {kind elements} with kind nmos, pmos, res, ptap or ntap, and a pin is {net side}.
-# Options give track widths, the nets nearest the devices, and the outermost risers.
+# In a row, the elements after a "|" sit at the right end of the rows.
+# Options give track widths, the nets nearest the devices, the outermost risers, and
+# with split set, risers on the side nearer to the net's devices.
 proc rows::build {row_list pin_list {options {}}} {
     variable gap
     variable rail
-    variable tracks {}
     variable widths {}
     variable order {}
     variable result
     if {[dict exists $options widths]} { set widths [dict get $options widths] }
     if {[dict exists $options order]} { set order [dict get $options order] }
+    set split [expr {[dict exists $options split] && [dict get $options split]}]
 
-    # Count the tracks of each net
-    set count [dict create]
+    # Place the elements across each row
+    set groups [dict create]
+    set region 0
+    set row_index 0
     foreach row $row_list {
         set kind [lindex $row 0]
-        if {$kind eq "ptap"} {
-            dict incr count vss
-        } elseif {$kind eq "ntap"} {
-            dict incr count vdd
-        } else {
-            foreach side {below above} {
-                foreach net [side_nets $row $side] { dict incr count $net }
+        if {$kind ni {ptap ntap}} {
+            set group left
+            set sizes {left 0 right 0}
+            dict set groups $row_index {left {} right {}}
+            foreach element [lindex $row 1] {
+                if {$element eq "|"} {
+                    set group right
+                    continue
+                }
+                set half [dict get [element_extent $element] half]
+                dict with groups $row_index { lappend $group [list $element $half] }
+                dict set sizes $group [expr {[dict get $sizes $group] + 2 * $half + $gap}]
+            }
+            set across [expr {[dict get $sizes left] + [dict get $sizes right] - $gap}]
+            if {[dict get $sizes right] > 0} { set across [expr {$across + 2.0}] }
+            set region [expr {max($region, $across)}]
+        }
+        incr row_index
+    }
+    set placed_x [dict create]
+    dict for {row_index sides} $groups {
+        set x 0
+        foreach item [dict get $sides left] {
+            lassign $item element half
+            dict lappend placed_x $row_index [list $element [expr {$x + $half}]]
+            set x [expr {$x + 2 * $half + $gap}]
+        }
+        set x $region
+        foreach item [lreverse [dict get $sides right]] {
+            lassign $item element half
+            dict lappend placed_x $row_index [list $element [expr {$x - $half}]]
+            set x [expr {$x - 2 * $half - $gap}]
+        }
+    }
+
+    # Collect the connections of each track
+    set reach [dict create]
+    set sum [dict create]
+    set count [dict create]
+    dict for {row_index items} $placed_x {
+        foreach item $items {
+            lassign $item element origin_x
+            foreach port [ports $element $origin_x] {
+                lassign $port side net x half
+                set key [list $row_index $side $net]
+                if {![dict exists $reach $key]} { dict incr count $net }
+                dict lappend reach $key [expr {$x - $half}] [expr {$x + $half}]
+                dict set sum $net [expr {([dict exists $sum $net] ? [dict get $sum $net] : 0) + $x}]
+                dict lappend seen $net $x
             }
         }
+    }
+    set row_index 0
+    foreach row $row_list {
+        set kind [lindex $row 0]
+        if {$kind in {ptap ntap}} {
+            set net [expr {$kind eq "ptap" ? "vss" : "vdd"}]
+            dict incr count $net
+            dict set reach [list $row_index strip $net] [list 0 $region]
+        }
+        incr row_index
     }
 
     # Assign risers to the channels
@@ -163,11 +268,12 @@ proc rows::build {row_list pin_list {options {}}} {
         if {$side eq "right"} { lappend right $net } else { lappend left $net }
     }
     foreach net {vss vdd} {
-        if {[dict exists $count $net] && [lsearch -exact $left $net] < 0} { lappend left $net }
+        if {[dict exists $count $net] && $net ni $left} { lappend left $net }
     }
     dict for {net n} $count {
-        if {$n > 1 && [lsearch -exact $left $net] < 0 && [lsearch -exact $right $net] < 0} {
-            lappend right $net
+        if {$n > 1 && $net ni $left && $net ni $right} {
+            set mean [expr {[dict get $sum $net] / [llength [dict get $seen $net]]}]
+            if {$split && $mean < $region / 2.0} { lappend left $net } else { lappend right $net }
         }
     }
     foreach side {left right} {
@@ -188,9 +294,31 @@ proc rows::build {row_list pin_list {options {}}} {
         set x [expr {$x + $step}]
     }
     set x0 [expr {$x + 0.3}]
-    set right_channel 0.3
+    set right_edge [expr {$x0 + $region}]
+    set width [expr {$right_edge + 0.4}]
     foreach net $right {
-        set right_channel [expr {$right_channel + 2 * [half $net] + 0.35}]
+        set width [expr {$width + 2 * [half $net] + 0.35}]
+    }
+    set width [expr {$width + 0.3}]
+    set x [expr {$width - 0.3}]
+    foreach net $right {
+        dict set riser_x $net [expr {$x - [half $net]}]
+        set x [expr {$x - 2 * [half $net] - 0.35}]
+    }
+
+    # Span each track from its connections to its riser
+    set spans [dict create]
+    dict for {key edges} $reach {
+        set net [lindex $key 2]
+        set low [expr {$x0 + [tcl::mathfunc::min {*}$edges]}]
+        set high [expr {$x0 + [tcl::mathfunc::max {*}$edges]}]
+        if {[dict exists $riser_x $net]} {
+            set rx [dict get $riser_x $net]
+            set rh [half $net]
+            set low [expr {min($low, $rx - $rh - 0.05)}]
+            set high [expr {max($high, $rx + $rh + 0.05)}]
+        }
+        dict set spans $key [list $low $high]
     }
 
     # Stack rows, tracks and strips
@@ -198,7 +326,6 @@ proc rows::build {row_list pin_list {options {}}} {
     set placed {}
     set track_y [dict create]
     set nwell_y ""
-    set right_edge 0
     set strips {}
     set row_y [dict create]
     set row_index 0
@@ -217,40 +344,39 @@ proc rows::build {row_list pin_list {options {}}} {
             incr row_index
             continue
         }
+        foreach side {below above} {
+            set side_spans [dict create]
+            foreach net [side_nets $row $side] {
+                dict set side_spans $net [dict get $spans [list $row_index $side $net]]
+            }
+            set stack($side) [slots [side_nets $row $side] $side_spans]
+        }
         set y [expr {$cursor + 0.3}]
-        foreach net [lreverse [side_nets $row below]] {
-            dict set track_y $row_index below $net [expr {$y + [half $net]}]
-            set y [expr {$y + 2 * [half $net] + 0.25}]
+        foreach slot [lreverse $stack(below)] {
+            set half [tcl::mathfunc::max {*}[lmap net $slot {half $net}]]
+            foreach net $slot { dict set track_y $row_index below $net [expr {$y + $half}] }
+            set y [expr {$y + 2 * $half + 0.25}]
         }
         set base [expr {$y - 0.25 + 0.45}]
         set top $base
-        set x $x0
-        foreach element [lindex $row 1] {
+        foreach item [dict get $placed_x $row_index] {
+            lassign $item element origin_x
             set g [element_extent $element]
-            set half [dict get $g half]
-            set origin_x [expr {$x + $half}]
             set origin_y [expr {$base - [dict get $g bottom]}]
-            lappend placed [list $row_index $kind $element $origin_x $origin_y]
+            lappend placed [list $row_index $kind $element [expr {$x0 + $origin_x}] $origin_y]
             set top [expr {max($top, $origin_y + [dict get $g top])}]
-            set x [expr {$origin_x + $half + $gap}]
         }
-        set right_edge [expr {max($right_edge, $x - $gap)}]
         dict set row_y $row_index [list $base $top]
         set y [expr {$top + 0.2}]
-        foreach net [side_nets $row above] {
-            dict set track_y $row_index above $net [expr {$y + [half $net]}]
-            set y [expr {$y + 2 * [half $net] + 0.25}]
+        foreach slot $stack(above) {
+            set half [tcl::mathfunc::max {*}[lmap net $slot {half $net}]]
+            foreach net $slot { dict set track_y $row_index above $net [expr {$y + $half}] }
+            set y [expr {$y + 2 * $half + 0.25}]
         }
         set cursor [expr {$y - 0.25}]
         incr row_index
     }
     set height [expr {$cursor + 0.5 + $rail}]
-    set width [expr {$right_edge + 0.4 + $right_channel}]
-    set x [expr {$width - 0.3}]
-    foreach net $right {
-        dict set riser_x $net [expr {$x - [half $net]}]
-        set x [expr {$x - 2 * [half $net] - 0.35}]
-    }
 
     # Place devices and drop terminals
     foreach item $placed {
@@ -258,20 +384,15 @@ proc rows::build {row_list pin_list {options {}}} {
         if {$kind eq "res"} {
             lassign $element kind name w l top_net bottom_net
             place $name rppd $origin_x $origin_y w $w l $l bar 0 guard 0
-            set g [res_geometry $w $l]
-            set band [dict get $g band_half]
-            set stubs [expr {int((2 * $band - 0.5) / 1.0) + 1}]
-            set step [expr {$stubs > 1 ? (2 * $band - 0.5) / ($stubs - 1) : 0}]
-            for {set k 0} {$k < $stubs} {incr k} {
-                set x [expr {$origin_x - $band + 0.25 + $k * $step}]
+            set band_out [dict get [res_geometry $w $l] band_out]
+            foreach offset [res_stubs $w $l] {
+                set x [expr {$origin_x + $offset}]
                 set ty [dict get $track_y $row_index above $top_net]
-                rect metal2 [expr {$x - 0.25}] [expr {$origin_y + [dict get $g band_out] - 0.1}] [expr {$x + 0.25}] [expr {$ty + [half $top_net]}]
+                rect metal2 [expr {$x - 0.25}] [expr {$origin_y + $band_out - 0.1}] [expr {$x + 0.25}] [expr {$ty + [half $top_net]}]
                 rect via1 [expr {$x - 0.25}] [expr {$ty - 0.1}] [expr {$x + 0.25}] [expr {$ty + 0.1}]
-                connect [list $row_index above $top_net] $x 0.35
                 set ty [dict get $track_y $row_index below $bottom_net]
-                rect metal2 [expr {$x - 0.25}] [expr {$origin_y - [dict get $g band_out] + 0.1}] [expr {$x + 0.25}] [expr {$ty - [half $bottom_net]}]
+                rect metal2 [expr {$x - 0.25}] [expr {$origin_y - $band_out + 0.1}] [expr {$x + 0.25}] [expr {$ty - [half $bottom_net]}]
                 rect via1 [expr {$x - 0.25}] [expr {$ty - 0.1}] [expr {$x + 0.25}] [expr {$ty + 0.1}]
-                connect [list $row_index below $bottom_net] $x 0.35
             }
             continue
         }
@@ -285,7 +406,6 @@ proc rows::build {row_list pin_list {options {}}} {
             set ty [dict get $track_y $row_index below $net]
             rect metal2 [expr {$x - 0.1}] [expr {$ty - [half $net]}] [expr {$x + 0.1}] [expr {$origin_y + [dict get $geometry stub] + 0.05}]
             via1 $x $ty
-            connect [list $row_index below $net] $x 0.25
             incr k
         }
 
@@ -298,7 +418,6 @@ proc rows::build {row_list pin_list {options {}}} {
         set ty [dict get $track_y $row_index above $g]
         rect metal2 [expr {$origin_x - 0.1}] [expr {$gy + 0.10}] [expr {$origin_x + 0.1}] [expr {$ty + [half $g]}]
         via1 $origin_x $ty
-        connect [list $row_index above $g] $origin_x 0.25
     }
 
     # Draw the tie strips
@@ -308,25 +427,20 @@ proc rows::build {row_list pin_list {options {}}} {
         set cut [expr {$kind eq "ptap" ? "psc" : "nsc"}]
         rect $diff $x0 $y1 $right_edge [expr {$y1 + 1.0}]
         rect $cut [expr {$x0 + 0.07}] [expr {$y1 + 0.07}] [expr {$right_edge - 0.07}] [expr {$y1 + 0.93}]
-        connect [list $row_index strip $net] $x0 0.0
-        connect [list $row_index strip $net] $right_edge 0.0
     }
 
     # Draw the tracks
     dict for {row_index sides} $track_y {
         dict for {side nets} $sides {
             dict for {net y} $nets {
-                set key [list $row_index $side $net]
-                set edges {}
-                if {[dict exists $tracks $key]} { set edges [dict get $tracks $key] }
+                lassign [dict get $spans [list $row_index $side $net]] low high
                 set th [expr {$side eq "strip" ? 0.48 : [half $net]}]
+                rect metal1 $low [expr {$y - $th}] $high [expr {$y + $th}]
                 if {[dict exists $riser_x $net]} {
                     set rx [dict get $riser_x $net]
                     set rh [half $net]
-                    lappend edges [expr {$rx - $rh - 0.05}] [expr {$rx + $rh + 0.05}]
                     rect via1 [expr {$rx - $rh + 0.05}] [expr {$y - min($th, 0.45) + 0.05}] [expr {$rx + $rh - 0.05}] [expr {$y + min($th, 0.45) - 0.05}]
                 }
-                rect metal1 [tcl::mathfunc::min {*}$edges] [expr {$y - $th}] [tcl::mathfunc::max {*}$edges] [expr {$y + $th}]
             }
         }
     }
