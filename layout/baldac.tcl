@@ -50,8 +50,11 @@ proc draw_baldac {} {
     }
 
     # Give each cell a cascode finger
+    # Bits 0 to 2 sit at the left end of the rows above the array and bits 3 to 6 at the right
+    # end, so that their tracks share heights.
     set cascodes [list [list mos XMD[incr dummy] 0.5 0.13 1 vss vss vss]]
     foreach bit {0 1 2 3 4 5} {
+        if {$bit == 3} { lappend cascodes | }
         lappend cascodes [list mos XM7$bit 0.5 0.13 [expr {1 << $bit}] c$bit cas d$bit]
     }
     lappend cascodes [list mos XMD[incr dummy] 0.5 0.13 1 vss vss vss]
@@ -60,6 +63,7 @@ proc draw_baldac {} {
     # Pair steer and dump switches
     set switches {}
     foreach bit {0 1 2 3 4 5} width {1 1 1 2 4 8} {
+        if {$bit == 3} { lappend switches | }
         lappend switches [list mos XM2$bit $width 0.13 1 sum bal$bit c$bit]
         lappend switches [list mos XM3$bit $width 0.13 1 vdd bal${bit}_b c$bit]
     }
@@ -70,15 +74,15 @@ proc draw_baldac {} {
     # Add pull-downs and NMOS bias
     set lower {}
     foreach bit {0 1 2 3 4 5 6} {
+        if {$bit == 3} { lappend lower [list mos XM1 2 0.5 1 pr ndac vss] | }
         lappend lower [list mos XM5$bit 0.5 0.13 1 bal${bit}_b bal$bit vss]
     }
-    lappend lower [list mos XM1 2 0.5 1 pr ndac vss]
     lappend lower [list mos XM81 1 4 1 cas cas vss]
     lappend rows [list nmos $lower] {ntap}
 
     # Add pull-ups and the reference mirror
     set upper {}
-    foreach bit {0 1 2 3 4 5 6} {
+    foreach bit {0 1 2} {
         lappend upper [list mos XM4$bit 1 0.13 1 bal${bit}_b bal$bit vdd]
     }
     lappend upper [list mos XMD[incr dummy] 4 0.5 1 vdd vdd vdd]
@@ -86,11 +90,15 @@ proc draw_baldac {} {
     lappend upper [list mos XM3 4 0.5 1 nr pr vdd]
     lappend upper [list mos XM80 4 0.5 1 cas pr vdd]
     lappend upper [list mos XMD[incr dummy] 4 0.5 1 vdd vdd vdd]
+    lappend upper |
+    foreach bit {3 4 5 6} {
+        lappend upper [list mos XM4$bit 1 0.13 1 bal${bit}_b bal$bit vdd]
+    }
     lappend rows [list pmos $upper]
 
     set pins {{bal0 bottom} {bal1 bottom} {bal2 bottom} {bal3 bottom} {bal4 bottom}
         {bal5 bottom} {bal6 bottom} {ndac bottom} {outu left} {outl right}}
-    rows::build $rows $pins
+    rows::build $rows $pins {split 1}
 
     # Drop the bypass bottom plate to vss
     lassign [dict get $rows::result span] x0 x1

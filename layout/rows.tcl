@@ -152,6 +152,15 @@ proc rows::ports {element origin_x} {
     return $result
 }
 
+# Space the risers, those of edge pins wide enough for their 1 um Metal3 pads
+proc rows::riser_step {net side_of} {
+    set step [expr {2 * [half $net] + 0.35}]
+    if {[dict exists $side_of $net] && [dict get $side_of $net] in {bottom top}} {
+        set step [expr {max($step, 1.4)}]
+    }
+    return $step
+}
+
 # Share track heights between nets whose spans do not overlap, nearest nets first
 proc rows::slots {nets spans} {
     set slots {}
@@ -265,7 +274,12 @@ proc rows::build {row_list pin_list {options {}}} {
     foreach pin $pin_list {
         lassign $pin net side
         dict set side_of $net $side
-        if {$side eq "right"} { lappend right $net } else { lappend left $net }
+        set mean [expr {[dict exists $seen $net] ? [dict get $sum $net] / [llength [dict get $seen $net]] : 0}]
+        if {$side eq "right" || ($split && $side in {bottom top} && $mean >= $region / 2.0)} {
+            lappend right $net
+        } else {
+            lappend left $net
+        }
     }
     foreach net {vss vdd} {
         if {[dict exists $count $net] && $net ni $left} { lappend left $net }
@@ -285,25 +299,19 @@ proc rows::build {row_list pin_list {options {}}} {
     set x 0.3
     foreach net $left {
         dict set riser_x $net [expr {$x + [half $net]}]
-        set step [expr {2 * [half $net] + 0.35}]
-
-        # Space the risers of edge pins for their 1 um metal3 pads
-        if {[dict exists $side_of $net] && [dict get $side_of $net] in {bottom top}} {
-            set step [expr {max($step, 1.4)}]
-        }
-        set x [expr {$x + $step}]
+        set x [expr {$x + [riser_step $net $side_of]}]
     }
     set x0 [expr {$x + 0.3}]
     set right_edge [expr {$x0 + $region}]
     set width [expr {$right_edge + 0.4}]
     foreach net $right {
-        set width [expr {$width + 2 * [half $net] + 0.35}]
+        set width [expr {$width + [riser_step $net $side_of]}]
     }
     set width [expr {$width + 0.3}]
     set x [expr {$width - 0.3}]
     foreach net $right {
         dict set riser_x $net [expr {$x - [half $net]}]
-        set x [expr {$x - 2 * [half $net] - 0.35}]
+        set x [expr {$x - [riser_step $net $side_of]}]
     }
 
     # Span each track from its connections to its riser
@@ -469,7 +477,7 @@ proc rows::build {row_list pin_list {options {}}} {
     }
 
     # Draw the rails and their pins
-    set pin_x [expr {$width - 4.0}]
+    set pin_x $x0
     foreach {net y1 y2} [list vss 0 $rail vdd [expr {$height - $rail}] $height] {
         rect metal1 0 $y1 $width $y2
         rect metal2 0 $y1 $width $y2
