@@ -532,11 +532,19 @@ The summer and the DAC are drawn by `layout/rows.tcl` from a list of rows that e
 gives. Each device is a kit generator cell with its gate contacts on top. Its sources and drains
 drop on Metal2 to Metal1 tracks below the row, and its gates are strapped on Metal1 and lifted on
 Metal2 to tracks above the row. Metal2 risers in a channel at each side join the tracks of a net and
-carry its pin. From the bottom up the summer has the half tails (sixteen units in ABBA order), the
-two resistors, the input pair (M1 and M2 as two halves of six fingers each, in ABBA order), four rows
-of mirror units with the four input units around the centre, and M6. Each matched row has a shorted
-dummy at both ends. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um, and
-the mirror node is kept between supply tracks, away from out and the sources.
+carry its pin, and two nets share a track height where their spans along the row do not overlap.
+From the bottom up the summer has the half tails (sixteen units in ABBA order), the two resistors,
+the input pair (M1 and M2 as two halves of six fingers each, in ABBA order), four rows of mirror
+units with the four input units around the centre, and M6. Each matched row has a shorted dummy at
+both ends. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um, and the
+mirror node is kept between supply tracks, away from out and the sources.
+
+| Pin | Edge |
+|---|---|
+| inp, inn | left |
+| bal, out | right |
+| nsum | bottom, left corner |
+| vss, vdd | bottom and top rails, pin at the left end of the rows |
 
 | Result | Value |
 |---|---|
@@ -560,16 +568,27 @@ source and output tracks then broke M1.e (0.22 um beside a line wider than 0.3 u
 The 94 unit cells (2 um by 12 um) are separate devices in twelve rows of eight, with a shorted
 dummy at both ends of each row and two fillers. The rows come in pairs mirrored about the centre of
 the array: bit 5 in four rows, the reference diode M4 in four rows (one unit short), bit 4 in two,
-and bits 0 to 3 interleaved in the two centre rows. Bit 0's single unit sits next to the centre. The
-cascodes of a bit are one device with a finger per cell, and the switches, inverters and bias sit in
-rows above the array. The 25 um MIM capacitor lies over the lower array with its bottom plate
+and bits 0 to 3 interleaved in the two centre rows. Bit 0's single unit sits next to the centre.
+The cascodes of a bit are one device with a finger per cell. In the rows above the array, the
+cascodes, switches and inverters of bits 0 to 2 and the reference mirror sit at the left end and
+those of bits 3 to 6 at the right end, each group with its risers on its own side, so that their
+tracks share heights. The 25 um MIM capacitor lies over the lower array with its bottom plate
 dropped to the vss rail and its top plate taken on TopMetal1 to the cas riser.
+
+| Pin | Edge |
+|---|---|
+| bal0, bal1, bal2, ndac | bottom, left corner |
+| bal3, bal4, bal5, bal6 | bottom, right corner |
+| outu | left |
+| outl | right |
+| vss, vdd | bottom and top rails, pin at the left end of the rows |
 
 | Result | Value |
 |---|---|
-| Size | 163.4 um x 148.5 um |
+| Size | 163.4 um x 130.3 um |
 | DRC, LVS | pass (scratch analog configuration of the leaf) |
-| Wiring capacitance of nr, cas | 1069 fF, 146 fF |
+| Wiring capacitance of nr, cas | 1031 fF, 103 fF |
 
-The cell is large because each row of units carries its own tracks, and the rows above the array
-are a third as wide as it. Its tracks reach the right channel across the whole width.
+The first split of the bit groups put bal3 to bal6 on the bottom edge under the right channel, where
+the vss pin sat at the right end of the rail, and LVS found them shorted to vss (and DRC found M3.b).
+The supply pins now sit at the left end of the rows, past the left channel.
