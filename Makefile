@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-DRAWN := $(filter-out lib leaf core,$(basename $(notdir $(wildcard layout/*.tcl))))
+DRAWN := $(filter-out lib leaf core rows,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/layout/core.gds)
 
 .PHONY: all netlists layout demo test pytest signoff trim-search clean
@@ -24,6 +24,9 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 layout: $(LAYOUTS)
+
+# The summer and the DAC share the row drawing procedures
+build/layout/summer.gds build/layout/baldac.gds build/layout/core.gds: layout/rows.tcl
 
 # Draw each leaf in Magic; a script error leaves no GDS, and stdin is closed so that Magic exits
 build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/leaf.tcl layout/gds_fix.py
