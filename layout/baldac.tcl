@@ -49,13 +49,15 @@ proc draw_baldac {} {
         if {[llength $pool($slot)] > 0} { error "units left over: $pool($slot)" }
     }
 
-    # Give each cell a cascode finger
+    # Give each cell its own cascode
     # Bits 0 to 2 sit at the left end of the rows above the array and bits 3 to 6 at the right
     # end, so that their tracks share heights.
     set cascodes [list [list mos XMD[incr dummy] 0.5 0.13 1 vss vss vss]]
     foreach bit {0 1 2 3 4 5} {
         if {$bit == 3} { lappend cascodes | }
-        lappend cascodes [list mos XM7$bit 0.5 0.13 [expr {1 << $bit}] c$bit cas d$bit]
+        for {set i 1} {$i <= (1 << $bit)} {incr i} {
+            lappend cascodes [list mos XM7${bit}_$i 0.5 0.13 1 c$bit cas d$bit]
+        }
     }
     lappend cascodes [list mos XMD[incr dummy] 0.5 0.13 1 vss vss vss]
     lappend rows [list nmos $cascodes]

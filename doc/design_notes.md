@@ -569,7 +569,7 @@ The 94 unit cells (2 um by 12 um) are separate devices in twelve rows of eight, 
 dummy at both ends of each row and two fillers. The rows come in pairs mirrored about the centre of
 the array: bit 5 in four rows, the reference diode M4 in four rows (one unit short), bit 4 in two,
 and bits 0 to 3 interleaved in the two centre rows. Bit 0's single unit sits next to the centre.
-The cascodes of a bit are one device with a finger per cell. In the rows above the array, the
+Each cell has its own cascode device, as the schematic's m gives. In the rows above the array, the
 cascodes, switches and inverters of bits 0 to 2 and the reference mirror sit at the left end and
 those of bits 3 to 6 at the right end, each group with its risers on its own side, so that their
 tracks share heights. The 25 um MIM capacitor lies over the lower array with its bottom plate
@@ -585,9 +585,9 @@ dropped to the vss rail and its top plate taken on TopMetal1 to the cas riser.
 
 | Result | Value |
 |---|---|
-| Size | 163.4 um x 130.3 um |
+| Size | 163.4 um x 132.5 um |
 | DRC, LVS | pass (scratch analog configuration of the leaf) |
-| Wiring capacitance of nr, cas | 1031 fF, 103 fF |
+| Wiring capacitance of nr, cas | 1040 fF, 107 fF |
 
 The first split of the bit groups put bal3 to bal6 on the bottom edge under the right channel, where
 the vss pin sat at the right end of the rail, and LVS found them shorted to vss (and DRC found M3.b).
