@@ -152,6 +152,12 @@ proc rows::ports {element origin_x} {
     return $result
 }
 
+proc rows::mean {seen net} {
+    if {![dict exists $seen $net]} { return 0 }
+    set xs [dict get $seen $net]
+    return [expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])}]
+}
+
 # Space the risers, those of edge pins wide enough for their 1 um Metal3 pads
 proc rows::riser_step {net side_of} {
     set step [expr {2 * [half $net] + 0.35}]
@@ -241,7 +247,7 @@ proc rows::build {row_list pin_list {options {}}} {
 
     # Collect the connections of each track
     set reach [dict create]
-    set sum [dict create]
+    set seen [dict create]
     set count [dict create]
     dict for {row_index items} $placed_x {
         foreach item $items {
@@ -251,7 +257,6 @@ proc rows::build {row_list pin_list {options {}}} {
                 set key [list $row_index $side $net]
                 if {![dict exists $reach $key]} { dict incr count $net }
                 dict lappend reach $key [expr {$x - $half}] [expr {$x + $half}]
-                dict set sum $net [expr {([dict exists $sum $net] ? [dict get $sum $net] : 0) + $x}]
                 dict lappend seen $net $x
             }
         }
@@ -274,8 +279,8 @@ proc rows::build {row_list pin_list {options {}}} {
     foreach pin $pin_list {
         lassign $pin net side
         dict set side_of $net $side
-        set mean [expr {[dict exists $seen $net] ? [dict get $sum $net] / [llength [dict get $seen $net]] : 0}]
-        if {$side eq "right" || ($split && $side in {bottom top} && $mean >= $region / 2.0)} {
+        set nearer_right [expr {$split && [mean $seen $net] >= $region / 2.0}]
+        if {$side eq "right" || ($side in {bottom top} && $nearer_right)} {
             lappend right $net
         } else {
             lappend left $net
@@ -286,8 +291,7 @@ proc rows::build {row_list pin_list {options {}}} {
     }
     dict for {net n} $count {
         if {$n > 1 && $net ni $left && $net ni $right} {
-            set mean [expr {[dict get $sum $net] / [llength [dict get $seen $net]]}]
-            if {$split && $mean < $region / 2.0} { lappend left $net } else { lappend right $net }
+            if {$split && [mean $seen $net] < $region / 2.0} { lappend left $net } else { lappend right $net }
         }
     }
     foreach side {left right} {
