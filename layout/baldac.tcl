@@ -63,13 +63,13 @@ proc draw_baldac {} {
     lappend rows [list nmos $cascodes]
 
     # Pair steer and dump switches
-    set switches {}
+    # Keep each sign switch at the end nearer its own output pin.
+    set switches [list [list mos XM60 8 0.13 1 outu bal6_b sum]]
     foreach bit {0 1 2 3 4 5} width {1 1 1 2 4 8} {
         if {$bit == 3} { lappend switches | }
         lappend switches [list mos XM2$bit $width 0.13 1 sum bal$bit c$bit]
         lappend switches [list mos XM3$bit $width 0.13 1 vdd bal${bit}_b c$bit]
     }
-    lappend switches [list mos XM60 8 0.13 1 outu bal6_b sum]
     lappend switches [list mos XM61 8 0.13 1 outl bal6 sum]
     lappend rows {ptap} [list nmos $switches] {ptap}
 

@@ -554,9 +554,24 @@ mirror node is kept between supply tracks, away from out and the sources.
 | Wiring capacitance of s1, s2, dn | 69 fF, 74 fF, 61 fF |
 
 Only capacitance is extracted. The tracks between the pair and the 10 ohm source tie add a few ohms
-in series with it (Metal1 at about 0.12 ohm per square), which is not simulated. The wiring on the
-mirror node lowers its pole below the 400 MHz of the schematic. The extracted core has not been
-simulated yet.
+in series with it (Metal1 at about 0.12 ohm per square), which is not simulated.
+
+The wiring lowers the summer's bandwidth. An AC run at tt (1.20 V, 25 C) of the bias cell, both
+summers, the DAC at code 0 and both filters with 15 fF on each filter output, inputs at 0.904 V,
+compares the schematic with the extracted summer and DAC as follows. Most of the loss is the mirror
+node's wiring: without it the extracted summer's -3 dB frequency returns to 380 MHz. Wider track
+spacing around bal gained little (157 to 135 fF with every track gap at 0.8 um), because most of it
+is in the gate straps, lifts and poly heads of the 44 mirror devices. The sign switches sit at the
+DAC's edges next to outu and outl, which cut the DAC's share from 316 to 326 MHz.
+
+| Figure | Schematic | Extracted summer and DAC |
+|---|---|---|
+| Summer output, DC | 0.471 V | 0.471 V |
+| Gain, summer input to output, 1 MHz | 2.763 | 2.763 |
+| -3 dB frequency at the summer output | 385 MHz | 326 MHz |
+| -3 dB frequency at the mirror node | 400 MHz | 345 MHz |
+
+The lock and offset benches have not been run on the extracted core.
 
 The first DRC run found Metal2 ends 0.20 um apart (M2.b, 0.21 um), where the gate lift of one row
 met the drain drop of the next row at the same x. The rows are now 0.3 um apart. Widening the
@@ -588,6 +603,10 @@ dropped to the vss rail and its top plate taken on TopMetal1 to the cas riser.
 | Size | 163.4 um x 132.5 um |
 | DRC, LVS | pass (scratch analog configuration of the leaf) |
 | Wiring capacitance of nr, cas | 1040 fF, 107 fF |
+
+The sign switches sit at opposite ends of the switch row, M60 at the left next to outu and M61
+at the right next to outl, so that neither output crosses the cell (12 fF of wiring on the two
+together).
 
 The first split of the bit groups put bal3 to bal6 on the bottom edge under the right channel, where
 the vss pin sat at the right end of the rail, and LVS found them shorted to vss (and DRC found M3.b).
