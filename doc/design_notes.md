@@ -558,11 +558,12 @@ in series with it (Metal1 at about 0.12 ohm per square), which is not simulated.
 
 The wiring lowers the summer's bandwidth. An AC run at tt (1.20 V, 25 C) of the bias cell, both
 summers, the DAC at code 0 and both filters with 15 fF on each filter output, inputs at 0.904 V,
-compares the schematic with the extracted summer and DAC as follows. Most of the loss is the mirror
-node's wiring: without it the extracted summer's -3 dB frequency returns to 380 MHz. Wider track
-spacing around bal gained little (157 to 135 fF with every track gap at 0.8 um), because most of it
-is in the gate straps, lifts and poly heads of the 44 mirror devices. The sign switches sit at the
-DAC's edges next to outu and outl, which cut the DAC's share from 316 to 326 MHz.
+compares the schematic with the extracted summer and DAC as follows. Most of the loss comes from
+the mirror node's wiring, since the -3 dB frequency rises to 393 MHz when the extracted capacitors
+on bal are left out. Wider track spacing around bal gained little (157 to 135 fF with every track
+gap at 0.8 um), because most of that wiring is in the gate straps, lifts and poly heads of the 44
+mirror devices. Moving the sign switches next to outu and outl raised the -3 dB frequency from 316
+to 326 MHz.
 
 | Figure | Schematic | Extracted summer and DAC |
 |---|---|---|
