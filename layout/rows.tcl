@@ -81,6 +81,7 @@ proc rows::side_nets {row side} {
         } else {
             lassign $element kind name w l nf d g s
             set used [expr {$side eq "below" ? [list $d $s] : [list $g]}]
+            if {$side eq "above" && [tied $element]} { set used {} }
         }
         foreach net $used {
             if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
@@ -148,8 +149,16 @@ proc rows::ports {element origin_x} {
         lappend result [list below [expr {$k % 2 == 0 ? $d : $s}] [expr {$origin_x + $cx}] 0.25]
         incr k
     }
-    lappend result [list above $g $origin_x 0.25]
+    if {![tied $element]} {
+        lappend result [list above $g $origin_x 0.25]
+    }
     return $result
+}
+
+# A dummy with every terminal on one rail, whose gate is tied within the device
+proc rows::tied {element} {
+    lassign $element kind name w l nf d g s
+    return [expr {$kind eq "mos" && $d eq $g && $g eq $s}]
 }
 
 proc rows::mean {seen net} {
@@ -424,6 +433,12 @@ proc rows::build {row_list pin_list {options {}}} {
         # Strap and lift the gates
         set gates [dict get $geometry gates]
         set gy [expr {$origin_y + [dict get $geometry gate_y]}]
+        if {[tied $element]} {
+            set columns [dict get $geometry columns]
+            set top [expr {$origin_y + [dict get $geometry stub] + 0.04 + $w - 0.14}]
+            rect metal1 [expr {$origin_x + [lindex $columns 0] - 0.08}] [expr {$top - 0.1}] [expr {$origin_x + [lindex $columns end] + 0.08}] [expr {$gy + 0.08}]
+            continue
+        }
         rect metal1 [expr {$origin_x + [lindex $gates 0] - 0.08}] [expr {$gy - 0.08}] [expr {$origin_x + [lindex $gates end] + 0.08}] [expr {$gy + 0.08}]
         rect metal1 [expr {$origin_x - 0.15}] [expr {$gy - 0.08}] [expr {$origin_x + 0.15}] [expr {$gy + 0.40}]
         via1 $origin_x [expr {$gy + 0.25}]
