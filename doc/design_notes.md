@@ -536,7 +536,8 @@ carry its pin, and two nets share a track height where their spans along the row
 From the bottom up the summer has the half tails (sixteen units in ABBA order), the two resistors,
 the input pair (M1 and M2 as two halves of six fingers each, in ABBA order), four rows of mirror
 units with the four input units around the centre, and M6. Each matched row has a shorted dummy at
-both ends. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um, and the
+both ends, whose gate is tied to its source and drain by Metal1 over the device, so it needs no
+gate track. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um, and the
 mirror node is kept between supply tracks, away from out and the sources.
 
 | Pin | Edge |
@@ -548,10 +549,10 @@ mirror node is kept between supply tracks, away from out and the sources.
 
 | Result | Value |
 |---|---|
-| Size | 52.5 um x 90.3 um |
+| Size | 52.5 um x 82.8 um |
 | DRC, LVS | pass (scratch analog configuration of the leaf) |
-| Wiring capacitance of bal, out | 157 fF, 176 fF (of which 106 fF and 157 fF to vdd) |
-| Wiring capacitance of s1, s2, dn | 69 fF, 74 fF, 61 fF |
+| Wiring capacitance of bal, out | 128 fF, 176 fF (of which 77 fF and 155 fF to vdd) |
+| Wiring capacitance of s1, s2, dn | 69 fF, 74 fF, 60 fF |
 
 Only capacitance is extracted. The tracks between the pair and the 10 ohm source tie add a few ohms
 in series with it (Metal1 at about 0.12 ohm per square), which is not simulated.
@@ -559,18 +560,20 @@ in series with it (Metal1 at about 0.12 ohm per square), which is not simulated.
 The wiring lowers the summer's bandwidth. An AC run at tt (1.20 V, 25 C) of the bias cell, both
 summers, the DAC at code 0 and both filters with 15 fF on each filter output, inputs at 0.904 V,
 compares the schematic with the extracted summer and DAC as follows. Most of the loss comes from
-the mirror node's wiring, since the -3 dB frequency rises to 393 MHz when the extracted capacitors
-on bal are left out. Wider track spacing around bal gained little (157 to 135 fF with every track
-gap at 0.8 um), because most of that wiring is in the gate straps, lifts and poly heads of the 44
-mirror devices. Moving the sign switches next to outu and outl raised the -3 dB frequency from 316
-to 326 MHz.
+the mirror node's wiring, since the -3 dB frequency rises to 394 MHz when the extracted capacitors
+on bal are left out. Three changes recovered part of it. The sign switches moved next to outu and
+outl (316 to 326 MHz), and the dummies tied their gates in the device, which removed the vdd gate
+track beside each bal track (bal 157 to 128 fF, 326 to 332 MHz). Wider track spacing around bal
+gains little (157 to 135 fF with every track gap at 0.8 um), because most of the rest is in the
+gate straps, lifts and poly heads of the 44 mirror devices and in the pair's interleaved drain
+and source columns.
 
 | Figure | Schematic | Extracted summer and DAC |
 |---|---|---|
 | Summer output, DC | 0.471 V | 0.471 V |
 | Gain, summer input to output, 1 MHz | 2.763 | 2.763 |
-| -3 dB frequency at the summer output | 385 MHz | 326 MHz |
-| -3 dB frequency at the mirror node | 400 MHz | 345 MHz |
+| -3 dB frequency at the summer output | 385 MHz | 332 MHz |
+| -3 dB frequency at the mirror node | 400 MHz | 352 MHz |
 
 The lock and offset benches have not been run on the extracted core.
 
@@ -601,9 +604,9 @@ dropped to the vss rail and its top plate taken on TopMetal1 to the cas riser.
 
 | Result | Value |
 |---|---|
-| Size | 163.4 um x 132.5 um |
+| Size | 163.4 um x 124.8 um |
 | DRC, LVS | pass (scratch analog configuration of the leaf) |
-| Wiring capacitance of nr, cas | 1040 fF, 107 fF |
+| Wiring capacitance of nr, cas | 775 fF, 87 fF |
 
 The sign switches sit at opposite ends of the switch row, M60 at the left next to outu and M61
 at the right next to outl, so that neither output crosses the cell (12 fF of wiring on the two
