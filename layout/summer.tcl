@@ -52,7 +52,8 @@ proc draw_summer {} {
     lappend rows [list pmos [list [list mos XM6 6 0.13 4 dn dn vdd]]]
 
     # Shield the mirror node
-    # Tracks of bal lie between supply tracks, so that out and the sources couple little into it.
+    # Tracks of bal lie farthest from the devices, next to the tie strips, so that out and the
+    # sources couple little into it.
     set options {
         widths {out 1.0 vdd 1.0 vss 1.0 s1 1.2 s2 1.2}
         order {out s1 s2 dn vdd vss bal}

@@ -537,8 +537,9 @@ From the bottom up the summer has the half tails (sixteen units in ABBA order), 
 the input pair (M1 and M2 as two halves of six fingers each, in ABBA order), four rows of mirror
 units with the four input units around the centre, and M6. Each matched row has a shorted dummy at
 both ends, whose gate is tied to its source and drain by Metal1 over the device, so it needs no
-gate track. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um, and the
-mirror node is kept between supply tracks, away from out and the sources.
+gate track. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um. The tracks
+of the mirror node lie farthest from the devices, next to the tie strips and away from out and the
+sources.
 
 | Pin | Edge |
 |---|---|
@@ -561,7 +562,7 @@ The wiring lowers the summer's bandwidth. An AC run at tt (1.20 V, 25 C) of the 
 summers, the DAC at code 0 and both filters with 15 fF on each filter output, inputs at 0.904 V,
 compares the schematic with the extracted summer and DAC as follows. Most of the loss comes from
 the mirror node's wiring, since the -3 dB frequency rises to 394 MHz when the extracted capacitors
-on bal are left out. Three changes recovered part of it. The sign switches moved next to outu and
+on bal are left out. Two changes recovered part of it. The sign switches moved next to outu and
 outl (316 to 326 MHz), and the dummies tied their gates in the device, which removed the vdd gate
 track beside each bal track (bal 157 to 128 fF, 326 to 332 MHz). Wider track spacing around bal
 gains little (157 to 135 fF with every track gap at 0.8 um), because most of the rest is in the
@@ -588,7 +589,8 @@ The 94 unit cells (2 um by 12 um) are separate devices in twelve rows of eight, 
 dummy at both ends of each row and two fillers. The rows come in pairs mirrored about the centre of
 the array: bit 5 in four rows, the reference diode M4 in four rows (one unit short), bit 4 in two,
 and bits 0 to 3 interleaved in the two centre rows. Bit 0's single unit sits next to the centre.
-Each cell has its own cascode device, as the schematic's m gives. In the rows above the array, the
+Each cell has its own cascode device, as the schematic's m gives, and the dummies tie their gates
+in the device as in the summer. In the rows above the array, the
 cascodes, switches and inverters of bits 0 to 2 and the reference mirror sit at the left end and
 those of bits 3 to 6 at the right end, each group with its risers on its own side, so that their
 tracks share heights. The 25 um MIM capacitor lies over the lower array with its bottom plate
