@@ -14,14 +14,19 @@ proc draw_summer {} {
     }
     lappend tail [list mos XMD2 2 0.5 1 vss vss vss]
 
-    # Split the input pair ABBA
-    set pair [list \
-        [list mos XMD3 6 0.3 1 vss vss vss] \
-        [list mos XM1A 6 0.3 6 bal inp s1] \
-        [list mos XM2A 6 0.3 6 dn inn s2] \
-        [list mos XM2B 6 0.3 6 dn inn s2] \
-        [list mos XM1B 6 0.3 6 bal inp s1] \
-        [list mos XMD4 6 0.3 1 vss vss vss]]
+    # Split the input pair into quarters, ABBABAAB
+    set pair [list [list mos XMD3 6 0.3 1 vss vss vss]]
+    set quarter {A 0 B 0}
+    foreach side [split ABBABAAB ""] {
+        set index [string index ABCD [dict get $quarter $side]]
+        dict incr quarter $side
+        if {$side eq "A"} {
+            lappend pair [list mos XM1$index 6 0.3 3 bal inp s1]
+        } else {
+            lappend pair [list mos XM2$index 6 0.3 3 dn inn s2]
+        }
+    }
+    lappend pair [list mos XMD4 6 0.3 1 vss vss vss]
 
     set resistors [list [list res XR1 20 0.5 s1 s2] [list res XR2 4 3.77 out vss]]
 

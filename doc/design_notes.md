@@ -534,7 +534,7 @@ drop on Metal2 to Metal1 tracks below the row, and its gates are strapped on Met
 Metal2 to tracks above the row. Metal2 risers in a channel at each side join the tracks of a net and
 carry its pin, and two nets share a track height where their spans along the row do not overlap.
 From the bottom up the summer has the half tails (sixteen units in ABBA order), the two resistors,
-the input pair (M1 and M2 as two halves of six fingers each, in ABBA order), four rows of mirror
+the input pair (M1 and M2 as four quarters of three fingers each, in the order ABBABAAB), four rows of mirror
 units with the four input units around the centre, and M6. Each matched row has a shorted dummy at
 both ends, whose gate is tied to its source and drain by Metal1 over the device, so it needs no
 gate track. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um. The tracks
@@ -552,8 +552,8 @@ sources.
 |---|---|
 | Size | 52.5 um x 82.8 um |
 | DRC, LVS | pass (scratch analog configuration of the leaf) |
-| Wiring capacitance of bal, out | 128 fF, 176 fF (of which 77 fF and 155 fF to vdd) |
-| Wiring capacitance of s1, s2, dn | 69 fF, 74 fF, 60 fF |
+| Wiring capacitance of bal, out | 129 fF, 176 fF (of which 77 fF and 155 fF to vdd) |
+| Wiring capacitance of s1, s2, dn | 72 fF, 78 fF, 63 fF |
 
 Only capacitance is extracted. The tracks between the pair and the 10 ohm source tie add a few ohms
 in series with it (Metal1 at about 0.12 ohm per square), which is not simulated.
@@ -564,7 +564,7 @@ compares the schematic with the extracted summer and DAC as follows. Most of the
 the mirror node's wiring, since the -3 dB frequency rises to 394 MHz when the extracted capacitors
 on bal are left out. Two changes recovered part of it. The sign switches moved next to outu and
 outl (316 to 326 MHz), and the dummies tied their gates in the device, which removed the vdd gate
-track beside each bal track (bal 157 to 128 fF, 326 to 332 MHz). Wider track spacing around bal
+track beside each bal track (bal 157 to 129 fF, 326 to 332 MHz). Wider track spacing around bal
 gains little (157 to 135 fF with every track gap at 0.8 um), because most of the rest is in the
 gate straps, lifts and poly heads of the 44 mirror devices and in the pair's interleaved drain
 and source columns.
