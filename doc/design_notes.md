@@ -535,3 +535,95 @@ degeneration resistors of the two Gilbert cells. With the summers and the DAC ad
 branches as they stood (not merged here), LVS against the core netlist without the comparator and
 the wire estimates matched as well, with the same DRC result. `signoff/core.toml` cannot pass LVS while the core
 netlist holds the three estimated wire capacitors (xwu, xwl, xwt), which are ideal elements.
+
+## Layout of summer
+
+The summer and the DAC are drawn by `layout/rows.tcl` from a list of rows that each cell's script
+gives. Each device is a kit generator cell with its gate contacts on top. Its sources and drains
+drop on Metal2 to Metal1 tracks below the row, and its gates are strapped on Metal1 and lifted on
+Metal2 to tracks above the row. Metal2 risers in a channel at each side join the tracks of a net and
+carry its pin, and two nets share a track height where their spans along the row do not overlap.
+From the bottom up the summer has the half tails (sixteen units in ABBA order), the two resistors,
+the input pair (M1 and M2 as four quarters of three fingers each, in the order ABBABAAB), four rows of mirror
+units with the four input units around the centre, and M6. Each matched row has a shorted dummy at
+both ends, whose gate is tied to its source and drain by Metal1 over the device, so it needs no
+gate track. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um. The tracks
+of the mirror node lie farthest from the devices, next to the tie strips and away from out and the
+sources.
+
+| Pin | Edge |
+|---|---|
+| inp, inn | left |
+| bal, out | right |
+| nsum | bottom, left corner |
+| vss, vdd | bottom and top rails, pin at the left end of the rows |
+
+| Result | Value |
+|---|---|
+| Size | 52.5 um x 82.8 um |
+| DRC, LVS | pass (scratch analog configuration of the leaf) |
+| Wiring capacitance of bal, out | 129 fF, 176 fF (of which 77 fF and 155 fF to vdd) |
+| Wiring capacitance of s1, s2, dn | 72 fF, 78 fF, 63 fF |
+
+Only capacitance is extracted. The tracks between the pair and the 10 ohm source tie add a few ohms
+in series with it (Metal1 at about 0.12 ohm per square), which is not simulated.
+
+The wiring lowers the summer's bandwidth. An AC run at tt (1.20 V, 25 C) of the bias cell, both
+summers, the DAC at code 0 and both filters with 15 fF on each filter output, inputs at 0.904 V,
+compares the schematic with the extracted summer and DAC as follows. Most of the loss comes from
+the mirror node's wiring, since the -3 dB frequency rises to 394 MHz when the extracted capacitors
+on bal are left out. Two changes recovered part of it. The sign switches moved next to outu and
+outl (316 to 326 MHz), and the dummies tied their gates in the device, which removed the vdd gate
+track beside each bal track (bal 157 to 129 fF, 326 to 332 MHz). Wider track spacing around bal
+gains little (157 to 135 fF with every track gap at 0.8 um), because most of the rest is in the
+gate straps, lifts and poly heads of the 44 mirror devices and in the pair's interleaved drain
+and source columns.
+
+| Figure | Schematic | Extracted summer and DAC |
+|---|---|---|
+| Summer output, DC | 0.471 V | 0.471 V |
+| Gain, summer input to output, 1 MHz | 2.763 | 2.763 |
+| -3 dB frequency at the summer output | 385 MHz | 332 MHz |
+| -3 dB frequency at the mirror node | 400 MHz | 352 MHz |
+
+The lock and offset benches have not been run on the extracted core.
+
+The first DRC run found Metal2 ends 0.20 um apart (M2.b, 0.21 um), where the gate lift of one row
+met the drain drop of the next row at the same x. The rows are now 0.3 um apart. Widening the
+source and output tracks then broke M1.e (0.22 um beside a line wider than 0.3 um over more than
+1 um), so the tracks are now 0.25 um apart.
+
+## Layout of baldac
+
+The 94 unit cells (2 um by 12 um) are separate devices in twelve rows of eight, with a shorted
+dummy at both ends of each row and two fillers. The rows come in pairs mirrored about the centre of
+the array: bit 5 in four rows, the reference diode M4 in four rows (one unit short), bit 4 in two,
+and bits 0 to 3 interleaved in the two centre rows. Bit 0's single unit sits next to the centre.
+Each cell has its own cascode device, as the schematic's m gives, and the dummies tie their gates
+in the device as in the summer. In the rows above the array, the
+cascodes, switches and inverters of bits 0 to 2 and the reference mirror sit at the left end and
+those of bits 3 to 6 at the right end, each group with its risers on its own side, so that their
+tracks share heights. The 25 um MIM capacitor lies over the lower array with its bottom plate
+dropped to the vss rail and its top plate taken on TopMetal1 to the cas riser.
+
+| Pin | Edge |
+|---|---|
+| bal0, bal1, bal2, ndac | bottom, left corner |
+| bal3, bal4, bal5, bal6 | bottom, right corner |
+| outu | left |
+| outl | right |
+| vss, vdd | bottom and top rails, pin at the left end of the rows |
+
+| Result | Value |
+|---|---|
+| Size | 163.4 um x 124.8 um |
+| DRC, LVS | pass (scratch analog configuration of the leaf) |
+| Wiring capacitance of nr, cas | 775 fF, 87 fF |
+
+The sign switches sit at opposite ends of the switch row, M60 at the left next to outu and M61
+at the right next to outl, so that neither output crosses the cell (12 fF of wiring on the two
+together).
+
+The first split of the bit groups put bal3 to bal6 on the bottom edge under the right channel, where
+the vss pin sat at the right end of the rail, and LVS found them shorted to vss (and DRC found M3.b).
+The supply pins now sit at the left end of the rows, past the left channel.
