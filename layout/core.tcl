@@ -269,7 +269,7 @@ proc draw_core {} {
         dict lappend reach $net $rx
     }
 
-    # Draw the buses, label the core's ports at the left edge and name the inner nets at the right end
+    # Draw the buses, label the core's ports at the left edge and name the inner nets between their first two risers
     set ports [core_ports cells/core.spice core]
     dict for {net xs} $reach {
         set by [dict get $busy $net]
@@ -282,7 +282,8 @@ proc draw_core {} {
         }
         lay::wire metal3 [expr {$x1 + $w / 2.0}] $by $x2 $by $w
         if {$net ni $ports} {
-            lay::tag $net metal3 $x2 $by
+            set ends [lsort -real $xs]
+            lay::tag $net metal3 [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}] $by
         }
     }
     foreach port $ports {
