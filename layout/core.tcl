@@ -283,7 +283,9 @@ proc draw_core {} {
         lay::wire metal3 [expr {$x1 + $w / 2.0}] $by $x2 $by $w
         if {$net ni $ports} {
             set ends [lsort -real $xs]
-            lay::tag $net metal3 [expr {([lindex $ends 0] + [lindex $ends 1]) / 2.0}] $by
+            set tagx [lindex $ends 0]
+            if {[llength $ends] > 1} {set tagx [expr {($tagx + [lindex $ends 1]) / 2.0}]}
+            lay::tag $net metal3 $tagx $by
         }
     }
     foreach port $ports {
