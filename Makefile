@@ -10,7 +10,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 DRAWN := $(filter-out lib leaf core rows,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/layout/core.gds)
 
-.PHONY: all netlists layout demo test pytest signoff trim-search clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: all netlists layout layout-plot demo test pytest signoff trim-search clean
 
 all: netlists
 
@@ -40,6 +42,11 @@ build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:
 	@rm -f $@
 	$(MAGIC) layout/core.tcl </dev/null
 	@test -s $@ || { echo "no layout written for core"; exit 1; }
+
+# Picture of the drawn core for the README, committed with this generator
+layout-plot: build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # Main job: the whole demodulator from power-up at tt, with the recovered pattern
 demo: netlists
