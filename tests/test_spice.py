@@ -36,3 +36,14 @@ def test_missing_netlist_fails(tmp_path):
     bench = make_bench(tmp_path, None)
     with pytest.raises(SimError):
         bench.upper()
+
+
+def test_probe_names_follow_the_netlist(tmp_path):
+    print("probe names, schematic and extracted core")
+    schematic = make_bench(tmp_path, ".subckt cmp u l\n.ends\n")
+    assert schematic.node("xcore.xcmp.da") == "xcore.xcmp.da"
+    extracted = make_bench(tmp_path, ".subckt core rfp rfn\n.ends\n")
+    assert extracted.node("xcore.xcmp.da") == "xcore.xcmp_da"
+    assert extracted.node("xcore.u") == "xcore.u"
+    with pytest.raises(SimError):
+        extracted.node("xdemod.tp")

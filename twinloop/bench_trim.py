@@ -65,6 +65,7 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S):
 
     The codes follow one another with the LO running, and each is read over the last LO periods of its hold.
     """
+    first_a, first_b = bench.node("xcore.xcmp.da"), bench.node("xcore.xcmp.db")
     times = holds(codes, start)
     window = WINDOW_PERIODS / lo.frequency
     stop = sum(times)
@@ -82,10 +83,10 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S):
         "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
         + pin_sources(codes, times) + blocks.OPTIONS
         + f".tran {STEP_S:g} {stop:.6g}\n"
-        ".save v(xcore.u) v(xcore.l) v(xcore.xcmp.da) v(xcore.xcmp.db) v(data)\n"
+        f".save v(xcore.u) v(xcore.l) v({first_a}) v({first_b}) v(data)\n"
         ".control\nrun\n"
         "let ul = v(xcore.u) - v(xcore.l)\n"
-        "let stage = v(xcore.xcmp.da) - v(xcore.xcmp.db)\n")
+        f"let stage = v({first_a}) - v({first_b})\n")
     end = 0.0
     for index, hold in enumerate(times):
         end += hold

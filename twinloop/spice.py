@@ -55,6 +55,15 @@ class Bench:
                 paths.append(path)
         return paths
 
+    def node(self, path):
+        """Probe name of a node inside the core; the extracted core is flat, with x1/n written x1_n."""
+        head, _, inner = path.partition("xcore.")
+        if head or not inner:
+            raise SimError(f"probe {path} is not inside xcore")
+        if "cells/core.spice" in self.upper():
+            return path
+        return "xcore." + inner.replace(".", "_")
+
     def header_at(self, temp=None, vdd=None):
         """The corner's header with another temperature or supply."""
         text = self.header
