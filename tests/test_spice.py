@@ -47,3 +47,13 @@ def test_probe_names_follow_the_netlist(tmp_path):
     assert extracted.node("xcore.u") == "xcore.u"
     with pytest.raises(SimError):
         extracted.node("xdemod.tp")
+
+
+def test_leaf_included_only_where_the_core_hides_it(tmp_path):
+    print("gilbert load for the VCO reads")
+    schematic = make_bench(tmp_path, ".subckt gilbert rfp rfn\n.ends\n")
+    assert schematic.leaf("gilbert") == ""
+    extracted = make_bench(tmp_path, ".subckt core rfp rfn\n.ends\n")
+    assert extracted.leaf("gilbert").startswith(".include") and "gilbert.spice" in extracted.leaf("gilbert")
+    with pytest.raises(SimError):
+        extracted.leaf("nosuchcell")

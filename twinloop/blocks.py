@@ -76,6 +76,8 @@ def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
         "xquadu rfq rfq tp tn ifup ifun vrf vlo npd vdd 0 gilbert\n"
         "xquadl rfq rfq tn tp ifdp ifdn vrf vlo npd vdd 0 gilbert\n"
         "vrfq rfq 0 0\n"
+        "* the quads' schematic where the core is drawn, as a load of the same devices\n"
+        + bench.leaf("gilbert") +
         "xwtp tp 0 cparasitic C=25f\nxwtn tn 0 cparasitic C=25f\n"
         f"vtune tunesource 0 {tune}\nrtune tunesource tune 300\n"
         + band_pins(code) +

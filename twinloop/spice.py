@@ -55,6 +55,15 @@ class Bench:
                 paths.append(path)
         return paths
 
+    def leaf(self, name):
+        """Include line for a leaf that a read uses on its own, where the netlist holds it only inside the drawn core."""
+        if re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", self.netlist.read_text()):
+            return ""
+        path = ROOT / "build" / "netlist" / f"{name}.spice"
+        if not path.is_file():
+            raise SimError(f"no schematic netlist of {name} at {path}")
+        return f'.include "{path}"\n'
+
     def node(self, path):
         """Probe name of a node inside the core; the extracted core is flat, with x1/n written x1_n."""
         head, _, inner = path.partition("xcore.")
