@@ -16,6 +16,9 @@ SOURCE_PEAK_V = 0.1125
 SAVE = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
 OPTIONS = ".option method=gear reltol=1e-4\n"
 
+# Estimated wire from the tank to the core, as in the macro's netlist
+TANK_WIRE_F = 25e-15
+
 # The PD path's filtered outputs read the same at 8 ps as at 4 ps within 0.1 mV, at half the CPU time
 PD_STEP_S = 8e-12
 
@@ -68,6 +71,8 @@ def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9):
 def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
     """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by both LO quads."""
     name = f"vco_{tag}{code}_{tune:.4f}".replace(".", "p").replace("-", "m")
+    plus = TANK_WIRE_F + bench.wiring(["loup", "loln"])
+    minus = TANK_WIRE_F + bench.wiring(["loun", "lolp"])
     body = (
         "vsupply vdd 0 {vdd}\n"
         "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
@@ -76,9 +81,9 @@ def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
         "xquadu rfq rfq tp tn ifup ifun vrf vlo npd vdd 0 gilbert\n"
         "xquadl rfq rfq tn tp ifdp ifdn vrf vlo npd vdd 0 gilbert\n"
         "vrfq rfq 0 0\n"
-        "* the quads' schematic where the core is drawn, as a load of the same devices\n"
+        "* the quads' schematic where the core is drawn, with the core's extracted LO wiring\n"
         + bench.leaf("gilbert") +
-        "xwtp tp 0 cparasitic C=25f\nxwtn tn 0 cparasitic C=25f\n"
+        f"xwtp tp 0 cparasitic C={plus:.4g}\nxwtn tn 0 cparasitic C={minus:.4g}\n"
         f"vtune tunesource 0 {tune}\nrtune tunesource tune 300\n"
         + band_pins(code) +
         "* kick the tank so that it starts at once\n"

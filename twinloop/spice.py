@@ -64,6 +64,23 @@ class Bench:
             raise SimError(f"no schematic netlist of {name} at {path}")
         return f'.include "{path}"\n'
 
+    def wiring(self, nets):
+        """Extracted capacitance from the drawn core's nets, joined, to everything else; 0 on the schematic."""
+        text = re.sub(r"\n\+", " ", self.netlist.read_text())
+        found = re.search(r"(?msi)^\.subckt\s+core\s.*?\n(.*?)^\.ends", text)
+        if not found:
+            return 0.0
+        total = 0.0
+        for line in found.group(1).splitlines():
+            words = line.split()
+            # a capacitor between two of the nets is shorted where they join
+            if not words or words[0][0] not in "Cc" or len(set(words[1:3]) & set(nets)) != 1:
+                continue
+            if len(words) < 4:
+                raise SimError(f"capacitor line unreadable: {line}")
+            total += value(words[3])
+        return total
+
     def node(self, path):
         """Probe name of a node inside the core; the extracted core is flat, with x1/n written x1_n."""
         head, _, inner = path.partition("xcore.")
@@ -110,6 +127,17 @@ def print_cpu():
     """Print the CPU time that this bench's ngspice runs took, for the README's budget table."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}", flush=True)
+
+
+def value(word):
+    """A SPICE number with its scale suffix, such as 3.8e-14, 12f or 1.5p."""
+    found = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*", word)
+    if not found:
+        raise SimError(f"not a number: {word}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}
+    suffix = (found.group(2) or "").lower()
+    return float(found.group(1)) * scale.get(suffix, 1.0)
 
 
 def measured(text, name):
