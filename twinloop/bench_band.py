@@ -27,7 +27,7 @@ def main():
     low, high = measure.band_cover(windows)
     print(f"f_low_mhz = {low / 1e6:.2f}")
     print(f"f_high_mhz = {high / 1e6:.2f}")
-    print(f"simulations run: {bench.count}")
+    bench.summary()
     return 0
 
 

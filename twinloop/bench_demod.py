@@ -55,7 +55,7 @@ def main():
     print("recovered: " + "".join(map(str, decided[1:])))
     print(f"bit_errors = {measure.bit_errors(samples, sent)}")
     print(f"power_mw = {measure.power_mw(t, wave['v(vdd)'], -wave['i(vsupply)'], DATA_START_S, STOP_S):.3f}")
-    print(f"simulations run: {bench.count}")
+    bench.summary()
     return 0
 
 

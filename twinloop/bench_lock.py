@@ -84,7 +84,7 @@ def main():
     print(f"bit_errors = {measure.bit_errors(samples, SENT)}")
     print(f"kick_deg = {measure.kick(rising, phase, FLIPS_S):.2f}")
     print(f"ring_ratio = {measure.ring_ratio(rising, phase, FLIPS_S):.3f}")
-    print(f"simulations run: {bench.count}")
+    bench.summary()
     return 0
 
 

@@ -162,7 +162,7 @@ def main():
     print(f"offset_top_mv = {offset[63]:.3f}")
     print(f"offset_bottom_mv = {offset[-63]:.3f}")
     print(f"step_mv = {1e3 * step:.3f}")
-    print(f"simulations run: {bench.count}")
+    bench.summary()
     if beyond is not None:
         print("trim bench failed: this sample's offset lies beyond the balance range", file=sys.stderr)
         return 1

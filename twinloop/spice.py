@@ -1,6 +1,5 @@
 """Running ngspice from the command benches."""
 
-import atexit
 import os
 import re
 import resource
@@ -38,9 +37,11 @@ class Bench:
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.count = 0
 
-        # report the CPU time of a real bench run when it ends
-        if environ is os.environ:
-            atexit.register(print_cpu)
+    def summary(self):
+        """Print how many simulations ran and the CPU time they took, for the README's budget table."""
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"simulations run: {self.count}")
+        print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}", flush=True)
 
     def upper(self):
         """Hand-written levels to include, less any that the netlist already holds (the drawn core)."""
@@ -121,12 +122,6 @@ class Bench:
             reason = found.group(0) if found else f"exit code {done.returncode}"
             raise SimError(f"ngspice failed in {name}: {reason}; see {log}")
         return text
-
-
-def print_cpu():
-    """Print the CPU time that this bench's ngspice runs took, for the README's budget table."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}", flush=True)
 
 
 def value(word):

@@ -106,7 +106,7 @@ def main():
     (bench.folder / "trim_search.json").write_text(json.dumps(summary, indent=1))
     print(f"band {result['band']} against the reference search's {reference}, "
           f"balance {result['first_balance']} then {result['balance']}")
-    print(f"simulations run: {bench.count}")
+    bench.summary()
     return 0
 
 
