@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlists layout layout-plot demo test pytest signoff trim-search clean
+.PHONY: all netlists layout extract layout-plot demo test pytest signoff trim-search clean
 
 all: netlists
 
@@ -43,6 +43,14 @@ build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:
 	$(MAGIC) layout/core.tcl </dev/null
 	@test -s $@ || { echo "no layout written for core"; exit 1; }
 
+# Simulation netlist of the drawn core: Magic's extraction through signoff, dummies dropped and units gathered
+CORE_LEAVES := gilbert summer baldac lpf cmp
+extract: build/extracted/core_sim.spice
+
+build/extracted/core_sim.spice: build/layout/core.gds cells/core.spice twinloop/merge.py $(NETLISTS)
+	signoff extract layout/extract.toml core
+	$(PYTHON) -m twinloop.merge build/extracted/core.spice $@ cells/core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+
 # Picture of the drawn core for the README, committed with this generator
 layout-plot: build/layout/core.gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png \
@@ -56,7 +64,7 @@ demo: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout extract
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
