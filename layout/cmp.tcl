@@ -1,0 +1,401 @@
+# Comparator layout
+
+namespace eval cmp {
+    variable shapes {}
+    variable taps [dict create]
+    variable tracky [dict create]
+}
+
+# Paint a wire of a net and keep it for the spacing check
+proc cmp::wire {net layer x1 y1 x2 y2 {width 0.24}} {
+    variable shapes
+    lay::wire $layer $x1 $y1 $x2 $y2 $width
+    set h [expr {$width / 2.0}]
+    lappend shapes [list $net $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]]
+}
+
+# Keep a rectangle of a net for the spacing check
+proc cmp::keep {net layer x1 y1 x2 y2} {
+    variable shapes
+    lappend shapes [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+# Drop a via stack and keep its pads
+proc cmp::via {net from to x y} {
+    lay::via $from $to $x $y
+    set halves {0.15 0.2 0.2 0.2 0.65}
+    set order {metal1 metal2 metal3 metal4 metal5 metal6}
+    set i [lsearch $order $from]
+    set j [lsearch $order $to]
+    if {$i > $j} {lassign [list $j $i] i j}
+    for {set k $i} {$k <= $j} {incr k} {
+        set h 0
+        if {$k > $i} {set h [lindex $halves [expr {$k - 1}]]}
+        if {$k < $j} {set h [expr {max($h, [lindex $halves $k])}]}
+        set layer [lindex $order $k]
+        cmp::keep $net $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+# Run a Metal2 drop from a port to a height and note the tap on its track
+proc cmp::drop {net inst label group y} {
+    variable taps
+    lassign [lay::term $inst $label] x ty
+    cmp::wire $net metal2 $x $ty $x $y 0.2
+    cmp::via $net metal1 metal2 $x $y
+    dict lappend taps [list $group $net] $x
+    return $x
+}
+
+# Lift a gate contact clear of the drain and source pads on a Metal1 stub, then drop it
+proc cmp::gate {net inst group y dir} {
+    variable taps
+    lassign [lay::term $inst G] x gy
+    set sy [expr {$gy + $dir * 0.45}]
+    lay::rect metal1 [expr {$x - 0.215}] $gy [expr {$x + 0.215}] [expr {$sy + $dir * 0.15}]
+    cmp::via $net metal1 metal2 $x $sy
+    cmp::wire $net metal2 $x $sy $x $y 0.2
+    cmp::via $net metal1 metal2 $x $y
+    dict lappend taps [list $group $net] $x
+}
+
+# Report wires of different nets that touch or sit closer than the metal spacing
+proc cmp::check {} {
+    variable shapes
+    set space {metal1 0.18 metal2 0.21 metal3 0.21 metal4 0.21 metal5 0.21 metal6 1.64}
+    set faults {}
+    set count [llength $shapes]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $shapes $i] net layer ax1 ay1 ax2 ay2
+        set s [dict get $space $layer]
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $shapes $j] other olayer bx1 by1 bx2 by2
+            if {$olayer ne $layer || $other eq $net} continue
+            if {$bx1 < $ax2 + $s - 0.001 && $ax1 < $bx2 + $s - 0.001 &&
+                $by1 < $ay2 + $s - 0.001 && $ay1 < $by2 + $s - 0.001} {
+                lappend faults "$layer $net ($ax1 $ay1 $ax2 $ay2) near $other ($bx1 $by1 $bx2 $by2)"
+            }
+        }
+    }
+    if {[llength $faults]} {
+        error "cmp: [llength $faults] wiring clashes:\n[join $faults \n]"
+    }
+}
+
+# Place a row of single-finger transistors, bottoms aligned, and return the row's right end
+# Each unit is {instance width length drain gate source}
+proc cmp::row {kind units x y gap params} {
+    variable placed_units
+    foreach unit $units {
+        lassign $unit inst w l d g s
+        set def [lay::gen sg13g2::sg13_lv_$kind [concat [list w $w l $l nf 1 guard 0] $params]]
+        lay::place $inst $def $x $y
+        lappend placed_units [list $kind $inst $d $g $s]
+        lassign [lay::bounds $inst] x1 y1 x2 y2
+        set x [expr {$x2 + $gap}]
+    }
+    return $x
+}
+
+# Give each net of a group a track height, bottom to top, and return the next free height
+proc cmp::tracks {group nets y {pitch 0.5}} {
+    variable tracky
+    foreach net $nets {
+        dict set tracky $group $net $y
+        set y [expr {$y + $pitch}]
+    }
+    return $y
+}
+
+proc cmp::y {group net} {
+    variable tracky
+    return [dict get $tracky $group $net]
+}
+
+# Place a resistor as equal straight segments in series, joined by Metal1 at alternate ends
+# Returns the bottom contacts of the first and last segment
+proc cmp::resistor {name count params x y pitch} {
+    set def [lay::gen sg13g2::rppd $params]
+    for {set k 0} {$k < $count} {incr k} {
+        lay::place ${name}_$k $def [expr {$x + $k * $pitch}] $y
+    }
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? "R1" : "R2"}]
+        lassign [lay::term ${name}_$k $end] ax ay
+        lassign [lay::term ${name}_[expr {$k + 1}] $end] bx by
+        lay::wire metal1 $ax $ay $bx $by 0.26
+    }
+    return [list [lay::term ${name}_0 R2] [lay::term ${name}_[expr {$count - 1}] R2]]
+}
+
+# Join the bottom contact of a resistor end to a track or rail below it
+proc cmp::rdrop {net point group y} {
+    variable taps
+    lassign $point x ty
+    cmp::via $net metal1 metal2 $x $ty
+    cmp::wire $net metal2 $x $ty $x $y 0.2
+    cmp::via $net metal1 metal2 $x $y
+    dict lappend taps [list $group $net] $x
+}
+
+proc draw_cmp {} {
+    lay::cell cmp
+    set cmp::shapes {}
+    set cmp::taps [dict create]
+    set cmp::tracky [dict create]
+    set cmp::placed_units {}
+
+    # Name the risers of the west corridor, left to right
+    set west {vss ncmp vdd u l p q sw sel dly a b selb dlyb seld gu gl}
+    set riserx [dict create]
+    set x 2.0
+    foreach net $west {
+        dict set riserx $net $x
+        set x [expr {$x + 0.6}]
+    }
+    set rowx [expr {$x + 0.8}]
+
+    # Name the track heights of the four transistor groups and the resistor channel
+    set y [cmp::tracks nsd {t dt a b selb sel dlyb seld gu gl u l sw da db dx od odb data} 3.6]
+    set nmosy [expr {$y + 0.4}]
+    set y [expr {$nmosy + 4.55 + 1.1}]
+    set ngvss $y
+    set y [cmp::tracks ng {p q ncmp a b dly dlyb selb sel seld gu gl qd pd dx od odb} [expr {$y + 0.8}]]
+    set y [cmp::tracks pg {vdd a b selb sel dly dlyb seld da db od odb} [expr {$y + 0.3}]]
+    set pmosy [expr {$y + 0.5}]
+    set y [expr {$pmosy + 8.68 + 0.7}]
+    set y [cmp::tracks psd {a b selb sel dlyb seld gu1 gu gl1 gl da db dx od odb data} $y]
+    set vddy [expr {$y + 0.5}]
+    set y [expr {$vddy + 1.3}]
+    set y [cmp::tracks r {u mid p q l pd qd sel dly sw tune vss} $y]
+    set banky [expr {$y + 0.4}]
+
+    # Place the NMOS row, gates up, input pair and data pair between dummies
+    set nparams {topc 1 botc 0 viagate 0}
+    set units {}
+    for {set i 0} {$i < 10} {incr i} {lappend units [list mt$i 2 0.5 t ncmp vss]}
+    lappend units {dn0 4 0.13 vss vss vss} {m1a 4 0.13 a p t} {m2a 4 0.13 b q t} \
+        {m2b 4 0.13 b q t} {m1b 4 0.13 a p t} {dn1 4 0.13 vss vss vss}
+    lappend units {mi1n 0.5 0.13 selb a vss} {mi2n 0.5 0.13 sel b vss} \
+        {mi3n 0.5 0.13 dlyb dly vss} {mi4n 0.5 0.13 seld dlyb vss}
+    lappend units {mgu3 3 0.13 gu selb vss} {mgu4 3 0.13 gu dlyb vss} \
+        {mgl3 3 0.13 gl sel vss} {mgl4 3 0.13 gl seld vss}
+    for {set i 0} {$i < 4} {incr i} {lappend units [list msu$i 3 0.13 u gu sw]}
+    for {set i 0} {$i < 4} {incr i} {lappend units [list msl$i 3 0.13 l gl sw]}
+    lappend units {mdt0 2 0.5 dt ncmp vss} {mdt1 2 0.5 dt ncmp vss}
+    lappend units {dn2 4 0.26 vss vss vss} {md1 4 0.26 da qd dt} {md2 4 0.26 db pd dt} {dn3 4 0.26 vss vss vss}
+    lappend units {mdx 1 0.26 dx dx vss} {mdo 1 0.26 od dx vss} {md5n 2 0.13 odb od vss} {md6n 1 0.13 data odb vss}
+    set nend [cmp::row nmos $units $rowx $nmosy 0.5 $nparams]
+
+    # Place the PMOS row, gates down, loads between dummies
+    set pparams {topc 0 botc 1 viagate 0}
+    set units {{dp0 4 0.13 vdd vdd vdd} {ma 4 0.13 a a vdd} {mac 3 0.13 a b vdd} \
+        {mbc 3 0.13 b a vdd} {mb 4 0.13 b b vdd} {dp1 4 0.13 vdd vdd vdd}}
+    lappend units {mi1p 8 0.13 selb a vdd} {mi2p 8 0.13 sel b vdd} \
+        {mi3p 1 0.13 dlyb dly vdd} {mi4p 1 0.13 seld dlyb vdd}
+    lappend units {mgu1a 3 0.13 gu1 selb vdd} {mgu1b 3 0.13 gu1 selb vdd} \
+        {mgu2a 3 0.13 gu dlyb gu1} {mgu2b 3 0.13 gu dlyb gu1}
+    lappend units {mgl1a 3 0.13 gl1 sel vdd} {mgl1b 3 0.13 gl1 sel vdd} \
+        {mgl2a 3 0.13 gl seld gl1} {mgl2b 3 0.13 gl seld gl1}
+    lappend units {dp2 2 0.26 vdd vdd vdd} {mda 2 0.26 da da vdd} {mdb 2 0.26 db db vdd} {dp3 2 0.26 vdd vdd vdd}
+    lappend units {mdax 2 0.26 dx da vdd} {mdbo 2 0.26 od db vdd} {md5p 0.5 0.13 odb od vdd} {md6p 2 0.13 data odb vdd}
+    set pend [cmp::row pmos $units $rowx $pmosy 0.3 $pparams]
+    set rowend [expr {max($nend, $pend)}]
+
+    # Name the risers of the east corridor
+    set x [expr {$rowend + 0.6}]
+    foreach net {da db dx od odb data pd qd} {
+        dict set riserx $net $x
+        set x [expr {$x + 0.6}]
+    }
+    set eastend $x
+
+    # Drop every transistor terminal to its track or rail
+    foreach unit $cmp::placed_units {
+        lassign $unit kind inst d g s
+        foreach label {D S} net [list $d $s] {
+            if {$kind eq "nmos"} {
+                if {$net eq "vss"} {
+                    cmp::drop vss $inst $label rail 1.2
+                } else {
+                    cmp::drop $net $inst $label nsd [cmp::y nsd $net]
+                }
+            } else {
+                if {$net eq "vdd"} {
+                    cmp::drop vdd $inst $label rail $vddy
+                } else {
+                    cmp::drop $net $inst $label psd [cmp::y psd $net]
+                }
+            }
+        }
+        if {$kind eq "nmos"} {
+            if {$g eq "vss"} {
+                cmp::gate vss $inst rail $ngvss 1
+            } else {
+                cmp::gate $g $inst ng [cmp::y ng $g] 1
+            }
+        } else {
+            cmp::gate $g $inst pg [cmp::y pg $g] -1
+        }
+    }
+
+    # Place the resistor segments in one bank, matched pairs mirrored about R2
+    set long {w 0.5 l 24 bar 0 guard 0 vias 0}
+    set short {w 0.5 l 15 bar 0 guard 0 vias 0}
+    set bank {r3p 4 long vdd p  r1u 8 long u p  r2 16 long p q  r1l 8 long q l  r3q 4 long q vdd \
+              rd2p 4 short vdd pd  rd1u 8 short u pd  rd1l 8 short l qd  rd2q 4 short qd vdd \
+              rdel 2 del sel dly}
+    set x [expr {$rowx + 0.2}]
+    foreach {name count family first last} $bank {
+        set params [dict get [list long $long short $short del {w 0.5 l 14 bar 0 guard 0 vias 0}] $family]
+        set ends [cmp::resistor $name $count $params $x $banky 1.2]
+        foreach point $ends net [list $first $last] {
+            if {$net eq "vdd"} {
+                cmp::rdrop vdd $point rail $vddy
+            } else {
+                cmp::rdrop $net $point r [cmp::y r $net]
+            }
+        }
+        set x [expr {$x + $count * 1.2}]
+    }
+
+    # Place the tune network resistors and bring their upper ends down beside them
+    foreach {name params bottom top} {rser {w 1 l 7.7 bar 0 guard 0} sw tune rll {w 2 l 3.85 bar 0 guard 0} tune mid} {
+        set x [expr {$x + 0.8}]
+        lay::device $name sg13g2::rppd $params $x $banky
+        lassign [lay::bounds $name] bx1 by1 bx2 by2
+        lassign [lay::term $name R2] px py
+        cmp::wire $bottom metal2 $px $py $px [cmp::y r $bottom] 0.3
+        cmp::via $bottom metal1 metal2 $px [cmp::y r $bottom]
+        dict lappend cmp::taps [list r $bottom] $px
+        lassign [lay::term $name R1] qx qy
+        set sidex [expr {$bx2 + 0.6}]
+        cmp::wire $top metal2 $qx $qy $sidex $qy 0.3
+        cmp::wire $top metal2 $sidex $qy $sidex [cmp::y r $top] 0.3
+        cmp::via $top metal1 metal2 $sidex [cmp::y r $top]
+        dict lappend cmp::taps [list r $top] $sidex
+        set x [expr {$sidex + 0.6}]
+    }
+    set bankend $x
+    set banktop [expr {$banky + 24.86}]
+
+    # Place the small capacitors above the bank, stacks below each one
+    set capy [expr {$banktop + 3.6}]
+    set x [expr {$rowx + 0.2}]
+    set stacky [expr {$banktop + 1.6}]
+    foreach {name size top bottom} {c1u 11.5 u p c1l 11.5 l q cdel 8 dly vss cff 23.1 sw tune} {
+        lay::device $name sg13g2::cap_cmim [list w $size l $size] $x $capy
+        lassign [lay::bounds $name] cx1 cy1 cx2 cy2
+        lassign [lay::term $name C1] tx ty
+
+        # Tie the bottom plate through a Metal5 tab
+        set bx [expr {floor(($cx1 + 1.5 - $rowx) / 1.2) * 1.2 + $rowx + 1.05}]
+        lay::wire metal5 $bx [expr {$cy1 + 0.6}] $bx $stacky 1.0
+        cmp::via $bottom metal2 metal5 $bx $stacky
+        cmp::wire $bottom metal2 $bx $stacky $bx [cmp::y r $bottom] 0.2
+        cmp::via $bottom metal1 metal2 $bx [cmp::y r $bottom]
+        dict lappend cmp::taps [list r $bottom] $bx
+
+        # Bring the top plate out on TopMetal1
+        set tx2 [expr {floor(($cx2 - 2.0 - $rowx) / 1.2) * 1.2 + $rowx + 1.05}]
+        lay::wire metal6 $tx $ty $tx2 $ty 1.64
+        lay::wire metal6 $tx2 $ty $tx2 $stacky 1.64
+        cmp::via $top metal2 metal6 $tx2 $stacky
+        cmp::wire $top metal2 $tx2 $stacky $tx2 [cmp::y r $top] 0.2
+        cmp::via $top metal1 metal2 $tx2 [cmp::y r $top]
+        dict lappend cmp::taps [list r $top] $tx2
+        set x [expr {$cx2 + 2.0}]
+    }
+    set captop [expr {$capy + 25.35}]
+
+    # Place the load capacitor as a 4 x 4 array of equal units to the right
+    set cllx [expr {max($eastend, $bankend, $x) + 2.5}]
+    set clly 3.4
+    lay::device cll sg13g2::cap_cmim {w 24.15 l 24.15 nx 4 ny 4} $cllx $clly
+    lassign [lay::bounds cll] lx1 ly1 lx2 ly2
+    set width [expr {$lx2 + 2.0}]
+    set height [expr {max($captop, $ly2) + 3.0}]
+
+    # Draw the rails, the substrate ties and the well tie
+    lay::rail vss 0 2.4 $width
+    cmp::keep vss metal2 0 0 $width 2.4
+    cmp::keep vss metal1 0 0 $width 2.4
+    lay::ptap 3.0 0.7 [expr {$width - 0.5}] 1.7
+    lay::rail vdd [expr {$height - 2.4}] $height $width
+    cmp::keep vdd metal2 0 [expr {$height - 2.4}] $width $height
+    set westvdd [dict get $riserx vdd]
+    cmp::wire vdd metal1 [expr {$westvdd - 0.3}] $vddy [expr {max($rowend, $bankend)}] $vddy 1.2
+    lay::rect nwell [expr {$rowx - 0.5}] $pmosy [expr {$pend + 0.3}] [expr {$vddy + 1.0}]
+    lay::rect nsd $rowx [expr {$vddy - 0.5}] [expr {$pend - 0.2}] [expr {$vddy + 0.5}]
+    lay::rect nsc [expr {$rowx + 0.12}] [expr {$vddy - 0.38}] [expr {$pend - 0.32}] [expr {$vddy + 0.38}]
+    lay::ptap $rowx [expr {$ngvss - 0.3}] $nend [expr {$ngvss + 0.3}]
+    cmp::keep vss metal1 [expr {[dict get $riserx vss] - 0.15}] [expr {$ngvss - 0.3}] $nend [expr {$ngvss + 0.3}]
+    lay::wire metal1 [dict get $riserx vss] $ngvss $rowx $ngvss 0.6
+
+    # Tie the load capacitor's plates to vss and to the mid track
+    foreach column {0 1 2 3} {
+        set ux [expr {$lx1 + 12.675 + $column * 25.95}]
+        lay::wire metal5 $ux 1.2 $ux [expr {$ly1 + 0.8}] 1.0
+        cmp::via vss metal2 metal5 $ux 1.2
+    }
+    set midy [cmp::y r mid]
+    set stackx [expr {$lx1 - 1.6}]
+    set leady [expr {$ly1 + 12.675 + 26.55 * round(($midy - $ly1 - 12.675) / 26.55)}]
+    lay::wire metal6 $stackx $leady [expr {$lx2 - 12.675}] $leady 1.64
+    cmp::via mid metal2 metal6 $stackx $leady
+    cmp::wire mid metal2 $stackx $leady $stackx $midy 0.3
+    cmp::via mid metal1 metal2 $stackx $midy
+    dict lappend cmp::taps [list r mid] $stackx
+
+    # Draw the pins on the cell edges
+    foreach net {u l} {
+        set py [cmp::y r $net]
+        dict lappend cmp::taps [list r $net] 0.6
+        cmp::via $net metal1 metal3 0.6 $py
+        lay::pin $net metal3 0 [expr {$py - 0.6}] 1.2 [expr {$py + 0.6}]
+    }
+    foreach {net group} {tune r data nsd} {
+        set py [cmp::y $group $net]
+        set px [expr {$width - 0.6}]
+        dict lappend cmp::taps [list $group $net] $px
+        cmp::via $net metal1 metal3 $px $py
+        lay::pin $net metal3 [expr {$width - 1.2}] [expr {$py - 0.6}] $width [expr {$py + 0.6}]
+    }
+    set ncmpx [dict get $riserx ncmp]
+    cmp::via ncmp metal2 metal3 $ncmpx 3.0
+    lay::pin ncmp metal3 [expr {$ncmpx - 0.6}] 0 [expr {$ncmpx + 0.6}] 3.4
+
+    # Draw every track from its riser to its farthest tap
+    dict for {key xs} $cmp::taps {
+        lassign $key group net
+        if {$group eq "rail"} continue
+        set ty [cmp::y $group $net]
+        if {[dict exists $riserx $net]} {
+            lappend xs [dict get $riserx $net]
+        }
+        set xs [lsort -real $xs]
+        cmp::wire $net metal1 [lindex $xs 0] $ty [lindex $xs end] $ty
+    }
+
+    # Draw each riser across the groups of its net
+    dict for {net x} $riserx {
+        set ys {}
+        foreach key [dict keys $cmp::taps] {
+            lassign $key group other
+            if {$group ne "rail" && $other eq $net} {lappend ys [cmp::y $group $net]}
+        }
+        switch -- $net {
+            vss  {lappend ys 1.2 $ngvss}
+            vdd  {lappend ys $vddy [expr {$height - 1.2}]}
+            ncmp {lappend ys 3.0}
+        }
+        foreach ty $ys {
+            if {$ty != 1.2 && $ty != $height - 1.2 && $ty != 3.0} {cmp::via $net metal1 metal2 $x $ty}
+        }
+        set ys [lsort -real $ys]
+        cmp::wire $net metal2 $x [lindex $ys 0] $x [lindex $ys end] 0.24
+    }
+
+    cmp::check
+}
