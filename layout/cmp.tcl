@@ -72,8 +72,9 @@ proc cmp::check {} {
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
             lassign [lindex $shapes $j] other olayer bx1 by1 bx2 by2
             if {$olayer ne $layer || $other eq $net} continue
-            if {$bx1 < $ax2 + $s - 0.001 && $ax1 < $bx2 + $s - 0.001 &&
-                $by1 < $ay2 + $s - 0.001 && $ay1 < $by2 + $s - 0.001} {
+            set dx [expr {max($bx1 - $ax2, $ax1 - $bx2, 0)}]
+            set dy [expr {max($by1 - $ay2, $ay1 - $by2, 0)}]
+            if {hypot($dx, $dy) < $s - 0.001} {
                 lappend faults "$layer $net ($ax1 $ay1 $ax2 $ay2) near $other ($bx1 $by1 $bx2 $by2)"
             }
         }
@@ -129,6 +130,35 @@ proc cmp::resistor {name count params x y pitch} {
     return [list [lay::term ${name}_0 R2] [lay::term ${name}_[expr {$count - 1}] R2]]
 }
 
+# Place two resistors as interleaved segments, the first at even and the second at odd places
+# The first one's links are Metal2 at the contacts, the second one's Metal1 just beyond the contact row,
+# so that neither link touches the other resistor's contacts
+# Returns the bottom contacts of the first and last segment of each
+proc cmp::pair {a b count params x y pitch} {
+    set def [lay::gen sg13g2::rppd $params]
+    for {set k 0} {$k < $count} {incr k} {
+        lay::place ${a}_$k $def [expr {$x + 2 * $k * $pitch}] $y
+        lay::place ${b}_$k $def [expr {$x + (2 * $k + 1) * $pitch}] $y
+    }
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? "R1" : "R2"}]
+        set out [expr {$k % 2 == 0 ? 0.6 : -0.6}]
+        lassign [lay::term ${a}_$k $end] ax ay
+        lassign [lay::term ${a}_[expr {$k + 1}] $end] bx by
+        cmp::via $a metal1 metal2 $ax $ay
+        cmp::via $a metal1 metal2 $bx $by
+        cmp::wire $a metal2 $ax $ay $bx $by 0.24
+        lassign [lay::term ${b}_$k $end] ax ay
+        lassign [lay::term ${b}_[expr {$k + 1}] $end] bx by
+        set ly [expr {$ay + $out}]
+        lay::rect metal1 [expr {$ax - 0.13}] [expr {min($ay, $ly)}] [expr {$ax + 0.13}] [expr {max($ay, $ly)}]
+        lay::rect metal1 [expr {$bx - 0.13}] [expr {min($by, $ly)}] [expr {$bx + 0.13}] [expr {max($by, $ly)}]
+        lay::wire metal1 $ax $ly $bx $ly 0.26
+    }
+    set last [expr {$count - 1}]
+    return [list [lay::term ${a}_0 R2] [lay::term ${a}_$last R2] [lay::term ${b}_0 R2] [lay::term ${b}_$last R2]]
+}
+
 # Join the bottom contact of a resistor end to a track or rail below it
 proc cmp::rdrop {net point group y} {
     variable taps
@@ -147,7 +177,7 @@ proc draw_cmp {} {
     set cmp::placed_units {}
 
     # Name the risers of the west corridor, left to right
-    set west {vss ncmp vdd u l p q sw sel dly a b selb dlyb seld gu gl}
+    set west {vss ncmp vdd u l p q pd qd sw sel dly a b selb dlyb seld gu gl}
     set riserx [dict create]
     set x 2.0
     foreach net $west {
@@ -169,7 +199,7 @@ proc draw_cmp {} {
     set vddy [expr {$y + 0.5}]
     set y [expr {$vddy + 1.3}]
     set y [cmp::tracks r {u mid p q l pd qd sel dly sw tune vss} $y]
-    set banky [expr {$y + 0.4}]
+    set banky [expr {$y + 1.0}]
 
     # Place the NMOS row, gates up, input pair and data pair between dummies
     set nparams {topc 1 botc 0 viagate 0}
@@ -205,7 +235,7 @@ proc draw_cmp {} {
 
     # Name the risers of the east corridor
     set x [expr {$rowend + 0.6}]
-    foreach net {da db dx od odb data pd qd} {
+    foreach net {da db dx od odb data} {
         dict set riserx $net $x
         set x [expr {$x + 0.6}]
     }
@@ -240,24 +270,36 @@ proc draw_cmp {} {
         }
     }
 
-    # Place the resistor segments in one bank, matched pairs mirrored about R2
+    # Place the resistor bank, matched pairs interleaved segment by segment
     set long {w 0.5 l 24 bar 0 guard 0 vias 0}
     set short {w 0.5 l 15 bar 0 guard 0 vias 0}
-    set bank {r3p 4 long vdd p  r1u 8 long u p  r2 16 long p q  r1l 8 long q l  r3q 4 long q vdd \
-              rd2p 4 short vdd pd  rd1u 8 short u pd  rd1l 8 short l qd  rd2q 4 short qd vdd \
-              rdel 2 del sel dly}
+    set bank [list \
+        pair {r3p vdd p r3q vdd q} 4 $long \
+        pair {r1u u p r1l l q} 8 $long \
+        single {r2 p q} 16 $long \
+        pair {rd1u u pd rd1l l qd} 8 $short \
+        pair {rd2p pd vdd rd2q qd vdd} 4 $short \
+        single {rdel sel dly} 2 {w 0.5 l 14 bar 0 guard 0 vias 0}]
     set x [expr {$rowx + 0.2}]
-    foreach {name count family first last} $bank {
-        set params [dict get [list long $long short $short del {w 0.5 l 14 bar 0 guard 0 vias 0}] $family]
-        set ends [cmp::resistor $name $count $params $x $banky 1.2]
-        foreach point $ends net [list $first $last] {
+    foreach {kind names count params} $bank {
+        if {$kind eq "pair"} {
+            lassign $names a afirst alast b bfirst blast
+            set ends [cmp::pair $a $b $count $params $x $banky 1.2]
+            set nets [list $afirst $alast $bfirst $blast]
+            set x [expr {$x + 2 * $count * 1.2}]
+        } else {
+            lassign $names a first last
+            set ends [cmp::resistor $a $count $params $x $banky 1.2]
+            set nets [list $first $last]
+            set x [expr {$x + $count * 1.2}]
+        }
+        foreach point $ends net $nets {
             if {$net eq "vdd"} {
                 cmp::rdrop vdd $point rail $vddy
             } else {
                 cmp::rdrop $net $point r [cmp::y r $net]
             }
         }
-        set x [expr {$x + $count * 1.2}]
     }
 
     # Place the tune network resistors and bring their upper ends down beside them
@@ -280,37 +322,49 @@ proc draw_cmp {} {
     set bankend $x
     set banktop [expr {$banky + 24.86}]
 
-    # Place the small capacitors above the bank, stacks below each one
-    set capy [expr {$banktop + 3.6}]
+    # Place the small capacitors above the bank
+    # Each plate gets its own feed height and its own riser east of the bank, higher feeds further east,
+    # so that no feed crosses another's riser and the interleaved straps stay clear of Metal2 feeds
+    set feedy [expr {$banktop + 1.2}]
+    set capy [expr {$feedy + 8 * 0.6 + 0.6}]
     set x [expr {$rowx + 0.2}]
-    set stacky [expr {$banktop + 1.6}]
+    set feeds {}
     foreach {name size top bottom} {c1u 11.5 u p c1l 11.5 l q cdel 8 dly vss cff 23.1 sw tune} {
         lay::device $name sg13g2::cap_cmim [list w $size l $size] $x $capy
         lassign [lay::bounds $name] cx1 cy1 cx2 cy2
         lassign [lay::term $name C1] tx ty
 
         # Tie the bottom plate through a Metal5 tab
-        set bx [expr {floor(($cx1 + 1.5 - $rowx) / 1.2) * 1.2 + $rowx + 1.05}]
-        lay::wire metal5 $bx [expr {$cy1 + 0.6}] $bx $stacky 1.0
-        cmp::via $bottom metal2 metal5 $bx $stacky
-        cmp::wire $bottom metal2 $bx $stacky $bx [cmp::y r $bottom] 0.2
-        cmp::via $bottom metal1 metal2 $bx [cmp::y r $bottom]
-        dict lappend cmp::taps [list r $bottom] $bx
+        set bx [expr {$cx1 + 1.5}]
+        set by [expr {$feedy + [llength $feeds] / 3 * 0.6}]
+        lay::wire metal5 $bx [expr {$cy1 + 0.6}] $bx $by 1.0
+        cmp::via $bottom metal2 metal5 $bx $by
+        lappend feeds $bottom $bx $by
 
         # Bring the top plate out on TopMetal1
-        set tx2 [expr {floor(($cx2 - 2.0 - $rowx) / 1.2) * 1.2 + $rowx + 1.05}]
+        set tx2 [expr {$cx2 - 2.0}]
+        set sy [expr {$feedy + [llength $feeds] / 3 * 0.6}]
         lay::wire metal6 $tx $ty $tx2 $ty 1.64
-        lay::wire metal6 $tx2 $ty $tx2 $stacky 1.64
-        cmp::via $top metal2 metal6 $tx2 $stacky
-        cmp::wire $top metal2 $tx2 $stacky $tx2 [cmp::y r $top] 0.2
-        cmp::via $top metal1 metal2 $tx2 [cmp::y r $top]
-        dict lappend cmp::taps [list r $top] $tx2
+        lay::wire metal6 $tx2 $ty $tx2 $sy 1.64
+        cmp::via $top metal2 metal6 $tx2 $sy
+        lappend feeds $top $tx2 $sy
         set x [expr {$cx2 + 2.0}]
     }
     set captop [expr {$capy + 25.35}]
 
+    # Run each feed east past the bank and down to its track
+    set ex [expr {max($bankend, $x) + 0.6}]
+    foreach {net fx fy} $feeds {
+        cmp::wire $net metal2 $fx $fy $ex $fy 0.24
+        cmp::wire $net metal2 $ex $fy $ex [cmp::y r $net] 0.24
+        cmp::via $net metal1 metal2 $ex [cmp::y r $net]
+        dict lappend cmp::taps [list r $net] $ex
+        set ex [expr {$ex + 0.6}]
+    }
+    set feedend $ex
+
     # Place the load capacitor as a 4 x 4 array of equal units to the right
-    set cllx [expr {max($eastend, $bankend, $x) + 2.5}]
+    set cllx [expr {max($eastend, $feedend) + 2.0}]
     set clly 3.4
     lay::device cll sg13g2::cap_cmim {w 24.15 l 24.15 nx 4 ny 4} $cllx $clly
     lassign [lay::bounds cll] lx1 ly1 lx2 ly2
