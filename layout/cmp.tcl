@@ -322,54 +322,44 @@ proc draw_cmp {} {
     set bankend $x
     set banktop [expr {$banky + 24.86}]
 
-    # Place the small capacitors above the bank
-    # Each plate gets its own feed height and its own riser east of the bank, higher feeds further east,
-    # so that no feed crosses another's riser and the interleaved straps stay clear of Metal2 feeds
-    set feedy [expr {$banktop + 1.2}]
-    set capy [expr {$feedy + 8 * 0.6 + 0.6}]
-    set x [expr {$rowx + 0.2}]
+    # Lay the load capacitor over the transistors and the bank as a 4 x 4 array of equal units
+    # Its bottom plate on vss shields the block below, and Metal1 to Metal4 stay free under it
+    lay::device cll sg13g2::cap_cmim {w 24.15 l 24.15 nx 4 ny 4} 1.0 3.4
+    lassign [lay::bounds cll] lx1 ly1 lx2 ly2
+    set height [expr {$ly2 + 3.0}]
+
+    # Place the small capacitors in a column to the right, each plate with its own riser
+    set risex [expr {$lx2 + 5.0}]
+    set capx [expr {$risex + 8 * 0.6 + 1.5}]
+    set y 4.0
     set feeds {}
-    foreach {name size top bottom} {c1u 11.5 u p c1l 11.5 l q cdel 8 dly vss cff 23.1 sw tune} {
-        lay::device $name sg13g2::cap_cmim [list w $size l $size] $x $capy
+    foreach {name size top bottom} {cff 23.1 sw tune c1u 11.5 u p c1l 11.5 l q cdel 8 dly vss} {
+        lay::device $name sg13g2::cap_cmim [list w $size l $size] $capx $y
         lassign [lay::bounds $name] cx1 cy1 cx2 cy2
         lassign [lay::term $name C1] tx ty
 
         # Tie the bottom plate through a Metal5 tab
-        set bx [expr {$cx1 + 1.5}]
-        set by [expr {$feedy + [llength $feeds] / 3 * 0.6}]
-        lay::wire metal5 $bx [expr {$cy1 + 0.6}] $bx $by 1.0
-        cmp::via $bottom metal2 metal5 $bx $by
-        lappend feeds $bottom $bx $by
+        set by [expr {$cy1 + 2.0}]
+        lay::wire metal5 [expr {$cx1 + 0.6}] $by $risex $by 1.0
+        cmp::via $bottom metal2 metal5 $risex $by
+        lappend feeds $bottom $risex $by
+        set risex [expr {$risex + 0.6}]
 
         # Bring the top plate out on TopMetal1
-        set tx2 [expr {$cx2 - 2.0}]
-        set sy [expr {$feedy + [llength $feeds] / 3 * 0.6}]
-        lay::wire metal6 $tx $ty $tx2 $ty 1.64
-        lay::wire metal6 $tx2 $ty $tx2 $sy 1.64
-        cmp::via $top metal2 metal6 $tx2 $sy
-        lappend feeds $top $tx2 $sy
-        set x [expr {$cx2 + 2.0}]
+        lay::wire metal6 $tx $ty $risex $ty 1.64
+        cmp::via $top metal2 metal6 $risex $ty
+        lappend feeds $top $risex $ty
+        set risex [expr {$risex + 0.6}]
+        set y [expr {$cy2 + 3.0}]
     }
-    set captop [expr {$capy + 25.35}]
+    set width [expr {$capx + 25.35 + 1.5}]
 
-    # Run each feed east past the bank and down to its track
-    set ex [expr {max($bankend, $x) + 0.6}]
+    # Run each plate's riser to its track
     foreach {net fx fy} $feeds {
-        cmp::wire $net metal2 $fx $fy $ex $fy 0.24
-        cmp::wire $net metal2 $ex $fy $ex [cmp::y r $net] 0.24
-        cmp::via $net metal1 metal2 $ex [cmp::y r $net]
-        dict lappend cmp::taps [list r $net] $ex
-        set ex [expr {$ex + 0.6}]
+        cmp::wire $net metal2 $fx $fy $fx [cmp::y r $net] 0.24
+        cmp::via $net metal1 metal2 $fx [cmp::y r $net]
+        dict lappend cmp::taps [list r $net] $fx
     }
-    set feedend $ex
-
-    # Place the load capacitor as a 4 x 4 array of equal units to the right
-    set cllx [expr {max($eastend, $feedend) + 2.0}]
-    set clly 3.4
-    lay::device cll sg13g2::cap_cmim {w 24.15 l 24.15 nx 4 ny 4} $cllx $clly
-    lassign [lay::bounds cll] lx1 ly1 lx2 ly2
-    set width [expr {$lx2 + 2.0}]
-    set height [expr {max($captop, $ly2) + 3.0}]
 
     # Draw the rails, the substrate ties and the well tie
     lay::rail vss 0 2.4 $width
@@ -394,9 +384,9 @@ proc draw_cmp {} {
         cmp::via vss metal2 metal5 $ux 1.2
     }
     set midy [cmp::y r mid]
-    set stackx [expr {$lx1 - 1.6}]
+    set stackx [expr {$lx2 + 1.6}]
     set leady [expr {$ly1 + 12.675 + 26.55 * round(($midy - $ly1 - 12.675) / 26.55)}]
-    lay::wire metal6 $stackx $leady [expr {$lx2 - 12.675}] $leady 1.64
+    lay::wire metal6 [expr {$lx1 + 12.675}] $leady $stackx $leady 1.64
     cmp::via mid metal2 metal6 $stackx $leady
     cmp::wire mid metal2 $stackx $leady $stackx $midy 0.3
     cmp::via mid metal1 metal2 $stackx $midy
