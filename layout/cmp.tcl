@@ -177,7 +177,7 @@ proc draw_cmp {} {
     set cmp::placed_units {}
 
     # Name the risers of the west corridor, left to right
-    set west {vss ncmp vdd u l p q pd qd sw sel dly a b selb dlyb seld gu gl}
+    set west {vss ncmp sel dly a b selb dlyb seld gu gl sw vdd pd u p q l qd}
     set riserx [dict create]
     set x 2.0
     foreach net $west {
@@ -187,19 +187,19 @@ proc draw_cmp {} {
     set rowx [expr {$x + 0.8}]
 
     # Name the track heights of the four transistor groups and the resistor channel
-    set y [cmp::tracks nsd {t dt a b selb sel dlyb seld gu gl u l sw da db dx od odb data} 3.6]
+    set y [cmp::tracks nsd {t dt vss:3 a b vss:4 selb sel dlyb seld gu gl vss:1 u l vss:2 sw da db dx od odb data} 3.6]
     set nmosy [expr {$y + 0.4}]
     set y [expr {$nmosy + 4.55 + 1.1}]
     set ngvss $y
-    set y [cmp::tracks ng {p q ncmp a b dly dlyb selb sel seld gu gl qd pd dx od odb} [expr {$y + 0.8}]]
-    set y [cmp::tracks pg {vdd a b selb sel dly dlyb seld da db od odb} [expr {$y + 0.3}]]
+    set y [cmp::tracks ng {p q vss:1 ncmp vss:4 a b vss:5 dly dlyb selb sel seld gu gl vss:2 qd pd vss:3 dx od odb} [expr {$y + 0.8}]]
+    set y [cmp::tracks pg {vdd a b vdd:1 selb sel dly dlyb seld da db od odb} [expr {$y + 0.3}]]
     set pmosy [expr {$y + 0.5}]
     set y [expr {$pmosy + 8.68 + 0.7}]
-    set y [cmp::tracks psd {a b selb sel dlyb seld gu1 gu gl1 gl da db dx od odb data} $y]
+    set y [cmp::tracks psd {vdd:1 a b vdd:2 selb sel dlyb seld gu1 gu gl1 gl da db dx od odb data} $y]
     set vddy [expr {$y + 0.5}]
     set y [expr {$vddy + 1.3}]
-    set y [cmp::tracks r {u mid p q l pd qd sel dly sw tune vss} $y]
-    set banky [expr {$y + 1.0}]
+    set y [cmp::tracks r {mid sel dly sw tune vss:1 pd u p vss q l qd vss:2} $y]
+    set banky [expr {$y + 1.5}]
 
     # Place the NMOS row, gates up, input pair and data pair between dummies
     set nparams {topc 1 botc 0 viagate 0}
@@ -410,11 +410,23 @@ proc draw_cmp {} {
     cmp::via ncmp metal2 metal3 $ncmpx 3.0
     lay::pin ncmp metal3 [expr {$ncmpx - 0.6}] 0 [expr {$ncmpx + 0.6}] 3.4
 
+    # Run each shield track as far as the pair tracks beside it
+    set shields {nsd vss:1 {u l} nsd vss:2 {u l} nsd vss:3 {a b} nsd vss:4 {a b} ng vss:4 {a b} ng vss:5 {a b} \
+        pg vdd:1 {a b} psd vdd:1 {a b} psd vdd:2 {a b} ng vss:1 {p q} ng vss:2 {qd pd} ng vss:3 {qd pd} r vss:1 {pd u p q l qd} r vss:2 {pd u p q l qd}}
+    foreach {group name pair} $shields {
+        set reach 0
+        foreach net $pair {
+            foreach x [dict get $cmp::taps [list $group $net]] {set reach [expr {max($reach, $x)}]}
+        }
+        dict lappend cmp::taps [list $group $name] $reach
+    }
+
     # Draw every track from its riser to its farthest tap
     dict for {key xs} $cmp::taps {
-        lassign $key group net
+        lassign $key group name
         if {$group eq "rail"} continue
-        set ty [cmp::y $group $net]
+        set net [lindex [split $name :] 0]
+        set ty [cmp::y $group $name]
         if {[dict exists $riserx $net]} {
             lappend xs [dict get $riserx $net]
         }
@@ -426,8 +438,8 @@ proc draw_cmp {} {
     dict for {net x} $riserx {
         set ys {}
         foreach key [dict keys $cmp::taps] {
-            lassign $key group other
-            if {$group ne "rail" && $other eq $net} {lappend ys [cmp::y $group $net]}
+            lassign $key group name
+            if {$group ne "rail" && [lindex [split $name :] 0] eq $net} {lappend ys [cmp::y $group $name]}
         }
         switch -- $net {
             vss  {lappend ys 1.2 $ngvss}
