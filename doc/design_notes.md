@@ -525,3 +525,63 @@ degeneration resistors of the two Gilbert cells. With the summers and the DAC ad
 branches as they stood (not merged here), LVS against the core netlist without the comparator and
 the wire estimates matched as well, with the same DRC result. `signoff/core.toml` cannot pass LVS while the core
 netlist holds the three estimated wire capacitors (xwu, xwl, xwt), which are ideal elements.
+
+## Layout of cmp
+
+The comparator is drawn as two rows of single-finger transistors, an NMOS row with its gates up
+and a PMOS row with its gates down. Every terminal drops on Metal2 to a Metal1 track of its
+group (NMOS drains and sources below the NMOS row, NMOS gates above it, PMOS gates below the PMOS
+row, PMOS drains and sources above it), and each net that spans groups climbs on a Metal2 riser in
+the corridor at the left end of the rows (the data path nets at the right end). The resistor bank
+sits above the rows on its own channel, the load capacitor Cll covers the rows and the bank, and
+the four small capacitors stand in a column to its right. The cell measures 130.8 um by 111.4 um
+(15,687 um²).
+
+Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
+Mgu2, Mgl1, Mgl2) are drawn as parallel single-finger units of the same finger width, which LVS
+merges, so the extracted netlist has one mismatch draw per unit. The input pair is drawn ABBA
+(M1 M2 M2 M1) between two dummies, Md1 and Md2 and the loads Ma to Mb and Mda to Mdb sit between
+dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l, Rd2p and
+Rd2q) are interleaved segment by segment, with R2 between the pairs. The tracks of u and l, p and
+q, pd and qd, and a and b are mirrored about vss or vdd shield tracks. `draw_cmp` ends with a
+spacing check of its own wires and stops with a list of clashes if two nets come closer than
+the metal spacing.
+
+The extracted wiring capacitance of the matched nets, with Magic's capacitance-only extraction:
+
+| Net | Total (fF) | Net | Total (fF) |
+| --- | --- | --- | --- |
+| u | 76.6 | l | 73.6 |
+| p | 63.5 | q | 60.6 |
+| pd | 50.2 | qd | 46.3 |
+| a | 60.8 | b | 62.9 |
+
+Before the shield tracks and the mirrored riser order, the same extraction gave 16.2 fF from q to
+l against 7.4 fF from p to u, and 16.8 fF from l to sw against 9.1 fF from u to sw.
+
+- The kit's snake form of the rppd generator (`snake 1`) stops with "Empty stack", leaves Magic
+  in internal units, and draws its fingers merged, so the extracted resistor was a short with
+  w = 0.25 um. Each long resistor is therefore drawn as equal straight segments joined at
+  alternate ends, 24 um for R1, R2 and R3, 15 um for Rd1 and Rd2, 14 um for Rdel, and LVS adds
+  the lengths of resistors in series. Each joint adds two contact ends to the simulated value.
+  An ngspice operating point of the kit's rppd at tt gave 24.66 kohm for two 24 um segments in
+  series against 24.52 kohm for one 48 um resistor, so the extracted R1, R2 and R3 read 0.9 to
+  1.1 % high and Rd1 and Rd2 1.4 to 1.6 % high. The ratios within each side change by under
+  0.2 %, and both sides are drawn alike.
+- The cap_cmim generator refuses sides over 30 um, so Cll (96.6 um square) is a 4 x 4 array of
+  24.15 um units of the same total area. The generator joins the plates only within a column,
+  and the first LVS found three columns with open top plates. A TopMetal1 strap now runs across
+  the columns, and each column's bottom plate has its own stack to the vss rail.
+- The rppd segments at a 1.0 um pitch failed EXTB.b (0.31 um), because the added EXTBlock
+  grows each body by 0.18 um. The pitch is now 1.2 um.
+- The generator's gate via on the 0.5 um and 1 um wide transistors sits 0.1 um from the drain
+  and source via pads (M2.b). The gates are now drawn without a via and lifted on a Metal1 stub
+  of 0.45 um before their via. The first stubs were narrower than the gate pad and ran past the
+  contact centre, which left notches and a 0.08 um gap to the drain and source Metal1 (M1.b). A
+  stub is now as wide as the pad and starts at the contact centre.
+- The risers of pd and qd at the right end of the rows ran into the bank's terminal drops into
+  the same channel, which the spacing check reported. They moved to the left corridor.
+
+DRC and LVS of `cmp` pass with a scratch configuration of kind analog on this cell alone, and
+the core script draws with this cell in place. The extracted netlist has not been simulated in
+the comparator or lock benches.
