@@ -534,7 +534,7 @@ group (NMOS drains and sources below the NMOS row, NMOS gates above it, PMOS gat
 row, PMOS drains and sources above it), and each net that spans groups climbs on a Metal2 riser in
 the corridor at the left end of the rows (the data path nets at the right end). The resistor bank
 sits above the rows on its own channel, the load capacitor Cll covers the rows and the bank, and
-the four small capacitors stand in a column to its right. The cell measures 130.8 um by 111.4 um
+the four small capacitors stand in a column to its right. The cell measures 142.35 um by 110.2 um
 (15,687 um²).
 
 Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
