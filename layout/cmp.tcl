@@ -109,6 +109,7 @@ proc cmp::tracks {group nets y {pitch 0.5}} {
     return $y
 }
 
+# Height of a net's track in a group
 proc cmp::y {group net} {
     variable tracky
     return [dict get $tracky $group $net]
@@ -131,8 +132,8 @@ proc cmp::resistor {name count params x y pitch} {
 }
 
 # Place two resistors as interleaved segments, the first at even and the second at odd places
-# The first one's links are Metal2 at the contacts, the second one's Metal1 just beyond the contact row,
-# so that neither link touches the other resistor's contacts
+# The first one's links are Metal2 at the contacts and the second one's Metal1 just beyond the
+# contact row, so that neither link touches the other resistor's contacts
 # Returns the bottom contacts of the first and last segment of each
 proc cmp::pair {a b count params x y pitch} {
     set def [lay::gen sg13g2::rppd $params]
@@ -239,7 +240,6 @@ proc draw_cmp {} {
         dict set riserx $net $x
         set x [expr {$x + 0.6}]
     }
-    set eastend $x
 
     # Drop every transistor terminal to its track or rail
     foreach unit $cmp::placed_units {
@@ -320,7 +320,6 @@ proc draw_cmp {} {
         set x [expr {$sidex + 0.6}]
     }
     set bankend $x
-    set banktop [expr {$banky + 24.86}]
 
     # Lay the load capacitor over the transistors and the bank as a 4 x 4 array of equal units
     # Its bottom plate on vss shields the block below, and Metal1 to Metal4 stay free under it
@@ -411,8 +410,12 @@ proc draw_cmp {} {
     lay::pin ncmp metal3 [expr {$ncmpx - 0.6}] 0 [expr {$ncmpx + 0.6}] 3.4
 
     # Run each shield track as far as the pair tracks beside it
-    set shields {nsd vss:1 {u l} nsd vss:2 {u l} nsd vss:3 {a b} nsd vss:4 {a b} ng vss:4 {a b} ng vss:5 {a b} \
-        pg vdd:1 {a b} psd vdd:1 {a b} psd vdd:2 {a b} ng vss:1 {p q} ng vss:2 {qd pd} ng vss:3 {qd pd} r vss:1 {pd u p q l qd} r vss:2 {pd u p q l qd}}
+    set shields {
+        nsd vss:1 {u l} nsd vss:2 {u l} nsd vss:3 {a b} nsd vss:4 {a b}
+        ng vss:1 {p q} ng vss:2 {qd pd} ng vss:3 {qd pd} ng vss:4 {a b} ng vss:5 {a b}
+        pg vdd:1 {a b} psd vdd:1 {a b} psd vdd:2 {a b}
+        r vss:1 {pd u p q l qd} r vss:2 {pd u p q l qd}
+    }
     foreach {group name pair} $shields {
         set reach 0
         foreach net $pair {
