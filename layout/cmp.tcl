@@ -199,36 +199,35 @@ proc draw_cmp {} {
     set y [cmp::tracks psd {vdd:1 a b vdd:2 selb sel dlyb seld gu1 gu gl1 gl da db dx od odb data} $y]
     set vddy [expr {$y + 0.5}]
     set y [expr {$vddy + 1.3}]
-    set y [cmp::tracks r {mid sel dly sw tune vss:1 pd u p vss q l qd vss:2} $y]
+    set y [cmp::tracks r {mid sel dly sw tune vss:1 pd u p vss q l qd vss:2 vdd} $y]
     set banky [expr {$y + 1.5}]
 
-    # Place the NMOS row, gates up, input pair and data pair between dummies
+    # Place the NMOS row, gates up, handover logic next to the corridor, pairs between dummies
     set nparams {topc 1 botc 0 viagate 0}
-    set units {}
-    for {set i 0} {$i < 10} {incr i} {lappend units [list mt$i 2 0.5 t ncmp vss]}
-    lappend units {dn0 4 0.13 vss vss vss} {m1a 4 0.13 a p t} {m2a 4 0.13 b q t} \
-        {m2b 4 0.13 b q t} {m1b 4 0.13 a p t} {dn1 4 0.13 vss vss vss}
-    lappend units {mi1n 0.5 0.13 selb a vss} {mi2n 0.5 0.13 sel b vss} \
-        {mi3n 0.5 0.13 dlyb dly vss} {mi4n 0.5 0.13 seld dlyb vss}
+    set units {{mi1n 0.5 0.13 selb a vss} {mi2n 0.5 0.13 sel b vss} \
+        {mi3n 0.5 0.13 dlyb dly vss} {mi4n 0.5 0.13 seld dlyb vss}}
     lappend units {mgu3 3 0.13 gu selb vss} {mgu4 3 0.13 gu dlyb vss} \
         {mgl3 3 0.13 gl sel vss} {mgl4 3 0.13 gl seld vss}
     for {set i 0} {$i < 4} {incr i} {lappend units [list msu$i 3 0.13 u gu sw]}
     for {set i 0} {$i < 4} {incr i} {lappend units [list msl$i 3 0.13 l gl sw]}
+    lappend units {dn0 4 0.13 vss vss vss} {m1a 4 0.13 a p t} {m2a 4 0.13 b q t} \
+        {m2b 4 0.13 b q t} {m1b 4 0.13 a p t} {dn1 4 0.13 vss vss vss}
+    for {set i 0} {$i < 10} {incr i} {lappend units [list mt$i 2 0.5 t ncmp vss]}
     lappend units {mdt0 2 0.5 dt ncmp vss} {mdt1 2 0.5 dt ncmp vss}
     lappend units {dn2 4 0.26 vss vss vss} {md1 4 0.26 da qd dt} {md2 4 0.26 db pd dt} {dn3 4 0.26 vss vss vss}
     lappend units {mdx 1 0.26 dx dx vss} {mdo 1 0.26 od dx vss} {md5n 2 0.13 odb od vss} {md6n 1 0.13 data odb vss}
     set nend [cmp::row nmos $units $rowx $nmosy 0.5 $nparams]
 
-    # Place the PMOS row, gates down, loads between dummies
+    # Place the PMOS row, gates down, handover logic first, loads between dummies
     set pparams {topc 0 botc 1 viagate 0}
-    set units {{dp0 4 0.13 vdd vdd vdd} {ma 4 0.13 a a vdd} {mac 3 0.13 a b vdd} \
-        {mbc 3 0.13 b a vdd} {mb 4 0.13 b b vdd} {dp1 4 0.13 vdd vdd vdd}}
-    lappend units {mi1p 8 0.13 selb a vdd} {mi2p 8 0.13 sel b vdd} \
-        {mi3p 1 0.13 dlyb dly vdd} {mi4p 1 0.13 seld dlyb vdd}
+    set units {{mi1p 8 0.13 selb a vdd} {mi2p 8 0.13 sel b vdd} \
+        {mi3p 1 0.13 dlyb dly vdd} {mi4p 1 0.13 seld dlyb vdd}}
     lappend units {mgu1a 3 0.13 gu1 selb vdd} {mgu1b 3 0.13 gu1 selb vdd} \
         {mgu2a 3 0.13 gu dlyb gu1} {mgu2b 3 0.13 gu dlyb gu1}
     lappend units {mgl1a 3 0.13 gl1 sel vdd} {mgl1b 3 0.13 gl1 sel vdd} \
         {mgl2a 3 0.13 gl seld gl1} {mgl2b 3 0.13 gl seld gl1}
+    lappend units {dp0 4 0.13 vdd vdd vdd} {ma 4 0.13 a a vdd} {mac 3 0.13 a b vdd} \
+        {mbc 3 0.13 b a vdd} {mb 4 0.13 b b vdd} {dp1 4 0.13 vdd vdd vdd}
     lappend units {dp2 2 0.26 vdd vdd vdd} {mda 2 0.26 da da vdd} {mdb 2 0.26 db db vdd} {dp3 2 0.26 vdd vdd vdd}
     lappend units {mdax 2 0.26 dx da vdd} {mdbo 2 0.26 od db vdd} {md5p 0.5 0.13 odb od vdd} {md6p 2 0.13 data odb vdd}
     set pend [cmp::row pmos $units $rowx $pmosy 0.3 $pparams]
@@ -244,20 +243,27 @@ proc draw_cmp {} {
     # Drop every transistor terminal to its track or rail
     foreach unit $cmp::placed_units {
         lassign $unit kind inst d g s
+        set ends {}
         foreach label {D S} net [list $d $s] {
             if {$kind eq "nmos"} {
                 if {$net eq "vss"} {
-                    cmp::drop vss $inst $label rail 1.2
+                    lappend ends [cmp::drop vss $inst $label rail 1.2]
                 } else {
                     cmp::drop $net $inst $label nsd [cmp::y nsd $net]
                 }
             } else {
                 if {$net eq "vdd"} {
-                    cmp::drop vdd $inst $label rail $vddy
+                    lappend ends [cmp::drop vdd $inst $label rail $vddy]
                 } else {
                     cmp::drop $net $inst $label psd [cmp::y psd $net]
                 }
             }
+        }
+
+        # Bridge the two via pads of a dummy, whose 0.2 um gap would be a Metal2 notch
+        if {[llength $ends] == 2} {
+            set ry [expr {$kind eq "nmos" ? 1.2 : $vddy}]
+            lay::wire metal2 [lindex $ends 0] $ry [lindex $ends 1] $ry 0.3
         }
         if {$kind eq "nmos"} {
             if {$g eq "vss"} {
@@ -274,12 +280,12 @@ proc draw_cmp {} {
     set long {w 0.5 l 24 bar 0 guard 0 vias 0}
     set short {w 0.5 l 15 bar 0 guard 0 vias 0}
     set bank [list \
+        single {rdel sel dly} 2 {w 0.5 l 14 bar 0 guard 0 vias 0} \
         pair {r3p vdd p r3q vdd q} 4 $long \
         pair {r1u u p r1l l q} 8 $long \
         single {r2 p q} 16 $long \
         pair {rd1u u pd rd1l l qd} 8 $short \
-        pair {rd2p pd vdd rd2q qd vdd} 4 $short \
-        single {rdel sel dly} 2 {w 0.5 l 14 bar 0 guard 0 vias 0}]
+        pair {rd2p pd vdd rd2q qd vdd} 4 $short]
     set x [expr {$rowx + 0.2}]
     foreach {kind names count params} $bank {
         if {$kind eq "pair"} {
@@ -294,11 +300,7 @@ proc draw_cmp {} {
             set x [expr {$x + $count * 1.2}]
         }
         foreach point $ends net $nets {
-            if {$net eq "vdd"} {
-                cmp::rdrop vdd $point rail $vddy
-            } else {
-                cmp::rdrop $net $point r [cmp::y r $net]
-            }
+            cmp::rdrop $net $point r [cmp::y r $net]
         }
     }
 
