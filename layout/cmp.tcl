@@ -178,7 +178,7 @@ proc draw_cmp {} {
     set cmp::placed_units {}
 
     # Name the risers of the west corridor, left to right
-    set west {vss ncmp sel dly a b selb dlyb seld gu gl sw vdd pd u p q l qd}
+    set west {vss u p q l ncmp vdd sw sel dly a b selb dlyb seld gu gl}
     set riserx [dict create]
     set x 2.0
     foreach net $west {
@@ -239,6 +239,11 @@ proc draw_cmp {} {
         dict set riserx $net $x
         set x [expr {$x + 0.6}]
     }
+
+    # Raise pd and qd between bank columns, clear of the resistor ends that drop into the channel
+    set gap [expr {$rowx + 0.2 + 0.85 + 1.2 * ceil(($x + 1.2 - $rowx - 1.05) / 1.2)}]
+    dict set riserx pd $gap
+    dict set riserx qd [expr {$gap + 1.2}]
 
     # Drop every transistor terminal to its track or rail
     foreach unit $cmp::placed_units {
