@@ -532,32 +532,58 @@ The comparator is drawn as two rows of single-finger transistors, an NMOS row wi
 and a PMOS row with its gates down. Every terminal drops on Metal2 to a Metal1 track of its
 group (NMOS drains and sources below the NMOS row, NMOS gates above it, PMOS gates below the PMOS
 row, PMOS drains and sources above it), and each net that spans groups climbs on a Metal2 riser in
-the corridor at the left end of the rows (the data path nets at the right end). The resistor bank
-sits above the rows on its own channel, the load capacitor Cll covers the rows and the bank, and
-the four small capacitors stand in a column to its right. The cell measures 142.35 um by 110.2 um
-(15,687 um²).
+the corridor at the left end of the rows. The data path nets rise at the right end of the rows,
+and pd and qd between the bank's columns. The handover logic sits next to the corridor, so that
+its tracks stay short. The resistor bank sits above the rows on its own channel, the load
+capacitor Cll covers the rows and the bank, and the four small capacitors stand in a column to its
+right. The cell measures 142.35 um by 110.2 um (15,687 um²).
 
 Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
 Mgu2, Mgl1, Mgl2) are drawn as parallel single-finger units of the same finger width, which LVS
 merges, so the extracted netlist has one mismatch draw per unit. The input pair is drawn ABBA
-(M1 M2 M2 M1) between two dummies, Md1 and Md2 and the loads Ma to Mb and Mda to Mdb sit between
-dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l, Rd2p and
-Rd2q) are interleaved segment by segment, with R2 between the pairs. The tracks of u and l, p and
-q, pd and qd, and a and b are mirrored about vss or vdd shield tracks. `draw_cmp` ends with a
-spacing check of its own wires and stops with a list of clashes if two nets come closer than
-the metal spacing.
+(M1 M2 M2 M1) between two dummies, and Md1 and Md2 and the loads Ma to Mb and Mda to Mdb sit
+between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
+Rd2p and Rd2q) are interleaved segment by segment, with R2 beside them. The tracks of u and l, p
+and q, pd and qd, and a and b lie between vss or vdd shield tracks, in mirrored order. `draw_cmp`
+ends with a spacing check of its own wires and stops with a list of clashes if wires of two nets
+come closer than the metal spacing.
 
-The extracted wiring capacitance of the matched nets, with Magic's capacitance-only extraction:
+The extracted wiring capacitance of the matched nets, from Magic's capacitance-only extraction:
 
 | Net | Total (fF) | Net | Total (fF) |
 | --- | --- | --- | --- |
-| u | 76.6 | l | 73.6 |
-| p | 63.5 | q | 60.6 |
-| pd | 50.2 | qd | 46.3 |
-| a | 60.8 | b | 62.9 |
+| u | 66.9 | l | 60.8 |
+| p | 68.4 | q | 66.0 |
+| pd | 11.7 | qd | 12.1 |
+| a | 60.3 | b | 62.2 |
 
-Before the shield tracks and the mirrored riser order, the same extraction gave 16.2 fF from q to
-l against 7.4 fF from p to u, and 16.8 fF from l to sw against 9.1 fF from u to sw.
+The difference between u and l is coupling to vss, from the vss riser beside the u riser. Before
+the shield tracks and the mirrored riser order, the same extraction gave 16.2 fF from q to l
+against 7.4 fF from p to u, and 16.8 fF from l to sw against 9.1 fF from u to sw. Before pd and
+qd rose between the bank's columns, each carried about 50 fF.
+
+The wiring slows the comparator. A deck with the comparator alone (u and l about 0.45 V, ncmp
+from a diode-connected unit at 20 uA, the kit's corner libraries) gave the figures below for the
+schematic and for the extracted netlist. The sel delay runs from a step of u - l from -200 mV to
++200 mV (400 mV) to sel at half the supply, and the data delay from that step or from one from
+-50 mV to +50 mV (100 mV) to data at half the supply. The data trip is the u - l of a slow ramp
+(20 mV/us) where data crosses half the supply.
+
+| Figure | Corner | Schematic | Extracted |
+| --- | --- | --- | --- |
+| sel delay, 400 mV step (ns) | tt | 0.27 | 0.75 |
+| sel delay, 400 mV step (ns) | ss_cold | 0.46 | 1.24 |
+| data delay, 100 mV step (ns) | tt | 1.38 | 6.95 |
+| data delay, 400 mV step (ns) | tt | 1.09 | 4.40 |
+| data delay, 400 mV step (ns) | ss_cold | 1.20 | 5.17 |
+| data trip (mV) | tt | -7.25 | -7.16 |
+
+At ss_cold, in either netlist, data does not switch during the ramp and falls on the -50 mV step
+but does not rise on the +50 mV step, only on the +200 mV one. In this deck the rising trip there
+lies above +50 mV, so only the 400 mV step gives a data delay at ss_cold. The extracted delays come from the wiring on the handover
+and data path nodes (30 to 65 fF each against a few fF of gate), which the small pull-downs
+(Mi1n, Mi2n at 0.5 um) and the data path's branch currents charge slowly. These are delays of this
+deck, not the loop model's comparator delay.
 
 - The kit's snake form of the rppd generator (`snake 1`) stops with "Empty stack", leaves Magic
   in internal units, and draws its fingers merged, so the extracted resistor was a short with
@@ -579,9 +605,15 @@ l against 7.4 fF from p to u, and 16.8 fF from l to sw against 9.1 fF from u to 
   of 0.45 um before their via. The first stubs were narrower than the gate pad and ran past the
   contact centre, which left notches and a 0.08 um gap to the drain and source Metal1 (M1.b). A
   stub is now as wide as the pad and starts at the contact centre.
-- The risers of pd and qd at the right end of the rows ran into the bank's terminal drops into
-  the same channel, which the spacing check reported. They moved to the left corridor.
+- Two via pads of one net can still be too close, which the spacing check does not see. The
+  bank's vdd ends first dropped onto the inner vdd rail 0.38 um from a PMOS source via (V1.b,
+  M2.b), and they now end on a vdd track of the resistor channel. The source and drain vias of a
+  PMOS dummy (l = 0.13 um) sit 0.505 um apart, which leaves a 0.205 um Metal2 notch, so both
+  are bridged on Metal2.
+- The risers of pd and qd at the right end of the rows first ran into the bank's terminal drops
+  in the same channel, which the spacing check reported. They now rise between bank columns,
+  where no resistor end drops.
 
 DRC and LVS of `cmp` pass with a scratch configuration of kind analog on this cell alone, and
-the core script draws with this cell in place. The extracted netlist has not been simulated in
-the comparator or lock benches.
+the core script draws with this cell in place. The extracted netlist has not been run in the lock,
+demod or trim benches.
