@@ -19,12 +19,12 @@ def main():
     view.load_layout(str(gds), True)
     view.load_layer_props(str(properties))
     view.max_hier()
-    view.zoom_fit()
 
-    # keep the cell's aspect ratio at a fixed width
-    box = view.box()
+    # frame the cell at a fixed width and its own aspect ratio
+    box = view.active_cellview().cell.dbbox().enlarged(5.0, 5.0)
     width = 1000
     height = max(1, round(width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(str(png), width, height)
     print(f"plot: wrote {png}, {width} x {height} px")
 
