@@ -19,6 +19,9 @@ SWEEP = [-63, -48, -47, -32, -31, -16, -15, 0, 15, 16, 31, 32, 47, 48, 63]
 START_HOLD_S = 4e-9
 TRIP_START_HOLD_S = 6e-9
 HOLD_S = 4e-9
+# The drawn comparator's first stage carries its wiring and settles more slowly; at 4 ns the reads
+# that bracket the trip went up and down by 1 mV in one sample, so they hold each code 8 ns
+TRIP_HOLD_S = 8e-9
 EDGE_S = 50e-12
 WINDOW_PERIODS = 2
 STEP_S = 16e-12
@@ -32,9 +35,9 @@ class LocalOscillator:
     centre: float
 
 
-def holds(codes, start):
+def holds(codes, start, hold=HOLD_S):
     """Hold time of each code; the first read also waits for the LO to start."""
-    return [start] + [HOLD_S] * (len(codes) - 1)
+    return [start] + [hold] * (len(codes) - 1)
 
 
 def pin_sources(codes, times):
@@ -60,13 +63,13 @@ def measured(log, name):
     return float(found[0])
 
 
-def read_codes(bench, name, codes, lo, start=START_HOLD_S):
+def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S):
     """U - L, the data comparator's first-stage output and the data pin at each code, in one transient.
 
     The codes follow one another with the LO running, and each is read over the last LO periods of its hold.
     """
     first_a, first_b = bench.node("xcore.xcmp.da"), bench.node("xcore.xcmp.db")
-    times = holds(codes, start)
+    times = holds(codes, start, hold)
     window = WINDOW_PERIODS / lo.frequency
     stop = sum(times)
     body = (
@@ -134,7 +137,8 @@ def main():
                     raise trim.TrimError(f"the neighbours of code {code} were not read")
             if not near:
                 raise trim.TrimError(f"no new code to read near code {guess}")
-            more, more_data = read_codes(bench, f"bracket{attempt}", near, lo, TRIP_START_HOLD_S)
+            more, more_data = read_codes(bench, f"bracket{attempt}", near, lo, TRIP_START_HOLD_S + TRIP_HOLD_S,
+                                         TRIP_HOLD_S)
             reads.update(more)
             data.update(more_data)
     except trim.BeyondRange as error:

@@ -529,12 +529,45 @@ the summers and the DAC from their own branches shorted vdd to vss: the DAC's to
 been sent down through the DAC to that band, on the same Metal4 line as its bottom vss pin. The
 upper tier's top pins now rise into a band of their own over the DAC.
 
-With only the Gilbert cells and the filters drawn, LVS of the assembly against the core netlist
-without the summers, the DAC, the comparator and the wire estimates matched, and DRC showed only the
-degeneration resistors of the two Gilbert cells. With the summers and the DAC added from their
-branches as they stood (not merged here), LVS against the core netlist without the comparator and
-the wire estimates matched as well, with the same DRC result. `signoff/core.toml` cannot pass LVS while the core
-netlist holds the three estimated wire capacitors (xwu, xwl, xwt), which are ideal elements.
+The Gilbert cell's degeneration resistor was 0.3 um long in the schematic, under the kit's 0.5 um
+minimum for rppd (Rppd.a), so DRC failed on it in both Gilbert cells. It is now 2.7 um wide and
+0.5 um long, 73.9 ohm against 73.8 ohm at tt in an ngspice check of both sizes. The core netlist's
+three estimated wire capacitors (xwu, xwl, xwt) were ideal elements, which LVS refuses, and they are
+gone now that the wiring is drawn. With every leaf in place the core passes DRC and LVS, and its
+area is 175,450 um².
+
+Inner nets of the core (U, L, the summer outputs, the IF nets and the balance lines) are labelled
+on their buses, and the comparator labels its own inner nets, so that the benches can probe them in
+the extracted netlist, where `xcmp/da` becomes `xcmp_da`.
+
+### Extracted netlist for simulation
+
+Magic's extraction of the core holds 924 MOS devices against the schematic's 230, because every
+matched device is drawn as single-finger units and every matched row carries dummies. A PD-path
+read on it ran more than twice as long as on the schematic. `twinloop/merge.py` drops the 122
+shorted dummies and gathers parallel units back into as many devices as the schematic has instances
+on the same terminals, each with m units and their mean junction areas, so that every schematic
+instance keeps its own mismatch draw. Every unit of the core matched a schematic instance. The
+capacitors and resistors are kept as Magic wrote them, and signoff's pex check accepts the result as
+the netlist that the benches simulate.
+
+### What the drawn wiring moved
+
+The core's LO nets carry 73 to 82 fF to the lower Gilbert cell and 12 fF to the upper one, because
+the LO enters at the left edge and the lower cell sits at the right end of the row, so each tank
+side sees about 90 fF of core wiring against the 25 fF estimate. That lowers the VCO by roughly
+one band step. The VCO reads of the band trim load the tank with the quads' schematic and with the
+extracted capacitance of the LO nets, read from the simulated netlist, so that the trim sees the same
+tank as the whole-macro runs. The RF nets carry 85 fF (rfp) and 118 fF (rfn), which the balun's
+followers drive.
+
+The comparator's first stage settles more slowly with its wiring. With 4 ns holds, the trim bench's
+reads around the trip went up and down by about 1 mV in one sample, so two pairs of codes bracketed
+the trip and the sample failed. The bracketing reads now hold each code 8 ns, which adds about
+0.8 CPU-minutes a sample.
+
+At tt, the core's amplitude from two static LO phases (`core_gain`) is 0.421 V extracted against
+0.425 V on the schematic.
 
 ## Layout of summer
 
