@@ -555,8 +555,8 @@ the netlist that the benches simulate.
 
 The core's LO nets carry 73 to 82 fF to the lower Gilbert cell and 12 fF to the upper one, because
 the LO enters at the left edge and the lower cell sits at the right end of the row, so each tank
-side sees about 90 fF of core wiring against the 25 fF estimate. That lowers the VCO by roughly
-one band step. The VCO reads of the band trim load the tank with the quads' schematic and with the
+side sees about 90 fF of core wiring against the 25 fF estimate. That lowers the VCO, and the
+reference band search at tt chose band 14 on the extracted core against 16 on the schematic. The VCO reads of the band trim load the tank with the quads' schematic and with the
 extracted capacitance of the LO nets, read from the simulated netlist, so that the trim sees the same
 tank as the whole-macro runs. The RF nets carry 85 fF (rfp) and 118 fF (rfn), which the balun's
 followers drive.
