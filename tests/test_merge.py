@@ -41,7 +41,7 @@ def test_units_gather_into_the_schematic_instances(tmp_path):
     assert len(devices) == 3
     assert sum(line.endswith("m=4") for line in devices) == 1
     assert sum(line.endswith("m=2") for line in devices) == 2
-    assert "C1 p vss 5f" in text
+    assert "Cx0 p vss 5e-15" in text
 
 
 def test_source_and_drain_swapped_still_gather(tmp_path):
@@ -71,3 +71,23 @@ def test_garbled_input_fails(tmp_path):
         merge(extracted(["V1 p 0 1"]), counts(tmp_path))
     with pytest.raises(SimError):
         schematic_instances([])
+
+
+def test_floating_net_becomes_series_capacitance():
+    from twinloop.merge import capacitor_network
+    print("resistor body joined to a and b by 2 fF each, to vss by 4 fF")
+    lines = [line.split() for line in ("Rfloat0 body 0 1e15", "C1 body a 2f", "C2 b body 2e-15", "C3 body vss 4f",
+                                       "C4 a b 1f")]
+    network = {tuple(line.split()[1:3]): float(line.split()[3]) for line in capacitor_network(lines)}
+    assert network[("a", "b")] == pytest.approx(1e-15 + 0.5e-15)
+    assert network[("a", "vss")] == pytest.approx(1e-15)
+    assert network[("b", "vss")] == pytest.approx(1e-15)
+    assert not any("body" in pair for pair in network)
+
+
+def test_tiny_capacitors_dropped_and_garbled_fails():
+    from twinloop.merge import capacitor_network
+    print("a 0.005 fF capacitor, and a capacitor with no value")
+    assert capacitor_network([["C1", "a", "b", "5e-18"], ["C2", "a", "vss", "3f"]]) == ["Cx0 a vss 3e-15"]
+    with pytest.raises(SimError):
+        capacitor_network([["C1", "a", "b"]])

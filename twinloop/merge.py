@@ -8,6 +8,8 @@ from pathlib import Path
 from twinloop.spice import SimError, value
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# Capacitors below this are dropped; 261 of Magic's 1707 in the core, 2.6 fF in all
+SMALLEST_F = 1e-17
 
 
 def logical_lines(text):
@@ -90,6 +92,36 @@ def gathered(units):
     return " ".join(words) + (f" m={count}" if count > 1 else "")
 
 
+def capacitor_network(lines, smallest=SMALLEST_F):
+    """Capacitor lines with each floating net eliminated and the smallest capacitors dropped.
+
+    Magic leaves the body of every resistor as a net of its own, joined to the rest by capacitance
+    only and tied to ground through 1e15 ohm, and those nets slowed the transients more than twofold.
+    A net joined only by capacitors is removed exactly by the star-mesh transform: capacitors Ci and Cj
+    from it to nets i and j become one of Ci·Cj/ΣC between i and j.
+    """
+    floating = {words[1] for words in lines if words[0].lower().startswith("rfloat")}
+    pairs = defaultdict(float)
+    for words in lines:
+        if words[0][0] in "Cc":
+            if len(words) < 4:
+                raise SimError(f"capacitor line unreadable: {' '.join(words)}")
+            first, second = words[1:3]
+            if first != second:
+                pairs[tuple(sorted((first, second)))] += value(words[3])
+    for net in sorted(floating):
+        touching = {pair: farad for pair, farad in pairs.items() if net in pair}
+        for pair in touching:
+            del pairs[pair]
+        ends = [(pair[0] if pair[1] == net else pair[1], farad) for pair, farad in touching.items()]
+        total = sum(farad for _, farad in ends)
+        for index, (first, near) in enumerate(ends):
+            for second, far in ends[index + 1:]:
+                pairs[tuple(sorted((first, second)))] += near * far / total
+    kept = [(pair, farad) for pair, farad in sorted(pairs.items()) if farad >= smallest]
+    return [f"Cx{index} {first} {second} {farad:.6g}" for index, ((first, second), farad) in enumerate(kept)]
+
+
 def merge(extracted, counts):
     """The extracted core with shorted dummies dropped and parallel units gathered into the schematic's instances.
 
@@ -101,7 +133,7 @@ def merge(extracted, counts):
     if "core" not in cells:
         raise SimError("no subcircuit core in the extracted netlist")
     ports, body = cells["core"]
-    groups, order, others, dropped = defaultdict(list), [], [], 0
+    groups, order, others, capacitors, dropped = defaultdict(list), [], [], [], 0
     for words in body:
         if len(words) > 5 and words[5] in MOS:
             if len(set(words[1:4])) == 1:
@@ -113,7 +145,9 @@ def merge(extracted, counts):
             if key not in groups:
                 order.append(key)
             groups[key].append(words)
-        elif words[0][0] in "XxCcRr":
+        elif words[0][0] in "Cc" or words[0].lower().startswith("rfloat"):
+            capacitors.append(words)
+        elif words[0][0] in "XxRr":
             others.append(" ".join(words))
         else:
             raise SimError(f"unexpected line in the extracted core: {' '.join(words)}")
@@ -132,8 +166,10 @@ def merge(extracted, counts):
             lines.append(gathered(units[start:start + share]))
             start += share
         kept += instances
-    text = (f"* core, Magic's extraction with {dropped} shorted dummies dropped and parallel units gathered\n"
-            f".subckt core {' '.join(ports)}\n" + "\n".join(lines + others) + "\n.ends core\n")
+    network = capacitor_network(capacitors)
+    text = (f"* core, Magic's extraction with {dropped} shorted dummies dropped, parallel units gathered and "
+            "floating nets eliminated\n"
+            f".subckt core {' '.join(ports)}\n" + "\n".join(lines + others + network) + "\n.ends core\n")
     return text, {"dropped": dropped, "devices": kept, "unmatched": unmatched}
 
 
