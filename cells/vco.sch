@@ -16,12 +16,12 @@ C {ipin.sym} -600 240 0 0 {name=p9 lab=band4}
 C {ipin.sym} -600 270 0 0 {name=p10 lab=pvco}
 C {iopin.sym} -600 300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 330 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=51 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pvco}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 51 units of the vgs/R line: 0.30 V a side} 40 40 0 0 0.2 0.2 {}
+T {tail, 50 units of the vgs/R line: 0.30 V a side, 0.35 V at ff and -20 C} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tn}
@@ -42,18 +42,18 @@ C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C2 model=cap_cmim w=32u l=32u m=1 s
 C {lab_pin.sym} 300 270 0 0 {name=l15 lab=tn}
 C {lab_pin.sym} 300 330 0 0 {name=l16 lab=gn}
 T {coupling, about twice the varactor} 340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M4 w=140u l=0.5u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M4 w=200u l=0.5u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l17 lab=tune}
 C {lab_pin.sym} 580 300 0 0 {name=l18 lab=gp}
 C {lab_pin.sym} 620 330 0 0 {name=l19 lab=tune}
 C {lab_pin.sym} 620 300 0 0 {name=l20 lab=vss}
-T {varactor, Ko near 700 MHz/V} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M5 w=140u l=0.5u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {varactor, Ko near 1 GHz/V so the window spans 150 MHz at ss} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M5 w=200u l=0.5u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l21 lab=tune}
 C {lab_pin.sym} 880 300 0 0 {name=l22 lab=gn}
 C {lab_pin.sym} 920 330 0 0 {name=l23 lab=tune}
 C {lab_pin.sym} 920 300 0 0 {name=l24 lab=vss}
-T {varactor, Ko near 700 MHz/V} 940 340 0 0 0.2 0.2 {}
+T {varactor, Ko near 1 GHz/V so the window spans 150 MHz at ss} 940 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 model=rppd w=0.5u l=60u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l25 lab=gp}
 C {lab_pin.sym} 0 630 0 0 {name=l26 lab=gbias}
@@ -62,11 +62,11 @@ C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R2 model=rppd w=0.5u l=60u m=1 b=0 body
 C {lab_pin.sym} 300 570 0 0 {name=l27 lab=gn}
 C {lab_pin.sym} 300 630 0 0 {name=l28 lab=gbias}
 T {gate feed, 31 kohm} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=19.2u l=19.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l34 lab=vss}
 T {fixed, 2.45 GHz at code 16} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C4 model=cap_cmim w=19.2u l=19.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C4 model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l35 lab=tn}
 C {lab_pin.sym} 300 930 0 0 {name=l36 lab=vss}
 T {fixed, 2.45 GHz at code 16} 340 940 0 0 0.2 0.2 {}
