@@ -16,12 +16,12 @@ C {ipin.sym} -600 240 0 0 {name=p9 lab=band4}
 C {ipin.sym} -600 270 0 0 {name=p10 lab=pvco}
 C {iopin.sym} -600 300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 330 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=51 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pvco}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 50 units of the vgs/R line: 0.30 V a side, 0.35 V at ff and -20 C} 40 40 0 0 0.2 0.2 {}
+T {tail, 51 units of the vgs/R line: 0.30 V a side} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tn}
@@ -224,10 +224,10 @@ C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 1800 570 0 0 {name=l392 lab=gbias}
 C {lab_pin.sym} 1800 630 0 0 {name=l393 lab=vss}
 T {holds gbias against the 2f ripple} 1840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 600 0 0 {name=R5 model=rppd w=1u l=5u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 2100 600 0 0 {name=R5 model=rsil w=0.5u l=196u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l300 lab=gs}
 C {lab_pin.sym} 2100 630 0 0 {name=l301 lab=gr}
-T {with R7, lifts gbias by 80 mV onto the steep part of C-V} 2140 640 0 0 0.2 0.2 {}
+T {rsil like R7, so the two lift gbias by 110 mV and by 0.34 mV/K against the window's drift} 2140 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 2400 600 0 0 {name=R7 model=rsil w=0.5u l=190u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l302 lab=gr}
 C {lab_pin.sym} 2400 630 0 0 {name=l303 lab=vss}
