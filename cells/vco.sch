@@ -16,12 +16,12 @@ C {ipin.sym} -600 240 0 0 {name=p9 lab=band4}
 C {ipin.sym} -600 270 0 0 {name=p10 lab=pvco}
 C {iopin.sym} -600 300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 330 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=51 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pvco}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 51 units of the vgs/R line: 0.30 V a side} 40 40 0 0 0.2 0.2 {}
+T {tail, 50 units of the vgs/R line: 0.26 to 0.35 V a side over corners} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tn}
