@@ -129,6 +129,9 @@ C-V step, where Ko falls, so the low end of the band is lost first.
 | 2 | Summer degeneration cut to 10 ohm, so A rises by about 12 % and the window's low end moves down | 2394.2 / 2408.9 / 2380.6 | 2520.2 / 2508.8 / 2512.2 |
 | 3 | VCO tail and the PD and summer lines from a vgs/R reference in the bias cell, pair widened to 28 um, varactor gate bias from a diode on that line plus 80 mV, Gilbert load up by 10 % | 2377.2 / 2406.7 / 2379.0 | 2516.4 / 2512.3 / 2534.4 |
 | 4 | As 3, with two thirds of the 80 mV lift across rsil, so gbias rises by about 0.25 mV/K with the window's tune | 2369.9 / 2397.1 / 2374.2 | 2519.5 / 2515.7 / 2536.1 |
+| 5 | Varactors M4 and M5 from 140 to 200 um, fixed tank capacitors C3 and C4 from 19.2 to 17.7 um square | not run / 2389.0 / not run | not run / 2544.9 / not run |
+| 6 | As 5, with the whole gbias lift across rsil (R5 and R7, 5.4 kohm), about 110 mV and 0.34 mV/K | not run / 2377.9 / not run | not run / 2557.7 / not run |
+| 7 | As 6, with the VCO tail cut from 51 to 50 units | 2349.3 / 2377.6 / 2350.4 | 2554.5 / 2558.7 / 2565.1 |
 
 At ss_cold the tank swings only 0.20 to 0.22 V at -20 C and Vdc is only 0.31 to 0.43 V, so A is
 small and the summer cannot make it up. More VCO current at ss, or amplitude control, is the next
@@ -158,6 +161,74 @@ With the damped tune network of the loop in place, the 30 ns static read of the 
 the lag-lead's charge and gave 2400.7 MHz at ss_cold, a miss by 0.7 MHz. Each |c| is now held for a
 charging step before the two reads (see the note on the open-branch read), and ss_cold gives 2398.2
 to 2515.7 MHz, met by 1.8 MHz at the low end.
+
+## Band margin from a larger Ko
+
+The band rows need one band step (about 15 MHz) of margin at each end, so after the trim at 25 C and
+1.20 V the window must cover about 2385 to 2515 MHz at both temperature ends of every locked corner.
+At ss_cold the window is only about 0.15 V of tune wide at 1.08 V, against 0.19 V at tt, so attempt 4
+covered only 117.5 MHz there. Ko is the lever left in the VCO. Attempts 5 to 7 in the table above
+were run with `signoff sim signoff/demod.toml band --corner X`. Between the bench runs, the VCO alone
+was read at code 16 at the window ends of attempt 4 (the tune values in the table above), which takes
+under a minute a corner.
+
+Attempt 5 widens the varactors by 43 % and takes the same mean capacitance off the fixed capacitors,
+so the frequency at the window's middle moves by less than 12 MHz at code 16. Ko over the window
+rises from 770 to 900 MHz/V to 960 to 1200 MHz/V. At ss_cold the window at each temperature was then
+wide enough (2360.0 to 2544.9 MHz at -20 C), but the low end at 85 C had drifted up to 2389.0 MHz.
+The drift in frequency grows with Ko, while the temperature slope of gbias of attempt 4 was sized for
+the old Ko. Attempt 6 puts the whole lift of gbias on rsil, so it rises by about 0.34 mV/K instead of
+0.25 mV/K. In the VCO reads at ss and 1.08 V this cut the low end's drift from -20 to 85 C from 32.5
+to 16.6 MHz and widened the band covered at both temperatures from 150.4 to 172.9 MHz, and the band
+bench gave 2377.9 to 2557.7 MHz at ss_cold. The larger lift holds more of each varactor in inversion,
+which loads the tank, so the swing at ss fell by about 15 mV at the same tune.
+
+Attempt 7 is the design. It cuts the tail by one unit for the swing at ff_hot (see the next note).
+
+| Corner | Band code | Window at -20 C (MHz) | Window at 85 C (MHz) | Margin below 2400 / above 2500 (MHz) |
+|---|---|---|---|---|
+| tt | 13 | 2345.4 to 2561.1 | 2349.3 to 2554.5 | 50.7 / 54.5 |
+| ss_cold | 8 | 2366.0 to 2563.3 | 2377.6 to 2558.7 | 22.4 / 58.7 |
+| ff_hot | 18 | 2344.6 to 2574.5 | 2350.4 to 2565.1 | 49.6 / 65.1 |
+
+The band step is 15.3 MHz at tt (codes 13 and 14) and about 17 MHz at ss_cold, far below the coverage
+less 100 MHz (at least 80 MHz). The trimmed codes run from 8 at ss_cold to 18 at ff_hot, so the
+bank keeps several codes to spare at both ends for the crossed passives.
+
+At tt, `signoff sim signoff/demod.toml lock --corner tt --at foff_mhz=10` with attempt 7 (band 13)
+gave acq_ns 28.26 (14.24 before), bit_errors 0, kick_deg 11.49 (10.01 before) and ring_ratio 0.045
+(0.055 before), in 18.1 CPU-minutes. The loop still locks and stays damped with the larger Ko. The
+lock bench was not run at ss_cold, at ff_hot or at -10 MHz, and the window edges were not rerun.
+
+### Tank swing with the larger varactors
+
+With attempt 6 and the tail at 51 units, the vco_start bench gave 0.3536 V a side at ff_hot and
+-20 C, over the 0.35 V budget. The tail is now 50 units. The start at ss_cold and 85 C stays at 238 ns
+against the 250 ns row, as with 51 units.
+
+| Corner | -20 C | 85 C | Start, worse end | Stress |
+|---|---|---|---|---|
+| tt | 0.3235 V | 0.3101 V | 199 ns | 1.229 V |
+| ss_cold | 0.2834 V | 0.2635 V | 238 ns | 1.112 V |
+| ff_hot | 0.3483 V | 0.3355 V | 162 ns | 1.339 V |
+
+These come from `signoff sim signoff/demod.toml vco_start --corner X --at temp=T`. The swing holds
+the 0.25 to 0.35 V budget at every locked corner and both temperature ends. The crossing ss with
+best-case passives still swings 0.405 V a side (`signoff sim signoff/crossed.toml levels --corner
+ss_bcs`), because the tail is a gate-source voltage over rppd and rises as rppd falls. A resistor
+defined tail cannot remove that, and an amplitude loop has not been built.
+
+### Window at 1.08 V
+
+With a band code trimmed at 1.20 V, the crossing tt at 1.08 V covers 2388.1 to 2554.5 MHz
+(`signoff sim sweeps/crossed_band.toml band --corner tt_low`, band 13), against 2405.2 to 2512.2 MHz
+before and 2399.1 to 2537.0 MHz with attempt 5. FFLOW
+
+The supply still moves the window. At tt and 85 C its tune runs from 0.169 to 0.317 V at 1.08 V and
+from 0.137 to 0.325 V at 1.20 V, so the low end rises by 39 MHz while the high end stays put. A gbias
+that followed Vdc down with the supply would raise the frequency at every tune and so move the low
+end, the one that misses, further up. The window's low end would need a varactor bias that rises as
+the supply falls, which this cell does not have, so the wider Ko is the only supply repair made.
 
 ## Slow whole-macro transient
 
