@@ -223,7 +223,10 @@ defined tail cannot remove that, and an amplitude loop has not been built.
 With a band code trimmed at 1.20 V, the crossing tt at 1.08 V covers 2388.1 to 2554.5 MHz
 (`signoff sim sweeps/crossed_band.toml band --corner tt_low`, band 13), against 2405.2 to 2512.2 MHz
 before and 2399.1 to 2537.0 MHz with attempt 5. The crossing ff at 1.08 V and 85 C covers 2387.4 to
-2565.2 MHz (band 12), against 2408.2 to 2524.8 MHz before. Both now meet 2400 and 2500 MHz.
+2565.2 MHz (band 12), against 2408.2 to 2524.8 MHz before. Both now meet 2400 and 2500 MHz. The
+crossing ss with best-case passives (`--corner ss_bcs`, band 20) still misses, at 2431.0 to
+2545.6 MHz against 2440.1 to 2512.9 MHz before. There A falls to 0.300 V at 85 C, and the window's
+tune at 85 C runs only from 0.192 to 0.312 V, so the low end at 85 C (2431.0 MHz) sets it.
 
 The supply still moves the window. At tt and 85 C its tune runs from 0.169 to 0.317 V at 1.08 V and
 from 0.137 to 0.325 V at 1.20 V, so the low end rises by 39 MHz while the high end stays put. A gbias
