@@ -177,11 +177,11 @@ so the frequency at the window's middle moves by less than 12 MHz at code 16. Ko
 rises from 770 to 900 MHz/V to 960 to 1200 MHz/V. At ss_cold the window at each temperature was then
 wide enough (2360.0 to 2544.9 MHz at -20 C), but the low end at 85 C had drifted up to 2389.0 MHz.
 The drift in frequency grows with Ko, while the temperature slope of gbias of attempt 4 was sized for
-the old Ko. Attempt 6 puts the whole lift of gbias on rsil, so it rises by about 0.34 mV/K instead of
-0.25 mV/K. In the VCO reads at ss and 1.08 V this cut the low end's drift from -20 to 85 C from 32.5
+the old Ko. Attempt 6 puts the whole lift of gbias on rsil, so the rsil share of the lift grows from about 53
+to 108 mV and its slope from about 0.17 to 0.34 mV/K. In the VCO reads at ss and 1.08 V this cut the low end's drift from -20 to 85 C from 32.5
 to 16.6 MHz and widened the band covered at both temperatures from 150.4 to 172.9 MHz, and the band
-bench gave 2377.9 to 2557.7 MHz at ss_cold. The larger lift holds more of each varactor in inversion,
-which loads the tank, so the swing at ss fell by about 15 mV at the same tune.
+bench gave 2377.9 to 2557.7 MHz at ss_cold. The swing at ss fell by about 15 mV at the same tune, probably
+because the larger lift holds more of each varactor in inversion, where it loads the tank.
 
 Attempt 7 is the design. It cuts the tail by one unit for the swing at ff_hot (see the next note).
 
@@ -222,7 +222,7 @@ defined tail cannot remove that, and an amplitude loop has not been built.
 
 With a band code trimmed at 1.20 V, the crossing tt at 1.08 V covers 2388.1 to 2554.5 MHz
 (`signoff sim sweeps/crossed_band.toml band --corner tt_low`, band 13), against 2405.2 to 2512.2 MHz
-before and 2399.1 to 2537.0 MHz with attempt 5. The crossing ff at 1.08 V and 85 C covers 2387.4 to
+before and 2399.1 to 2537.0 MHz with attempt 5 and a 50-unit tail. The crossing ff at 1.08 V and 85 C covers 2387.4 to
 2565.2 MHz (band 12), against 2408.2 to 2524.8 MHz before. Both now meet 2400 and 2500 MHz. The
 crossing ss with best-case passives (`--corner ss_bcs`, band 20) still misses, at 2431.0 to
 2545.6 MHz against 2440.1 to 2512.9 MHz before. There A falls to 0.300 V at 85 C, and the window's
