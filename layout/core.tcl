@@ -17,6 +17,30 @@ set floor {
 }
 set slots 7
 set power {vdd vss}
+
+# Twin nets, left member first
+# A pair shares one track as mirror halves where the halves do not overlap
+set twins {loup lolp loun loln ifup ifdp ifun ifdn su sl balu ball u l}
+
+# Bus tracks from the bottom, a twin pair named by its left member, the other nets after them in name order
+# Each matched pair of tracks lies between two tracks of equal span, which gives both members the same neighbours
+set tracks {vss rfp loup loun rfn vdd u vlo vrf npd nsum ifup ifun balu su}
+
+# Core pins on the bottom edge from left to right, centred on the axis with the LO twins at mirrored places
+set pin_order {
+    bal0 bal1 bal2 ndac vrf npd ncmp loup loun rfp vss nsum
+    vdd rfn loln lolp vlo tune data bal6 bal5 bal4 bal3
+}
+
+# Riser order of a leaf whose port order does not suit
+# Inside the comparator u carries 6 fF more than l. Its l riser runs beside the long vdd riser and its u riser
+# beside the short vss riser, and the extra coupling on l evens out the two.
+set riser_order {
+    cmp {l u tune data ncmp vdd vss}
+}
+
+set pin_pitch 2.4
+set pin_size 1.2
 set signal_width 0.4
 set power_width 1.2
 set spacing 0.6
@@ -63,7 +87,7 @@ proc core_width {net} {
 }
 
 proc draw_core {} {
-    global here floor slots spacing margin edge
+    global here floor slots spacing margin edge twins tracks pin_order pin_pitch pin_size riser_order
 
     # Draw each leaf whose layout script is present
     set drawn {}
@@ -137,16 +161,30 @@ proc draw_core {} {
             if {$side eq "bottom" && $tier == 0} {
                 set channel -1
             }
+            # Put vdd ahead of the signals, so that each pair of risers lies between vdd and vss
+            set ranking [core_ports build/netlist/$leaf.spice $leaf]
+            if {[dict exists $riser_order $leaf]} {set ranking [dict get $riser_order $leaf]}
+            set rank [lsearch -exact $ranking $port]
+            if {$port eq "vdd"} {set rank -1}
             lappend links [dict create net $net inst $inst port $port side $side \
-                tier $tier channel $channel part $part ox $ox oy $oy]
+                tier $tier channel $channel part $part rank $rank ox $ox oy $oy]
         }
     }
 
-    # Give every riser its place in its channel
+    # Give every riser its place in its channel, by rank within each part
+    # A channel right of the axis is filled from its right end with its parts reversed, so that it mirrors its twin
+    set middle [expr {$slots / 2.0}]
+    set keyed {}
+    foreach link $links {
+        set part [dict get $link part]
+        if {[dict get $link channel] > $middle} {set part [expr {2 - $part}]}
+        lappend keyed [list $part [dict get $link rank] $link]
+    }
+    set order {}
+    foreach item [lsort -integer -index 0 [lsort -integer -index 1 $keyed]] {
+        lappend order [lindex $item 2]
+    }
     set room [lrepeat [expr {$slots + 1}] $margin]
-    set order [lsort -command {apply {{a b} {
-        expr {[dict get $a part] - [dict get $b part]}
-    }}} $links]
     set links {}
     foreach link $order {
         set channel [dict get $link channel]
@@ -176,6 +214,17 @@ proc draw_core {} {
         set d [expr {$slots - $c}]
         lset room $c [expr {max([lindex $room $c], [lindex $room $d]) + $margin}]
     }
+
+    # Count the offsets right of the axis from the channel's right end
+    set order $links
+    set links {}
+    foreach link $order {
+        set channel [dict get $link channel]
+        if {$channel > $middle} {
+            dict set link offset [expr {[lindex $room $channel] - [dict get $link offset]}]
+        }
+        lappend links $link
+    }
     set x 0.0
     set chanx {}
     set slotx {}
@@ -188,13 +237,104 @@ proc draw_core {} {
         }
     }
     set width $x
+    set axis [expr {$width / 2.0}]
 
-    # Stack the buses under the row, one for each net
+    # Find the x of every riser, and of every drop from a bottom pin, before the tracks are stacked
+    set reach [dict create]
+    set order $links
+    set links {}
+    foreach link $order {
+        set net [dict get $link net]
+        set inst [dict get $link inst]
+        set channel [dict get $link channel]
+        lassign [dict get $placed $inst] slot leaf orient tier
+        if {$channel < 0} {
+            set w [lindex [dict get $sizes $inst] 0]
+            set ix [expr {[lindex $slotx $slot] + ([lindex $slotw $slot] - $w) / 2.0}]
+            set rx [lay::snap [expr {$ix + [dict get $link ox]}]]
+        } else {
+            set rx [lay::snap [expr {[lindex $chanx $channel] + [dict get $link offset]}]]
+        }
+        dict set link rx $rx
+        dict lappend reach $net $rx
+        lappend links $link
+    }
+
+    # Set the core's pins about the axis
+    set ports [core_ports cells/core.spice core]
+    if {[lsort $pin_order] ne [lsort $ports]} {
+        error "pin order [lsort $pin_order] does not hold the core's ports [lsort $ports]"
+    }
+    set pinx [dict create]
+    set count [llength $pin_order]
+    for {set i 0} {$i < $count} {incr i} {
+        dict set pinx [lindex $pin_order $i] \
+            [lay::snap [expr {$axis + ($i - ($count - 1) / 2.0) * $pin_pitch}]]
+    }
+
+    # Keep the drops from the row's bottom pins clear of the pins' Metal4 risers
+    set reserve [expr {($count + 1) / 2.0 * $pin_pitch}]
+    foreach link $links {
+        if {[dict get $link channel] < 0 && abs([dict get $link rx] - $axis) < $reserve} {
+            error "drop of [dict get $link inst] [dict get $link port] at [dict get $link rx] meets the core's pins"
+        }
+    }
+
+    # Span each bus over its risers and its pin, and a twin's bus over its mirror's span as well
+    set mirror [dict create]
+    foreach {left right} $twins {
+        dict set mirror $left $right
+        dict set mirror $right $left
+    }
+    set span [dict create]
+    dict for {net xs} $reach {
+        if {[dict exists $pinx $net]} {lappend xs [dict get $pinx $net]}
+        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends [dict create]
+    dict for {net xs} $span {
+        lassign $xs x1 x2
+        if {[dict exists $mirror $net] && [dict exists $span [dict get $mirror $net]]} {
+            lassign [dict get $span [dict get $mirror $net]] m1 m2
+            set x1 [expr {min($x1, 2.0 * $axis - $m2)}]
+            set x2 [expr {max($x2, 2.0 * $axis - $m1)}]
+        }
+        dict set ends $net [list [lay::snap $x1] [lay::snap $x2]]
+    }
+
+    # Stack the tracks under the pins, a twin pair on one track where its halves stay apart
+    set order {}
+    foreach net $tracks {
+        if {[dict exists $ends $net]} {lappend order $net}
+    }
+    foreach net [lsort [dict keys $ends]] {
+        if {$net in $order} continue
+        if {[dict exists $mirror $net] && [dict get $mirror $net] in $order} continue
+        lappend order $net
+    }
+    set stack {}
+    foreach net $order {
+        set twin ""
+        if {[dict exists $mirror $net] && [lsearch -exact $twins $net] % 2 == 0} {
+            set twin [dict get $mirror $net]
+        }
+        if {$twin eq "" || ![dict exists $ends $twin]} {
+            lappend stack [list $net]
+        } elseif {[lindex [dict get $ends $net] 1] + [core_width $net] + $spacing
+                  <= [lindex [dict get $ends $twin] 0]} {
+            lappend stack [list $net $twin]
+        } else {
+            lappend stack [list $net] [list $twin]
+        }
+    }
     set busy [dict create]
-    set y $margin
-    foreach net [lsort [dict keys $nets]] {
-        set w [core_width $net]
-        dict set busy $net [expr {$y + $w / 2.0}]
+    set y [expr {$pin_size + $margin}]
+    foreach group $stack {
+        set w [core_width [lindex $group 0]]
+        foreach net $group {
+            dict set busy $net [expr {$y + $w / 2.0}]
+        }
+        puts "core: track at [lay::snap [expr {$y + $w / 2.0}]] holds [join $group {, }]"
         set y [expr {$y + $w + $spacing}]
     }
     set rowy [expr {$y + $margin}]
@@ -241,20 +381,20 @@ proc draw_core {} {
     }
 
     # Route each pin to the bus of its net
-    set reach [dict create]
     foreach link $links {
         dict with link {}
         set w [core_width $net]
         lassign [lay::term $inst $port] px py
         set by [dict get $busy $net]
         if {$channel < 0} {
+            if {abs($px - $rx) > 0.01} {
+                error "pin $port of $inst at $px, its drop was planned at $rx"
+            }
             lay::via metal3 metal4 $px $py
             lay::wire metal4 $px $py $px $by $w
             lay::via metal3 metal4 $px $by
-            dict lappend reach $net $px
             continue
         }
-        set rx [lay::snap [expr {[lindex $chanx $channel] + $offset}]]
         set sy $py
         if {$side in {top bottom}} {
             set sy [dict get $gapy "$inst $port"]
@@ -266,31 +406,33 @@ proc draw_core {} {
         lay::via metal3 metal4 $rx $sy
         lay::wire metal4 $rx $sy $rx $by $w
         lay::via metal3 metal4 $rx $by
-        dict lappend reach $net $rx
     }
 
-    # Draw the buses, label the core's ports at the left edge and name the inner nets between their first two risers
-    set ports [core_ports cells/core.spice core]
-    dict for {net xs} $reach {
+    # Bring each port up on Metal4 from its pin on the bottom edge to its track
+    set half [expr {$pin_size / 2.0}]
+    foreach net $pin_order {
+        if {![dict exists $busy $net]} {
+            puts "core: port $net has no drawn pin and is not labelled"
+            continue
+        }
+        set x [dict get $pinx $net]
         set by [dict get $busy $net]
-        set w [core_width $net]
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        if {$net in $ports} {
-            set x1 0.0
-            lay::pin $net metal3 0 [expr {$by - $w / 2.0}] 1.2 [expr {$by + $w / 2.0}]
-        }
-        lay::wire metal3 [expr {$x1 + $w / 2.0}] $by $x2 $by $w
-        if {$net ni $ports} {
-            set ends [lsort -real $xs]
-            set tagx [lindex $ends 0]
-            if {[llength $ends] > 1} {set tagx [expr {($tagx + [lindex $ends 1]) / 2.0}]}
-            lay::tag $net metal3 $tagx $by
-        }
+        lay::pin $net metal3 [expr {$x - $half}] 0 [expr {$x + $half}] $pin_size
+        lay::via metal3 metal4 $x $half
+        lay::wire metal4 $x $half $x $by [core_width $net]
+        lay::via metal3 metal4 $x $by
     }
-    foreach port $ports {
-        if {![dict exists $reach $port]} {
-            puts "core: port $port has no drawn pin and is not labelled"
+
+    # Draw the buses and name the inner nets between their first two risers
+    dict for {net xs} $ends {
+        lassign $xs x1 x2
+        set by [dict get $busy $net]
+        lay::wire metal3 $x1 $by $x2 $by [core_width $net]
+        if {$net ni $ports} {
+            set risers [lsort -real [dict get $reach $net]]
+            set tagx [lindex $risers 0]
+            if {[llength $risers] > 1} {set tagx [expr {($tagx + [lindex $risers 1]) / 2.0}]}
+            lay::tag $net metal3 $tagx $by
         }
     }
 }
