@@ -39,6 +39,10 @@ set riser_order {
     cmp {l u tune data ncmp vdd vss}
 }
 
+# Space the LO tracks wider, to keep the tank's load down
+set lo_nets {loup loun lolp loln}
+set lo_spacing 1.4
+
 set pin_pitch 2.4
 set pin_size 1.2
 set signal_width 0.4
@@ -87,7 +91,7 @@ proc core_width {net} {
 }
 
 proc draw_core {} {
-    global here floor slots spacing margin edge twins tracks pin_order pin_pitch pin_size riser_order
+    global here floor slots spacing margin edge twins tracks pin_order pin_pitch pin_size riser_order lo_nets lo_spacing
 
     # Draw each leaf whose layout script is present
     set drawn {}
@@ -328,15 +332,23 @@ proc draw_core {} {
         }
     }
     set busy [dict create]
-    set y [expr {$pin_size + $margin}]
+    set y [expr {$pin_size + $margin - $spacing}]
+    set wide 0
     foreach group $stack {
         set w [core_width [lindex $group 0]]
+        set lo 0
+        foreach net $group {
+            if {$net in $lo_nets} {set lo 1}
+        }
+        set y [expr {$y + ($lo || $wide ? $lo_spacing : $spacing)}]
+        set wide $lo
         foreach net $group {
             dict set busy $net [expr {$y + $w / 2.0}]
         }
         puts "core: track at [lay::snap [expr {$y + $w / 2.0}]] holds [join $group {, }]"
-        set y [expr {$y + $w + $spacing}]
+        set y [expr {$y + $w}]
     }
+    set y [expr {$y + $spacing}]
     set rowy [expr {$y + $margin}]
 
     # Leave a band of tracks over the row for top pins and for the upper tier's bottom pins
