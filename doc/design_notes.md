@@ -589,14 +589,14 @@ so a row has its gates on one side and its sources and drains on the other.
 
 ## Layout of core
 
-`layout/core.tcl` reads the instances of the core netlist and the port order of each leaf's
-netlist, so the table of nets and the pins each joins comes from the netlists. The floorplan
-table gives each instance its row slot, orientation and tier. Every net has its own Metal3 bus
-under the row. A pin on a side edge runs on Metal3 to its own Metal4 riser in the channel beside
-the instance, and a pin on the bottom edge drops on Metal4 straight to its bus. The DAC sits above
-the comparator on the axis, and its bottom pins first turn on Metal3 tracks in the gap between
-them. Channels and slots are widened to the larger of each mirrored pair, so the twins stay
-mirror images. The ports of the core are labelled on their buses at the left edge.
+`layout/core.tcl` reads the instances of the core netlist and the port order of each leaf's netlist,
+so the table of nets and the pins each joins comes from the netlists. The floorplan table gives each
+instance its row slot, orientation and tier. Every net has a Metal3 bus under the row, and twin nets
+share one track as mirror halves. A pin on a side edge runs on Metal3 to its own Metal4 riser in the
+channel beside the instance, and a pin on the bottom edge drops on Metal4 straight to its bus. The
+DAC sits above the comparator on the axis, and its bottom pins first turn on Metal3 tracks in the
+gap between them. Channels and slots are widened to the larger of each mirrored pair, which keeps
+the twins mirror images. The ports of the core are Metal3 pins on the bottom edge at the axis.
 
 A pin on the top edge of a row instance rises on Metal4 into a band of Metal3 tracks over the row,
 which it shares with the DAC's bottom pins, and turns to a riser there. The first assembly with
@@ -609,11 +609,65 @@ minimum for rppd (Rppd.a), so DRC failed on it in both Gilbert cells. It is now 
 0.5 um long, 73.9 ohm against 73.8 ohm at tt in an ngspice check of both sizes. The core netlist's
 three estimated wire capacitors (xwu, xwl, xwt) were ideal elements, which LVS refuses, and they are
 gone now that the wiring is drawn. With every leaf in place the core passes DRC and LVS, and its
-area is 175,450 um².
+area is 174,770 um².
 
 Inner nets of the core (U, L, the summer outputs, the IF nets and the balance lines) are labelled
 on their buses, and the comparator labels its own inner nets, so that the benches can probe them in
 the extracted netlist, where `xcmp/da` becomes `xcmp_da`.
+
+### Symmetric wiring of the twins
+
+The core's ports are Metal3 pins on the bottom edge, centred on the axis at a 2.4 um pitch, with
+loup and lolp, loun and loln, rfp and rfn, and vss and vdd at mirrored places. Each pin rises on
+Metal4 to its track. A bus spans its own risers and pin, and a twin's bus also spans the mirror
+image of its twin's span. A twin pair shares one track as mirror halves wherever the halves stay
+apart. The buses of u and l both cross the comparator, because its u and l pins are both on its left
+edge, and they take two adjacent tracks of the same span. Every matched pair of tracks lies between
+two tracks of equal span. The two LO tracks lie between rfp and rfn, which lie between vss and vdd,
+and u and l lie between vdd and vlo. The LO tracks stand 1.4 um from their neighbours instead of 0.6
+um, which cut each LO net from 56 fF to 35 fF.
+
+A channel right of the axis is filled from its right end, with the order of its parts reversed,
+so that it mirrors its twin. Within a part the risers follow the leaf's port order with vdd first,
+which puts each signal pair between a vdd and a vss riser. The comparator is the exception: its l
+riser runs beside its long vdd riser and its u riser beside its short vss riser, because inside the
+leaf u carries 6.1 fF more than l.
+
+The table gives each net's capacitance in Magic's extraction of the core, before the merge, as the
+sum of every capacitor with the net at one end, each capacitor counted once.
+
+| Nets        | Before (fF)   | After (fF)    | Difference before | Difference after |
+|-------------|---------------|---------------|-------------------|------------------|
+| loup, loun  | 11.5, 12.4    | 35.3, 34.5    | 6.6 %             | 2.3 %            |
+| lolp, loln  | 72.9, 81.7    | 35.1, 34.1    | 10.8 %            | 3.0 %            |
+| loup, lolp  | 11.5, 72.9    | 35.3, 35.1    | 84 %              | 0.6 %            |
+| loun, loln  | 12.4, 81.7    | 34.5, 34.1    | 85 %              | 1.3 %            |
+| rfp, rfn    | 85.5, 118.4   | 101.5, 105.9  | 27.8 %            | 4.2 %            |
+| ifup, ifdp  | 58.5, 58.2    | 56.2, 56.3    | 0.5 %             | 0.2 %            |
+| ifun, ifdn  | 55.7, 56.3    | 53.2, 53.2    | 1.1 %             | 0.1 %            |
+| su, sl      | 185.3, 187.4  | 185.4, 185.4  | 1.1 %             | 0.0 %            |
+| u, l        | 91.1, 100.4   | 116.3, 113.9  | 9.3 %             | 2.1 %            |
+| balu, ball  | 177.5, 174.1  | 172.9, 170.4  | 1.9 %             | 1.4 %            |
+
+Most of what is left comes from inside the leaves. In the Gilbert cell alone rfn carries 2.4 fF
+more than rfp, lon 2.1 fF more than lop and ifp 5.4 fF more than ifn, which leaves ifup and ifun
+(and ifdp and ifdn) 5.5 % apart in the core. In the comparator alone u carries 6.1 fF more than l.
+
+Four cuts were drawn and extracted on the way. DRC, LVS and the pex check were run on the fourth
+and on the final layout, and passed.
+
+| Cut | Change                                         | rfp, rfn (fF) | u, l (fF)     | Worst LO pair |
+|-----|------------------------------------------------|---------------|---------------|---------------|
+| 1   | pins at the axis, twin tracks                  | 115.8, 128.0  | 121.0, 109.1  | 3.5 %         |
+| 2   | right channels mirrored, risers in port order  | 115.8, 127.2  | 120.9, 114.3  | 1.8 %         |
+| 3   | vdd riser first                                | 122.0, 126.7  | 120.9, 108.8  | 1.7 %         |
+| 4   | comparator's l riser before u                  | 122.0, 126.7  | 116.3, 113.9  | 1.7 %         |
+
+In the first cut the channels right of the axis were filled in the same order as those on the
+left, so their risers were not mirror images, and rfp's riser at the core's edge had one neighbour
+while rfn's had two. In the third cut the comparator's u riser ran beside its vdd riser, which
+runs from the top of the comparator, and l beside its vss riser, which is short, and u ended
+12 fF above l. The LO spacing came after the fourth cut and moved rfp and rfn to 101.5 and 105.9 fF.
 
 ### Extracted netlist for simulation
 
@@ -628,21 +682,24 @@ the netlist that the benches simulate.
 
 ### What the drawn wiring moved
 
-The core's LO nets carry 73 to 82 fF to the lower Gilbert cell and 12 fF to the upper one, because
-the LO enters at the left edge and the lower cell sits at the right end of the row, so each tank
-side sees about 90 fF of core wiring against the 25 fF estimate. That lowers the VCO, and the
-reference band search at tt chose band 14 on the extracted core against 16 on the schematic. The VCO reads of the band trim load the tank with the quads' schematic and with the
-extracted capacitance of the LO nets, read from the simulated netlist, so that the trim sees the same
-tank as the whole-macro runs. The RF nets carry 85 fF (rfp) and 118 fF (rfn), which the balun's
-followers drive.
+With the LO entering at the core's left edge, the LO nets carried 73 to 82 fF to the lower Gilbert
+cell and 12 fF to the upper one, and each tank side saw about 90 fF of core wiring against the
+25 fF estimate. That lowered the VCO, and the reference band search at tt chose band 14 on that
+extraction against 16 on the schematic. With the pins at the axis each LO net carries about 35 fF,
+each tank side (loup with loln, loun with lolp) 69 fF against 93 and 85 fF before, and the
+capacitance between the two tank sides fell from 48.5 fF to 25.1 fF. The band search, `core_gain`
+and the lock and trim benches have not been rerun on this extraction. The VCO reads of the band
+trim load the tank with the quads' schematic and with the extracted capacitance of the LO nets,
+read from the simulated netlist, so that the trim sees the same tank as the whole-macro runs. The
+RF nets carry 101.5 fF (rfp) and 105.9 fF (rfn), which the balun's followers drive.
 
 The comparator's first stage settles more slowly with its wiring. With 4 ns holds, the trim bench's
 reads around the trip went up and down by about 1 mV in one sample, so two pairs of codes bracketed
 the trip and the sample failed. The bracketing reads now hold each code 8 ns, which adds about
 0.8 CPU-minutes a sample.
 
-At tt, the core's amplitude from two static LO phases (`core_gain`) is 0.421 V extracted against
-0.425 V on the schematic.
+At tt, the core's amplitude from two static LO phases (`core_gain`) was 0.421 V on the extraction
+with the LO at the left edge against 0.425 V on the schematic.
 
 ## Layout of summer
 
