@@ -1,6 +1,7 @@
 """Table of the production trim search results."""
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -17,16 +18,47 @@ def cases(runs):
             found.append(json.loads(summary.read_text()))
             continue
         log = run / "command.log"
-        lines = [line for line in log.read_text().splitlines() if line.strip()] if log.is_file() else []
-        found.append({"case": run.name, "failed": lines[-1] if lines else "no log"})
+        text = log.read_text() if log.is_file() else ""
+        found.append(partial(run.parent.parent.name + " " + run.name, text))
     if not found:
         raise SystemExit("no trim search runs given or found under build/signoff")
     return found
 
 
+def partial(name, text):
+    """What a search that stopped early had printed: the codes, the reference reads and any window read."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("running ")]
+    case = {"case": name, "failed": lines[-1] if lines else "no log"}
+    balances = [int(value) for value in re.findall(r"(?m)^balance at band \d+: (-?\d+)$", text)]
+    chosen = re.findall(r"(?m)^band step [0-9.]+ MHz, chosen band (\d+)$", text)
+    reads = {int(code): float(mhz) for code, mhz in re.findall(r"(?m)^band code (\d+): ([0-9.]+) MHz$", text)}
+    windows = re.findall(r"(?m)^(-?\d+) C: tune .* ([0-9.]+) to ([0-9.]+) MHz$", text)
+    fit = re.findall(r"(?m)^centre_less_middle_mhz = (-?[0-9.]+)$", text)
+    if balances:
+        case["first_balance"] = balances[0]
+    if len(balances) > 1:
+        case["balance"] = balances[1]
+    if chosen:
+        case["band"] = int(chosen[-1])
+    if reads:
+        case["reference_band"] = min(reads, key=lambda code: abs(reads[code] - 2450.0))
+    if windows:
+        case["windows_mhz"] = {temp: [float(low), float(high)] for temp, low, high in windows}
+    if fit:
+        case["centre_less_middle_mhz"] = float(fit[-1])
+    return case
+
+
 def row(case):
     if "failed" in case:
-        return f"| {case['case']} | failed: {case['failed']} | | | | | |"
+        band = case.get("band", "")
+        reference = case.get("reference_band", "")
+        difference = f"{band - reference:+d}" if band != "" and reference != "" else ""
+        balances = ", ".join(str(case[key]) for key in ("first_balance", "balance") if key in case)
+        windows = "; ".join(f"{temp} C: {low:.1f} to {high:.1f}" for temp, (low, high) in
+                            case.get("windows_mhz", {}).items())
+        return (f"| {case['case']} | {band} | {reference} | {difference} | {balances} | {windows} | "
+                f"stopped: {case['failed']} |")
     name = case["corner"] + (f", sample {case['seed']}" if case["seed"] else "")
     windows = case["windows_mhz"]
     low = max(ends[0] for ends in windows.values())
@@ -50,7 +82,7 @@ def main():
     runs = [Path(name) for name in sys.argv[1:]] or sorted(FOLDER.glob("trim_search.sim.*/spec/*/*"))
     found = cases(runs)
     lines += [row(case) for case in found]
-    fits = [case["centre_less_middle_mhz"] for case in found if "failed" not in case]
+    fits = [case["centre_less_middle_mhz"] for case in found if "centre_less_middle_mhz" in case]
     if fits:
         lines += ["", "Window centre less the lock range's middle, at the first locking code: "
                   + ", ".join(f"{value:.1f}" for value in fits) + " MHz."]
