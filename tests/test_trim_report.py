@@ -27,7 +27,7 @@ def test_stopped_search_keeps_what_it_printed():
     assert case["centre_less_middle_mhz"] == -59.39
     assert case["failed"] == "search timed out"
     text = row(case)
-    assert "| 11 | 11 | +0 | -8, -7 | -20 C: 2376.3 to 2515.7 | stopped: search timed out |" in text
+    assert "| 11 | 11 | +0 | -8, -7 | -20 C: 2376.3 to 2515.7 | no summary; last line: search timed out |" in text
 
 
 def test_reference_is_the_read_nearest_the_carrier():
@@ -42,4 +42,4 @@ def test_empty_or_garbled_log_reports_the_stop_only():
     assert partial("x", "") == {"case": "x", "failed": "no log"}
     case = partial("y", "balance at band sixteen: minus eight\nboom\n")
     assert case == {"case": "y", "failed": "boom"}
-    assert "stopped: boom" in row(case)
+    assert "last line: boom" in row(case)
