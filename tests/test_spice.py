@@ -49,29 +49,13 @@ def test_probe_names_follow_the_netlist(tmp_path):
         extracted.node("xdemod.tp")
 
 
-def test_leaf_included_only_where_the_core_hides_it(tmp_path):
-    print("gilbert load for the VCO reads")
-    schematic = make_bench(tmp_path, ".subckt gilbert rfp rfn\n.ends\n")
-    assert schematic.leaf("gilbert") == ""
-    extracted = make_bench(tmp_path, ".subckt core rfp rfn\n.ends\n")
-    assert extracted.leaf("gilbert").startswith(".include") and "gilbert.spice" in extracted.leaf("gilbert")
+def test_spice_numbers_with_their_suffixes():
+    from twinloop.spice import value
+    print("scale suffixes and a garbled number")
+    assert value("12f") == pytest.approx(12e-15)
+    assert value("1.5p") == pytest.approx(1.5e-12)
+    assert value("3.8e-14") == pytest.approx(3.8e-14)
+    assert value("2meg") == pytest.approx(2e6)
+    assert value("4u") == pytest.approx(4e-6)
     with pytest.raises(SimError):
-        extracted.leaf("nosuchcell")
-
-
-def test_wiring_sums_the_core_capacitors_of_a_net(tmp_path):
-    print("extracted LO wiring")
-    netlist = (".subckt core loup loln vss\nX0 loup a vss vss sg13_lv_nmos w=1u l=1u\nCw0 loup vss 10f\n"
-               "C1 loln loup 2.5e-15\nC2 a vss 1p\n.ends\n")
-    bench = make_bench(tmp_path, netlist)
-    assert bench.wiring(["loup"]) == pytest.approx(12.5e-15)
-    assert bench.wiring(["loln"]) == pytest.approx(2.5e-15)
-    assert bench.wiring(["loup", "loln"]) == pytest.approx(10e-15)
-    assert make_bench(tmp_path, ".subckt gilbert a\nC1 a 0 5f\n.ends\n").wiring(["a"]) == 0.0
-
-
-def test_wiring_refuses_a_garbled_value(tmp_path):
-    print("garbled capacitor")
-    bench = make_bench(tmp_path, ".subckt core loup vss\nC1 loup vss ten\n.ends\n")
-    with pytest.raises(SimError):
-        bench.wiring(["loup"])
+        value("ten")

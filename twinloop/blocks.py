@@ -69,21 +69,18 @@ def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9):
 
 
 def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
-    """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by both LO quads."""
+    """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by the core."""
     name = f"vco_{tag}{code}_{tune:.4f}".replace(".", "p").replace("-", "m")
-    plus = TANK_WIRE_F + bench.wiring(["loup", "loln"])
-    minus = TANK_WIRE_F + bench.wiring(["loun", "lolp"])
     body = (
         "vsupply vdd 0 {vdd}\n"
         "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
         "xvco tp tn ct tune band0 band1 band2 band3 band4 pvco vdd 0 vco\n"
         "xcoil tp tn ct coil\n"
-        "xquadu rfq rfq tp tn ifup ifun vrf vlo npd vdd 0 gilbert\n"
-        "xquadl rfq rfq tn tp ifdp ifdn vrf vlo npd vdd 0 gilbert\n"
+        "* the whole core as the tank's load, as drawn where it is drawn, with its RF inputs at rest\n"
+        "xcore rfq rfq tp tn tn tp coretune data 0 0 0 0 0 0 0 vrf vlo npd nsum ncmp ndac vdd 0 core\n"
         "vrfq rfq 0 0\n"
-        "* the quads' schematic where the core is drawn, with the core's extracted LO wiring\n"
-        + bench.leaf("gilbert") +
-        f"xwtp tp 0 cparasitic C={plus:.4g}\nxwtn tn 0 cparasitic C={minus:.4g}\n"
+        "xctune coretune 0 cap_cmim w=16u l=16u m=1\n"
+        f"xwtp tp 0 cparasitic C={TANK_WIRE_F:.4g}\nxwtn tn 0 cparasitic C={TANK_WIRE_F:.4g}\n"
         f"vtune tunesource 0 {tune}\nrtune tunesource tune 300\n"
         + band_pins(code) +
         "* kick the tank so that it starts at once\n"

@@ -56,32 +56,6 @@ class Bench:
                 paths.append(path)
         return paths
 
-    def leaf(self, name):
-        """Include line for a leaf that a read uses on its own, where the netlist holds it only inside the drawn core."""
-        if re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", self.netlist.read_text()):
-            return ""
-        path = ROOT / "build" / "netlist" / f"{name}.spice"
-        if not path.is_file():
-            raise SimError(f"no schematic netlist of {name} at {path}")
-        return f'.include "{path}"\n'
-
-    def wiring(self, nets):
-        """Extracted capacitance from the drawn core's nets, joined, to everything else; 0 on the schematic."""
-        text = re.sub(r"\n\+", " ", self.netlist.read_text())
-        found = re.search(r"(?msi)^\.subckt\s+core\s.*?\n(.*?)^\.ends", text)
-        if not found:
-            return 0.0
-        total = 0.0
-        for line in found.group(1).splitlines():
-            words = line.split()
-            # a capacitor between two of the nets is shorted where they join
-            if not words or words[0][0] not in "Cc" or len(set(words[1:3]) & set(nets)) != 1:
-                continue
-            if len(words) < 4:
-                raise SimError(f"capacitor line unreadable: {line}")
-            total += value(words[3])
-        return total
-
     def node(self, path):
         """Probe name of a node inside the core; the extracted core is flat, with x1/n written x1_n."""
         head, _, inner = path.partition("xcore.")
