@@ -17,10 +17,12 @@ Xrtune tsrc tune 0 rppd w=1u l=1.7u b=0 m=1
 Xvco tp tn ct tune 0 0 0 0 vdd pvco vdd 0 vco
 Xcoil tp tn ct coil
 
-* Load the tank with both Gilbert cells, the lower one with the LO swapped
-Xquadu rfq rfq tp tn ifup ifun vrf vlo npd vdd 0 gilbert
-Xquadl rfq rfq tn tp ifdp ifdn vrf vlo npd vdd 0 gilbert
+* Load the tank with the core, the lower loop with the LO swapped; where the core is drawn, signoff
+* replaces this schematic with its extraction
+.include cells/core.spice
+Xcore rfq rfq tp tn tn tp coretune data 0 0 0 0 0 0 0 vrf vlo npd nsum ncmp ndac vdd 0 core
 Vrfq rfq 0 0
+Xctune coretune 0 cap_cmim w=16u l=16u m=1
 Xwtp tp 0 cparasitic C=25f
 Xwtn tn 0 cparasitic C=25f
 
