@@ -132,6 +132,7 @@ C-V step, where Ko falls, so the low end of the band is lost first.
 | 5 | Varactors M4 and M5 from 140 to 200 um, fixed tank capacitors C3 and C4 from 19.2 to 17.7 um square | not run / 2389.0 / not run | not run / 2544.9 / not run |
 | 6 | As 5, with the whole gbias lift across rsil (R5 and R7, 5.4 kohm), about 110 mV and 0.34 mV/K | not run / 2377.9 / not run | not run / 2557.7 / not run |
 | 7 | As 6, with the VCO tail cut from 51 to 50 units | 2349.3 / 2377.6 / 2350.4 | 2554.5 / 2558.7 / 2565.1 |
+| 8 | As 7, on the drawn and extracted core | see below / 2413.3 / see below | see below / 2502.6 / see below |
 
 At ss_cold the tank swings only 0.20 to 0.22 V at -20 C and Vdc is only 0.31 to 0.43 V, so A is
 small and the summer cannot make it up. More VCO current at ss, or amplitude control, is the next
@@ -161,6 +162,19 @@ With the damped tune network of the loop in place, the 30 ns static read of the 
 the lag-lead's charge and gave 2400.7 MHz at ss_cold, a miss by 0.7 MHz. Each |c| is now held for a
 charging step before the two reads (see the note on the open-branch read), and ss_cold gives 2398.2
 to 2515.7 MHz, met by 1.8 MHz at the low end.
+
+## Window on the drawn core
+
+Attempt 8 in the table above is the band bench on the extracted core (`signoff sim
+signoff/demod.toml band --corner ss_cold`, with the VCO reads loaded by the whole core). At -20 C the
+window covers 2386.3 to 2518.3 MHz (A 0.351 V against 0.379 V on the schematic), but at 85 C only
+2413.3 to 2502.6 MHz, because A falls to 0.249 V against 0.374 V. A probe of the PD path at ss_cold
+and 85 C gave, extracted against schematic, 0.179 against 0.231 V peak to peak at the balun output,
+0.141 against 0.196 V of RF at the Gilbert gates and 0.396 against 0.512 V of LO there. The core's
+RF inputs carry 100 to 106 fF of wiring that the balun's followers drive, the Gilbert gates 27 to 33
+fF each behind their MIM capacitors, and the tank swings about 8 % less under the core's load. The
+first fix is the balun's drive (next section); the Gilbert gate wiring and the tank swing at ss and
+85 C are still to come.
 
 ## Band margin from a larger Ko
 
