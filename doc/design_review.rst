@@ -152,15 +152,19 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks band_low
      - The VCO tail and the PD and summer tails copy a reference of one NMOS gate-source voltage
        across rppd instead of the constant-gm current, and the cross-coupled pair is wider.
-     - ``vco_start`` prints ``swing_v``: 0.270 to 0.355 V over the corners and both temperatures,
-       so ff_hot at -20 C is 5 mV over the 0.35 V budget (``tank_swing`` in the pending list).
+     - ``vco_start`` prints ``swing_v``: 0.264 to 0.348 V over the locked corners and both
+       temperatures on the schematic, after the VCO tail was cut to 50 units. At ss with best-case
+       passives the tank swings 0.405 V (``crossed:spec:tank_swing_high``, pending).
    * - CR2
      - The window moves by about 0.1 V of tune from -20 to 85 C because Vdc follows the
        constant-gm current into rppd, and at 85 C it reaches the varactor's flat top.
      - Blocks band_low
      - Vdc from the same gate-source reference; the varactor gate bias from a diode on that
        reference with an rsil share that rises about 0.25 mV/K, on the steep part of the C-V step.
-     - ``band_low`` and ``band_high``, both met at every corner in single-corner runs (ss_cold 2398.2 to 2515.7 MHz, the tightest), without the one band step of margin at the low end (``band_margin``).
+     - ``band_low`` and ``band_high``: on the schematic, with varactors widened to 200 um, met with
+       at least 22 MHz of margin at every locked corner (ss_cold 2377.6 to 2558.7 MHz). On the
+       extracted core ss_cold covers only 2413.3 to 2502.6 MHz, because A falls at 85 C
+       (``demod:spec:band_low``, pending).
    * - CR3
      - Untrimmed offset sigma of 39 mV and 7 of 40 samples beyond the balance range, mostly from
        the summers' 0.13 um output mirrors.
@@ -189,14 +193,21 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
        ``rf_in`` and ``data``: balance, band with that balance, balance again. A band read dwells
        100 ns, beats or turns at a commanded flip, and lock-range edges are found by halving a
        bracket of carriers.
-     - run at tt and ss_cold on the repaired circuit, where the window offset fitted before the repairs chose codes 4 steps from the reference search's; refit and rerun are open (``band_trim_pins``).
+     - With the window offset refitted (-50.6 MHz), ``make trim-search`` on the schematic of commit
+       c7da221 chose the reference search's code at tt, ss_cold and ff_hot. The runs stopped at
+       their time limit before the window reads, both mismatch samples failed, and the search is
+       not yet run on the drawn core (``band_trim_pins``).
    * - CR7
      - The phase error rang after each flip with a second extremum of 32 to 40 % of the first, a
        damping near 0.3.
      - Blocks loop_stability
      - The switches drive the tune through 2 kohm with a 0.8 pF lead, into a lag-lead of 500 ohm
        and 14 pF, which brings the crossover to about 80 MHz, clear of the path's 0.5 ns delay.
-     - Project row ``ring_ratio`` (at most 0.16): 0.032 to 0.054 at tt, ss_cold and ff_hot with the VCO 10 MHz above the carrier, and at most 0.086 at the window edges run. At the ss_cold low-|c| edge the loop does not lock (``lock_low_edge``).
+     - Project row ``ring_ratio`` (at most 0.16): 0.039 at tt on the extracted core; the CI run
+       gives every corner. ``make lock-edges`` ran the window edges on the schematic at ss_cold
+       and ff_hot (ring ratio 0.055 to 0.092 where the loop locked); at the ss_cold low-|c| edge
+       the loop does not lock (``lock_low_edge``), and the kick at the ss_cold high-|c| edge is
+       22.8 deg (``flip_kick``).
    * - CR8
      - The leaf schematics are devices on a grid tied by net labels only.
      - Review and reuse
@@ -208,14 +219,17 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Breaks landing on a smaller machine
      - The production band search runs outside CI. The lock bench stays at 4 ps, because an 8 ps
        step moved the acquisition time at tt by 28 % (14.24 against 10.26 ns).
-     - CPU time of each bench in the README, with the crossings and the fault added (see the README).
+     - CPU time of each bench in the README. The PD-path reads moved to an 8 ps step (within
+       0.1 mV of 4 ps), and the drawn core is simulated from a netlist with its dummies dropped and
+       its units gathered (924 MOS devices down to 230). The whole of CI is still about twice the
+       budget (``ci_cpu``).
    * - CR10
      - At the crossings the window misses the band: ff at 1.08 V, ss with best-case passives, ff
        with worst-case passives.
      - Blocks the band over the supply range and the passives
      - The references of CR1 and CR2 hold A and Vdc against temperature, but not yet against the
        supply and the passives' spread.
-     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.407 V, pending). The window still misses 2.40 GHz at tt and 1.08 V, ff and 1.08 V, and ss with best-case passives (``crossed_band``).
+     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.405 V, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
 
 Review of the revised plan
 --------------------------
@@ -256,4 +270,4 @@ Review of the revised plan
        benches.
      - Crossed corners pass while the window fails
      - The band bench's window and a levels deck run at the crossings too.
-     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.407 V, pending). The window still misses 2.40 GHz at tt and 1.08 V, ff and 1.08 V, and ss with best-case passives (``crossed_band``).
+     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.405 V, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
