@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
 
-.PHONY: all netlists demo test pytest signoff trim-search clean
+.PHONY: all netlists demo test pytest signoff trim-search lock-edges clean
 
 all: netlists
 
@@ -42,6 +42,13 @@ trim-search: netlists
 	signoff sim sweeps/trim_search.toml sample_low --corner tt & \
 	wait
 	$(PYTHON) -m twinloop.trim_report > doc/trim_search.md
+
+# Lock with the carrier at both edges of the window at ss_cold and ff_hot, two runs at a time, outside CI
+lock-edges: netlists
+	signoff sim sweeps/lock_edges.toml edge_low -j 1 & \
+	signoff sim sweeps/lock_edges.toml edge_high -j 1 & \
+	wait
+	$(PYTHON) -m twinloop.edge_report > doc/lock_edges.md
 
 clean:
 	rm -rf build spec

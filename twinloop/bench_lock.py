@@ -31,7 +31,7 @@ def trim_band(bench):
     return code
 
 
-def lock_run(bench, code, tune, amplitude):
+def lock_run(bench, code, tune, amplitude, carrier_hz=blocks.CARRIER_HZ):
     """Whole macro from a kicked tank and a held tune, carrier on at t = 0."""
     body = (
         "vsupply vdd 0 {vdd}\n"
@@ -39,7 +39,7 @@ def lock_run(bench, code, tune, amplitude):
         + blocks.inline()
         + blocks.band_pins(code)
         + blocks.pins("bal", trim.sign_magnitude(0))
-        + blocks.modulator(FLIPS_S, carrier_deg=CARRIER_DEG)
+        + blocks.modulator(FLIPS_S, carrier_deg=CARRIER_DEG, carrier_hz=carrier_hz)
         + f"* start the tank near its steady swing\nikick tp tn pulse(0 {2e-3 * amplitude / 0.3:.4g} 0 20p 20p 200p 1)\n"
         + f".ic v(tune)={tune:.5f}\n"
         + blocks.OPTIONS
@@ -47,6 +47,45 @@ def lock_run(bench, code, tune, amplitude):
         ".control\nrun\n" + blocks.SAVE + "wrdata lock.txt v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n.endc\n")
     bench.run("lock", body)
     return waves.read(bench.folder / "lock.txt", ["time", "v(tp)", "v(tn)", "v(data)"])
+
+
+def figures(bench, wave, carrier_hz=blocks.CARRIER_HZ, need_lock=False):
+    """Print the lock run's figures and return those that were measured, by name.
+
+    With need_lock set, the kick and the ring ratio are left out of a run whose phase never settled,
+    because a beating loop has no flip response to judge.
+    """
+    found = {}
+    t = wave["time"]
+    tank = wave["v(tp)"] - wave["v(tn)"]
+    rising = measure.crossings(t, tank)
+    phase = measure.carrier_phase(rising, carrier_hz, CARRIER_DEG)
+
+    early = rising[(rising > 0.3e-9) & (rising < 3e-9)]
+    if early.size >= 3:
+        print(f"start_offset_mhz = {((early.size - 1) / (early[-1] - early[0]) - carrier_hz) / 1e6:.2f}")
+
+    blanks = [(flip - 1e-9, flip + BLANK_S) for flip in FLIPS_S]
+    settled, final = measure.acquisition(rising, phase, (STOP_S - 40e-9, STOP_S), blanks=blanks)
+    print(f"phase at lock: {final:.1f} deg modulo 180")
+    if settled is not None:
+        found["acq_ns"] = settled * 1e9
+        print(f"acq_ns = {found['acq_ns']:.3f}")
+    else:
+        print("the phase never settled, so no acquisition time is printed")
+
+    samples = measure.sample_bits(t, wave["v(data)"], bench.vdd / 2, 100e-9, blocks.BIT_S, len(SENT))
+    print(f"data samples: {samples.tolist()}")
+    found["bit_errors"] = measure.bit_errors(samples, SENT)
+    print(f"bit_errors = {found['bit_errors']}")
+    if need_lock and settled is None:
+        print("no kick_deg or ring_ratio is printed, because the loop never settled")
+        return found
+    found["kick_deg"] = measure.kick(rising, phase, FLIPS_S)
+    print(f"kick_deg = {found['kick_deg']:.2f}")
+    found["ring_ratio"] = measure.ring_ratio(rising, phase, FLIPS_S)
+    print(f"ring_ratio = {found['ring_ratio']:.3f}")
+    return found
 
 
 def main():
@@ -62,28 +101,7 @@ def main():
     print(f"start: band {code}, tune {tune:.4f} V gives {start_hz / 1e6:.1f} MHz, swing {amplitude:.3f} V")
 
     wave = lock_run(bench, code, tune, amplitude)
-    t = wave["time"]
-    tank = wave["v(tp)"] - wave["v(tn)"]
-    rising = measure.crossings(t, tank)
-    phase = measure.carrier_phase(rising, blocks.CARRIER_HZ, CARRIER_DEG)
-
-    early = rising[(rising > 0.3e-9) & (rising < 3e-9)]
-    if early.size >= 3:
-        print(f"start_offset_mhz = {((early.size - 1) / (early[-1] - early[0]) - blocks.CARRIER_HZ) / 1e6:.2f}")
-
-    blanks = [(flip - 1e-9, flip + BLANK_S) for flip in FLIPS_S]
-    settled, final = measure.acquisition(rising, phase, (STOP_S - 40e-9, STOP_S), blanks=blanks)
-    print(f"phase at lock: {final:.1f} deg modulo 180")
-    if settled is not None:
-        print(f"acq_ns = {settled * 1e9:.3f}")
-    else:
-        print("the phase never settled, so no acquisition time is printed")
-
-    samples = measure.sample_bits(t, wave["v(data)"], bench.vdd / 2, 100e-9, blocks.BIT_S, len(SENT))
-    print(f"data samples: {samples.tolist()}")
-    print(f"bit_errors = {measure.bit_errors(samples, SENT)}")
-    print(f"kick_deg = {measure.kick(rising, phase, FLIPS_S):.2f}")
-    print(f"ring_ratio = {measure.ring_ratio(rising, phase, FLIPS_S):.3f}")
+    figures(bench, wave)
     print(f"simulations run: {bench.count}")
     return 0
 

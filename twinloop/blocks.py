@@ -52,7 +52,7 @@ def inline(name="demod", path="cells/demod.spice"):
     return "\n".join(lines) + "\n"
 
 
-def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9):
+def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9, carrier_hz=CARRIER_HZ):
     """Bi-phase modulated carrier behind 50 ohm; the carrier sign changes linearly over flip_s at each flip."""
     points = ["0 1"]
     sign = 1
@@ -61,7 +61,7 @@ def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9):
         sign = -sign
         points.append(f"{moment + flip_s / 2:.6g} {sign}")
     return (f"vsign sign 0 pwl({' '.join(points)})\n"
-            f"bsource source 0 v = {peak} * v(sign) * sin(2*pi*{CARRIER_HZ}*time + {np.radians(carrier_deg):.9g})\n"
+            f"bsource source 0 v = {peak} * v(sign) * sin(2*pi*{carrier_hz}*time + {np.radians(carrier_deg):.9g})\n"
             "rsource source rf_in 50\n")
 
 
