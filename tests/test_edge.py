@@ -9,51 +9,49 @@ import pytest
 from twinloop import bench_edge, bench_lock, blocks, edge_report, measure
 from twinloop.measure import MeasureError
 
-TOP, BOTTOM = 0.10, 0.30
+GAIN = 0.40
 
 
-def branches(tune, stop=100e-9, step=10e-12):
-    """U and L with L selected at tune and U 0.3 V above it, with a small ripple."""
+def branches(tune, separation, stop=100e-9, step=10e-12):
+    """U and L with L selected at tune and U separation above it, with a 4.9 GHz ripple."""
     t = np.arange(0, stop, step)
     ripple = 2e-3 * np.sin(2 * np.pi * 4.9e9 * t)
-    return t, tune + 0.3 + ripple, tune + ripple
+    return t, tune + separation + ripple, tune + ripple
 
 
-@pytest.mark.parametrize("tune, level", [(TOP, 0.70), (BOTTOM, 0.30), (0.20, 0.50), (0.25, 0.40)])
-def test_lock_level_of_a_known_tune(tune, level):
-    t, upper, lower = branches(tune)
-    assert measure.lock_level(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM) == pytest.approx(level, abs=2e-3)
+@pytest.mark.parametrize("separation, level", [(0.56, 0.70), (0.24, 0.30), (0.40, 0.50)])
+def test_lock_point_of_a_known_separation(separation, level):
+    t, upper, lower = branches(0.10, separation)
+    c, tune = measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN)
+    assert c == pytest.approx(level, abs=2e-3)
+    assert tune == pytest.approx(0.10, abs=1e-3)
 
 
-def test_lock_level_takes_the_lower_branch_either_way():
-    t, upper, lower = branches(0.25)
-    straight = measure.lock_level(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM)
-    swapped = measure.lock_level(t, lower, upper, (60e-9, 100e-9), TOP, BOTTOM)
-    assert straight == pytest.approx(swapped) == pytest.approx(0.40, abs=2e-3)
+def test_lock_point_takes_either_branch():
+    t, upper, lower = branches(0.15, 0.32)
+    straight = measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN)
+    swapped = measure.lock_point(t, lower, upper, (60e-9, 100e-9), GAIN)
+    assert straight == pytest.approx(swapped)
+    assert straight == pytest.approx((0.40, 0.15), abs=2e-3)
 
 
-def test_lock_level_reads_only_its_window():
-    t, upper, lower = branches(0.20)
+def test_lock_point_reads_only_its_window():
+    t, upper, lower = branches(0.20, 0.40)
     lower = np.where(t < 50e-9, 0.0, lower)
-    assert measure.lock_level(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM) == pytest.approx(0.50, abs=2e-3)
+    assert measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN) == pytest.approx((0.50, 0.20), abs=2e-3)
 
 
-def test_lock_level_rejects_swapped_edges():
-    t, upper, lower = branches(0.20)
-    with pytest.raises(MeasureError):
-        measure.lock_level(t, upper, lower, (60e-9, 100e-9), BOTTOM, TOP)
-
-
-def test_lock_level_rejects_garbled_input():
-    t, upper, lower = branches(0.20)
+def test_lock_point_rejects_garbled_input():
+    t, upper, lower = branches(0.20, 0.40)
     lower[5] = np.nan
     with pytest.raises(MeasureError):
-        measure.lock_level(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM)
-    t, upper, lower = branches(0.20)
+        measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN)
+    t, upper, lower = branches(0.20, 0.40)
     with pytest.raises(MeasureError):
-        measure.lock_level(t, upper, lower, (200e-9, 300e-9), TOP, BOTTOM)
-    with pytest.raises(MeasureError):
-        measure.lock_level(t, upper, lower, (60e-9, 100e-9), TOP, float("nan"))
+        measure.lock_point(t, upper, lower, (200e-9, 300e-9), GAIN)
+    for gain in (0.0, -GAIN, float("nan")):
+        with pytest.raises(MeasureError):
+            measure.lock_point(t, upper, lower, (60e-9, 100e-9), gain)
 
 
 @pytest.mark.parametrize("text, edge", [("low", "low"), ("high", "high")])
@@ -128,10 +126,11 @@ def test_figures_judge_against_the_carrier_given():
 
 
 RECORD = {
-    "corner": "ss_cold", "edge": "high", "band": 15, "core": "schematic",
+    "corner": "ss_cold", "edge": "high", "band": 15, "core": "schematic", "edge_tune_v": 0.034,
     "window_tune_v": [0.09, 0.27], "gain_v": 0.45, "offset_v": 0.40,
     "window_mhz": [2437.1, 2509.8], "edge_mhz": 2437.1, "start_mhz": 2427.3, "start_tune_v": 0.07,
-    "figures": {"acq_ns": 34.13, "bit_errors": 0, "kick_deg": 18.45, "ring_ratio": 0.072, "c_lock": 0.69},
+    "figures": {"acq_ns": 34.13, "bit_errors": 0, "kick_deg": 18.45, "ring_ratio": 0.072, "c_lock": 0.69,
+                "tune_lock_v": 0.104},
 }
 
 
@@ -168,17 +167,18 @@ def test_cases_read_records_and_failures(tmp_path):
 
 def test_rows_have_every_column(tmp_path):
     header = "| Corner | Edge | Core | Band | Window (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | "
-    header += "bit_errors | kick_deg | ring_ratio | \\|c\\| at lock | Result |"
+    header += "bit_errors | kick_deg | ring_ratio | \\|c\\| at lock | Tune at the edge and at lock (V) | Result |"
     columns = header.replace("\\|", "").count("|")
     met = dict(RECORD, figures=dict(RECORD["figures"], kick_deg=12.0))
     unlocked = dict(RECORD, edge="low", figures={"bit_errors": 4})
     failed = {"corner": "ff_hot", "edge": "low", "failed": "no record and no log"}
     for case in (RECORD, met, unlocked, failed):
         assert edge_report.row(case).count("|") == columns
-    assert edge_report.row(RECORD).endswith("| 0.69 | missed: kick over 15 |")
+    assert edge_report.row(RECORD).endswith("| 0.69 | 0.034, 0.104 | missed: kick over 15 |")
     assert "2437.1 to 2509.8 | 2437.1 | 2427.3 | 34.13 | 0 | 18.45 | 0.072" in edge_report.row(RECORD)
     assert edge_report.row(met).endswith("| met |")
     assert "| not measured | 4 | not measured |" in edge_report.row(unlocked)
+    assert "| 0.034, not measured |" in edge_report.row(unlocked)
 
 
 def test_garbled_record_fails(tmp_path):

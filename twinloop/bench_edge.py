@@ -71,15 +71,17 @@ def main():
     found = figures(bench, wave, carrier_hz=edge_hz, need_lock=True)
     if "acq_ns" in found:
         branches = waves.read(bench.folder / "lock.txt", ["time", "v(xcore.u)", "v(xcore.l)"])
-        found["c_lock"] = measure.lock_level(branches["time"], branches["v(xcore.u)"], branches["v(xcore.l)"],
-                                             SETTLED_S, ends["high"][0], ends["low"][0])
+        found["c_lock"], found["tune_lock_v"] = measure.lock_point(
+            branches["time"], branches["v(xcore.u)"], branches["v(xcore.l)"], SETTLED_S, gain)
         print(f"c_lock = {found['c_lock']:.3f}")
+        print(f"tune_lock_v = {found['tune_lock_v']:.4f}")
+        print(f"tune read for the edge: {edge_tune:.4f} V")
     else:
-        print("no c_lock is printed, because the loop never settled")
+        print("no c_lock or tune_lock_v is printed, because the loop never settled")
 
     # Record the case for the report
     record = {
-        "corner": bench.corner, "edge": edge, "band": code, "core": netlist_kind(bench),
+        "corner": bench.corner, "edge": edge, "band": code, "core": netlist_kind(bench), "edge_tune_v": edge_tune,
         "window_tune_v": [ends["high"][0], ends["low"][0]], "gain_v": gain, "offset_v": offset,
         "window_mhz": [ends["high"][1] / 1e6, ends["low"][1] / 1e6],
         "edge_mhz": edge_hz / 1e6, "start_mhz": start_hz / 1e6, "start_tune_v": tune,

@@ -53,7 +53,7 @@ def value(figures, name, digits):
 
 def row(case):
     if "failed" in case:
-        return f"| {case['corner']} | {case['edge']} | failed: {case['failed']} | | | | | | | | | | |"
+        return f"| {case['corner']} | {case['edge']} | failed: {case['failed']} | | | | | | | | | | | |"
     figures = case["figures"]
     missed = misses(figures)
     window = case["window_mhz"]
@@ -61,6 +61,7 @@ def row(case):
             f"{min(window):.1f} to {max(window):.1f} | {case['edge_mhz']:.1f} | {case['start_mhz']:.1f} | "
             f"{value(figures, 'acq_ns', 2)} | {figures['bit_errors']} | {value(figures, 'kick_deg', 2)} | "
             f"{value(figures, 'ring_ratio', 3)} | {value(figures, 'c_lock', 2)} | "
+            f"{case['edge_tune_v']:.3f}, {value(figures, 'tune_lock_v', 3)} | "
             f"{'met' if not missed else 'missed: ' + ', '.join(missed)} |")
 
 
@@ -90,12 +91,14 @@ def main():
         "away from the window, and the 500 ns run at a 4 ps step flips the carrier at 200, 300 and 400 ns.",
         "A case is met when it acquires within 200 ns with no bit error, the kick at each flip stays",
         "within 15 deg and the ring ratio within 0.16. The core column says whether the core was the",
-        "hand-written schematic level or the drawn core from the netlist. |c| at lock is read from the",
-        "selected branch over the last 40 ns, on the line through the window's two ends.",
+        "hand-written schematic level or the drawn core from the netlist. |c| at lock is the mean of",
+        "|U - L| over the last 40 ns over 2A, with A from the static PD characteristic. The tune at lock",
+        "is the mean of min(U, L) over the same time, beside the tune that the static read gives for the",
+        "edge.",
         "",
         "| Corner | Edge | Core | Band | Window (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | "
-        "bit_errors | kick_deg | ring_ratio | \\|c\\| at lock | Result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "bit_errors | kick_deg | ring_ratio | \\|c\\| at lock | Tune at the edge and at lock (V) | Result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += [row(case) for case in sorted(found, key=order)]
     cores = {case["core"] for case in found if "failed" not in case}
