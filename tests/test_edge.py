@@ -9,49 +9,54 @@ import pytest
 from twinloop import bench_edge, bench_lock, blocks, edge_report, measure
 from twinloop.measure import MeasureError
 
-GAIN = 0.40
+TOP, BOTTOM = 0.10, 0.30
 
 
-def branches(tune, separation, stop=100e-9, step=10e-12):
-    """U and L with L selected at tune and U separation above it, with a 4.9 GHz ripple."""
+def branches(tune, stop=100e-9, step=10e-12):
+    """U and L with L selected at tune and U 0.3 V above it, with a 4.9 GHz ripple."""
     t = np.arange(0, stop, step)
     ripple = 2e-3 * np.sin(2 * np.pi * 4.9e9 * t)
-    return t, tune + separation + ripple, tune + ripple
+    return t, tune + 0.3 + ripple, tune + ripple
 
 
-@pytest.mark.parametrize("separation, level", [(0.56, 0.70), (0.24, 0.30), (0.40, 0.50)])
-def test_lock_point_of_a_known_separation(separation, level):
-    t, upper, lower = branches(0.10, separation)
-    c, tune = measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN)
+@pytest.mark.parametrize("tune, level", [(TOP, 0.70), (BOTTOM, 0.30), (0.20, 0.50), (0.25, 0.40), (0.35, 0.20)])
+def test_lock_point_of_a_known_tune(tune, level):
+    t, upper, lower = branches(tune)
+    c, read = measure.lock_point(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM)
     assert c == pytest.approx(level, abs=2e-3)
-    assert tune == pytest.approx(0.10, abs=1e-3)
+    assert read == pytest.approx(tune, abs=1e-3)
 
 
-def test_lock_point_takes_either_branch():
-    t, upper, lower = branches(0.15, 0.32)
-    straight = measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN)
-    swapped = measure.lock_point(t, lower, upper, (60e-9, 100e-9), GAIN)
+def test_lock_point_takes_the_lower_branch_either_way():
+    t, upper, lower = branches(0.25)
+    straight = measure.lock_point(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM)
+    swapped = measure.lock_point(t, lower, upper, (60e-9, 100e-9), TOP, BOTTOM)
     assert straight == pytest.approx(swapped)
-    assert straight == pytest.approx((0.40, 0.15), abs=2e-3)
+    assert straight == pytest.approx((0.40, 0.25), abs=2e-3)
 
 
 def test_lock_point_reads_only_its_window():
-    t, upper, lower = branches(0.20, 0.40)
+    t, upper, lower = branches(0.20)
     lower = np.where(t < 50e-9, 0.0, lower)
-    assert measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN) == pytest.approx((0.50, 0.20), abs=2e-3)
+    assert measure.lock_point(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM) == pytest.approx((0.50, 0.20), abs=2e-3)
+
+
+def test_lock_point_rejects_swapped_edges():
+    t, upper, lower = branches(0.20)
+    with pytest.raises(MeasureError):
+        measure.lock_point(t, upper, lower, (60e-9, 100e-9), BOTTOM, TOP)
 
 
 def test_lock_point_rejects_garbled_input():
-    t, upper, lower = branches(0.20, 0.40)
+    t, upper, lower = branches(0.20)
     lower[5] = np.nan
     with pytest.raises(MeasureError):
-        measure.lock_point(t, upper, lower, (60e-9, 100e-9), GAIN)
-    t, upper, lower = branches(0.20, 0.40)
+        measure.lock_point(t, upper, lower, (60e-9, 100e-9), TOP, BOTTOM)
+    t, upper, lower = branches(0.20)
     with pytest.raises(MeasureError):
-        measure.lock_point(t, upper, lower, (200e-9, 300e-9), GAIN)
-    for gain in (0.0, -GAIN, float("nan")):
-        with pytest.raises(MeasureError):
-            measure.lock_point(t, upper, lower, (60e-9, 100e-9), gain)
+        measure.lock_point(t, upper, lower, (200e-9, 300e-9), TOP, BOTTOM)
+    with pytest.raises(MeasureError):
+        measure.lock_point(t, upper, lower, (60e-9, 100e-9), TOP, float("nan"))
 
 
 @pytest.mark.parametrize("text, edge", [("low", "low"), ("high", "high")])
@@ -63,6 +68,15 @@ def test_chosen_edge(text, edge):
 def test_chosen_edge_missing_or_garbled_fails(environ):
     with pytest.raises(ValueError):
         bench_edge.chosen_edge(environ)
+
+
+def test_chosen_carrier():
+    assert bench_edge.chosen_carrier({}) == "read"
+    assert bench_edge.chosen_carrier({"LOCK_EDGE_CARRIER": "read"}) == "read"
+    assert bench_edge.chosen_carrier({"LOCK_EDGE_CARRIER": "settled"}) == "settled"
+    for garbled in ("", "Settled", "400"):
+        with pytest.raises(ValueError):
+            bench_edge.chosen_carrier({"LOCK_EDGE_CARRIER": garbled})
 
 
 def test_start_lies_beyond_the_edge_in_both_orders():
@@ -126,7 +140,8 @@ def test_figures_judge_against_the_carrier_given():
 
 
 RECORD = {
-    "corner": "ss_cold", "edge": "high", "band": 15, "core": "schematic", "edge_tune_v": 0.034,
+    "corner": "ss_cold", "edge": "high", "carrier": "read", "band": 15, "core": "schematic", "edge_tune_v": 0.034,
+    "edge_settled_mhz": 2372.5,
     "window_tune_v": [0.09, 0.27], "gain_v": 0.45, "offset_v": 0.40,
     "window_mhz": [2437.1, 2509.8], "edge_mhz": 2437.1, "start_mhz": 2427.3, "start_tune_v": 0.07,
     "figures": {"acq_ns": 34.13, "bit_errors": 0, "kick_deg": 18.45, "ring_ratio": 0.072, "c_lock": 0.69,
@@ -158,24 +173,27 @@ def test_cases_read_records_and_failures(tmp_path):
     recorded = run_folder(tmp_path, "edge_high", "ss_cold", RECORD)
     failed = run_folder(tmp_path, "edge_low", "ff_hot", log="running lock\nedge bench failed: timestep too small\n")
     silent = run_folder(tmp_path, "edge_low", "ss_cold")
-    found = edge_report.cases([recorded, failed, silent])
+    settled = run_folder(tmp_path, "edge_low_settled", "ss_cold", log="running lock\n")
+    found = edge_report.cases([recorded, failed, silent, settled])
     assert found[0]["figures"]["kick_deg"] == 18.45
-    assert found[1] == {"corner": "ff_hot", "edge": "low",
+    assert found[1] == {"corner": "ff_hot", "edge": "low", "carrier": "read",
                         "failed": "no record, log ends 'edge bench failed: timestep too small'"}
     assert found[2]["failed"] == "no record and no log"
+    assert found[3] == {"corner": "ss_cold", "edge": "low", "carrier": "settled", "failed": "no record, log ends 'running lock'"}
 
 
 def test_rows_have_every_column(tmp_path):
-    header = "| Corner | Edge | Core | Band | Window (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | "
+    header = "| Corner | Edge | Core | Band | Window (MHz) | Edge at 400 ns (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | "
     header += "bit_errors | kick_deg | ring_ratio | \\|c\\| at lock | Tune at the edge and at lock (V) | Result |"
     columns = header.replace("\\|", "").count("|")
     met = dict(RECORD, figures=dict(RECORD["figures"], kick_deg=12.0))
     unlocked = dict(RECORD, edge="low", figures={"bit_errors": 4})
-    failed = {"corner": "ff_hot", "edge": "low", "failed": "no record and no log"}
+    failed = {"corner": "ff_hot", "edge": "low", "carrier": "read", "failed": "no record and no log"}
     for case in (RECORD, met, unlocked, failed):
         assert edge_report.row(case).count("|") == columns
     assert edge_report.row(RECORD).endswith("| 0.69 | 0.034, 0.104 | missed: kick over 15 |")
-    assert "2437.1 to 2509.8 | 2437.1 | 2427.3 | 34.13 | 0 | 18.45 | 0.072" in edge_report.row(RECORD)
+    assert "| high | schematic | 15 | 2437.1 to 2509.8 | 2372.5 | 2437.1 | 2427.3 | 34.13 | 0 | 18.45 | 0.072" in edge_report.row(RECORD)
+    assert "| high, settled | schematic |" in edge_report.row(dict(RECORD, carrier="settled"))
     assert edge_report.row(met).endswith("| met |")
     assert "| not measured | 4 | not measured |" in edge_report.row(unlocked)
     assert "| 0.034, not measured |" in edge_report.row(unlocked)
@@ -198,9 +216,11 @@ def test_no_runs_fails():
 
 def test_report_lists_cases_not_run(tmp_path, monkeypatch, capsys):
     run_folder(tmp_path, "edge_high", "ss_cold", RECORD)
+    run_folder(tmp_path, "edge_low_settled", "ff_hot", dict(RECORD, corner="ff_hot", edge="low", carrier="settled"))
     monkeypatch.setattr(edge_report, "FOLDER", tmp_path)
     monkeypatch.setattr("sys.argv", ["edge_report"])
     assert edge_report.main() == 0
     text = capsys.readouterr().out
     assert text.count("failed: not run") == 3
+    assert "| ff_hot | low | failed: not run |" in text and "| ff_hot | low, settled | schematic |" in text
     assert "Every case that ran used the schematic core" in text

@@ -13,6 +13,11 @@ EDGES = {"low": 0.30, "high": 0.70}
 START_OFFSET_HZ = 10e6
 SETTLED_S = (STOP_S - 40e-9, STOP_S)
 
+# The varactor gate bias settles over a few hundred nanoseconds, so the VCO at a held tune runs lower
+# late in a lock run than in a 30 ns read; a second read of the edge's tune lasts 400 ns.
+SETTLE_READ_S = 400e-9
+CARRIERS = ("read", "settled")
+
 
 def chosen_edge(environ):
     """The edge named by LOCK_EDGE, low for |c| = 0.3 or high for |c| = 0.7."""
@@ -20,6 +25,14 @@ def chosen_edge(environ):
     if edge not in EDGES:
         raise ValueError(f"LOCK_EDGE must be low or high, not {edge!r}")
     return edge
+
+
+def chosen_carrier(environ):
+    """Where LOCK_EDGE_CARRIER puts the carrier: at the edge from the 30 ns reads (read, the default) or the 400 ns read."""
+    carrier = environ.get("LOCK_EDGE_CARRIER", "read")
+    if carrier not in CARRIERS:
+        raise ValueError(f"LOCK_EDGE_CARRIER must be read or settled, not {carrier!r}")
+    return carrier
 
 
 def window(bench, code):
@@ -48,6 +61,7 @@ def netlist_kind(bench):
 def main():
     try:
         edge = chosen_edge(os.environ)
+        carrier = chosen_carrier(os.environ)
     except ValueError as error:
         print(error, file=sys.stderr)
         return 2
@@ -58,6 +72,11 @@ def main():
     ends, gain, offset = window(bench, code)
     edge_tune, edge_hz = ends[edge]
     other_hz = ends["high" if edge == "low" else "low"][1]
+    settled_hz = blocks.vco_frequency(bench, code, edge_tune, stop=SETTLE_READ_S, tag="settled_")[0]
+    print(f"edge_read_mhz = {edge_hz / 1e6:.2f}")
+    print(f"edge_settled_mhz = {settled_hz / 1e6:.2f}")
+    if carrier == "settled":
+        edge_hz = settled_hz
     print(f"edge_mhz = {edge_hz / 1e6:.2f}")
 
     # Start beyond the edge
@@ -72,7 +91,7 @@ def main():
     if "acq_ns" in found:
         branches = waves.read(bench.folder / "lock.txt", ["time", "v(xcore.u)", "v(xcore.l)"])
         found["c_lock"], found["tune_lock_v"] = measure.lock_point(
-            branches["time"], branches["v(xcore.u)"], branches["v(xcore.l)"], SETTLED_S, gain)
+            branches["time"], branches["v(xcore.u)"], branches["v(xcore.l)"], SETTLED_S, ends["high"][0], ends["low"][0])
         print(f"c_lock = {found['c_lock']:.3f}")
         print(f"tune_lock_v = {found['tune_lock_v']:.4f}")
         print(f"tune read for the edge: {edge_tune:.4f} V")
@@ -81,7 +100,8 @@ def main():
 
     # Record the case for the report
     record = {
-        "corner": bench.corner, "edge": edge, "band": code, "core": netlist_kind(bench), "edge_tune_v": edge_tune,
+        "corner": bench.corner, "edge": edge, "carrier": carrier, "band": code, "core": netlist_kind(bench),
+        "edge_tune_v": edge_tune, "edge_settled_mhz": settled_hz / 1e6,
         "window_tune_v": [ends["high"][0], ends["low"][0]], "gain_v": gain, "offset_v": offset,
         "window_mhz": [ends["high"][1] / 1e6, ends["low"][1] / 1e6],
         "edge_mhz": edge_hz / 1e6, "start_mhz": start_hz / 1e6, "start_tune_v": tune,

@@ -28,7 +28,8 @@ def cases(runs):
             continue
         log = run / "command.log"
         lines = [line for line in log.read_text().splitlines() if line.strip()] if log.is_file() else []
-        found.append({"corner": run.name, "edge": run.parent.name.removeprefix("edge_"),
+        edge, _, carrier = run.parent.name.removeprefix("edge_").partition("_")
+        found.append({"corner": run.name, "edge": edge, "carrier": carrier or "read",
                       "failed": f"no record, log ends '{lines[-1]}'" if lines else "no record and no log"})
     if not found:
         raise SystemExit("no lock edge runs given or found under build/signoff")
@@ -52,13 +53,15 @@ def value(figures, name, digits):
 
 
 def row(case):
+    edge = case["edge"] + (", settled" if case["carrier"] == "settled" else "")
     if "failed" in case:
-        return f"| {case['corner']} | {case['edge']} | failed: {case['failed']} | | | | | | | | | | | |"
+        return f"| {case['corner']} | {edge} | failed: {case['failed']} | | | | | | | | | | | | |"
     figures = case["figures"]
     missed = misses(figures)
     window = case["window_mhz"]
-    return (f"| {case['corner']} | {case['edge']} | {case['core']} | {case['band']} | "
-            f"{min(window):.1f} to {max(window):.1f} | {case['edge_mhz']:.1f} | {case['start_mhz']:.1f} | "
+    return (f"| {case['corner']} | {edge} | {case['core']} | {case['band']} | "
+            f"{min(window):.1f} to {max(window):.1f} | {case['edge_settled_mhz']:.1f} | {case['edge_mhz']:.1f} | "
+            f"{case['start_mhz']:.1f} | "
             f"{value(figures, 'acq_ns', 2)} | {figures['bit_errors']} | {value(figures, 'kick_deg', 2)} | "
             f"{value(figures, 'ring_ratio', 3)} | {value(figures, 'c_lock', 2)} | "
             f"{case['edge_tune_v']:.3f}, {value(figures, 'tune_lock_v', 3)} | "
@@ -68,14 +71,14 @@ def row(case):
 def order(case):
     corner = CORNERS.index(case["corner"]) if case["corner"] in CORNERS else len(CORNERS)
     edge = EDGES.index(case["edge"]) if case["edge"] in EDGES else len(EDGES)
-    return corner, edge, case["corner"], case["edge"]
+    return corner, edge, case["carrier"] != "read", case["corner"], case["edge"]
 
 
 def main():
     runs = [Path(name) for name in sys.argv[1:]] or sorted(FOLDER.glob("lock_edges.sim.*/spec/*/*"))
     found = cases(runs)
-    seen = {(case["corner"], case["edge"]) for case in found}
-    found += [{"corner": corner, "edge": edge, "failed": "not run"}
+    seen = {(case["corner"], case["edge"]) for case in found if case.get("carrier") == "read"}
+    found += [{"corner": corner, "edge": edge, "carrier": "read", "failed": "not run"}
               for corner in CORNERS for edge in EDGES if (corner, edge) not in seen]
     print("reporting " + ", ".join(f"{case['corner']} {case['edge']}" for case in sorted(found, key=order)),
           file=sys.stderr)
@@ -87,18 +90,20 @@ def main():
         "",
         "Each case trims the band as the lock bench does, reads the lock window at the corner's own",
         "temperature and supply, and puts the carrier at one edge of it: low is where |c| = 0.3 and the",
-        "tune is highest, high is where |c| = 0.7. The VCO starts 10 MHz beyond that edge, on the side",
-        "away from the window, and the 500 ns run at a 4 ps step flips the carrier at 200, 300 and 400 ns.",
+        "tune is highest, high is where |c| = 0.7. The window comes from the static PD read and 30 ns VCO",
+        "reads, as in the band bench. The edge's tune is read once more over 400 ns, because the VCO at a",
+        "held tune still falls in frequency for a few hundred nanoseconds. A case marked settled has its",
+        "carrier at that later frequency. The VCO starts 10 MHz beyond the carrier, on the side away from",
+        "the window, and the 500 ns run at a 4 ps step flips the carrier at 200, 300 and 400 ns.",
         "A case is met when it acquires within 200 ns with no bit error, the kick at each flip stays",
         "within 15 deg and the ring ratio within 0.16. The core column says whether the core was the",
-        "hand-written schematic level or the drawn core from the netlist. |c| at lock is the mean of",
-        "|U - L| over the last 40 ns over 2A, with A from the static PD characteristic. The tune at lock",
-        "is the mean of min(U, L) over the same time, beside the tune that the static read gives for the",
-        "edge.",
+        "hand-written schematic level or the drawn core from the netlist. The tune at lock is the mean of",
+        "min(U, L) over the last 40 ns, beside the tune that the static read gives for the edge, and |c|",
+        "at lock places it on the line through the static read's tunes at |c| = 0.7 and 0.3.",
         "",
-        "| Corner | Edge | Core | Band | Window (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | "
+        "| Corner | Edge | Core | Band | Window (MHz) | Edge at 400 ns (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | "
         "bit_errors | kick_deg | ring_ratio | \\|c\\| at lock | Tune at the edge and at lock (V) | Result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     lines += [row(case) for case in sorted(found, key=order)]
     cores = {case["core"] for case in found if "failed" not in case}

@@ -312,22 +312,21 @@ def characteristic_peak(phase, upper, lower):
 
 
 
-def lock_point(t, upper, lower, window, gain):
-    """|c| and tune at the lock point, from the means of |U - L| and min(U, L) over window.
 
-    |U - L| is 2 A |c| at the lock point, with A (gain) from the static PD characteristic. The window
-    must lie after the loop has settled and away from any flip.
+def lock_point(t, upper, lower, window, top, bottom):
+    """|c| and tune at the lock point, from the mean of min(U, L) over window.
+
+    top and bottom are the tune voltages at |c| = 0.7 and 0.3 from the static PD characteristic, so a
+    tune at top gives 0.7 and one at bottom gives 0.3, with a straight line between and beyond them.
+    The window must lie after the loop has settled and away from any flip.
     """
     t, upper = _check(t, upper)
     t, lower = _check(t, lower)
-    if not (np.isfinite(gain) and gain > 0):
-        raise MeasureError(f"the PD amplitude must be positive, not {gain}")
+    if not (np.isfinite(top) and np.isfinite(bottom)) or not top < bottom:
+        raise MeasureError(f"the tune at |c| = 0.7 ({top}) must lie below that at 0.3 ({bottom})")
     inside = (t >= window[0]) & (t <= window[1])
     if np.count_nonzero(inside) < 3:
         raise MeasureError("fewer than three samples in the lock window")
     times = t[inside]
-
-    def mean(values):
-        return float(np.trapezoid(values[inside], times) / (times[-1] - times[0]))
-
-    return mean(np.abs(upper - lower)) / (2 * gain), mean(np.minimum(upper, lower))
+    tune = float(np.trapezoid(np.minimum(upper, lower)[inside], times) / (times[-1] - times[0]))
+    return 0.30 + 0.40 * (bottom - tune) / (bottom - top), tune
