@@ -483,3 +483,73 @@ to 2447.8 MHz. At ff_hot the first run stopped when the code six steps up did no
 was expected; the search now tries the other side as well. The offset must be refitted on the
 repaired circuit and the search rerun at the three corners and the two mismatch samples, so
 `doc/trim_search.md` is not written yet.
+
+## Lock at the window edges
+
+`make lock-edges` runs the lock bench's 500 ns transient at a 4 ps step with the carrier moved to
+each edge of the lock window, at ss_cold and ff_hot, and writes the table "Lock at the window edges".
+The band code is the lock bench's own trim. The window is read at the corner's own temperature and
+supply from the static PD characteristic and 30 ns VCO reads, as in the band bench. The VCO starts
+10 MHz beyond the edge, away from the window, so that the loop must pull inward. These runs used the
+schematic core, because the drawn core was not yet in the configuration. tt and a start on the window
+side were not run.
+
+| Corner | Edge | Band | Carrier (MHz) | acq_ns | bit_errors | kick_deg | ring_ratio | \|c\| at lock |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | \|c\| = 0.7 | 11 | 2376.8 | 39.83 | 0 | 22.81 | 0.055 | 0.51 |
+| ss_cold | \|c\| = 0.3 | 11 | 2515.7 | no lock | 4 | | | |
+| ff_hot | \|c\| = 0.7 | 21 | 2376.4 | 11.49 | 0 | 9.32 | 0.092 | 0.62 |
+| ff_hot | \|c\| = 0.3 | 21 | 2535.4 | 11.14 | 0 | 1.92 | 0.080 | 0.20 |
+
+Two limits are missed at ss_cold. The kick at the high-|c| edge is 22.8 deg against the 15 deg
+budget, and the loop does not lock at the low-|c| edge, where the VCO falls to the middle of the band
+and beats against the carrier. The ring ratio is met wherever the loop locks. These figures are the
+same in two runs of the bench. The |c| at lock shows that no run stays at the edge that it was
+aimed at, and the next note gives the cause. No circuit was changed for these misses.
+
+### VCO frequency that falls at a held tune
+
+The loop locked at the ss_cold high-|c| edge with its tune at 0.104 V, but the 30 ns VCO read puts
+2376.8 MHz at 0.034 V. A 400 ns run of the VCO bench deck at ss_cold, band 11 and a tune held at
+0.100 V shows that the VCO itself drifts down for hundreds of nanoseconds.
+
+| Time (ns) | 15 to 35 | 30 to 50 | 60 to 80 | 100 to 120 | 200 to 220 | 300 to 320 | 380 to 400 |
+|---|---|---|---|---|---|---|---|
+| ss_cold, band 11, 0.100 V (MHz) | 2441.3 | 2432.4 | 2418.1 | 2404.5 | 2386.4 | 2379.1 | 2376.6 |
+| ff_hot, band 21, 0.250 V (MHz) | 2464.2 | 2458.8 | 2450.2 | 2442.2 | 2432.4 | 2429.0 | 2428.1 |
+
+Over the same run the varactor gate bias (gbias) rises from 0.522 to 0.550 V at ss_cold and the gate
+node gp from 0.467 to 0.547 V, while the centre tap and pvco stay within 8 mV. Once the tank swings,
+the varactor gates' mean level moves, and the 60 um rppd gate resistors and the diode-fed gbias node
+let it settle only with a time constant near 100 ns. The whole macro with its tune forced to 0.100 V
+reads the same drift with the carrier on and off (2431.6 and 2431.4 MHz from 10 to 25 ns,
+2413.2 and 2413.0 MHz from 40 to 60 ns), so the carrier does not pull the tank.
+
+Every 30 ns VCO read therefore sees the early frequency: the reference band trim, the band bench's
+window and the lock bench's start tune. The edge bench reads the edge's tune once more over 400 ns
+(the frequency from 200 to 400 ns, the span of the flips).
+
+| Corner | Edge at \|c\| = 0.7, 30 ns and 400 ns reads (MHz) | Edge at \|c\| = 0.3, 30 ns and 400 ns reads (MHz) |
+|---|---|---|
+| ss_cold, band 11 | 2376.8, 2322.4 | 2515.7, 2457.3 |
+| ff_hot, band 21 | 2376.4, 2350.4 | 2535.4, 2509.3 |
+
+At ss_cold the window during the flips is 54 to 58 MHz below the static read, and its top at
+2457.3 MHz misses the band's 2500 MHz, so the band_high figure that the band bench prints from 30 ns
+reads (2515.7 MHz at ss_cold) is optimistic by that much. This is also a likely part of the -50 to
+-58 MHz offset between the window centre and the lock range that the production band search fitted
+(see "Stale window offset in the production band search"). It explains the ss_cold low-|c| miss
+above: the carrier at 2515.7 MHz lies beyond the window's top once the VCO has settled, so the
+earlier note "No lock near the low-|c| edge at ss_cold" is more likely this than the handover's dead
+zone. The VCO cell was not changed here. A varactor gate bias that settles within the VCO's start-up
+(a lower gate resistance or a stiffer gbias) and VCO reads that last until it has settled are the
+repairs to try.
+
+### |c| at lock
+
+The first cut of the edge bench read |c| at lock as |U - L| / 2A, which gave 0.66 at the ss_cold
+high-|c| edge against 0.51 from the tune. U and L do not sit symmetrically about the Vdc of the beat
+run. The selected branch sits about 90 mV under Vdc - A|c| in both the static read and the lock run,
+so the difference overstates |c|. The bench
+now places the mean of min(U, L) over the last 40 ns on the line through the static read's tunes at
+|c| = 0.7 and 0.3, which is the same scale that defines the edges.
