@@ -14,7 +14,7 @@ START_OFFSET_HZ = 10e6
 SETTLED_S = (STOP_S - 40e-9, STOP_S)
 
 # The varactor gate bias settles over a few hundred nanoseconds, so the VCO at a held tune runs lower
-# late in a lock run than in a 30 ns read; a second read of the edge's tune lasts 400 ns.
+# late in a lock run than in a 30 ns read. A second read of the edge's tune lasts 400 ns.
 SETTLE_READ_S = 400e-9
 CARRIERS = ("read", "settled")
 
@@ -67,7 +67,7 @@ def main():
         return 2
     bench = Bench()
 
-    # Trim and window
+    # Trim the band and read the window
     code = trim_band(bench)
     ends, gain, offset = window(bench, code)
     edge_tune, edge_hz = ends[edge]
@@ -79,13 +79,13 @@ def main():
         edge_hz = settled_hz
     print(f"edge_mhz = {edge_hz / 1e6:.2f}")
 
-    # Start beyond the edge
+    # Start the VCO beyond the carrier
     target_hz = start_frequency(edge_hz, other_hz)
     tune, start_hz, amplitude, _ = blocks.tune_for(bench, code, target_hz)
     print(f"start: band {code}, tune {tune:.4f} V gives {start_hz / 1e6:.1f} MHz "
           f"(aimed at {target_hz / 1e6:.1f} MHz), swing {amplitude:.3f} V")
 
-    # Lock run and figures
+    # Run the lock transient and measure it
     wave = lock_run(bench, code, tune, amplitude, carrier_hz=edge_hz)
     found = figures(bench, wave, carrier_hz=edge_hz, need_lock=True)
     if "acq_ns" in found:
