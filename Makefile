@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlists layout extract layout-plot demo test pytest signoff trim-search clean
+.PHONY: all netlists layout extract layout-plot demo test pytest signoff trim-search lock-edges clean
 
 all: netlists
 
@@ -79,6 +79,13 @@ trim-search: netlists
 	signoff sim sweeps/trim_search.toml sample_low --corner tt & \
 	wait
 	$(PYTHON) -m twinloop.trim_report > doc/trim_search.md
+
+# Lock with the carrier at both edges of the window at ss_cold and ff_hot, two runs at a time, outside CI
+lock-edges: netlists
+	signoff sim sweeps/lock_edges.toml edge_low -j 1 & \
+	signoff sim sweeps/lock_edges.toml edge_high -j 1 & \
+	wait
+	$(PYTHON) -m twinloop.edge_report > doc/lock_edges.md
 
 clean:
 	rm -rf build spec
