@@ -3,8 +3,10 @@
 The macro recovers 10 Mb/s BPSK data from a 2.45 GHz carrier at -15 dBm on 50 ohm. Two phase-locked
 loops share one NMOS LC VCO, and the second loop sees the LO with its wires swapped, so no quadrature
 oscillator is needed. The comparator that picks the lower loop output also delivers the data, which
-is valid up to one overall polarity. Every figure below comes from ngspice on the schematic netlists
-of the leaf cells, as the table says; nothing is extracted yet.
+is valid up to one overall polarity. The core (both Gilbert cells, both summers, the balance DAC,
+both filters and the comparator) is drawn, and the README's results table gives the figures of its
+extracted netlist. The characteristics table below still comes from an earlier run on the schematic
+netlists of the leaf cells, as its heading says.
 
 ## Pins
 
@@ -66,6 +68,16 @@ The whole macro is powered up by a 100 ns supply ramp with en tied to vdd, and t
 from the start. The data is valid from about 0.15 us, and the 16-bit pattern sent from 0.5 us is
 recovered without error.
 
+## Layout
+
+![Drawn core](core_layout.png)
+
+The core measures about 600 by 290 um (174,770 um²). The two loops' Gilbert cells, summers and
+filters lie either side of the comparator, mirrored about its axis, and the balance DAC sits above
+the comparator. Every port of the core is a Metal3 pin on its bottom edge at the axis, with the twin
+inputs (RF, the two LO pairs, the supplies) at mirrored places. The picture is made by
+`make layout-plot`.
+
 ## Trim
 
 Both codes are chosen at 25 C and 1.20 V with the tester's view of the macro only: you set `en`,
@@ -79,9 +91,9 @@ Both codes are chosen at 25 C and 1.20 V with the tester's view of the macro onl
    and turns at the flip. The search scans codes until a read locks, finds the lock range of that code
    and of a code six steps away by halving a bracket of carrier frequencies, four reads a side, and
    picks the code whose window centre lies nearest 2.45 GHz. The offset between the window centre and the
-   lock range's middle is a design constant fitted from one transistor run of these reads at tt. The
-   value in the procedure (10.8 MHz) was fitted before the corner repairs, and the repaired circuit
-   gives about -50 MHz, so the procedure must be refitted before you use it.
+   lock range's middle is a design constant fitted from one transistor run of these reads at tt
+   (-50.6 MHz on the schematic before the VCO's varactors were widened). Refit it on the drawn core
+   before you use the procedure.
 3. Balance again at the chosen band code.
 
 `make trim-search` runs this procedure on the whole macro at the three corners and writes the codes,
