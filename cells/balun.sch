@@ -121,10 +121,10 @@ C {lab_pin.sym} 1620 870 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1580 900 0 0 {name=l68 lab=d1}
 C {lab_pin.sym} 1620 930 0 1 {name=l69 lab=op}
 C {lab_pin.sym} 1620 900 0 1 {name=l70 lab=vss}
-T {follower sink, 0.55 mA} 2040 810 0 0 0.2 0.2 {}
+T {push-pull sink, 0.55 mA, gate driven from d2} 2040 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M13 l=0.2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 1 {name=l71 lab=op}
-C {lab_pin.sym} 1980 900 0 0 {name=l72 lab=nloc}
+C {lab_pin.sym} 1980 900 0 0 {name=l72 lab=gsp}
 C {lab_pin.sym} 2020 930 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 2020 900 0 1 {name=l74 lab=vss}
 T {wide follower, low Vgs for headroom} 40 1110 0 0 0.2 0.2 {}
@@ -133,10 +133,10 @@ C {lab_pin.sym} 20 1170 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l76 lab=d2}
 C {lab_pin.sym} 20 1230 0 1 {name=l77 lab=on}
 C {lab_pin.sym} 20 1200 0 1 {name=l78 lab=vss}
-T {follower sink, 0.55 mA} 440 1110 0 0 0.2 0.2 {}
+T {push-pull sink, 0.55 mA, gate driven from d1} 440 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M15 l=0.2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l79 lab=on}
-C {lab_pin.sym} 380 1200 0 0 {name=l80 lab=nloc}
+C {lab_pin.sym} 380 1200 0 0 {name=l80 lab=gsn}
 C {lab_pin.sym} 420 1230 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 420 1200 0 1 {name=l82 lab=vss}
 T {weak pull-up, about 1 uA} 840 1110 0 0 0.2 0.2 {}
@@ -169,6 +169,22 @@ C {lab_pin.sym} 20 1470 0 1 {name=l99 lab=gcs}
 C {lab_pin.sym} -20 1500 0 0 {name=l100 lab=idle}
 C {lab_pin.sym} 20 1530 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l102 lab=vss}
+T {0.5 pF, large against the sink gate} 440 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=C6 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 0 {name=l103 lab=d2}
+C {lab_pin.sym} 400 1530 0 0 {name=l104 lab=gsp}
+T {0.5 pF, large against the sink gate} 840 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1500 0 0 {name=C7 model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 0 {name=l105 lab=d1}
+C {lab_pin.sym} 800 1530 0 0 {name=l106 lab=gsn}
+T {20 kOhm, sink bias from nloc, 16 MHz corner} 1240 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R7 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1470 0 0 {name=l107 lab=nloc}
+C {lab_pin.sym} 1200 1530 0 0 {name=l108 lab=gsp}
+T {20 kOhm, sink bias from nloc, 16 MHz corner} 1640 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=R8 w=0.5u l=38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l109 lab=nloc}
+C {lab_pin.sym} 1600 1530 0 0 {name=l110 lab=gsn}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=rf_in}
 C {opin.sym} -400 30 0 0 {name=p2 lab=op}
 C {opin.sym} -400 60 0 0 {name=p3 lab=on}
