@@ -884,3 +884,71 @@ deck, not the loop model's comparator delay.
 DRC and LVS of `cmp` pass with a scratch configuration of kind analog on this cell alone, and
 the core script draws with this cell in place. The extracted netlist has not been run in the lock,
 demod or trim benches.
+
+## Balun drive into the drawn core
+
+The drawn core's RF nets carry 101.5 fF (rfp) and 105.9 fF (rfn) of wiring, and each also feeds
+two MIM couplings into the RF pairs. On the extracted core the band bench at ss_cold gave a window
+of only 2417.0 to 2495.0 MHz (band code 9), against 2377.6 to 2558.7 MHz on the schematic, because
+A at 85 C fell from 0.374 V to 0.228 V. A 20 ns copy of the band bench's PD deck at ss, 1.08 V and
+85 C, with worst-case passives and the LO from sources, shows that the balun's gain stages are not
+the cause. The figures are peak-to-peak.
+
+| Node | Schematic core | Extracted core |
+|---|---|---|
+| d1, d2 (CG and CS drains) | 0.337, 0.347 V | 0.337, 0.346 V |
+| op, on | 0.223, 0.226 V | 0.182, 0.186 V |
+| Upper PD's RF-pair gates (grp, grn) | 0.186, 0.189 V | 0.140, 0.152 V |
+
+The followers' gain fell from 0.66 to 0.54, and the coupling from op into the gate from 0.84 to
+0.77 inside the core. The followers sit with op near 0.19 V at this corner, so a larger follower
+current alone pushes op down and leaves the sinks in triode. Each sink's gate is now driven through
+0.5 pF from the opposite stage's drain (M13 from d2, M15 from d1) and biased from nloc through
+20 kohm, so the sink pulls while the follower lets go. The bias currents and the balun's supply
+current are unchanged.
+
+The attempts, read with the same deck on the extracted core at ss, 1.08 V and 85 C:
+
+| Attempt | Change | op, on | grp, grn | Deck supply current |
+|---|---|---|---|---|
+| 0 | As before | 0.182, 0.186 V | 0.140, 0.152 V | 8.02 mA |
+| 1 | Sinks 32 um wide | 0.186, 0.183 V | 0.144, 0.150 V | 8.58 mA |
+| 2 | As 1, followers 80 um wide | 0.215, 0.205 V | 0.167, 0.167 V | 8.76 mA |
+| 3 | Push-pull sinks, sizes as before (kept) | 0.249, 0.236 V | 0.192, 0.191 V | 7.92 mA |
+| 4 | As 3, followers 60 um wide | 0.256, 0.246 V | 0.198, 0.199 V | 7.97 mA |
+| 5 | As 3, followers 60 um, sinks 24 um | 0.262, 0.239 V | 0.203, 0.193 V | 8.24 mA |
+| 6 | As 3, followers 80 um, sinks 32 um | 0.261, 0.231 V | 0.202, 0.186 V | 8.60 mA |
+
+In attempt 1 the wider sinks drew only half the extra current, because op fell to 0.15 V. Larger
+sinks and followers in attempts 4 to 6 load d2, whose 700 ohm load makes it the weak side, and its
+swing fell from 0.29 V to 0.23 V, so they gain little and unbalance op and on. With attempt 3 the
+gates swing 0.204 and 0.215 V at ss and -20 C (0.186 and 0.214 V on the schematic core before), and
+0.228 and 0.241 V at ff, 1.32 V and 85 C (0.201 and 0.213 V), so the RF at the gates is back to the
+schematic's level at ss and about 13 % above it at ff.
+
+The band bench on the extracted core with attempt 3 (`signoff sim signoff/demod.toml band --corner
+X`) gives:
+
+| Corner | Band code | A at 25 C | -20 C: A, window | 85 C: A, window |
+|---|---|---|---|---|
+| tt | 10 | 0.464 V | 0.453 V, 2345.8 to 2552.3 MHz | 0.413 V, 2379.1 to 2551.7 MHz |
+| ss_cold | 6 | 0.447 V | 0.377 V, 2368.8 to 2549.4 MHz | 0.306 V, 2413.5 to 2546.6 MHz |
+| ff_hot | 15 | 0.480 V | 0.518 V, 2336.1 to 2560.1 MHz | 0.489 V, 2369.8 to 2561.7 MHz |
+
+The high end at ss_cold is now 2546.6 MHz (2495.0 MHz before), but the low end at 85 C still
+misses 2400 MHz by 13.5 MHz, and 2385 MHz by 28.5 MHz. At ss and 85 C the RF at the gates is back
+at the schematic's level, yet A is 0.306 V against 0.374 V on the schematic, so the rest of the
+loss lies inside the core, where the LO at the quads' gates swings about 23 % less than on the
+schematic. In a 62.5 ns copy of the PD deck at ss_cold and 85 C, the lowest U fell from 0.174 V
+(attempt 0) to 0.123 V (attempt 3) and to 0.118 V with attempt 5, which would move the low end
+by only about 4 MHz, so attempt 5 has not been run in the band bench. Closing the rest needs more
+LO at the quads or more A from the summer at 1.08 V, not more balun drive.
+
+S11 (`signoff sim signoff/demod.toml s11` at the three corners, `signoff/crossed.toml` at the seven
+crossings) is worst at ss_cold and -20 C at -11.08 dB (-11.09 dB before) and at most -13.37 dB
+elsewhere. The levels deck at the crossings (schematic core, estimated wiring) gives the balun swing
+a side at ss, 1.08 V and 85 C as 0.135 V, at tt and 1.08 V as 0.156 V, at ff, 1.08 V and 85 C as
+0.136 V and at ff, 1.32 V and -20 C as 0.212 V (0.146 V before). At that last crossing the IF
+swing rises from 0.160 V to 0.199 V a side, over the 0.15 V of the Levels table as it already was,
+and the lowest IF level falls from 1.015 V to 0.926 V. The other three crossings, the lock, demod
+and trim benches, and the supply current of the whole macro have not been run with this change.
