@@ -945,8 +945,8 @@ by only about 4 MHz, so attempt 5 has not been run in the band bench. Closing th
 LO at the quads or more A from the summer at 1.08 V, not more balun drive.
 
 S11 (`signoff sim signoff/demod.toml s11` at the three corners, `signoff/crossed.toml` at the seven
-crossings) is worst at ss_cold and -20 C at -11.08 dB (-11.09 dB before) and at most -13.37 dB
-elsewhere. The levels deck at the crossings (schematic core, estimated wiring) gives the balun swing
+crossings) is -11.08 dB at ss_cold and -20 C and -12.36 dB at ss_cold and 85 C (-11.09 and
+-12.42 dB before), and at most -13.37 dB at the other corners and crossings. The levels deck at the crossings (schematic core, estimated wiring) gives the balun swing
 a side at ss, 1.08 V and 85 C as 0.135 V, at tt and 1.08 V as 0.156 V, at ff, 1.08 V and 85 C as
 0.136 V and at ff, 1.32 V and -20 C as 0.212 V (0.146 V before). At that last crossing the IF
 swing rises from 0.160 V to 0.199 V a side, over the 0.15 V of the Levels table as it already was,
