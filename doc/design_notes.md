@@ -940,15 +940,29 @@ misses 2400 MHz by 13.5 MHz, and 2385 MHz by 28.5 MHz. At ss and 85 C the RF at 
 at the schematic's level, yet A is 0.306 V against 0.374 V on the schematic, so the rest of the
 loss lies inside the core, where the LO at the quads' gates swings about 23 % less than on the
 schematic. In a 62.5 ns copy of the PD deck at ss_cold and 85 C, the lowest U fell from 0.174 V
-(attempt 0) to 0.123 V (attempt 3) and to 0.118 V with attempt 5, which would move the low end
-by only about 4 MHz, so attempt 5 has not been run in the band bench. Closing the rest needs more
-LO at the quads or more A from the summer at 1.08 V, not more balun drive.
+(attempt 0) to 0.123 V (attempt 3) and to 0.118 V with attempt 5. The band bench at ss_cold with
+attempt 5 chose the same code 6 and gave A of 0.376 and 0.313 V and a window of 2360.9 to
+2544.1 MHz at -20 C and 2406.3 to 2544.2 MHz at 85 C, still 6.3 MHz short of 2400 MHz. That gain
+costs about 0.3 mA and leaves on's swing 9 % below op's, so attempt 3 is kept. Closing the rest
+needs more LO at the quads or more A from the summer at 1.08 V, not more balun drive.
 
 S11 (`signoff sim signoff/demod.toml s11` at the three corners, `signoff/crossed.toml` at the seven
 crossings) is -11.08 dB at ss_cold and -20 C and -12.36 dB at ss_cold and 85 C (-11.09 and
--12.42 dB before), and at most -13.37 dB at the other corners and crossings. The levels deck at the crossings (schematic core, estimated wiring) gives the balun swing
-a side at ss, 1.08 V and 85 C as 0.135 V, at tt and 1.08 V as 0.156 V, at ff, 1.08 V and 85 C as
-0.136 V and at ff, 1.32 V and -20 C as 0.212 V (0.146 V before). At that last crossing the IF
-swing rises from 0.160 V to 0.199 V a side, over the 0.15 V of the Levels table as it already was,
-and the lowest IF level falls from 1.015 V to 0.926 V. The other three crossings, the lock, demod
-and trim benches, and the supply current of the whole macro have not been run with this change.
+-12.42 dB before), and at most -13.37 dB at the other corners and crossings. The levels deck at the seven crossings (`signoff sim signoff/crossed.toml levels --corner X`,
+schematic core with estimated wiring) gives these figures with attempt 3:
+
+| Crossing | Balun swing a side | Balun DC | Lowest IF level | Largest IF swing a side |
+|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 0.135 V | 0.174 to 0.196 V | 0.744 V | 0.103 V |
+| ff, 1.32 V, -20 C | 0.212 V (0.146 V before) | 0.360 to 0.400 V | 0.926 V (1.015 V before) | 0.199 V (0.160 V before) |
+| ff, 1.08 V, 85 C | 0.136 V | 0.199 to 0.207 V | 0.722 V | 0.047 V |
+| tt, 1.08 V | 0.156 V | 0.213 to 0.243 V | 0.724 V | 0.146 V |
+| tt, 1.32 V | 0.197 V | 0.320 to 0.352 V | 0.889 V | 0.195 V |
+| ss, best-case passives | 0.145 V | 0.210 to 0.247 V | 0.715 V | 0.072 V |
+| ff, worst-case passives | 0.180 V (0.135 V before) | 0.301 to 0.313 V | 0.951 V | 0.033 V |
+
+The balun swing and IF headroom rows hold at every crossing. At ff, 1.32 V and -20 C and at tt and
+1.32 V the IF swing exceeds the Levels table's 0.15 V a side, as it already did before at the first.
+At ff with worst-case passives the tank swings 0.242 V a side against the 0.25 V row, with the
+balun as before or as now. The lock, demod and trim benches and the supply current of the whole
+macro have not been run with this change.
