@@ -964,5 +964,7 @@ schematic core with estimated wiring) gives these figures with attempt 3:
 The balun swing and IF headroom rows hold at every crossing. At ff, 1.32 V and -20 C and at tt and
 1.32 V the IF swing exceeds the Levels table's 0.15 V a side, as it already did before at the first.
 At ff with worst-case passives the tank swings 0.242 V a side against the 0.25 V row, with the
-balun as before or as now. The lock, demod and trim benches and the supply current of the whole
-macro have not been run with this change.
+balun as before or as now. The quick deck's supply current (bias, balun and core, LO from sources) at tt, 1.20 V and 25 C
+is 9.11 mA against 9.20 mA before, and the gates swing 0.238 and 0.245 V against 0.162 and
+0.182 V. The lock, demod and trim benches and the power of the whole macro have not been run with
+this change.
