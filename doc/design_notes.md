@@ -904,8 +904,8 @@ The followers' gain fell from 0.66 to 0.54, and the coupling from op into the ga
 0.77 inside the core. The followers sit with op near 0.19 V at this corner, so a larger follower
 current alone pushes op down and leaves the sinks in triode. Each sink's gate is now driven through
 0.5 pF from the opposite stage's drain (M13 from d2, M15 from d1) and biased from nloc through
-20 kohm, so the sink pulls while the follower lets go. The bias currents and the balun's supply
-current are unchanged.
+20 kohm, so the sink pulls while the follower lets go. The bias currents are unchanged, and the
+supply current falls by about 0.1 mA.
 
 The attempts, read with the same deck on the extracted core at ss, 1.08 V and 85 C:
 
