@@ -132,7 +132,8 @@ C-V step, where Ko falls, so the low end of the band is lost first.
 | 5 | Varactors M4 and M5 from 140 to 200 um, fixed tank capacitors C3 and C4 from 19.2 to 17.7 um square | not run / 2389.0 / not run | not run / 2544.9 / not run |
 | 6 | As 5, with the whole gbias lift across rsil (R5 and R7, 5.4 kohm), about 110 mV and 0.34 mV/K | not run / 2377.9 / not run | not run / 2557.7 / not run |
 | 7 | As 6, with the VCO tail cut from 51 to 50 units | 2349.3 / 2377.6 / 2350.4 | 2554.5 / 2558.7 / 2565.1 |
-| 8 | As 7, on the drawn and extracted core | see below / 2413.3 / see below | see below / 2502.6 / see below |
+| 8 | As 7, on the drawn and extracted core | not run / 2413.3 / not run | not run / 2502.6 / not run |
+| 9 | As 8, with the balun's follower sinks driven push-pull | 2379.1 / 2413.5 / 2369.8 | 2551.7 / 2546.6 / 2560.1 |
 
 At ss_cold the tank swings only 0.20 to 0.22 V at -20 C and Vdc is only 0.31 to 0.43 V, so A is
 small and the summer cannot make it up. More VCO current at ss, or amplitude control, is the next
@@ -173,8 +174,11 @@ and 85 C gave, extracted against schematic, 0.179 against 0.231 V peak to peak a
 0.141 against 0.196 V of RF at the Gilbert gates and 0.396 against 0.512 V of LO there. The core's
 RF inputs carry 100 to 106 fF of wiring that the balun's followers drive, the Gilbert gates 27 to 33
 fF each behind their MIM capacitors, and the tank swings about 8 % less under the core's load. The
-first fix is the balun's drive (next section); the Gilbert gate wiring and the tank swing at ss and
-85 C are still to come.
+balun's drive was the first fix (attempt 9, see "Balun drive into the drawn core"): it brings the RF
+at the Gilbert gates back to the schematic's level and the window's high end to 2546.6 MHz, but the
+low end at ss_cold and 85 C stays at 2413.5 MHz, because the LO at the quads' gates still swings
+about 23 % less than on the schematic. More LO at the quads, or more A from the summer at 1.08 V, is
+the next attempt.
 
 ## Band margin from a larger Ko
 
