@@ -154,7 +154,8 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
        across rppd instead of the constant-gm current, and the cross-coupled pair is wider.
      - ``vco_start`` prints ``swing_v``: 0.264 to 0.348 V over the locked corners and both
        temperatures on the schematic, after the VCO tail was cut to 50 units. At ss with best-case
-       passives the tank swings 0.405 V (``crossed:spec:tank_swing_high``, pending).
+       passives the tank swings 0.368 V, and at ff with worst-case passives 0.242 V, in the CI run
+       (``crossed:spec:tank_swing_high`` and ``tank_swing_low``, pending).
    * - CR2
      - The window moves by about 0.1 V of tune from -20 to 85 C because Vdc follows the
        constant-gm current into rppd, and at 85 C it reaches the varactor's flat top.
@@ -229,7 +230,7 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks the band over the supply range and the passives
      - The references of CR1 and CR2 hold A and Vdc against temperature, but not yet against the
        supply and the passives' spread.
-     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.405 V, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.368 V) and at ff with worst-case passives (0.242 V), both pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
 
 Review of the revised plan
 --------------------------
@@ -270,4 +271,4 @@ Review of the revised plan
        benches.
      - Crossed corners pass while the window fails
      - The band bench's window and a levels deck run at the crossings too.
-     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.405 V, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.368 V) and at ff with worst-case passives (0.242 V), both pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).

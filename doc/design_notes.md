@@ -234,7 +234,10 @@ These come from `signoff sim signoff/demod.toml vco_start --corner X --at temp=T
 the 0.25 to 0.35 V budget at every locked corner and both temperature ends. The crossing ss with
 best-case passives still swings 0.405 V a side (`signoff sim signoff/crossed.toml levels --corner
 ss_bcs`), because the tail is a gate-source voltage over rppd and rises as rppd falls. A resistor
-defined tail cannot remove that, and an amplitude loop has not been built.
+defined tail cannot remove that, and an amplitude loop has not been built. In the CI run of the
+whole crossed configuration, with the drawn core's balun drive merged, ss with best-case passives
+swings 0.368 V, and ff with worst-case passives swings 0.242 V, under the 0.25 V budget, because the
+smaller tail and wider varactors that hold ff_hot at -20 C under 0.35 V take it below.
 
 ### Window at 1.08 V
 
