@@ -502,8 +502,8 @@ side were not run.
 | ff_hot | \|c\| = 0.3 | 21 | 2535.4 | 11.14 | 0 | 1.92 | 0.080 | 0.20 |
 
 Two limits are missed at ss_cold. The kick at the high-|c| edge is 22.8 deg against the 15 deg
-budget, and the loop does not lock at the low-|c| edge, where the VCO falls to the middle of the band
-and beats against the carrier. The ring ratio is met wherever the loop locks. These figures are the
+budget, and the loop does not lock at the low-|c| edge, where the phase never settles and 4 bits are
+wrong. The ring ratio is met wherever the loop locks. These figures are the
 same in two runs of the bench. The |c| at lock shows that no run stays at the edge that it was
 aimed at, and the next note gives the cause. No circuit was changed for these misses.
 
@@ -531,7 +531,7 @@ window and the lock bench's start tune. The edge bench reads the edge's tune onc
 
 | Corner | Edge at \|c\| = 0.7, 30 ns and 400 ns reads (MHz) | Edge at \|c\| = 0.3, 30 ns and 400 ns reads (MHz) |
 |---|---|---|
-| ss_cold, band 11 | 2376.8, 2322.4 | 2515.7, 2457.3 |
+| ss_cold, band 11 | 2376.8, 2322.3 | 2515.7, 2457.3 |
 | ff_hot, band 21 | 2376.4, 2350.4 | 2535.4, 2509.3 |
 
 At ss_cold the window during the flips is 54 to 58 MHz below the static read, and its top at
@@ -541,8 +541,28 @@ reads (2515.7 MHz at ss_cold) is optimistic by that much. This is also a likely 
 (see "Stale window offset in the production band search"). It explains the ss_cold low-|c| miss
 above: the carrier at 2515.7 MHz lies beyond the window's top once the VCO has settled, so the
 earlier note "No lock near the low-|c| edge at ss_cold" is more likely this than the handover's dead
-zone. The VCO cell was not changed here. A varactor gate bias that settles within the VCO's start-up
-(a lower gate resistance or a stiffer gbias) and VCO reads that last until it has settled are the
+zone.
+
+Two more runs at ss_cold put the carrier at the edges of the 400 ns read (`signoff sim
+sweeps/lock_edges.toml edge_low_settled --corner ss_cold`, and `edge_high_settled`).
+
+| Edge | Carrier (MHz) | VCO start (MHz) | acq_ns | bit_errors | kick_deg | ring_ratio | \|c\| at lock |
+|---|---|---|---|---|---|---|---|
+| \|c\| = 0.3 | 2457.3 | 2468.1 | 25.23 | 0 | 13.97 | 0.030 | 0.28 |
+| \|c\| = 0.7 | 2322.3 | 2347.9 | no lock | 4 | | | |
+
+At the low-|c| edge of the settled window the loop locks and meets every limit, so the handover
+closes there. At the high-|c| edge it never locks. The carrier at 2322.3 MHz lies below the whole
+window as the VCO runs in its first 100 ns, and the start could not be put beyond the carrier,
+because the 30 ns read at a tune of 0.005 V is already 2347.9 MHz. The bench printed an acq_ns of
+499.44 with 4 bit errors, because the phase happened to be near its final value over the last
+crossings, and so it also printed a kick (89.05 deg) and a ring ratio (0.979) that mean nothing
+here. From these runs, the carrier range that the loop holds at ss_cold from a fresh VCO lies near
+the overlap of the early and late windows, about 2376.8 to 2457.3 MHz, which is 80 MHz against the
+100 MHz band. Carriers between the run points were not tried.
+
+The VCO cell was not changed here. A varactor gate bias that settles within the VCO's start-up (a
+lower gate resistance or a stiffer gbias) and VCO reads that last until it has settled are the
 repairs to try.
 
 ### |c| at lock
@@ -550,6 +570,6 @@ repairs to try.
 The first cut of the edge bench read |c| at lock as |U - L| / 2A, which gave 0.66 at the ss_cold
 high-|c| edge against 0.51 from the tune. U and L do not sit symmetrically about the Vdc of the beat
 run. The selected branch sits about 90 mV under Vdc - A|c| in both the static read and the lock run,
-so the difference overstates |c|. The bench
-now places the mean of min(U, L) over the last 40 ns on the line through the static read's tunes at
-|c| = 0.7 and 0.3, which is the same scale that defines the edges.
+so the difference overstates |c|. The bench now places the mean of min(U, L) over the last 40 ns on
+the line through the static read's tunes at |c| = 0.7 and 0.3, which is the same scale that defines
+the edges.

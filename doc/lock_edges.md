@@ -9,7 +9,8 @@ tune is highest, high is where |c| = 0.7. The window comes from the static PD re
 reads, as in the band bench. The edge's tune is read once more over 400 ns, because the VCO at a
 held tune still falls in frequency for a few hundred nanoseconds. A case marked settled has its
 carrier at that later frequency. The VCO starts 10 MHz beyond the carrier, on the side away from
-the window, and the 500 ns run at a 4 ps step flips the carrier at 200, 300 and 400 ns.
+the window, where a tune from 0 to 0.6 V reaches it (the VCO start column gives the start read).
+The 500 ns run at a 4 ps step flips the carrier at 200, 300 and 400 ns.
 A case is met when it acquires within 200 ns with no bit error, the kick at each flip stays
 within 15 deg and the ring ratio within 0.16. The core column says whether the core was the
 hand-written schematic level or the drawn core from the netlist. The tune at lock is the mean of
@@ -19,7 +20,9 @@ at lock places it on the line through the static read's tunes at |c| = 0.7 and 0
 | Corner | Edge | Core | Band | Window (MHz) | Edge at 400 ns (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | bit_errors | kick_deg | ring_ratio | \|c\| at lock | Tune at the edge and at lock (V) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ss_cold | low | schematic | 11 | 2376.8 to 2515.7 | 2457.3 | 2515.7 | 2526.3 | not measured | 4 | not measured | not measured | not measured | 0.185, not measured | missed: no acquisition, bit errors over 0, no kick, no ring ratio |
+| ss_cold | low, settled | schematic | 11 | 2376.8 to 2515.7 | 2457.3 | 2457.3 | 2468.1 | 25.23 | 0 | 13.97 | 0.030 | 0.28 | 0.185, 0.193 | met |
 | ss_cold | high | schematic | 11 | 2376.8 to 2515.7 | 2322.3 | 2376.8 | 2366.4 | 39.83 | 0 | 22.81 | 0.055 | 0.51 | 0.034, 0.104 | missed: kick over 15 |
+| ss_cold | high, settled | schematic | 11 | 2376.8 to 2515.7 | 2322.3 | 2322.3 | 2347.9 | 499.44 | 4 | 89.05 | 0.979 | 0.29 | 0.034, 0.187 | missed: acquisition over 200, bit errors over 0, kick over 15, ring ratio over 0.16 |
 | ff_hot | low | schematic | 21 | 2376.4 to 2535.4 | 2509.3 | 2535.4 | 2547.1 | 11.14 | 0 | 1.92 | 0.080 | 0.20 | 0.361, 0.414 | met |
 | ff_hot | high | schematic | 21 | 2376.4 to 2535.4 | 2350.4 | 2376.4 | 2364.0 | 11.49 | 0 | 9.32 | 0.092 | 0.62 | 0.142, 0.184 | met |
 
