@@ -5,8 +5,14 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+DRAWN := $(filter-out lib leaf core rows,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/layout/core.gds)
 
-.PHONY: all netlists demo test pytest signoff trim-search lock-edges clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: all netlists layout extract layout-plot demo test pytest signoff trim-search lock-edges clean
 
 all: netlists
 
@@ -19,6 +25,37 @@ build/netlist/%.spice: cells/%.sch
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+layout: $(LAYOUTS)
+
+# The summer and the DAC share the row drawing procedures
+build/layout/summer.gds build/layout/baldac.gds build/layout/core.gds: layout/rows.tcl
+
+# Draw each leaf in Magic; a script error leaves no GDS, and stdin is closed so that Magic exits
+build/layout/%.gds: layout/%.tcl layout/lib.tcl layout/leaf.tcl layout/gds_fix.py
+	@mkdir -p build/layout
+	@rm -f $@
+	LEAF=$* $(MAGIC) layout/leaf.tcl </dev/null
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+build/layout/core.gds: layout/core.tcl layout/lib.tcl layout/gds_fix.py $(DRAWN:%=layout/%.tcl) $(NETLISTS)
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/core.tcl </dev/null
+	@test -s $@ || { echo "no layout written for core"; exit 1; }
+
+# Simulation netlist of the drawn core: Magic's extraction through signoff, dummies dropped and units gathered
+CORE_LEAVES := gilbert summer baldac lpf cmp
+extract: build/extracted/core_sim.spice
+
+build/extracted/core_sim.spice: build/layout/core.gds cells/core.spice twinloop/merge.py $(NETLISTS)
+	signoff extract layout/extract.toml core
+	$(PYTHON) -m twinloop.merge build/extracted/core.spice $@ cells/core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+
+# Picture of the drawn core for the README, committed with this generator
+layout-plot: build/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # Main job: the whole demodulator from power-up at tt, with the recovered pattern
 demo: netlists
 	signoff sim signoff/demod.toml demod --corner tt
@@ -27,7 +64,7 @@ demo: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout extract
 	@status=0; for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || status=1; \
@@ -44,7 +81,7 @@ trim-search: netlists
 	$(PYTHON) -m twinloop.trim_report > doc/trim_search.md
 
 # Lock with the carrier at both edges of the window at ss_cold and ff_hot, two runs at a time, outside CI
-lock-edges: netlists
+lock-edges: netlists layout extract
 	signoff sim sweeps/lock_edges.toml edge_low -j 1 & \
 	signoff sim sweeps/lock_edges.toml edge_high -j 1 & \
 	wait

@@ -36,3 +36,26 @@ def test_missing_netlist_fails(tmp_path):
     bench = make_bench(tmp_path, None)
     with pytest.raises(SimError):
         bench.upper()
+
+
+def test_probe_names_follow_the_netlist(tmp_path):
+    print("probe names, schematic and extracted core")
+    schematic = make_bench(tmp_path, ".subckt cmp u l\n.ends\n")
+    assert schematic.node("xcore.xcmp.da") == "xcore.xcmp.da"
+    extracted = make_bench(tmp_path, ".subckt core rfp rfn\n.ends\n")
+    assert extracted.node("xcore.xcmp.da") == "xcore.xcmp_da"
+    assert extracted.node("xcore.u") == "xcore.u"
+    with pytest.raises(SimError):
+        extracted.node("xdemod.tp")
+
+
+def test_spice_numbers_with_their_suffixes():
+    from twinloop.spice import value
+    print("scale suffixes and a garbled number")
+    assert value("12f") == pytest.approx(12e-15)
+    assert value("1.5p") == pytest.approx(1.5e-12)
+    assert value("3.8e-14") == pytest.approx(3.8e-14)
+    assert value("2meg") == pytest.approx(2e6)
+    assert value("4u") == pytest.approx(4e-6)
+    with pytest.raises(SimError):
+        value("ten")

@@ -108,7 +108,7 @@ def main():
         "figures": found,
     }
     (bench.folder / "lock_edge.json").write_text(json.dumps(record, indent=1) + "\n")
-    print(f"simulations run: {bench.count}")
+    bench.summary()
     return 0
 
 

@@ -102,7 +102,7 @@ def main():
 
     wave = lock_run(bench, code, tune, amplitude)
     figures(bench, wave)
-    print(f"simulations run: {bench.count}")
+    bench.summary()
     return 0
 
 

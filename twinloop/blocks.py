@@ -16,6 +16,9 @@ SOURCE_PEAK_V = 0.1125
 SAVE = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
 OPTIONS = ".option method=gear reltol=1e-4\n"
 
+# Estimated wire from the tank to the core, as in the macro's netlist
+TANK_WIRE_F = 25e-15
+
 # The PD path's filtered outputs read the same at 8 ps as at 4 ps within 0.1 mV, at half the CPU time
 PD_STEP_S = 8e-12
 
@@ -66,17 +69,18 @@ def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9, carrier_h
 
 
 def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
-    """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by both LO quads."""
+    """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by the core."""
     name = f"vco_{tag}{code}_{tune:.4f}".replace(".", "p").replace("-", "m")
     body = (
         "vsupply vdd 0 {vdd}\n"
         "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
         "xvco tp tn ct tune band0 band1 band2 band3 band4 pvco vdd 0 vco\n"
         "xcoil tp tn ct coil\n"
-        "xquadu rfq rfq tp tn ifup ifun vrf vlo npd vdd 0 gilbert\n"
-        "xquadl rfq rfq tn tp ifdp ifdn vrf vlo npd vdd 0 gilbert\n"
+        "* the whole core as the tank's load, as drawn where it is drawn, with its RF inputs at rest\n"
+        "xcore rfq rfq tp tn tn tp coretune data 0 0 0 0 0 0 0 vrf vlo npd nsum ncmp ndac vdd 0 core\n"
         "vrfq rfq 0 0\n"
-        "xwtp tp 0 cparasitic C=25f\nxwtn tn 0 cparasitic C=25f\n"
+        "xctune coretune 0 cap_cmim w=16u l=16u m=1\n"
+        f"xwtp tp 0 cparasitic C={TANK_WIRE_F:.4g}\nxwtn tn 0 cparasitic C={TANK_WIRE_F:.4g}\n"
         f"vtune tunesource 0 {tune}\nrtune tunesource tune 300\n"
         + band_pins(code) +
         "* kick the tank so that it starts at once\n"

@@ -1,6 +1,5 @@
 """Running ngspice from the command benches."""
 
-import atexit
 import os
 import re
 import resource
@@ -38,9 +37,11 @@ class Bench:
         self.seed = environ.get("SIGNOFF_SEED", "")
         self.count = 0
 
-        # report the CPU time of a real bench run when it ends
-        if environ is os.environ:
-            atexit.register(print_cpu)
+    def summary(self):
+        """Print how many simulations ran and the CPU time they took, for the README's budget table."""
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"simulations run: {self.count}")
+        print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}", flush=True)
 
     def upper(self):
         """Hand-written levels to include, less any that the netlist already holds (the drawn core)."""
@@ -54,6 +55,15 @@ class Bench:
             if not names & defined:
                 paths.append(path)
         return paths
+
+    def node(self, path):
+        """Probe name of a node inside the core; the extracted core is flat, with x1/n written x1_n."""
+        head, _, inner = path.partition("xcore.")
+        if head or not inner:
+            raise SimError(f"probe {path} is not inside xcore")
+        if "cells/core.spice" in self.upper():
+            return path
+        return "xcore." + inner.replace(".", "_")
 
     def header_at(self, temp=None, vdd=None):
         """The corner's header with another temperature or supply."""
@@ -88,10 +98,15 @@ class Bench:
         return text
 
 
-def print_cpu():
-    """Print the CPU time that this bench's ngspice runs took, for the README's budget table."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.2f}", flush=True)
+def value(word):
+    """A SPICE number with its scale suffix, such as 3.8e-14, 12f or 1.5p."""
+    found = re.fullmatch(r"(?i)([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*", word)
+    if not found:
+        raise SimError(f"not a number: {word}")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15, "a": 1e-18}
+    suffix = (found.group(2) or "").lower()
+    return float(found.group(1)) * scale.get(suffix, 1.0)
 
 
 def measured(text, name):

@@ -129,6 +129,11 @@ C-V step, where Ko falls, so the low end of the band is lost first.
 | 2 | Summer degeneration cut to 10 ohm, so A rises by about 12 % and the window's low end moves down | 2394.2 / 2408.9 / 2380.6 | 2520.2 / 2508.8 / 2512.2 |
 | 3 | VCO tail and the PD and summer lines from a vgs/R reference in the bias cell, pair widened to 28 um, varactor gate bias from a diode on that line plus 80 mV, Gilbert load up by 10 % | 2377.2 / 2406.7 / 2379.0 | 2516.4 / 2512.3 / 2534.4 |
 | 4 | As 3, with two thirds of the 80 mV lift across rsil, so gbias rises by about 0.25 mV/K with the window's tune | 2369.9 / 2397.1 / 2374.2 | 2519.5 / 2515.7 / 2536.1 |
+| 5 | Varactors M4 and M5 from 140 to 200 um, fixed tank capacitors C3 and C4 from 19.2 to 17.7 um square | not run / 2389.0 / not run | not run / 2544.9 / not run |
+| 6 | As 5, with the whole gbias lift across rsil (R5 and R7, 5.4 kohm), about 110 mV and 0.34 mV/K | not run / 2377.9 / not run | not run / 2557.7 / not run |
+| 7 | As 6, with the VCO tail cut from 51 to 50 units | 2349.3 / 2377.6 / 2350.4 | 2554.5 / 2558.7 / 2565.1 |
+| 8 | As 7, on the drawn and extracted core | not run / 2413.3 / not run | not run / 2502.6 / not run |
+| 9 | As 8, with the balun's follower sinks driven push-pull | 2379.1 / 2413.5 / 2369.8 | 2551.7 / 2546.6 / 2560.1 |
 
 At ss_cold the tank swings only 0.20 to 0.22 V at -20 C and Vdc is only 0.31 to 0.43 V, so A is
 small and the summer cannot make it up. More VCO current at ss, or amplitude control, is the next
@@ -158,6 +163,94 @@ With the damped tune network of the loop in place, the 30 ns static read of the 
 the lag-lead's charge and gave 2400.7 MHz at ss_cold, a miss by 0.7 MHz. Each |c| is now held for a
 charging step before the two reads (see the note on the open-branch read), and ss_cold gives 2398.2
 to 2515.7 MHz, met by 1.8 MHz at the low end.
+
+## Window on the drawn core
+
+Attempt 8 in the table above is the band bench on the extracted core (`signoff sim
+signoff/demod.toml band --corner ss_cold`, with the VCO reads loaded by the whole core). At -20 C the
+window covers 2386.3 to 2518.3 MHz (A 0.351 V against 0.379 V on the schematic), but at 85 C only
+2413.3 to 2502.6 MHz, because A falls to 0.249 V against 0.374 V. A probe of the PD path at ss_cold
+and 85 C gave, extracted against schematic, 0.179 against 0.231 V peak to peak at the balun output,
+0.141 against 0.196 V of RF at the Gilbert gates and 0.396 against 0.512 V of LO there. The core's
+RF inputs carry 100 to 106 fF of wiring that the balun's followers drive, the Gilbert gates 27 to 33
+fF each behind their MIM capacitors, and the tank swings about 8 % less under the core's load. The
+balun's drive was the first fix (attempt 9, see "Balun drive into the drawn core"): it brings the RF
+at the Gilbert gates back to the schematic's level and the window's high end to 2546.6 MHz, but the
+low end at ss_cold and 85 C stays at 2413.5 MHz, because the LO at the quads' gates still swings
+about 23 % less than on the schematic. More LO at the quads, or more A from the summer at 1.08 V, is
+the next attempt.
+
+## Band margin from a larger Ko
+
+The band rows need one band step (about 15 MHz) of margin at each end, so after the trim at 25 C and
+1.20 V the window must cover about 2385 to 2515 MHz at both temperature ends of every locked corner.
+At ss_cold the window is only about 0.15 V of tune wide at 1.08 V, against 0.19 V at tt, so attempt 4
+covered only 117.5 MHz there. Ko is the lever left in the VCO. Attempts 5 to 7 in the table above
+were run with `signoff sim signoff/demod.toml band --corner X`. Between the bench runs, the VCO alone
+was read at code 16 at the window ends of attempt 4 (the tune values in the table above), which takes
+under a minute a corner.
+
+Attempt 5 widens the varactors by 43 % and takes the same mean capacitance off the fixed capacitors,
+so the frequency at the window's middle moves by less than 12 MHz at code 16. Ko over the window
+rises from 770 to 900 MHz/V to 960 to 1200 MHz/V. At ss_cold the window at each temperature was then
+wide enough (2360.0 to 2544.9 MHz at -20 C), but the low end at 85 C had drifted up to 2389.0 MHz.
+The drift in frequency grows with Ko, while the temperature slope of gbias of attempt 4 was sized for
+the old Ko. Attempt 6 puts the whole lift of gbias on rsil, so the rsil share of the lift grows from about 53
+to 108 mV and its slope from about 0.17 to 0.34 mV/K. In the VCO reads at ss and 1.08 V this cut the low end's drift from -20 to 85 C from 32.5
+to 16.6 MHz and widened the band covered at both temperatures from 150.4 to 172.9 MHz, and the band
+bench gave 2377.9 to 2557.7 MHz at ss_cold. The swing at ss fell by about 15 mV at the same tune, probably
+because the larger lift holds more of each varactor in inversion, where it loads the tank.
+
+Attempt 7 is the design. It cuts the tail by one unit for the swing at ff_hot (see the next note).
+
+| Corner | Band code | Window at -20 C (MHz) | Window at 85 C (MHz) | Margin below 2400 / above 2500 (MHz) |
+|---|---|---|---|---|
+| tt | 13 | 2345.4 to 2561.1 | 2349.3 to 2554.5 | 50.7 / 54.5 |
+| ss_cold | 8 | 2366.0 to 2563.3 | 2377.6 to 2558.7 | 22.4 / 58.7 |
+| ff_hot | 18 | 2344.6 to 2574.5 | 2350.4 to 2565.1 | 49.6 / 65.1 |
+
+The band step is 15.3 MHz at tt (codes 13 and 14) and about 17 MHz at ss_cold, far below the coverage
+less 100 MHz (at least 80 MHz). The trimmed codes run from 8 at ss_cold to 18 at ff_hot, so the
+bank keeps several codes to spare at both ends for the crossed passives.
+
+At tt, `signoff sim signoff/demod.toml lock --corner tt --at foff_mhz=10` with attempt 7 (band 13)
+gave acq_ns 28.26 (14.24 before), bit_errors 0, kick_deg 11.49 (10.01 before) and ring_ratio 0.045
+(0.055 before), in 18.1 CPU-minutes. The loop still locks and stays damped with the larger Ko. The
+lock bench was not run at ss_cold, at ff_hot or at -10 MHz, and the window edges were not rerun.
+
+### Tank swing with the larger varactors
+
+With attempt 6 and the tail at 51 units, the vco_start bench gave 0.3536 V a side at ff_hot and
+-20 C, over the 0.35 V budget. The tail is now 50 units. The start at ss_cold and 85 C stays at 238 ns
+against the 250 ns row, as with 51 units.
+
+| Corner | -20 C | 85 C | Start, worse end | Stress |
+|---|---|---|---|---|
+| tt | 0.3235 V | 0.3101 V | 199 ns | 1.229 V |
+| ss_cold | 0.2834 V | 0.2635 V | 238 ns | 1.112 V |
+| ff_hot | 0.3483 V | 0.3355 V | 162 ns | 1.339 V |
+
+These come from `signoff sim signoff/demod.toml vco_start --corner X --at temp=T`. The swing holds
+the 0.25 to 0.35 V budget at every locked corner and both temperature ends. The crossing ss with
+best-case passives still swings 0.405 V a side (`signoff sim signoff/crossed.toml levels --corner
+ss_bcs`), because the tail is a gate-source voltage over rppd and rises as rppd falls. A resistor
+defined tail cannot remove that, and an amplitude loop has not been built.
+
+### Window at 1.08 V
+
+With a band code trimmed at 1.20 V, the crossing tt at 1.08 V covers 2388.1 to 2554.5 MHz
+(`signoff sim sweeps/crossed_band.toml band --corner tt_low`, band 13), against 2405.2 to 2512.2 MHz
+before and 2399.1 to 2537.0 MHz with attempt 5 and a 50-unit tail. The crossing ff at 1.08 V and 85 C covers 2387.4 to
+2565.2 MHz (band 12), against 2408.2 to 2524.8 MHz before. Both now meet 2400 and 2500 MHz. The
+crossing ss with best-case passives (`--corner ss_bcs`, band 20) still misses, at 2431.0 to
+2545.6 MHz against 2440.1 to 2512.9 MHz before. There A falls to 0.300 V at 85 C, and the window's
+tune at 85 C runs only from 0.192 to 0.312 V, so the low end at 85 C (2431.0 MHz) sets it.
+
+The supply still moves the window. At tt and 85 C its tune runs from 0.169 to 0.317 V at 1.08 V and
+from 0.137 to 0.325 V at 1.20 V, so the low end rises by 39 MHz while the high end stays put. A gbias
+that followed Vdc down with the supply would raise the frequency at every tune and so move the low
+end, the one that misses, further up. The window's low end would need a varactor bias that rises as
+the supply falls, which this cell does not have, so the wider Ko is the only supply repair made.
 
 ## Slow whole-macro transient
 
@@ -484,6 +577,332 @@ was expected; the search now tries the other side as well. The offset must be re
 repaired circuit and the search rerun at the three corners and the two mismatch samples, so
 `doc/trim_search.md` is not written yet.
 
+## Layout of lpf
+
+The first GDS of the filter failed LVS because its resistor had no EXTBlock, and the first marker
+that was added covered only the two contact heads. Magic writes the rppd body on its own layers
+(52/0 and the PolyRes marker 128/0), not on GatPoly, so the marker script now merges the heads with
+the body before growing them by 0.18 um. The same run showed both filter wires at the resistor's
+centre. Magic's `findlabel` leaves the box where it was when the box still belongs to another cell,
+so a terminal is now looked up only after `select top cell` in the device's own cell.
+
+## Layout of gilbert
+
+The RF pair is drawn as twelve single-finger units (w = 4 um) in the order ABBAABBAABBA, the LO
+quad as eight units (w = 5 um) in the order 3456 6543, and each tail source as eighteen units
+(w = 2 um) in ABBA groups. Every row has a dummy at both ends with gate, source and drain on vss.
+Each net runs on its own Metal1 track along the rows and every unit joins it by a Metal2 drop,
+so a row has its gates on one side and its sources and drains on the other.
+
+- The first extraction shorted the four gate nets. The wire from the bottom plate of the lower LO
+  capacitor ran 0.3 um from the grp track, and the two wires touched. The plate stacks now sit at
+  heights clear of the gate tracks.
+- The two output pins, 0.6 um apart on adjacent tracks, shorted through their via pads. They now
+  sit 5.5 um apart and are reached by short Metal2 jogs.
+- Substrate ties painted as a single contact region had no Activ enclosure around their contacts
+  (Cnt.c, Cnt.g2). A tie is now p+ diffusion with the contact region 0.12 um inside it.
+- The degeneration resistor (rppd, w = 2 um, l = 0.3 um) is drawn as the schematic gives it and
+  fails Rppd.a, Rppd.e and Sal.a, whose minimum length is 0.5 um. A resistor of the same 39 ohm
+  with l = 0.5 um (w = 3.33 um) would pass, but the schematic must change first.
+
+## Layout of core
+
+`layout/core.tcl` reads the instances of the core netlist and the port order of each leaf's netlist,
+so the table of nets and the pins each joins comes from the netlists. The floorplan table gives each
+instance its row slot, orientation and tier. Every net has a Metal3 bus under the row, and twin nets
+share one track as mirror halves. A pin on a side edge runs on Metal3 to its own Metal4 riser in the
+channel beside the instance, and a pin on the bottom edge drops on Metal4 straight to its bus. The
+DAC sits above the comparator on the axis, and its bottom pins first turn on Metal3 tracks in the
+gap between them. Channels and slots are widened to the larger of each mirrored pair, which keeps
+the twins mirror images. The ports of the core are Metal3 pins on the bottom edge at the axis.
+
+A pin on the top edge of a row instance rises on Metal4 into a band of Metal3 tracks over the row,
+which it shares with the DAC's bottom pins, and turns to a riser there. The first assembly with
+the summers and the DAC from their own branches shorted vdd to vss: the DAC's top vdd pin had
+been sent down through the DAC to that band, on the same Metal4 line as its bottom vss pin. The
+upper tier's top pins now rise into a band of their own over the DAC.
+
+The Gilbert cell's degeneration resistor was 0.3 um long in the schematic, under the kit's 0.5 um
+minimum for rppd (Rppd.a), so DRC failed on it in both Gilbert cells. It is now 2.7 um wide and
+0.5 um long, 73.9 ohm against 73.8 ohm at tt in an ngspice check of both sizes. The core netlist's
+three estimated wire capacitors (xwu, xwl, xwt) were ideal elements, which LVS refuses, and they are
+gone now that the wiring is drawn. With every leaf in place the core passes DRC and LVS, and its
+area is 174,770 um².
+
+Inner nets of the core (U, L, the summer outputs, the IF nets and the balance lines) are labelled
+on their buses, and the comparator labels its own inner nets, so that the benches can probe them in
+the extracted netlist, where `xcmp/da` becomes `xcmp_da`.
+
+### Symmetric wiring of the twins
+
+The core's ports are Metal3 pins on the bottom edge, centred on the axis at a 2.4 um pitch, with
+loup and lolp, loun and loln, rfp and rfn, and vss and vdd at mirrored places. Each pin rises on
+Metal4 to its track. A bus spans its own risers and pin, and a twin's bus also spans the mirror
+image of its twin's span. A twin pair shares one track as mirror halves wherever the halves stay
+apart. The buses of u and l both cross the comparator, because its u and l pins are both on its left
+edge, and they take two adjacent tracks of the same span. Every matched pair of tracks lies between
+two tracks of equal span. The two LO tracks lie between rfp and rfn, which lie between vss and vdd,
+and u and l lie between vdd and vlo. The LO tracks stand 1.4 um from their neighbours instead of 0.6
+um, which cut each LO net from 56 fF to 35 fF.
+
+A channel right of the axis is filled from its right end, with the order of its parts reversed,
+so that it mirrors its twin. Within a part the risers follow the leaf's port order with vdd first,
+which puts each signal pair between a vdd and a vss riser. The comparator is the exception: its l
+riser runs beside its long vdd riser and its u riser beside its short vss riser, because inside the
+leaf u carries 6.1 fF more than l.
+
+The table gives each net's capacitance in Magic's extraction of the core, before the merge, as the
+sum of every capacitor with the net at one end, each capacitor counted once.
+
+| Nets        | Before (fF)   | After (fF)    | Difference before | Difference after |
+|-------------|---------------|---------------|-------------------|------------------|
+| loup, loun  | 11.5, 12.4    | 35.3, 34.5    | 6.6 %             | 2.3 %            |
+| lolp, loln  | 72.9, 81.7    | 35.1, 34.1    | 10.8 %            | 3.0 %            |
+| loup, lolp  | 11.5, 72.9    | 35.3, 35.1    | 84 %              | 0.6 %            |
+| loun, loln  | 12.4, 81.7    | 34.5, 34.1    | 85 %              | 1.3 %            |
+| rfp, rfn    | 85.5, 118.4   | 101.5, 105.9  | 27.8 %            | 4.2 %            |
+| ifup, ifdp  | 58.5, 58.2    | 56.2, 56.3    | 0.5 %             | 0.2 %            |
+| ifun, ifdn  | 55.7, 56.3    | 53.2, 53.2    | 1.1 %             | 0.1 %            |
+| su, sl      | 185.3, 187.4  | 185.4, 185.4  | 1.1 %             | 0.0 %            |
+| u, l        | 91.1, 100.4   | 116.3, 113.9  | 9.3 %             | 2.1 %            |
+| balu, ball  | 177.5, 174.1  | 172.9, 170.4  | 1.9 %             | 1.4 %            |
+
+Most of what is left comes from inside the leaves. In the Gilbert cell alone rfn carries 2.4 fF
+more than rfp, lon 2.1 fF more than lop and ifp 5.4 fF more than ifn, which leaves ifup and ifun
+(and ifdp and ifdn) 5.5 % apart in the core. In the comparator alone u carries 6.1 fF more than l.
+
+Four cuts were drawn and extracted on the way. DRC, LVS and the pex check were run on the fourth
+and on the final layout, and passed.
+
+| Cut | Change                                         | rfp, rfn (fF) | u, l (fF)     | Worst LO pair |
+|-----|------------------------------------------------|---------------|---------------|---------------|
+| 1   | pins at the axis, twin tracks                  | 115.8, 128.0  | 121.0, 109.1  | 3.5 %         |
+| 2   | right channels mirrored, risers in port order  | 115.8, 127.2  | 120.9, 114.3  | 1.8 %         |
+| 3   | vdd riser first                                | 122.0, 126.7  | 120.9, 108.8  | 1.7 %         |
+| 4   | comparator's l riser before u                  | 122.0, 126.7  | 116.3, 113.9  | 1.7 %         |
+
+In the first cut the channels right of the axis were filled in the same order as those on the
+left, so their risers were not mirror images, and rfp's riser at the core's edge had one neighbour
+while rfn's had two. In the third cut the comparator's u riser ran beside its vdd riser, which
+runs from the top of the comparator, and l beside its vss riser, which is short, and u ended
+12 fF above l. The LO spacing came after the fourth cut and moved rfp and rfn to 101.5 and 105.9 fF.
+
+### Extracted netlist for simulation
+
+Magic's extraction of the core holds 924 MOS devices against the schematic's 230, because every
+matched device is drawn as single-finger units and every matched row carries dummies. A PD-path
+read on it ran more than twice as long as on the schematic. `twinloop/merge.py` drops the 122
+shorted dummies and gathers parallel units back into as many devices as the schematic has instances
+on the same terminals, each with m units and their mean junction areas, so that every schematic
+instance keeps its own mismatch draw. Every unit of the core matched a schematic instance. The
+capacitors and resistors are kept as Magic wrote them, and signoff's pex check accepts the result as
+the netlist that the benches simulate.
+
+### What the drawn wiring moved
+
+With the LO entering at the core's left edge, the LO nets carried 73 to 82 fF to the lower Gilbert
+cell and 12 fF to the upper one, and each tank side saw about 90 fF of core wiring against the
+25 fF estimate. That lowered the VCO, and the reference band search at tt chose band 14 on that
+extraction against 16 on the schematic. With the pins at the axis each LO net carries about 35 fF,
+each tank side (loup with loln, loun with lolp) 69 fF against 93 and 85 fF before, and the
+capacitance between the two tank sides fell from 48.5 fF to 25.1 fF. The band search, `core_gain`
+and the lock and trim benches have not been rerun on this extraction. The VCO reads of the band
+trim load the tank with the quads' schematic and with the extracted capacitance of the LO nets,
+read from the simulated netlist, so that the trim sees the same tank as the whole-macro runs. The
+RF nets carry 101.5 fF (rfp) and 105.9 fF (rfn), which the balun's followers drive.
+
+The comparator's first stage settles more slowly with its wiring. With 4 ns holds, the trim bench's
+reads around the trip went up and down by about 1 mV in one sample, so two pairs of codes bracketed
+the trip and the sample failed. The bracketing reads now hold each code 8 ns, which adds about
+0.8 CPU-minutes a sample.
+
+At tt, the core's amplitude from two static LO phases (`core_gain`) was 0.421 V on the extraction
+with the LO at the left edge against 0.425 V on the schematic.
+
+## Layout of summer
+
+The summer and the DAC are drawn by `layout/rows.tcl` from a list of rows that each cell's script
+gives. Each device is a kit generator cell with its gate contacts on top. Its sources and drains
+drop on Metal2 to Metal1 tracks below the row, and its gates are strapped on Metal1 and lifted on
+Metal2 to tracks above the row. Metal2 risers in a channel at each side join the tracks of a net and
+carry its pin, and two nets share a track height where their spans along the row do not overlap.
+From the bottom up the summer has the half tails (sixteen units in ABBA order), the two resistors,
+the input pair (M1 and M2 as four quarters of three fingers each, in the order ABBABAAB), four rows of mirror
+units with the four input units around the centre, and M6. Each matched row has a shorted dummy at
+both ends, whose gate is tied to its source and drain by Metal1 over the device, so it needs no
+gate track. The source tracks s1 and s2 are 1.2 um wide, and out and the supplies 1 um. The tracks
+of the mirror node lie farthest from the devices, next to the tie strips and away from out and the
+sources.
+
+| Pin | Edge |
+|---|---|
+| inp, inn | left |
+| bal, out | right |
+| nsum | bottom, left corner |
+| vss, vdd | bottom and top rails, pin at the left end of the rows |
+
+| Result | Value |
+|---|---|
+| Size | 52.5 um x 82.8 um |
+| DRC, LVS | pass (scratch analog configuration of the leaf) |
+| Wiring capacitance of bal, out | 129 fF, 176 fF (of which 77 fF and 155 fF to vdd) |
+| Wiring capacitance of s1, s2, dn | 72 fF, 78 fF, 63 fF |
+
+Only capacitance is extracted. The tracks between the pair and the 10 ohm source tie add a few ohms
+in series with it (Metal1 at about 0.12 ohm per square), which is not simulated.
+
+The wiring lowers the summer's bandwidth. An AC run at tt (1.20 V, 25 C) of the bias cell, both
+summers, the DAC at code 0 and both filters with 15 fF on each filter output, inputs at 0.904 V,
+compares the schematic with the extracted summer and DAC as follows. Most of the loss comes from
+the mirror node's wiring, since the -3 dB frequency rises to 394 MHz when the extracted capacitors
+on bal are left out. Two changes recovered part of it. The sign switches moved next to outu and
+outl (316 to 326 MHz), and the dummies tied their gates in the device, which removed the vdd gate
+track beside each bal track (bal 157 to 129 fF, 326 to 332 MHz). Wider track spacing around bal
+gains little (157 to 135 fF with every track gap at 0.8 um), because most of the rest is in the
+gate straps, lifts and poly heads of the 44 mirror devices and in the pair's interleaved drain
+and source columns.
+
+| Figure | Schematic | Extracted summer and DAC |
+|---|---|---|
+| Summer output, DC | 0.471 V | 0.471 V |
+| Gain, summer input to output, 1 MHz | 2.763 | 2.763 |
+| -3 dB frequency at the summer output | 385 MHz | 332 MHz |
+| -3 dB frequency at the mirror node | 400 MHz | 352 MHz |
+
+The lock and offset benches have not been run on the extracted core.
+
+The first DRC run found Metal2 ends 0.20 um apart (M2.b, 0.21 um), where the gate lift of one row
+met the drain drop of the next row at the same x. The rows are now 0.3 um apart. Widening the
+source and output tracks then broke M1.e (0.22 um beside a line wider than 0.3 um over more than
+1 um), so the tracks are now 0.25 um apart.
+
+## Layout of baldac
+
+The 94 unit cells (2 um by 12 um) are separate devices in twelve rows of eight, with a shorted
+dummy at both ends of each row and two fillers. The rows come in pairs mirrored about the centre of
+the array: bit 5 in four rows, the reference diode M4 in four rows (one unit short), bit 4 in two,
+and bits 0 to 3 interleaved in the two centre rows. Bit 0's single unit sits next to the centre.
+Each cell has its own cascode device, as the schematic's m gives, and the dummies tie their gates
+in the device as in the summer. In the rows above the array, the
+cascodes, switches and inverters of bits 0 to 2 and the reference mirror sit at the left end and
+those of bits 3 to 6 at the right end, each group with its risers on its own side, so that their
+tracks share heights. The 25 um MIM capacitor lies over the lower array with its bottom plate
+dropped to the vss rail and its top plate taken on TopMetal1 to the cas riser.
+
+| Pin | Edge |
+|---|---|
+| bal0, bal1, bal2, ndac | bottom, left corner |
+| bal3, bal4, bal5, bal6 | bottom, right corner |
+| outu | left |
+| outl | right |
+| vss, vdd | bottom and top rails, pin at the left end of the rows |
+
+| Result | Value |
+|---|---|
+| Size | 163.4 um x 124.8 um |
+| DRC, LVS | pass (scratch analog configuration of the leaf) |
+| Wiring capacitance of nr, cas | 775 fF, 87 fF |
+
+The sign switches sit at opposite ends of the switch row, M60 at the left next to outu and M61
+at the right next to outl, so that neither output crosses the cell (12 fF of wiring on the two
+together).
+
+The first split of the bit groups put bal3 to bal6 on the bottom edge under the right channel, where
+the vss pin sat at the right end of the rail, and LVS found them shorted to vss (and DRC found M3.b).
+The supply pins now sit at the left end of the rows, past the left channel.
+
+## Layout of cmp
+
+The comparator is drawn as two rows of single-finger transistors, an NMOS row with its gates up
+and a PMOS row with its gates down. Every terminal drops on Metal2 to a Metal1 track of its
+group (NMOS drains and sources below the NMOS row, NMOS gates above it, PMOS gates below the PMOS
+row, PMOS drains and sources above it), and each net that spans groups climbs on a Metal2 riser in
+the corridor at the left end of the rows. The data path nets rise at the right end of the rows,
+and pd and qd between the bank's columns. The handover logic sits next to the corridor, so that
+its tracks stay short. The resistor bank sits above the rows on its own channel, the load
+capacitor Cll covers the rows and the bank, and the four small capacitors stand in a column to its
+right. The cell measures 142.35 um by 110.2 um (15,687 um²).
+
+Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
+Mgu2, Mgl1, Mgl2) are drawn as parallel single-finger units of the same finger width, which LVS
+merges, so the extracted netlist has one mismatch draw per unit. The input pair is drawn ABBA
+(M1 M2 M2 M1) between two dummies, and Md1 and Md2 and the loads Ma to Mb and Mda to Mdb sit
+between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
+Rd2p and Rd2q) are interleaved segment by segment, with R2 beside them. The tracks of u and l, p
+and q, pd and qd, and a and b lie between vss or vdd shield tracks, in mirrored order. `draw_cmp`
+ends with a spacing check of its own wires and stops with a list of clashes if wires of two nets
+come closer than the metal spacing.
+
+The extracted wiring capacitance of the matched nets, from Magic's capacitance-only extraction:
+
+| Net | Total (fF) | Net | Total (fF) |
+| --- | --- | --- | --- |
+| u | 66.9 | l | 60.8 |
+| p | 68.4 | q | 66.0 |
+| pd | 11.7 | qd | 12.1 |
+| a | 60.3 | b | 62.2 |
+
+The difference between u and l is coupling to vss, from the vss riser beside the u riser. Before
+the shield tracks and the mirrored riser order, the same extraction gave 16.2 fF from q to l
+against 7.4 fF from p to u, and 16.8 fF from l to sw against 9.1 fF from u to sw. Before pd and
+qd rose between the bank's columns, each carried about 50 fF.
+
+The wiring slows the comparator. A deck with the comparator alone (u and l about 0.45 V, ncmp
+from a diode-connected unit at 20 uA, the kit's corner libraries) gave the figures below for the
+schematic and for the extracted netlist. The sel delay runs from a step of u - l from -200 mV to
++200 mV (400 mV) to sel at half the supply, and the data delay from that step or from one from
+-50 mV to +50 mV (100 mV) to data at half the supply. The data trip is the u - l of a slow ramp
+(20 mV/us) where data crosses half the supply.
+
+| Figure | Corner | Schematic | Extracted |
+| --- | --- | --- | --- |
+| sel delay, 400 mV step (ns) | tt | 0.27 | 0.75 |
+| sel delay, 400 mV step (ns) | ss_cold | 0.46 | 1.24 |
+| data delay, 100 mV step (ns) | tt | 1.38 | 6.95 |
+| data delay, 400 mV step (ns) | tt | 1.09 | 4.40 |
+| data delay, 400 mV step (ns) | ss_cold | 1.20 | 5.17 |
+| data trip (mV) | tt | -7.25 | -7.16 |
+
+At ss_cold, in either netlist, data does not switch during the ramp and falls on the -50 mV step
+but does not rise on the +50 mV step, only on the +200 mV one. In this deck the rising trip there
+lies above +50 mV, so only the 400 mV step gives a data delay at ss_cold. The extracted delays come from the wiring on the handover
+and data path nodes (30 to 65 fF each against a few fF of gate), which the small pull-downs
+(Mi1n, Mi2n at 0.5 um) and the data path's branch currents charge slowly. These are delays of this
+deck, not the loop model's comparator delay.
+
+- The kit's snake form of the rppd generator (`snake 1`) stops with "Empty stack", leaves Magic
+  in internal units, and draws its fingers merged, so the extracted resistor was a short with
+  w = 0.25 um. Each long resistor is therefore drawn as equal straight segments joined at
+  alternate ends, 24 um for R1, R2 and R3, 15 um for Rd1 and Rd2, 14 um for Rdel, and LVS adds
+  the lengths of resistors in series. Each joint adds two contact ends to the simulated value.
+  An ngspice operating point of the kit's rppd at tt gave 24.66 kohm for two 24 um segments in
+  series against 24.52 kohm for one 48 um resistor, so the extracted R1, R2 and R3 read 0.9 to
+  1.1 % high and Rd1 and Rd2 1.4 to 1.6 % high. The ratios within each side change by under
+  0.2 %, and both sides are drawn alike.
+- The cap_cmim generator refuses sides over 30 um, so Cll (96.6 um square) is a 4 x 4 array of
+  24.15 um units of the same total area. The generator joins the plates only within a column,
+  and the first LVS found three columns with open top plates. A TopMetal1 strap now runs across
+  the columns, and each column's bottom plate has its own stack to the vss rail.
+- The rppd segments at a 1.0 um pitch failed EXTB.b (0.31 um), because the added EXTBlock
+  grows each body by 0.18 um. The pitch is now 1.2 um.
+- The generator's gate via on the 0.5 um and 1 um wide transistors sits 0.1 um from the drain
+  and source via pads (M2.b). The gates are now drawn without a via and lifted on a Metal1 stub
+  of 0.45 um before their via. The first stubs were narrower than the gate pad and ran past the
+  contact centre, which left notches and a 0.08 um gap to the drain and source Metal1 (M1.b). A
+  stub is now as wide as the pad and starts at the contact centre.
+- Two via pads of one net can still be too close, which the spacing check does not see. The
+  bank's vdd ends first dropped onto the inner vdd rail 0.38 um from a PMOS source via (V1.b,
+  M2.b), and they now end on a vdd track of the resistor channel. The source and drain vias of a
+  PMOS dummy (l = 0.13 um) sit 0.505 um apart, which leaves a 0.205 um Metal2 notch, so both
+  are bridged on Metal2.
+- The risers of pd and qd at the right end of the rows first ran into the bank's terminal drops
+  in the same channel, which the spacing check reported. They now rise between bank columns,
+  where no resistor end drops.
+
+DRC and LVS of `cmp` pass with a scratch configuration of kind analog on this cell alone, and
+the core script draws with this cell in place. The extracted netlist has not been run in the lock,
+demod or trim benches.
+
 ## Lock at the window edges
 
 `make lock-edges` runs the lock bench's 500 ns transient at a 4 ps step with the carrier moved to
@@ -573,3 +992,87 @@ run. The selected branch sits about 90 mV under Vdc - A|c| in both the static re
 so the difference overstates |c|. The bench now places the mean of min(U, L) over the last 40 ns on
 the line through the static read's tunes at |c| = 0.7 and 0.3, which is the same scale that defines
 the edges.
+
+## Balun drive into the drawn core
+
+The drawn core's RF nets carry 101.5 fF (rfp) and 105.9 fF (rfn) of wiring, and each also feeds
+two MIM couplings into the RF pairs. On the extracted core the band bench at ss_cold gave a window
+of only 2417.0 to 2495.0 MHz (band code 9), against 2377.6 to 2558.7 MHz on the schematic, because
+A at 85 C fell from 0.374 V to 0.228 V. A 20 ns copy of the band bench's PD deck at ss, 1.08 V and
+85 C, with worst-case passives and the LO from sources, shows that the balun's gain stages are not
+the cause. The figures are peak-to-peak.
+
+| Node | Schematic core | Extracted core |
+|---|---|---|
+| d1, d2 (CG and CS drains) | 0.337, 0.347 V | 0.337, 0.346 V |
+| op, on | 0.223, 0.226 V | 0.182, 0.186 V |
+| Upper PD's RF-pair gates (grp, grn) | 0.186, 0.189 V | 0.140, 0.152 V |
+
+The followers' gain fell from 0.66 to 0.54, and the coupling from op into the gate from 0.84 to
+0.77 inside the core. The followers sit with op near 0.19 V at this corner, so a larger follower
+current alone pushes op down and leaves the sinks in triode. Each sink's gate is now driven through
+0.5 pF from the opposite stage's drain (M13 from d2, M15 from d1) and biased from nloc through
+20 kohm, so the sink pulls while the follower lets go. The bias currents are unchanged, and the
+supply current falls by about 0.1 mA.
+
+The attempts, read with the same deck on the extracted core at ss, 1.08 V and 85 C:
+
+| Attempt | Change | op, on | grp, grn | Deck supply current |
+|---|---|---|---|---|
+| 0 | As before | 0.182, 0.186 V | 0.140, 0.152 V | 8.02 mA |
+| 1 | Sinks 32 um wide | 0.186, 0.183 V | 0.144, 0.150 V | 8.58 mA |
+| 2 | As 1, followers 80 um wide | 0.215, 0.205 V | 0.167, 0.167 V | 8.76 mA |
+| 3 | Push-pull sinks, sizes as before (kept) | 0.249, 0.236 V | 0.192, 0.191 V | 7.92 mA |
+| 4 | As 3, followers 60 um wide | 0.256, 0.246 V | 0.198, 0.199 V | 7.97 mA |
+| 5 | As 3, followers 60 um, sinks 24 um | 0.262, 0.239 V | 0.203, 0.193 V | 8.24 mA |
+| 6 | As 3, followers 80 um, sinks 32 um | 0.261, 0.231 V | 0.202, 0.186 V | 8.60 mA |
+
+In attempt 1 the wider sinks drew only half the extra current, because op fell to 0.15 V. Larger
+sinks and followers in attempts 4 to 6 load d2, whose 700 ohm load makes it the weak side, and its
+swing fell from 0.29 V to 0.23 V, so they gain little and unbalance op and on. With attempt 3 the
+gates swing 0.204 and 0.215 V at ss and -20 C (0.186 and 0.214 V on the schematic core before), and
+0.228 and 0.241 V at ff, 1.32 V and 85 C (0.201 and 0.213 V), so the RF at the gates is back to the
+schematic's level at ss and about 13 % above it at ff.
+
+The band bench on the extracted core with attempt 3 (`signoff sim signoff/demod.toml band --corner
+X`) gives:
+
+| Corner | Band code | A at 25 C | -20 C: A, window | 85 C: A, window |
+|---|---|---|---|---|
+| tt | 10 | 0.464 V | 0.453 V, 2345.8 to 2552.3 MHz | 0.413 V, 2379.1 to 2551.7 MHz |
+| ss_cold | 6 | 0.447 V | 0.377 V, 2368.8 to 2549.4 MHz | 0.306 V, 2413.5 to 2546.6 MHz |
+| ff_hot | 15 | 0.480 V | 0.518 V, 2336.1 to 2560.1 MHz | 0.489 V, 2369.8 to 2561.7 MHz |
+
+The high end at ss_cold is now 2546.6 MHz (2495.0 MHz before), but the low end at 85 C still
+misses 2400 MHz by 13.5 MHz, and 2385 MHz by 28.5 MHz. At ss and 85 C the RF at the gates is back
+at the schematic's level, yet A is 0.306 V against 0.374 V on the schematic, so the rest of the
+loss lies inside the core, where the LO at the quads' gates swings about 23 % less than on the
+schematic. In a 62.5 ns copy of the PD deck at ss_cold and 85 C, the lowest U fell from 0.174 V
+(attempt 0) to 0.123 V (attempt 3) and to 0.118 V with attempt 5. The band bench at ss_cold with
+attempt 5 chose the same code 6 and gave A of 0.376 and 0.313 V and a window of 2360.9 to
+2544.1 MHz at -20 C and 2406.3 to 2544.2 MHz at 85 C, still 6.3 MHz short of 2400 MHz. That gain
+costs about 0.3 mA and leaves on's swing 9 % below op's, so attempt 3 is kept. Closing the rest
+needs more LO at the quads or more A from the summer at 1.08 V, not more balun drive.
+
+S11 (`signoff sim signoff/demod.toml s11` at the three corners, `signoff/crossed.toml` at the seven
+crossings) is -11.08 dB at ss_cold and -20 C and -12.36 dB at ss_cold and 85 C (-11.09 and
+-12.42 dB before), and at most -13.37 dB at the other corners and crossings. The levels deck at the seven crossings (`signoff sim signoff/crossed.toml levels --corner X`,
+schematic core with estimated wiring) gives these figures with attempt 3:
+
+| Crossing | Balun swing a side | Balun DC | Lowest IF level | Largest IF swing a side |
+|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 0.135 V | 0.174 to 0.196 V | 0.744 V | 0.103 V |
+| ff, 1.32 V, -20 C | 0.212 V (0.146 V before) | 0.360 to 0.400 V | 0.926 V (1.015 V before) | 0.199 V (0.160 V before) |
+| ff, 1.08 V, 85 C | 0.136 V | 0.199 to 0.207 V | 0.722 V | 0.047 V |
+| tt, 1.08 V | 0.156 V | 0.213 to 0.243 V | 0.724 V | 0.146 V |
+| tt, 1.32 V | 0.197 V | 0.320 to 0.352 V | 0.889 V | 0.195 V |
+| ss, best-case passives | 0.145 V | 0.210 to 0.247 V | 0.715 V | 0.072 V |
+| ff, worst-case passives | 0.180 V (0.135 V before) | 0.301 to 0.313 V | 0.951 V | 0.033 V |
+
+The balun swing and IF headroom rows hold at every crossing. At ff, 1.32 V and -20 C and at tt and
+1.32 V the IF swing exceeds the Levels table's 0.15 V a side, as it already did before at the first.
+At ff with worst-case passives the tank swings 0.242 V a side against the 0.25 V row, with the
+balun as before or as now. The quick deck's supply current (bias, balun and core, LO from sources) at tt, 1.20 V and 25 C
+is 9.11 mA against 9.20 mA before, and the gates swing 0.238 and 0.245 V against 0.162 and
+0.182 V. The lock, demod and trim benches and the power of the whole macro have not been run with
+this change.
