@@ -910,8 +910,8 @@ each edge of the lock window, at ss_cold and ff_hot, and writes the table "Lock 
 The band code is the lock bench's own trim. The window is read at the corner's own temperature and
 supply from the static PD characteristic and 30 ns VCO reads, as in the band bench. The VCO starts
 10 MHz beyond the edge, away from the window, so that the loop must pull inward. These runs used the
-schematic core, because the drawn core was not yet in the configuration. tt and a start on the window
-side were not run.
+schematic core and the circuit as it stood before the drawn core and the balun's push-pull drive,
+which reached this work only after these runs. tt and a start on the window side were not run.
 
 | Corner | Edge | Band | Carrier (MHz) | acq_ns | bit_errors | kick_deg | ring_ratio | \|c\| at lock |
 |---|---|---|---|---|---|---|---|---|
