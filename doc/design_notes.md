@@ -980,6 +980,11 @@ here. From these runs, the carrier range that the loop holds at ss_cold from a f
 the overlap of the early and late windows, about 2376.8 to 2457.3 MHz, which is 80 MHz against the
 100 MHz band. Carriers between the run points were not tried.
 
+The same reads on the merged circuit (drawn core from its extraction, balun push-pull drive, band 3
+at ss_cold) give 2365.3 and 2540.7 MHz from the 30 ns reads against 2301.0 and 2468.1 MHz from the
+400 ns reads, so the drift is still there (64 and 73 MHz) and the settled top still misses 2500 MHz.
+Those two runs were stopped before their lock transients, so no lock figure on the drawn core exists.
+
 The VCO cell was not changed here. A varactor gate bias that settles within the VCO's start-up (a
 lower gate resistance or a stiffer gbias) and VCO reads that last until it has settled are the
 repairs to try.
