@@ -81,7 +81,7 @@ trim-search: netlists
 	$(PYTHON) -m twinloop.trim_report > doc/trim_search.md
 
 # Lock with the carrier at both edges of the window at ss_cold and ff_hot, two runs at a time, outside CI
-lock-edges: netlists
+lock-edges: netlists layout extract
 	signoff sim sweeps/lock_edges.toml edge_low -j 1 & \
 	signoff sim sweeps/lock_edges.toml edge_high -j 1 & \
 	wait
