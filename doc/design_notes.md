@@ -1084,3 +1084,28 @@ balun as before or as now. The quick deck's supply current (bias, balun and core
 is 9.11 mA against 9.20 mA before, and the gates swing 0.238 and 0.245 V against 0.162 and
 0.182 V. The lock, demod and trim benches and the power of the whole macro have not been run with
 this change.
+
+## Drawn core in the CI run
+
+The first CI run with every bench on the extracted core (`.ci/run` in a clean clone of commit
+0bc91ed) missed five locked rows that the schematic met, and each is in the pending list.
+
+- At ss_cold with the VCO started 10 MHz below the carrier the loop did not acquire (4 bit errors, a
+  ring ratio of 0.97 from the beat), so lock_time, lock_bits and ring_ratio fail there. The other
+  five lock runs acquired in 19.1 to 43.8 ns with no bit error and ring ratios of 0.056 to 0.094.
+  The band trim chose code 3 at ss_cold from 30 ns VCO reads, which read high because the VCO keeps
+  falling at a held tune (see "Lock at the window edges"), so the carrier likely sits near the
+  window's low-|c| edge, where the loop also failed on the schematic. This is not yet confirmed. A
+  VCO read that waits for the varactor bias, or a faster varactor bias, is the next step.
+- The phase kick at a flip grew to 15.7 to 38.5 deg (11.5 deg at tt on the schematic), because the
+  drawn comparator hands over about 2.7 times slower with its wiring.
+- Two of the 40 trim samples gave no value: sample 12's untrimmed offset is -102 mV, beyond the
+  balance range, and sample 11's reads around the trip did not settle to one bracketing pair within
+  three read runs, although the bracketing reads hold each code 8 ns. Over the other 38 samples the
+  trimmed offset is -1.05 to 1.16 mV (mean +- 3 sigma), the largest step 1.76 mV and the untrimmed
+  sigma 22.7 mV.
+- The VCO started in 252 ns at ss_cold and 85 C against the 250 ns limit (238 ns on the schematic),
+  because the core's wiring now loads the tank.
+- The band at ss_cold covered 2406.6 to 2538.0 MHz, so band_low misses by 6.6 MHz. At tt it covers
+  2365.8 to 2534.5 MHz. demod_tt recovered the 16-bit pattern with no error at 12.59 mW, and the
+  core's own row, A from two static LO phases, held 0.392 to 0.421 V.
