@@ -25,9 +25,28 @@ best-case passives). The core (both Gilbert cells, both summers, the balance DAC
 the comparator with its switches and tune network) is drawn, and the benches simulate its extracted
 netlist; the pad, balun, VCO, coil and bias are schematic. The column "Netlist" says which core a
 figure comes from, and "Run" names the run that made it: "CI run" is `.ci/run` in a clean clone of
-commit CICOMMIT, and "single run" is `signoff sim signoff/demod.toml BENCH --corner X`.
+commit 0bc91ed, and "single run" is `signoff sim signoff/demod.toml BENCH --corner X`.
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst at | Status | Netlist | Run |
+|---|---|---|---|---|---|---|
+| lock_time: acquisition from 10 MHz off | at most 200 ns | 19.1 to 43.8 ns in five runs; no lock at ss_cold, -10 MHz | ss_cold, -10 MHz | missed, pending | extracted | CI run |
+| lock_bits: errors in the preamble and 3 bits | 0 | 0 in five runs, 4 at ss_cold, -10 MHz | ss_cold, -10 MHz | missed, pending | extracted | CI run |
+| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.056 to 0.094 where locked, 0.97 in the beating run | ss_cold, -10 MHz | missed, pending | extracted | CI run |
+| lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
+| band_low: highest low end of the window | at most 2400 MHz | 2406.6 MHz (2359.0 to 2406.6) | ss_cold, 85 C | missed, pending | extracted | CI run |
+| band_high: lowest high end of the window | at least 2500 MHz | 2534.5 MHz (2534.5 to 2545.5) | tt | met | extracted | CI run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.05 to 1.16 mV over 38 samples; 2 gave no value | tt | pending | extracted | CI run |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.76 mV over 38 samples | tt | pending | extracted | CI run |
+| trim_reach_high, trim_reach_low | at least 0, at most 0 | +10.3 mV, -18.0 mV over 38 samples; sample 12 at -102 mV is beyond the range | tt | pending | extracted | CI run |
+| offset_untrimmed (reported) | none | mean -2.4 mV, sigma 22.7 mV over 38 samples | tt | reported | extracted | CI run |
+| demod_tt: 16-bit pattern from power-up | 0 bits | 0 | tt | met | extracted | CI run |
+| power | at most 18 mW | 12.59 mW | tt | met | extracted | CI run |
+| s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
+| bias_start | at most 100 ns | 14.7 ns | ss_cold, 85 C | met | schematic (bias) | CI run |
+| vco_start | at most 250 ns | 252 ns (156.5 to 252) | ss_cold, 85 C | missed by 2 ns, pending | extracted core as the tank's load | CI run |
+| vco_stress | at most 1.65 V | 1.338 V | ff_hot, 85 C | met | extracted core as the tank's load | CI run |
+| core_a (project row, core alone): A from two static LO phases | at least 0.35 V | 0.392 to 0.421 V | ff_hot | met | extracted | CI run (core.toml) |
+| pattern, first_bit, ber_loss | 0 bits, 1.0 us, 3 dB | not measured | | pending, no model yet | | |
 
 The crossed corners (`signoff/crossed.toml`: ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08
 and 1.32 V, ss with best-case and ff with worst-case passives) run on the schematic core and hold
@@ -39,8 +58,9 @@ covers the band at the other five crossings. The design notes hold the whole cro
 The datasheet (`doc/datasheet.md`) has the pins, the characteristics and the main curves. The design
 review is in `doc/design_review.rst`, and each failure met while designing is in `doc/design_notes.md`.
 The rows that are not met, and every part that is not built yet, are in `signoff/pending` with their
-reasons. The main ones are the loop model, the window at ss and 85 C on the drawn core, the phase
-kick of the drawn comparator, and the data comparator's gain.
+reasons. The main ones are the loop model, the lock at ss_cold and the window at ss and 85 C on the
+drawn core, the VCO's slow settling at a held tune (the 30 ns VCO reads of the band trim read high),
+the phase kick of the drawn comparator, and the data comparator's gain.
 
 ## Layout
 
@@ -51,13 +71,26 @@ um² (about 600 by 290 um). The twins lie either side of the comparator, mirrore
 the balance DAC above the comparator, and every port enters on the bottom edge at the axis. Each
 matched group is interleaved or in common centroid with dummies at the row ends, and the long
 comparator resistors are straight segments in series. `signoff/core.toml` passes DRC, LVS and the
-extraction, and its own row, the core's amplitude A from two static LO phases, at every corner.
+extraction, and its own row, the core's amplitude A from two static LO phases, at every corner. A
+planted layout fault, one LO-quad gate dropped to the wrong track, is caught by its LVS.
 
 The benches simulate Magic's extraction (capacitance only) with the shorted dummies dropped, the
 single-finger units gathered back into the schematic's instances and the floating resistor-body nets
 removed exactly (`twinloop/merge.py`). The drawn wiring moved these figures:
 
-EXTRACTION_TABLE
+| Figure | Schematic | Extracted | Runs |
+|---|---|---|---|
+| Core amplitude A (core_gain), tt / ss_cold / ff_hot | 0.426 / 0.388 / 0.439 V | 0.421 / 0.393 / 0.392 V | single runs of `core_gain` on the first core netlist, with its estimated wire loads; CI run (core.toml) |
+| Window at ss_cold, -20 and 85 C | 2377.6 to 2558.7 MHz | 2406.6 to 2538.0 MHz | single run before the balun change; CI run |
+| A at ss_cold and 85 C | 0.374 V | 0.309 V | same runs |
+| Acquisition, tt, VCO 10 MHz above | 28.3 ns | 19.6 ns | single run before the balun change; CI run |
+| Phase kick at a flip, tt | 11.5 deg | 24.3 deg | same runs |
+| Ring ratio, tt | 0.045 | 0.091 | same runs |
+| Untrimmed offset, mean and sigma | 1.0 and 26.2 mV (40 samples) | -2.4 and 22.7 mV (38 samples) | previous CI run (commit ccf0f9b), before the VCO and balun changes; CI run |
+| Trimmed offset, mean +- 3 sigma | -1.43 to 1.26 mV | -1.05 to 1.16 mV | same runs |
+
+The schematic figures that were run before the balun's push-pull drive went in are marked so; the
+balun change moves A at every corner, so those two columns are not a pure measure of the wiring.
 
 ## Commands
 
@@ -81,6 +114,14 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 ## Bench time
 
 Every command bench prints the CPU time of its ngspice runs (`cpu_min`). The figures below come from
-CPUSOURCE.
+the CI run of commit 0bc91ed, which took 52 minutes on 8 cores and about 305 CPU-minutes in all,
+against the plan's budget of 200 (`ci_cpu` in the pending list).
 
-CPU_TABLE
+| Bench | Runs | CPU time a run | What a run holds |
+|---|---|---|---|
+| lock | 3 corners x 2 offsets | 23 to 24 min | Band trim (VCO reads with the whole core as the tank's load, and the static PD characteristic), 7 reads to start the VCO off the carrier, and a 500 ns transient of the whole macro at a 4 ps step |
+| demod | tt | 37 min | Band trim and a 2.2 us transient of the whole macro from power-up at an 8 ps step |
+| band | 3 corners | 16 min | Band trim, then the window at -20 and 85 C |
+| trim | 40 samples at tt | 1.1 to 1.5 min | One VCO read for the LO level, then transients of the PD path over the balance codes |
+| core_gain | 3 corners | about 0.5 min | 80 ns of the core alone with the bias cell |
+| levels, s11, bias_start, vco_start | crossed and locked corners | seconds to about 2 min | The decks; about 25 CPU-minutes together |
