@@ -173,8 +173,11 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Summer mirrors and tails as separate instances so that their draws average, and a cascoded
        balance DAC of larger cells with a 1.31 mV step. The output mirrors stay 0.13 um long,
        because a 0.5 um mirror drops the summer's pole from 380 to 143 MHz.
-     - Trim rows over 40 samples, met over 40 samples at tt in a single-bench run (trimmed 3 sigma within 1.22 mV, largest step 1.70 mV, untrimmed sigma 24.1 mV). The 0.5 um rule (``summer_mirror``) and the
-       20 mV sigma budget (``offset_sigma``) are in the pending list.
+     - Trim rows over 40 samples on the extracted core in the CI run: 38 samples trimmed to -1.05
+       to 1.16 mV (mean +- 3 sigma) with a largest step of 1.76 mV and an untrimmed sigma of 22.7
+       mV; one sample lies at -102 mV, beyond the range, and one did not settle to a bracketing
+       pair, so the four trim rows are pending. The 0.5 um rule (``summer_mirror``) and the 20 mV
+       sigma budget (``offset_sigma``) are in the pending list.
    * - CR4
      - The trimmed offset was half the local step by construction and measured nothing.
      - Makes offset_trimmed meaningless
@@ -204,8 +207,9 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks loop_stability
      - The switches drive the tune through 2 kohm with a 0.8 pF lead, into a lag-lead of 500 ohm
        and 14 pF, which brings the crossover to about 80 MHz, clear of the path's 0.5 ns delay.
-     - Project row ``ring_ratio`` (at most 0.16): 0.039 at tt on the extracted core; the CI run
-       gives every corner. ``make lock-edges`` ran the window edges on the schematic at ss_cold
+     - Project row ``ring_ratio`` (at most 0.16): 0.056 to 0.094 in the five CI lock runs that
+       locked on the extracted core; at ss_cold with the VCO started 10 MHz below the carrier the
+       loop did not lock (0.97, pending). ``make lock-edges`` ran the window edges on the schematic at ss_cold
        and ff_hot (ring ratio 0.055 to 0.092 where the loop locked); at the ss_cold low-|c| edge
        the loop does not lock (``lock_low_edge``), and the kick at the ss_cold high-|c| edge is
        22.8 deg (``flip_kick``).
