@@ -59,3 +59,33 @@ def test_spice_numbers_with_their_suffixes():
     assert value("4u") == pytest.approx(4e-6)
     with pytest.raises(SimError):
         value("ten")
+
+
+def test_run_bench_exit_status(capsys):
+    from twinloop.measure import MeasureError
+    from twinloop.spice import run_bench
+    print("a bench that passes, one whose simulation fails, one with an extra error type, and a bug")
+
+    def fine():
+        return 0
+
+    def broken():
+        raise MeasureError("no crossing")
+
+    class Special(Exception):
+        pass
+
+    def special():
+        raise Special("odd")
+
+    with pytest.raises(SystemExit) as done:
+        run_bench(fine, "test bench")
+    assert done.value.code == 0
+    with pytest.raises(SystemExit) as done:
+        run_bench(broken, "test bench")
+    assert done.value.code == 1 and "test bench failed: no crossing" in capsys.readouterr().err
+    with pytest.raises(SystemExit) as done:
+        run_bench(special, "test bench", also=(Special,))
+    assert done.value.code == 1
+    with pytest.raises(Special):
+        run_bench(special, "test bench")

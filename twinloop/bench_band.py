@@ -1,10 +1,8 @@
 """Band bench: the trimmed lock window at both ends of the temperature range."""
 
-import sys
-
-from twinloop import blocks, measure, waves
+from twinloop import blocks, measure
 from twinloop.bench_lock import trim_band
-from twinloop.spice import Bench, SimError
+from twinloop.spice import Bench, run_bench
 
 TEMPERATURES = (-20.0, 85.0)
 
@@ -32,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, measure.MeasureError, waves.WaveError) as error:
-        print(f"band bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "band bench")

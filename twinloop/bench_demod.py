@@ -1,12 +1,10 @@
 """Demodulation bench: the whole macro from power-up through the 16-bit pattern."""
 
-import sys
-
 import numpy as np
 
 from twinloop import blocks, measure, trim, waves
 from twinloop.bench_lock import trim_band
-from twinloop.spice import Bench, SimError
+from twinloop.spice import Bench, run_bench
 
 RAMP_S = 100e-9
 DATA_START_S = 500e-9
@@ -60,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, measure.MeasureError, waves.WaveError) as error:
-        print(f"demod bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "demod bench")

@@ -6,7 +6,7 @@ import sys
 
 from twinloop import blocks, measure, waves
 from twinloop.bench_lock import STOP_S, figures, lock_run, trim_band
-from twinloop.spice import Bench, SimError
+from twinloop.spice import Bench, run_bench
 
 # |c| at each edge of the lock window
 EDGES = {"low": 0.30, "high": 0.70}
@@ -113,8 +113,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, measure.MeasureError, waves.WaveError) as error:
-        print(f"edge bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "edge bench")

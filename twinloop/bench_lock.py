@@ -3,10 +3,8 @@
 import os
 import sys
 
-import numpy as np
-
 from twinloop import blocks, measure, trim, waves
-from twinloop.spice import Bench, SimError
+from twinloop.spice import Bench, run_bench
 
 STOP_S = 500e-9
 STEP_S = 4e-12
@@ -107,8 +105,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, measure.MeasureError, waves.WaveError) as error:
-        print(f"lock bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "lock bench")

@@ -4,9 +4,8 @@ import re
 import sys
 from dataclasses import dataclass
 
-from twinloop import blocks, trim, waves
-from twinloop.measure import MeasureError
-from twinloop.spice import Bench, SimError
+from twinloop import blocks, trim
+from twinloop.spice import Bench, SimError, run_bench
 
 VDD = 1.2
 BAND_CODE = 16
@@ -174,8 +173,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, MeasureError, trim.TrimError, waves.WaveError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim bench", also=(trim.TrimError,))

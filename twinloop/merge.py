@@ -1,6 +1,5 @@
 """Simulation netlist of the drawn core"""
 
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path

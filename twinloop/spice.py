@@ -4,7 +4,11 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+from twinloop.measure import MeasureError
+from twinloop.waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -115,3 +119,13 @@ def measured(text, name):
     if not found:
         raise SimError(f"no value printed for {name}")
     return float(found[-1])
+
+
+def run_bench(main, name, also=()):
+    """Exit with a bench's status; a failed simulation, measurement or waveform read exits 1 with its reason."""
+    try:
+        status = main()
+    except (SimError, MeasureError, WaveError, *also) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)

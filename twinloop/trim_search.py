@@ -3,15 +3,13 @@
 import json
 import os
 import re
-import sys
 
 import numpy as np
 
 from twinloop import blocks, production, trim, waves
 from twinloop.bench_band import TEMPERATURES, window_ends
 from twinloop.bench_lock import trim_band
-from twinloop.measure import MeasureError
-from twinloop.spice import Bench, SimError
+from twinloop.spice import Bench, SimError, run_bench
 
 BALANCE_READ_S = 40e-9
 STEP = "8p"
@@ -111,8 +109,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimError, MeasureError, waves.WaveError) as error:
-        print(f"trim search failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim search")
