@@ -50,8 +50,8 @@ commit 0bc91ed, and "single run" is `signoff sim signoff/demod.toml BENCH --corn
 
 The crossed corners (`signoff/crossed.toml`: ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08
 and 1.32 V, ss with best-case and ff with worst-case passives) run on the schematic core and hold
-S11, start-up, stress, the balun swing and the IF headroom. The tank swings 0.405 V a side at ss with
-best-case passives against its 0.35 V budget. With a band code trimmed at 1.20 V the window misses
+S11, start-up, stress, the balun swing and the IF headroom. The tank swings 0.368 V a side at ss with
+best-case passives and 0.242 V at ff with worst-case passives, against its 0.25 to 0.35 V budget. With a band code trimmed at 1.20 V the window misses
 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz), and
 covers the band at the other five crossings. The design notes hold the whole crossing table.
 
