@@ -698,8 +698,13 @@ read on it ran more than twice as long as on the schematic. `twinloop/merge.py` 
 shorted dummies and gathers parallel units back into as many devices as the schematic has instances
 on the same terminals, each with m units and their mean junction areas, so that every schematic
 instance keeps its own mismatch draw. Every unit of the core matched a schematic instance. The
-capacitors and resistors are kept as Magic wrote them, and signoff's pex check accepts the result as
-the netlist that the benches simulate.
+resistors are kept as Magic wrote them. Magic also leaves the body of each of the 88 rppd resistors
+as a net of its own, joined only by capacitance and tied to ground through 1e15 ohm, and those nets
+still doubled the run time. They are removed by the star-mesh transform, which is exact for a net
+joined only by capacitors, and the 261 capacitors under 0.01 fF (2.6 fF in all) are dropped. The
+first 10 ns of the lock transient at tt took 74.2 CPU-seconds on Magic's netlist, 32.4 with the units
+gathered, 18.3 with the floating nets removed, and 17.4 on the schematic. signoff's pex check accepts
+the result as the netlist that the benches simulate.
 
 ### What the drawn wiring moved
 
