@@ -95,7 +95,7 @@ def capacitor_network(lines, smallest=SMALLEST_F):
     """Capacitor lines with each floating net eliminated and the smallest capacitors dropped.
 
     Magic leaves the body of every resistor as a net of its own, joined to the rest by capacitance
-    only and tied to ground through 1e15 ohm, and those nets slowed the transients more than twofold.
+    only and tied to ground through 1e15 ohm, and those nets slowed the transients nearly twofold.
     A net joined only by capacitors is removed exactly by the star-mesh transform: capacitors Ci and Cj
     from it to nets i and j become one of Ci·Cj/ΣC between i and j.
     """

@@ -700,7 +700,7 @@ on the same terminals, each with m units and their mean junction areas, so that 
 instance keeps its own mismatch draw. Every unit of the core matched a schematic instance. The
 resistors are kept as Magic wrote them. Magic also leaves the body of each of the 88 rppd resistors
 as a net of its own, joined only by capacitance and tied to ground through 1e15 ohm, and those nets
-still doubled the run time. They are removed by the star-mesh transform, which is exact for a net
+still made it nearly twice as long. They are removed by the star-mesh transform, which is exact for a net
 joined only by capacitors, and the 261 capacitors under 0.01 fF (2.6 fF in all) are dropped. The
 first 10 ns of the lock transient at tt took 74.2 CPU-seconds on Magic's netlist, 32.4 with the units
 gathered, 18.3 with the floating nets removed, and 17.4 on the schematic. signoff's pex check accepts
