@@ -84,8 +84,20 @@ def test_a_drifting_vco_never_acquires():
     phase = np.mod(3.6e9 * times, 180.0)
     with pytest.raises(MeasureError):
         measure.acquisition(times, phase, (300e-9, 500e-9))
-    settled, _ = measure.acquisition(times, phase, (495e-9, 500e-9))
-    assert settled is None or settled > 490e-9
+    settled, _ = measure.acquisition(times, phase, (460e-9, 500e-9))
+    assert settled is None
+
+
+def test_a_beat_that_ends_near_its_mean_never_acquires():
+    # 20 ns of beat in the final window, then the last crossings near the beat's mean
+    times = np.arange(0, 500e-9, 0.4e-9)
+    phase = np.full(times.shape, 50.0)
+    beat = (times >= 460e-9) & (times < 480e-9)
+    phase[beat] = np.mod(50.0 + 3.6e9 * (times[beat] - 460e-9), 180.0)
+    settled, _ = measure.acquisition(times, phase, (460e-9, 500e-9))
+    assert settled is None
+    settled, _ = measure.acquisition(times, phase, (485e-9, 500e-9))
+    assert settled == pytest.approx(480e-9, abs=0.5e-9)
 
 
 def test_acquisition_leaves_out_blanks():

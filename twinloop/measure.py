@@ -78,7 +78,8 @@ def acquisition(times, phase, final_window, tolerance=20.0, blanks=()):
     """Time at which the phase (degrees, modulo 180) enters and stays within tolerance of its final value.
 
     The final value is the circular mean over final_window. Samples inside a blank interval are left out.
-    Returns (time, final value); time is None when the last kept sample is still outside the tolerance.
+    Returns (time, final value); time is None when any kept sample of the final window lies outside the
+    tolerance, because a loop that beats can pass near its mean phase at the end of the run.
     """
     times = np.asarray(times, dtype=float)
     phase = np.asarray(phase, dtype=float)
@@ -95,7 +96,7 @@ def acquisition(times, phase, final_window, tolerance=20.0, blanks=()):
     if outside.size == 0:
         return times[0], final
     last = outside[-1]
-    if last == times.size - 1:
+    if times[last] >= final_window[0]:
         return None, final
     share = (error[last] - tolerance) / (error[last] - error[last + 1])
     return times[last] + share * (times[last + 1] - times[last]), final

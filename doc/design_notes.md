@@ -988,6 +988,10 @@ here. From these runs, the carrier range that the loop holds at ss_cold from a f
 the overlap of the early and late windows, about 2376.8 to 2457.3 MHz, which is 80 MHz against the
 100 MHz band. Carriers between the run points were not tried.
 
+The acquisition measure now gives no time when any crossing of its final 40 ns lies outside the
+20 degree tolerance, so a loop that beats there reads as not acquired whatever its last crossings do.
+Its test puts 20 ns of beat into the final window and then holds the phase at the beat's mean.
+
 The same reads on the merged circuit (drawn core from its extraction, balun push-pull drive, band 3
 at ss_cold) give 2365.3 and 2540.7 MHz from the 30 ns reads against 2301.0 and 2468.1 MHz from the
 400 ns reads, so the drift is still there (64 and 73 MHz) and the settled top still misses 2500 MHz.
