@@ -160,15 +160,42 @@ def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hol
     return top, bottom, (bottom - top) / 0.4, offset
 
 
-def tune_for(bench, code, target_hz, low=0.0, high=0.6, reads=7, temp=None, vdd=None):
-    """Tune voltage at which the VCO runs at target_hz, by bisection with a fixed number of reads."""
-    result = None
-    for _ in range(reads):
-        middle = (low + high) / 2
-        frequency, amplitude, centre = vco_frequency(bench, code, middle, temp, vdd, tag="tune")
-        result = (middle, frequency, amplitude, centre)
-        if frequency < target_hz:
-            low = middle
+def find_tune(read, target_hz, low=0.0, high=0.6, reads=5, tolerance_hz=1e6):
+    """Tune at which read(tune)[0] meets target_hz: two reads, then interpolation, at most reads in all.
+
+    The frequency must rise with the tune. Returns the read (tune first) whose frequency lies nearest.
+    """
+    taken = {}
+
+    def take(tune):
+        taken[tune] = read(tune)
+        return taken[tune][0]
+
+    def nearest():
+        return min(taken, key=lambda tune: abs(taken[tune][0] - target_hz))
+
+    first, second = low + (high - low) / 4, low + (high - low) / 2
+    if take(second) <= take(first):
+        raise measure.MeasureError(f"the frequency does not rise from tune {first:g} to {second:g} V")
+    while len(taken) < reads and abs(taken[nearest()][0] - target_hz) > tolerance_hz:
+        # Interpolate between the reads that bracket the target, else extend through the nearest two
+        below = [tune for tune in taken if taken[tune][0] < target_hz]
+        above = [tune for tune in taken if taken[tune][0] >= target_hz]
+        if below and above:
+            pair = (max(below), min(above))
         else:
-            high = middle
-    return result
+            pair = tuple(sorted(taken, key=lambda tune: abs(taken[tune][0] - target_hz))[:2])
+        (t1, f1), (t2, f2) = [(tune, taken[tune][0]) for tune in pair]
+        if f1 == f2:
+            break
+        guess = min(max(t1 + (target_hz - f1) * (t2 - t1) / (f2 - f1), low), high)
+        if guess in taken:
+            break
+        take(guess)
+    best = nearest()
+    return (best,) + tuple(taken[best])
+
+
+def tune_for(bench, code, target_hz, low=0.0, high=0.6, reads=5, temp=None, vdd=None):
+    """Tune voltage at which the VCO runs at target_hz, with a fixed number of reads at most."""
+    return find_tune(lambda tune: vco_frequency(bench, code, tune, temp, vdd, tag="tune"), target_hz, low, high, reads)
