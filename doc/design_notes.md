@@ -117,6 +117,17 @@ same bits (0 errors), a kick of 9.4 against 10.0 deg and a ring ratio of 0.046 a
 the first nanoseconds after the carrier turns on depend on the step (start_offset_mhz -12.3 against
 -3.5). The lock bench therefore keeps the 4 ps step.
 
+The comparison was run once more on the extracted core at tt and +10 MHz (band 7, start tune
+0.1959 V), with a copy of the bench's lock deck whose only change is the step limit.
+
+| Step limit | start_offset_mhz | acq_ns | bit_errors | kick_deg | ring_ratio | CPU-minutes of the transient |
+|---|---|---|---|---|---|---|
+| 4 ps | 18.75 | 20.29 | 0 | 24.27 | 0.091 | 12.2 (wall time of the run) |
+| 8 ps | 9.10 | 19.48 | 0 | 22.94 | 0.103 | 7.2 |
+
+The acquisition times differ by 4.0 %, still outside the 2 %, and the tank's frequency in its first
+nanoseconds again depends on the step, so the lock bench keeps 4 ps.
+
 ## Lock window short of 2.40 GHz
 
 The window is the tune range where 0.30 <= |c| <= 0.70, and it moves up with temperature because Vdc
