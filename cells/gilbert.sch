@@ -89,14 +89,22 @@ C {lab_pin.sym} 20 1170 0 1 {name=l47 lab=sb}
 C {lab_pin.sym} -20 1200 0 0 {name=l48 lab=npd}
 C {lab_pin.sym} 20 1230 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R6 w=1u l=3.75u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, A near 0.55 V with ifp above 0.7 V at 1.08 V} 440 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1200 0 0 {name=R6 w=2u l=15.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {half load; with R8 1.03 k, A near 0.55 V with ifp above 0.7 V at 1.08 V; 2 um by 15.7 um, since the load mismatch set most of U - L} 440 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 1170 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 400 1230 0 1 {name=l52 lab=ifp}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R7 w=1u l=3.75u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {load, matches R6} 840 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R7 w=2u l=15.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {half load, matches R6} 840 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 1170 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 800 1230 0 1 {name=l54 lab=ifn}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R8 w=2u l=15.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {half load beside R6, a separate instance so that the two halves draw apart in common centroid} 440 1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 1470 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 400 1530 0 1 {name=l69 lab=ifp}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=R9 w=2u l=15.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {half load, matches R8} 840 1420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1470 0 1 {name=l70 lab=vdd}
+C {lab_pin.sym} 800 1530 0 1 {name=l71 lab=ifn}
 C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C5 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 T {40 fF, IF pole near 2 GHz cuts the 4.9 GHz product} 1240 1120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 1170 0 1 {name=l55 lab=ifp}

@@ -106,21 +106,26 @@ proc draw_gilbert {} {
         lay::via metal1 metal2 $x [dict get $y $upper]
     }
 
-    # Place the matched loads side by side
-    set load [lay::gen sg13g2::rppd {w 1 l 3.75 bar 0 guard 0}]
-    lay::place r6 $load 60.0 31.5
-    lay::place r7 $load 62.0 31.5
-    foreach inst {r6 r7} net {ifp ifn} {
+    # Place the load halves in common centroid (ifp ifn ifn ifp) between two dummies
+    set load [lay::gen sg13g2::rppd {w 2 l 15.73 bar 0 guard 0}]
+    foreach inst {rd0 r6 r7 r9 r8 rd1} net {vssF ifp ifn ifn ifp vssF} index {0 1 2 3 4 5} {
+        lay::place $inst $load [expr {61.0 + 3.0 * $index}] 31.5
         set ends [lsort -real -index 1 [list [lay::term $inst R1] [lay::term $inst R2]]]
         lassign [lindex $ends 0] bx by
         lassign [lindex $ends 1] tx ty
         lay::wire metal2 $bx $by $bx [dict get $y $net] 0.3
         lay::via metal1 metal2 $bx [dict get $y $net]
-        lay::wire metal2 $tx $ty $tx [expr {$height - 1.2}] 0.3
+
+        # Tie both ends of a dummy to vss, so that LVS drops it
+        if {$net eq "vssF"} {
+            lay::wire metal2 $tx $ty $bx $by 0.3
+        } else {
+            lay::wire metal2 $tx $ty $tx [expr {$height - 1.2}] 0.3
+        }
     }
 
     # Place the output capacitor, top plate on ifp
-    lay::device c5 sg13g2::cap_cmim {w 5.2 l 5.2} 70.0 32.5
+    lay::device c5 sg13g2::cap_cmim {w 5.2 l 5.2} 81.0 32.5
     lassign [lay::bounds c5] cx1 cy1 cx2 cy2
     lassign [lay::term c5 C1] tx ty
     set leadx [expr {$cx2 + 1.6}]
