@@ -595,7 +595,9 @@ The RF pair is drawn as twelve single-finger units (w = 4 um) in the order ABBAA
 quad as eight units (w = 5 um) in the order 3456 6543, and each tail source as eighteen units
 (w = 2 um) in ABBA groups. Every row has a dummy at both ends with gate, source and drain on vss.
 Each net runs on its own Metal1 track along the rows and every unit joins it by a Metal2 drop,
-so a row has its gates on one side and its sources and drains on the other.
+so a row has its gates on one side and its sources and drains on the other. The four load halves
+(rppd, 2 um by 15.73 um) stand upright in one row in the order R6 R7 R9 R8 (ifp ifn ifn ifp),
+between two dummies of the same size whose ends and body all sit on vss, so that LVS drops them.
 
 - The first extraction shorted the four gate nets. The wire from the bottom plate of the lower LO
   capacitor ran 0.3 um from the grp track, and the two wires touched. The plate stacks now sit at
@@ -604,9 +606,16 @@ so a row has its gates on one side and its sources and drains on the other.
   sit 5.5 um apart and are reached by short Metal2 jogs.
 - Substrate ties painted as a single contact region had no Activ enclosure around their contacts
   (Cnt.c, Cnt.g2). A tie is now p+ diffusion with the contact region 0.12 um inside it.
-- The degeneration resistor (rppd, w = 2 um, l = 0.3 um) is drawn as the schematic gives it and
-  fails Rppd.a, Rppd.e and Sal.a, whose minimum length is 0.5 um. A resistor of the same 39 ohm
-  with l = 0.5 um (w = 3.33 um) would pass, but the schematic must change first.
+- The degeneration resistor (rppd, w = 2 um, l = 0.3 um) was drawn as the schematic gave it and
+  failed Rppd.a, Rppd.e and Sal.a, whose minimum length is 0.5 um. The schematic now gives
+  2.7 um by 0.5 um (see "Layout of core").
+- The first row of load halves started at x = 49 um, above the end of the LO quad row, and its
+  Metal2 drops to the ifp, ifn and vss tracks touched the quads' drops: LVS found xa and xb shorted
+  to vss, and DRC found Metal2 spacing errors (M2.b, M2.e). The row now starts at x = 61 um, clear
+  of the quad row, and the output capacitor C5 moved right to x = 81 um to make room.
+- The extracted leaf keeps the two dummy resistors as rppd from vss to vss. LVS drops them, but the
+  core's merge step drops only shorted MOS dummies, so the core netlist that the benches simulate
+  carries four such resistors. They carry no current, and they take mismatch draws of their own.
 
 ## Layout of core
 
@@ -1114,3 +1123,100 @@ The first CI run with every bench on the extracted core (`.ci/run` in a clean cl
 - The band at ss_cold covered 2406.6 to 2538.0 MHz, so band_low misses by 6.6 MHz. At tt it covers
   2365.8 to 2534.5 MHz. demod_tt recovered the 16-bit pattern with no error at 12.59 mW, and the
   core's own row, A from two static LO phases, held 0.392 to 0.421 V.
+
+## Gilbert loads and the offset
+
+Each Gilbert load is now two rppd halves in parallel, 2 um by 15.73 um each (R6 with R8 on ifp, R7
+with R9 on ifn), in place of one 1 um by 3.75 um resistor. A side is 1033.6 ohm against 1033.3 ohm
+before, at tt in an ngspice check of both sizes. The kit's contact resistance goes as 1/w, so a load
+scaled by the same factor in w and l loses it: the 4 um by 13.6 um load of the earlier trial (see
+"Results over 40 samples") was about 5 % lower than the 1 um by 3.4 um one it replaced. The halves
+are separate instances, so that each takes its own mismatch draw and the layout can place them in
+common centroid. Each side has 63 um² of resistor against 3.75 um² before.
+
+### Shares of the offset
+
+The shares were read with a private deck that builds the trim bench's read (bias, pad, balun and the
+extracted core, the LO from sources, RF off) and reads U - L and the first-stage output at codes
+-31, 0 and 31 in one 14 ns transient. The trip is interpolated between the two codes that bracket
+it. A group's share is read by switching every core device outside the group to a copy of the kit's
+mismatch subcircuit that calls agauss exactly as the kit does and discards the result, so that the
+group's devices keep the draws that they have in the full sample. Setting mm_ok=0 instead skips the
+calls, which shifts every later draw and makes another sample of it. U - L at code 0 from this deck
+agrees with the trim bench within 0.1 mV in the six samples compared. The trip agrees only within a
+few millivolts, because the deck reads three codes 31 apart with 4 ns holds, so the untrimmed rows
+of the table are rough.
+
+Over 40 samples at tt on the extraction before the change, with the LO at 2.458 GHz, 318 mV peak a
+side and 0.46 V DC (the trim bench's own LO at band code 16):
+
+| Share, sigma over the samples | Before | After |
+|---|---|---|
+| U - L at code 0, every device drawing | 23.7 mV | 20.3 mV |
+| U - L, Gilbert cells alone | 19.6 mV | 13.7 mV |
+| U - L, Gilbert loads alone, first 20 samples | 19.5 mV | 3.2 mV |
+| U - L, LO quads alone, first 20 samples | 13.5 mV | 13.5 mV |
+| U - L, summers and balance DAC alone (LO at 385 mV, before) | 11.8 mV | not run |
+| First-stage trip, comparator alone (LO at 385 mV, before) | 19.7 mV | not run |
+| Untrimmed offset, every device drawing | 29.2 mV | 28.1 mV |
+
+The two columns are different draws, because the new devices shift the kit's draw order. With the
+LO at 385 mV the Gilbert share before was 19.1 mV, of which the loads gave 19.6 mV, the LO quads
+(M3 to M6, 0.2 um long) 12.2 mV, the tail sources 0.5 mV and the RF pair 0.1 mV over the first 20
+samples. The tails' and the RF pair's mismatch is chopped by the LO and leaves no DC share. The
+quads' draws come before the loads' in the netlist, so their share is the same sample for sample
+in both columns. The loads' share fell sixfold.
+
+Sample 12 (-102.1 mV in the deck with the LO at 385 mV, -102 mV in the bench) is both cells at
+once. U - L is -52.7 mV, of which the Gilbert cells give -51.8 mV (loads -31.8 mV, quads -20.7 mV)
+and the summers -2.9 mV, and the comparator's first stage trips at +48.3 mV. Neither share alone lies beyond the balance range.
+
+### Results with the new loads
+
+`signoff sim signoff/demod.toml trim --corner tt --samples 40 -j 2` on the extracted core (1.30
+CPU-minutes a sample) gave figures for 36 samples:
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| offset_mv | 0.03 mV | 0.45 mV | -1.32 mV | 1.37 mV |
+| untrimmed_mv | -2.82 mV | 23.5 mV | -73.4 mV | 67.7 mV |
+| offset_top_mv | 80.3 mV | 24.0 mV | 8.3 mV | 152.3 mV |
+| offset_bottom_mv | -85.6 mV | 23.7 mV | -156.8 mV | -14.3 mV |
+| step_mv | 1.49 mV | 0.14 mV | 1.07 mV | 1.91 mV |
+
+U - L at code 0 has a sigma of 18.8 mV and the first-stage trip 16.9 mV over the same 36 samples.
+Four samples failed. Sample 20 lies beyond the range: U - L is -51.7 mV and the trip +32.3 mV, so
+its untrimmed offset is -84.1 mV and the first stage still reads -0.23 mV at code 63. In samples 1,
+10 and 18 the bench's three read runs ended before two adjacent codes bracketed the trip. Their reads
+show that the first-stage output is not a function of U - L alone: in sample 18 it reads +6.2 mV at
+a U - L of -34.8 mV and +0.45 mV at -33.6 mV in one run, and in the sweep it steps by 6.7 mV between
+codes 15 and 16, where U - L moves by 1.3 mV. The first stage carries part of the previous code's
+level into the next read.
+
+The untrimmed sigma is therefore not within the 20 mV budget. With the loads at 3.2 mV the Gilbert
+cells' share is set by the LO quads, the summers' share is about 12 mV, and the comparator's trip
+alone is 17 to 20 mV, so the budget needs the comparator's share to fall as well.
+
+The core's row (`signoff run signoff/core.toml`, DRC, LVS, pex and core_gain) passes, with A at
+0.421, 0.394 and 0.392 V at tt, ss_cold and ff_hot (0.421, 0.393 and 0.392 V before).
+`signoff sim signoff/demod.toml band --corner ss_cold` gives 2404.3 to 2537.1 MHz (2406.6 to
+2538.0 MHz in the CI run), with A at 0.377 V at -20 C and 0.310 V at 85 C (0.309 V before). The
+larger loads add about 1 fF of wiring to each IF net in the extraction (57.3 against 56.2 fF on
+ifup) and about 4 fF of body capacitance in the kit's model, and A did not move. Not run with
+the new loads: the lock, demodulation and vco_start benches, and the band bench at tt and ff_hot.
+
+### Quads not resized
+
+The quads are now the largest Gilbert carrier, at 13.5 mV of U - L. Their threshold sigma is
+2.8 mV (w = 10 um, l = 0.2 um), and halving their share needs four times their gate area. Their gates load the tank
+through C3 and C4, and the tank already misses vco_start and tank_swing at ss_cold and 85 C, and the
+LO at the quads' gates sets A at the band's low end. They keep their size until the tank has margin.
+
+### Failures met
+
+- Setting mm_ok=0 on a device shifts the draws of every later device: in a check with two
+  resistors, masking the first changed the second's value. The discarding copies of the kit's
+  subcircuits keep every draw in its place, and the groups' shares of sample 12 add up to its
+  U - L within 1 mV.
+- The first private deck took the LO from an older note (2.61 GHz, 385 mV). The trim bench now
+  measures 2.456 GHz at 316 to 321 mV, so the shares before and after were rerun with that LO.
