@@ -1211,6 +1211,9 @@ The quads are now the largest Gilbert carrier, at 13.5 mV of U - L. Their thresh
 2.8 mV (w = 10 um, l = 0.2 um), and halving their share needs four times their gate area. Their gates load the tank
 through C3 and C4, and the tank already misses vco_start and tank_swing at ss_cold and 85 C, and the
 LO at the quads' gates sets A at the band's low end. They keep their size until the tank has margin.
+On copies of the extracted core with the quads changed, their share over the first 20 samples fell
+from 13.5 mV to 9.8 mV at l = 0.4 um and to 10.6 mV at w = 20 um, both with twice the gate area.
+Neither copy was run through the VCO, band or core_gain benches.
 
 ### Failures met
 
