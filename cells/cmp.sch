@@ -213,88 +213,88 @@ C {sg13g2_pr/cap_cmim.sym} 400 1650 0 0 {name=Cll model=cap_cmim w=96.6u l=96.6u
 C {lab_pin.sym} 400 1620 0 0 {name=l121 lab=mid}
 C {lab_pin.sym} 400 1680 0 0 {name=l122 lab=vss}
 T {lag-lead capacitor, 14 pF, zero near 23 MHz} 440 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rd1u w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rd1u w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l123 lab=u}
 C {lab_pin.sym} 0 1830 0 0 {name=l124 lab=pd}
-T {data divider, 62 kohm} 40 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=Rd1l w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {data divider, 15 kohm, low enough for a gate pole near 0.4 GHz on the long pair} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1800 0 0 {name=Rd1l w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 1770 0 0 {name=l125 lab=l}
 C {lab_pin.sym} 400 1830 0 0 {name=l126 lab=qd}
-T {data divider, 62 kohm} 440 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=Rd2p w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {data divider, 15 kohm, low enough for a gate pole near 0.4 GHz on the long pair} 440 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1800 0 0 {name=Rd2p w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 1770 0 0 {name=l127 lab=pd}
 C {lab_pin.sym} 800 1830 0 0 {name=l128 lab=vdd}
-T {data divider, 31 kohm to vdd} 840 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=Rd2q w=0.5u l=60u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {data divider, 15 kohm to vdd, gain 0.5 with the pair still saturated at 1.08 V} 840 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1800 0 0 {name=Rd2q w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1770 0 0 {name=l129 lab=qd}
 C {lab_pin.sym} 1200 1830 0 0 {name=l130 lab=vdd}
-T {data divider, 31 kohm to vdd} 1240 1840 0 0 0.2 0.2 {}
+T {data divider, 15 kohm to vdd, gain 0.5 with the pair still saturated at 1.08 V} 1240 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=Mdt w=2u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 0 {name=l131 lab=dt}
 C {lab_pin.sym} 1580 1800 0 0 {name=l132 lab=ncmp}
 C {lab_pin.sym} 1620 1830 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 1620 1800 0 0 {name=l134 lab=vss}
 T {data tail, 2 units, 40 uA} 1640 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Md1 w=4u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Md1 w=8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 0 {name=l135 lab=da}
 C {lab_pin.sym} 1980 1800 0 0 {name=l136 lab=qd}
 C {lab_pin.sym} 2020 1830 0 0 {name=l137 lab=dt}
 C {lab_pin.sym} 2020 1800 0 0 {name=l138 lab=vss}
-T {data pair, long for matching} 2040 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=Md2 w=4u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {data pair, 8 um2 so its threshold spread is 1.4 mV a side} 2040 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=Md2 w=8u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l139 lab=db}
 C {lab_pin.sym} -20 2100 0 0 {name=l140 lab=pd}
 C {lab_pin.sym} 20 2130 0 0 {name=l141 lab=dt}
 C {lab_pin.sym} 20 2100 0 0 {name=l142 lab=vss}
-T {data pair, long for matching} 40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=Mda w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {data pair, 8 um2 so its threshold spread is 1.4 mV a side} 40 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=Mda w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2130 0 0 {name=l143 lab=da}
 C {lab_pin.sym} 380 2100 0 0 {name=l144 lab=da}
 C {lab_pin.sym} 420 2070 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 420 2100 0 0 {name=l146 lab=vdd}
-T {mirror, long for output resistance} 440 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=Mdb w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, W/L 16 for headroom at 1.08 V, PMOS spread counts at 0.6} 440 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=Mdb w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2130 0 0 {name=l147 lab=db}
 C {lab_pin.sym} 780 2100 0 0 {name=l148 lab=db}
 C {lab_pin.sym} 820 2070 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 820 2100 0 0 {name=l150 lab=vdd}
-T {mirror, long for output resistance} 840 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=Mdax w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {diode load, W/L 16 for headroom at 1.08 V, PMOS spread counts at 0.6} 840 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=Mdax w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2130 0 0 {name=l151 lab=dx}
 C {lab_pin.sym} 1180 2100 0 0 {name=l152 lab=da}
 C {lab_pin.sym} 1220 2070 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1220 2100 0 0 {name=l154 lab=vdd}
-T {mirror, long for output resistance} 1240 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=Mdx w=1u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of the load, 0.5 um so the copy error stays small} 1240 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=Mdx w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 0 {name=l155 lab=dx}
 C {lab_pin.sym} 1580 2100 0 0 {name=l156 lab=dx}
 C {lab_pin.sym} 1620 2130 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1620 2100 0 0 {name=l158 lab=vss}
-T {NMOS mirror, long for output resistance} 1640 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=1u l=0.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS mirror, small so that od carries little capacitance} 1640 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2070 0 0 {name=l159 lab=od}
 C {lab_pin.sym} 1980 2100 0 0 {name=l160 lab=dx}
 C {lab_pin.sym} 2020 2130 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 2020 2100 0 0 {name=l162 lab=vss}
-T {NMOS mirror, long for output resistance} 2040 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mdbo w=2u l=0.26u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NMOS mirror, small so that od carries little capacitance} 2040 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mdbo w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l163 lab=od}
 C {lab_pin.sym} -20 2400 0 0 {name=l164 lab=db}
 C {lab_pin.sym} 20 2370 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 20 2400 0 0 {name=l166 lab=vdd}
-T {mirror, long for output resistance} 40 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=Md5p w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of the load, 0.5 um so the copy error stays small} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=Md5p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2430 0 0 {name=l167 lab=odb}
 C {lab_pin.sym} 380 2400 0 0 {name=l168 lab=od}
 C {lab_pin.sym} 420 2370 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 420 2400 0 0 {name=l170 lab=vdd}
-T {weak PMOS, trip near the balanced od level} 440 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Md5n w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trip near the balanced od level} 440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Md5n w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l171 lab=odb}
 C {lab_pin.sym} 780 2400 0 0 {name=l172 lab=od}
 C {lab_pin.sym} 820 2430 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 820 2400 0 0 {name=l174 lab=vss}
-T {strong NMOS, trip near the balanced od level} 840 2440 0 0 0.2 0.2 {}
+T {trip near the balanced od level} 840 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=Md6p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2430 0 0 {name=l175 lab=data}
 C {lab_pin.sym} 1180 2400 0 0 {name=l176 lab=odb}

@@ -214,8 +214,9 @@ proc draw_cmp {} {
         {m2b 4 0.13 b q t} {m1b 4 0.13 a p t} {dn1 4 0.13 vss vss vss}
     for {set i 0} {$i < 10} {incr i} {lappend units [list mt$i 2 0.5 t ncmp vss]}
     lappend units {mdt0 2 0.5 dt ncmp vss} {mdt1 2 0.5 dt ncmp vss}
-    lappend units {dn2 4 0.26 vss vss vss} {md1 4 0.26 da qd dt} {md2 4 0.26 db pd dt} {dn3 4 0.26 vss vss vss}
-    lappend units {mdx 1 0.26 dx dx vss} {mdo 1 0.26 od dx vss} {md5n 2 0.13 odb od vss} {md6n 1 0.13 data odb vss}
+    lappend units {dn2 4 1 vss vss vss} {md1a 4 1 da qd dt} {md2a 4 1 db pd dt} \
+        {md2b 4 1 db pd dt} {md1b 4 1 da qd dt} {dn3 4 1 vss vss vss}
+    lappend units {mdx 2 0.5 dx dx vss} {mdo 2 0.5 od dx vss} {md5n 1.5 0.13 odb od vss} {md6n 1 0.13 data odb vss}
     set nend [cmp::row nmos $units $rowx $nmosy 0.5 $nparams]
 
     # Place the PMOS row, gates down, handover logic first, loads between dummies
@@ -228,8 +229,9 @@ proc draw_cmp {} {
         {mgl2a 3 0.13 gl seld gl1} {mgl2b 3 0.13 gl seld gl1}
     lappend units {dp0 4 0.13 vdd vdd vdd} {ma 4 0.13 a a vdd} {mac 3 0.13 a b vdd} \
         {mbc 3 0.13 b a vdd} {mb 4 0.13 b b vdd} {dp1 4 0.13 vdd vdd vdd}
-    lappend units {dp2 2 0.26 vdd vdd vdd} {mda 2 0.26 da da vdd} {mdb 2 0.26 db db vdd} {dp3 2 0.26 vdd vdd vdd}
-    lappend units {mdax 2 0.26 dx da vdd} {mdbo 2 0.26 od db vdd} {md5p 0.5 0.13 odb od vdd} {md6p 2 0.13 data odb vdd}
+    lappend units {dp2 4 0.5 vdd vdd vdd} {mdaa 4 0.5 da da vdd} {mdba 4 0.5 db db vdd} \
+        {mdbb 4 0.5 db db vdd} {mdab 4 0.5 da da vdd} {dp3 4 0.5 vdd vdd vdd}
+    lappend units {mdax 8 0.5 dx da vdd} {mdbo 8 0.5 od db vdd} {md5p 1 0.13 odb od vdd} {md6p 2 0.13 data odb vdd}
     set pend [cmp::row pmos $units $rowx $pmosy 0.3 $pparams]
     set rowend [expr {max($nend, $pend)}]
 
@@ -283,14 +285,14 @@ proc draw_cmp {} {
 
     # Place the resistor bank, matched pairs interleaved segment by segment
     set long {w 0.5 l 24 bar 0 guard 0 vias 0}
-    set short {w 0.5 l 15 bar 0 guard 0 vias 0}
+    set short {w 0.5 l 4.8 bar 0 guard 0 vias 0}
     set bank [list \
         single {rdel sel dly} 2 {w 0.5 l 14 bar 0 guard 0 vias 0} \
         pair {r3p vdd p r3q vdd q} 4 $long \
         pair {r1u u p r1l l q} 8 $long \
         single {r2 p q} 16 $long \
-        pair {rd1u u pd rd1l l qd} 8 $short \
-        pair {rd2p pd vdd rd2q qd vdd} 4 $short]
+        pair {rd1u u pd rd1l l qd} 6 $short \
+        pair {rd2p pd vdd rd2q qd vdd} 6 $short]
     set x [expr {$rowx + 0.2}]
     foreach {kind names count params} $bank {
         if {$kind eq "pair"} {
