@@ -188,15 +188,15 @@ proc draw_cmp {} {
     set rowx [expr {$x + 0.8}]
 
     # Name the track heights of the four transistor groups and the resistor channel
-    set y [cmp::tracks nsd {t dt vss:3 a b vss:4 selb sel dlyb seld gu gl vss:1 u l vss:2 sw data od da db dx odb} 3.6]
+    set y [cmp::tracks nsd {t dt vss:3 a b vss:4 selb sel dlyb seld gu gl vss:1 u l vss:2 sw da db dx od data odb} 3.6]
     set nmosy [expr {$y + 0.4}]
     set y [expr {$nmosy + 4.55 + 1.1}]
     set ngvss $y
-    set y [cmp::tracks ng {p q vss:1 ncmp vss:4 a b vss:5 dly dlyb selb sel seld gu gl vss:2 qd pd vss:3 od gap dx odb} [expr {$y + 0.8}]]
-    set y [cmp::tracks pg {vdd a b vdd:1 selb sel dly dlyb seld od da db odb} [expr {$y + 0.3}]]
+    set y [cmp::tracks ng {p q vss:1 ncmp vss:4 a b vss:5 dly dlyb selb sel seld gu gl vss:2 qd pd vss:3 od gap odb gap dx} [expr {$y + 0.8}]]
+    set y [cmp::tracks pg {vdd a b vdd:1 selb sel dly dlyb seld da db od gap odb} [expr {$y + 0.3}]]
     set pmosy [expr {$y + 0.5}]
     set y [expr {$pmosy + 8.68 + 0.7}]
-    set y [cmp::tracks psd {vdd:1 a b vdd:2 selb sel dlyb seld gu1 gu gl1 gl data od da db dx odb} $y]
+    set y [cmp::tracks psd {vdd:1 a b vdd:2 selb sel dlyb seld gu1 gu gl1 gl da db dx od data odb} $y]
     set vddy [expr {$y + 0.5}]
     set y [expr {$vddy + 1.3}]
     set y [cmp::tracks r {mid sel dly sw tune vss:1 pd u p vss q l qd vss:2 vdd} $y]
@@ -235,9 +235,10 @@ proc draw_cmp {} {
     set pend [cmp::row pmos $units $rowx $pmosy 0.3 $pparams]
     set rowend [expr {max($nend, $pend)}]
 
-    # Name the risers of the east corridor, spaced wide because od, odb and dx swing across the supply
+    # Name the risers of the east corridor, spaced wide and with od away from da and db, since od's swing
+    # coupled into the first stage's outputs and disturbed the trim reads
     set x [expr {$rowend + 0.6}]
-    foreach net {data od da db dx odb} {
+    foreach net {da db dx od data odb} {
         dict set riserx $net $x
         set x [expr {$x + 1.2}]
     }

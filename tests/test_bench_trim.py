@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from twinloop import bench_trim
+from twinloop import bench_trim, trim
 from twinloop.spice import SimError
 
 
@@ -23,6 +23,49 @@ def test_pin_sources_step_through_the_codes():
     assert levels(sources, 1)[1] == pytest.approx([0, 0, 0, 0, 0])
     assert levels(sources, 2)[1] == pytest.approx([0, 0, 1.2, 1.2, 1.2])
     assert levels(sources, 6)[1] == pytest.approx([0, 0, 0, 0, 1.2])
+
+
+def test_crosses_sign_only_at_the_sign_pin():
+    assert bench_trim.crosses_sign(-1, 0)
+    assert bench_trim.crosses_sign(0, -1)
+    assert bench_trim.crosses_sign(-15, 0)
+    assert not bench_trim.crosses_sign(0, 1)
+    assert not bench_trim.crosses_sign(-3, -2)
+    assert not bench_trim.crosses_sign(15, 16)
+
+
+def test_holds_wait_longer_across_the_sign_change():
+    times = bench_trim.holds([-2, -1, 0, 1], 14e-9, 8e-9, 16e-9)
+    assert times == pytest.approx([14e-9, 8e-9, 16e-9, 8e-9])
+    times = bench_trim.holds([1, 0, -1], 14e-9, 8e-9, 16e-9)
+    assert times == pytest.approx([14e-9, 8e-9, 16e-9])
+    assert bench_trim.holds([-2, -1, 0], 14e-9, 8e-9) == pytest.approx([14e-9, 8e-9, 8e-9])
+
+
+def test_settled_codes_of_the_sweep():
+    times = bench_trim.holds(bench_trim.SWEEP, bench_trim.START_HOLD_S)
+    settled = bench_trim.settled_codes(bench_trim.SWEEP, times)
+    assert settled == [-63, -62, -47, -31, -15, 1, 16, 32, 48, 63]
+
+
+def test_settled_codes_after_jumps_in_both_directions():
+    codes = [-5, -4, 6, 7, 6, 5]
+    times = [10e-9, 4e-9, 4e-9, 4e-9, 4e-9, 4e-9]
+    assert bench_trim.settled_codes(codes, times) == [-5, -4, 7]
+    times = [4e-9] * 6
+    assert bench_trim.settled_codes(codes, times) == [-4, 7]
+
+
+def test_settled_codes_across_the_sign_change():
+    codes = [-2, -1, 0, 1]
+    assert bench_trim.settled_codes(codes, bench_trim.holds(codes, 14e-9, 8e-9)) == [-2, -1, 1]
+    assert bench_trim.settled_codes(codes, bench_trim.holds(codes, 14e-9, 8e-9, 16e-9)) == [-2, -1, 0, 1]
+
+
+@pytest.mark.parametrize("codes, times", [([], []), ([0, 1], [4e-9]), ([0], [4e-9, 4e-9])])
+def test_settled_codes_garbled_fails(codes, times):
+    with pytest.raises(ValueError):
+        bench_trim.settled_codes(codes, times)
 
 
 def test_pin_sources_reject_a_code_outside_the_range():
@@ -53,3 +96,21 @@ def test_measured_garbled_fails():
         bench_trim.measured("ul_0 = nan from= 1e-09 to= 2e-09\n", "ul_0")
     with pytest.raises(SimError):
         bench_trim.measured(LOG + LOG, "ul_0")
+
+
+# First-stage reads of a drawn-core sample whose bracket reads missed the trip: the reads after the jumps
+# to 0, 15, 31, 47 and 63 lag the step
+LAGGING = {
+    -63: (-48.54e-3, -27.50e-3), -48: (-30.19e-3, -21.61e-3), -47: (-29.19e-3, -20.72e-3),
+    -32: (-10.32e-3, -14.43e-3), -31: (-9.06e-3, -13.00e-3), -16: (10.03e-3, -6.52e-3),
+    -15: (11.31e-3, -5.83e-3), 0: (30.90e-3, 7.76e-3), 15: (50.00e-3, 7.70e-3),
+    16: (51.14e-3, 10.56e-3), 31: (69.95e-3, 15.37e-3), 32: (70.92e-3, 18.03e-3),
+    47: (89.42e-3, 22.42e-3), 48: (90.37e-3, 25.38e-3), 63: (108.56e-3, 28.98e-3),
+}
+
+
+def test_settled_reads_place_the_bracket_read():
+    steady = [-47, -31, -15, 16, 32, 48]
+    settled = {code: LAGGING[code] for code in steady}
+    assert trim.predicted_code(LAGGING) == -9
+    assert trim.predicted_code(settled) == -4

@@ -12,15 +12,19 @@ BAND_CODE = 16
 # With RF off both branches rest at Vdc, and so does the tune
 VCO_TUNE_V = 0.45
 CARRIES = (15, 31, 47)
-SWEEP = [-63, -48, -47, -32, -31, -16, -15, 0, 15, 16, 31, 32, 47, 48, 63]
+# Every end and carry code is read right after its neighbour below, so that its first-stage read follows a
+# one-code step and has settled
+SWEEP = [-63, -62, -48, -47, -32, -31, -16, -15, 0, 1, 15, 16, 31, 32, 47, 48, 62, 63]
 # U - L settles to 0.05 mV within 4 ns of a code change, the major carry included; the first-stage
 # output needs 6 ns after the LO starts
-START_HOLD_S = 4e-9
 TRIP_START_HOLD_S = 6e-9
 HOLD_S = 4e-9
+START_HOLD_S = TRIP_START_HOLD_S + HOLD_S
 # The drawn comparator's first stage carries its wiring and settles more slowly; at 4 ns the reads
 # that bracket the trip went up and down by 1 mV in one sample, so they hold each code 8 ns
 TRIP_HOLD_S = 8e-9
+# At the sign change both U and L step, and the first stage lagged by up to 5 mV of U - L after 4 ns
+SIGN_HOLD_S = 16e-9
 EDGE_S = 50e-12
 WINDOW_PERIODS = 2
 STEP_S = 16e-12
@@ -34,9 +38,35 @@ class LocalOscillator:
     centre: float
 
 
-def holds(codes, start, hold=HOLD_S):
-    """Hold time of each code; the first read also waits for the LO to start."""
-    return [start] + [hold] * (len(codes) - 1)
+def crosses_sign(low, high):
+    """Whether a step between two codes flips the sign pin, which steps both U and L."""
+    return trim.sign_magnitude(low)[-1] != trim.sign_magnitude(high)[-1]
+
+
+def holds(codes, start, hold=HOLD_S, sign_hold=None):
+    """Hold time of each code; the first read also waits for the LO to start.
+
+    With sign_hold, a code reached across the sign change holds that long.
+    """
+    times = [start]
+    for previous, code in zip(codes, codes[1:]):
+        times.append(sign_hold if sign_hold and crosses_sign(previous, code) else hold)
+    return times
+
+
+def settled_codes(codes, times, hold=START_HOLD_S):
+    """Codes whose first-stage read has settled within one transient.
+
+    A read settles when it holds at least hold, or when it follows a one-code step that keeps the sign.
+    A jump of several codes leaves the drawn first stage short of its final output after 4 ns.
+    """
+    if len(codes) != len(times) or not codes:
+        raise ValueError(f"{len(codes)} codes against {len(times)} hold times")
+    settled = [codes[0]] if times[0] >= hold else []
+    for previous, code, time in zip(codes, codes[1:], times[1:]):
+        if time >= hold or (code - previous == 1 and not crosses_sign(previous, code)):
+            settled.append(code)
+    return settled
 
 
 def pin_sources(codes, times):
@@ -62,13 +92,14 @@ def measured(log, name):
     return float(found[0])
 
 
-def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S):
+def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hold=None):
     """U - L, the data comparator's first-stage output and the data pin at each code, in one transient.
 
     The codes follow one another with the LO running, and each is read over the last LO periods of its hold.
+    Also returns the codes whose first-stage read has settled.
     """
     first_a, first_b = bench.node("xcore.xcmp.da"), bench.node("xcore.xcmp.db")
-    times = holds(codes, start, hold)
+    times = holds(codes, start, hold, sign_hold)
     window = WINDOW_PERIODS / lo.frequency
     stop = sum(times)
     body = (
@@ -102,7 +133,7 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S):
     for index, code in enumerate(codes):
         reads[code] = (measured(log, f"ul_{index}"), measured(log, f"stage_{index}"))
         data[code] = int(measured(log, f"data_{index}") > VDD / 2)
-    return reads, data
+    return reads, data, settled_codes(codes, times)
 
 
 def main():
@@ -115,20 +146,21 @@ def main():
           f"{1e3 * amplitude:.1f} mV peak a side, {centre:.3f} V DC", flush=True)
 
     # Read the range ends, code 0 and the magnitude carries
-    reads, data = read_codes(bench, "sweep", SWEEP, lo)
+    reads, data, steady = read_codes(bench, "sweep", SWEEP, lo)
+    settled = {code: reads[code] for code in steady}
 
-    # Read around the predicted trip until two adjacent codes bracket it
+    # Read around the predicted trip until two adjacent settled codes bracket it
     beyond = None
     try:
         for attempt in range(EXTRA_RUNS + 1):
             try:
-                code, residual, trip = trim.trimmed_code(reads)
+                code, residual, trip = trim.trimmed_code(settled)
                 near = [value for value in (code - 1, code + 1) if -63 <= value <= 63 and value not in reads]
             except trim.TrimError:
                 if attempt == EXTRA_RUNS:
                     raise
-                guess = trim.predicted_code(reads)
-                near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in reads]
+                guess = trim.predicted_code(settled)
+                near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in settled]
             else:
                 if not near:
                     break
@@ -136,10 +168,11 @@ def main():
                     raise trim.TrimError(f"the neighbours of code {code} were not read")
             if not near:
                 raise trim.TrimError(f"no new code to read near code {guess}")
-            more, more_data = read_codes(bench, f"bracket{attempt}", near, lo, TRIP_START_HOLD_S + TRIP_HOLD_S,
-                                         TRIP_HOLD_S)
+            more, more_data, more_steady = read_codes(bench, f"bracket{attempt}", near, lo,
+                                                      TRIP_START_HOLD_S + TRIP_HOLD_S, TRIP_HOLD_S, SIGN_HOLD_S)
             reads.update(more)
             data.update(more_data)
+            settled.update({value: more[value] for value in more_steady})
     except trim.BeyondRange as error:
         beyond = str(error)
 
