@@ -270,7 +270,7 @@ C {lab_pin.sym} 1620 2070 0 0 {name=l155 lab=dx}
 C {lab_pin.sym} 1580 2100 0 0 {name=l156 lab=dx}
 C {lab_pin.sym} 1620 2130 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1620 2100 0 0 {name=l158 lab=vss}
-T {NMOS mirror, small so that od carries little capacitance} 1640 2140 0 0 0.2 0.2 {}
+T {NMOS mirror, the size of Mdo} 1640 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2070 0 0 {name=l159 lab=od}
 C {lab_pin.sym} 1980 2100 0 0 {name=l160 lab=dx}

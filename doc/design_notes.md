@@ -539,6 +539,119 @@ change and the 15/16 carry. Its decision also takes 3.1 to 3.6 ns at ss_cold. Th
 the macro yet. The next step is a faster preamp or longer holds at the carries within the trim
 bench's CPU budget.
 
+## Data comparator first stage
+
+The data comparator keeps its form: a resistive divider lifts U and L for an NMOS pair on diode
+loads, PMOS copies of the loads and an NMOS mirror turn the pair's currents into one output `od`,
+and two inverters drive `data`. Its devices are now long and matched, and the divider gain is 0.5
+instead of a third, so that the pair's own offset counts twice in U - L rather than three times.
+
+| Device | Before | Now |
+|---|---|---|
+| Rd1u, Rd1l (U to pd, L to qd) | 62 kohm, 0.5 by 120 um | 15 kohm, 0.5 by 28.8 um |
+| Rd2p, Rd2q (pd and qd to vdd) | 31 kohm, 0.5 by 60 um | 15 kohm, 0.5 by 28.8 um |
+| Md1, Md2 | 4 by 0.26 um | 8 by 1 um, two fingers |
+| Mda, Mdb | 2 by 0.26 um | 8 by 0.5 um, two fingers |
+| Mdax, Mdbo | 2 by 0.26 um | 8 by 0.5 um |
+| Mdx, Mdo | 1 by 0.26 um | 2 by 0.5 um |
+| Md5p, Md5n | 0.5 and 2 um | 1 and 1.5 um |
+
+The tail (Mdt, 40 uA) and the output inverter Md6 are unchanged. The divider now draws 24 uA from
+each of U and L at tt, against 8 uA before, and the comparator's own branches draw what they did.
+The gain of 0.5 is the most that the pair's headroom allows at 1.08 V and -20 C, where the divider
+sets the pair's gates to 0.78 V, its sources to 0.35 V and the loads hold its drains at 0.53 V.
+The loads are therefore short and wide (W/L 16), and their share of the offset is small because the
+kit's PMOS threshold spread (2.2 mV um) is little more than half the NMOS one.
+
+### Comparator alone
+
+These figures come from private decks of the data path and the bias cell, with U and L from sources
+at 0.476 V through 200 ohm. The trip is the U - L at which `da - db` crosses zero in a DC sweep, and
+the pin trip the U - L at which `data` crosses half the supply. The LO ripple was read from one
+trim run of the extracted core (sample 2, tt): U and L carry 2.5 mV of common-mode ripple at twice
+the LO and 0.1 to 0.3 mV at the LO, and pd and qd about 0.3 mV. The decks add that ripple to U and L
+and take the trip from the mean of `da - db` over three LO periods at U - L = 0. The decision time
+runs from a step of U - L from -30 to +30 mV to `data` at 90 % of the supply (rise), and back to
+10 % (fall).
+
+| Figure | Before | Now |
+|---|---|---|
+| Trip, 40 samples at tt, mean and sigma in U - L | 8.2 mV, 18.3 mV | -1.1 mV, 5.4 mV |
+| Trip with the LO ripple, sigma | 22.9 mV over 10 samples (22.7 mV without) | 5.4 mV over 40 samples |
+| Pin trip less first-stage trip, mean and sigma | -6.8 mV, 31.6 mV | 9.3 mV, 8.2 mV |
+| Decision at tt, rise and fall | 1.56 ns, 2.45 ns | 3.24 ns, 2.20 ns |
+| Decision at ss_cold, rise and fall | 1.88 ns, 4.31 ns | 3.66 ns, 3.33 ns |
+| Decision of the extracted cmp at tt, rise and fall | | 7.95 ns, 5.17 ns |
+| Decision of the extracted cmp at ss_cold, rise and fall | | 9.77 ns, 8.80 ns |
+
+With the ripple that the core carries, the trip moves by less than 0.6 mV in every sample, before
+and after the change. Rectification at the pair therefore does not explain the wider spread that an
+earlier trial saw with the LO running (14.3 mV against 8.4 mV in a DC run), and that difference is
+still unexplained. The mean of 9.3 mV between the pin and the first stage lies in the decision
+stage (copies, NMOS mirror and first inverter), and its share among them was not isolated.
+
+The decision misses the 2 ns asked of it at ss_cold by about 1.7 ns on the schematic, and more on
+the extracted cell. The `od` node slews with the difference of the two copy currents, about 4 uA
+for 30 mV of U - L, and each trial of a faster stage cost current or broke a rule. Every trial has
+the 8 um by 1 um pair and the 40 uA tail.
+
+| Trial | tt rise, fall | ss_cold rise, fall | Result |
+|---|---|---|---|
+| Gain 0.4 (15 and 10 kohm), loads and copies 8 by 1 um, NMOS mirror 4 by 1 um | 4.87, 3.06 ns | 5.55, 4.56 ns | trip sigma 6.4 mV over 16 samples |
+| Gain 0.4, loads and copies 4 by 0.5 um, NMOS mirror 2 by 0.5 um | 3.00, 2.26 ns | 3.38, 3.68 ns | trip sigma 5.7 mV over 30 samples, but only 0.08 V across the pair at ss_cold |
+| Gain 0.4, loads 8 by 1 um with cross-coupled PMOS of 4 by 1 um beside them, copies 4 by 0.5 um | 4.00, 3.50 ns | 4.76, 4.82 ns | slower, because the cross pair takes current from the diode that the copies mirror |
+| The design above with Md5p 0.5 um and Md5n 2 um | 2.84, 2.57 ns | 3.46, 3.83 ns | slower fall at ss_cold |
+| Copies twice the loads (16 by 0.5 um), NMOS mirror 4 by 0.5 um | 2.89, 2.46 ns | 3.54, 3.71 ns | 40 uA more and no faster, since `od` carries twice the drain |
+| Divider of 10 kohm a side | 2.64, 2.39 ns | 3.27, 3.65 ns | 12 uA more from each of U and L for 0.2 ns |
+| Divider of 10 kohm a side, tail of three units (60 uA) | 2.50, 2.22 ns | 2.94, 3.19 ns | 40 uA more in the comparator besides the divider's 12 uA a side |
+| Divider of 10 kohm a side, copies 4 by 0.26 um, NMOS mirror 1 by 0.26 um | 1.79, 2.04 ns | 2.30, 3.36 ns | against the 0.5 um rule for devices that carry the pin's offset |
+
+A faster decision stage without more current or shorter mirrors is still to be found.
+
+### Trim bench reads
+
+Sample 11 of the earlier run on the extracted core (`signoff sim signoff/demod.toml trim --corner tt
+--samples 12`, before this change) failed because the sweep's reads after its jumps of 15 codes had
+not settled. Its first-stage output after the jump to code 0, across the sign change where both U
+and L step, read 5.5 mV above the line through its settled neighbours, and after the jumps to 15,
+31, 47 and 63 it read 2 to 4 mV low. The first bracket run, placed from these reads at code -9,
+missed the trip near -4.2 by five codes. The second found the bracket between -5 and -4, and the
+chosen code's upper neighbour was still unread when the bench's three read runs were spent.
+
+The sweep now reads each end and carry code right after its lower neighbour (codes -62 and 62 are
+added, and 1 after 0), and its first read holds 10 ns. The prediction and the trip use only settled
+first-stage reads: the first of a transient, and any read that follows a one-code step which keeps
+the sign. In a bracket run a code reached across the sign change holds 16 ns. U - L settles within
+4 ns, so the offsets at code 0 and at both ends and the steps still use every read. On sample 11's
+reads the settled ones place the bracket run at code -4. The sweep grows from 60 to 78 ns.
+
+### Trim bench over 40 samples
+
+`signoff sim signoff/demod.toml trim --corner tt --samples 40 -j 2` on the extracted core with this
+comparator and bench gave a value in all 40 samples:
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Range |
+|---|---|---|---|---|---|
+| offset_mv (trimmed residual) | -0.08 mV | 0.35 mV | -1.14 mV | 0.99 mV | -0.74 to 0.63 mV |
+| untrimmed_mv | -4.7 mV | 22.5 mV | -72.4 mV | 62.9 mV | -45.7 to 40.9 mV |
+| offset_top_mv | 78.2 mV | 24.5 mV | 4.8 mV | 151.7 mV | 22.7 to 129.1 mV |
+| offset_bottom_mv | -87.1 mV | 21.3 mV | -151.0 mV | -23.2 mV | -130.1 to -48.9 mV |
+| step_mv | 1.48 mV | 0.15 mV | 1.03 mV | 1.93 mV | 1.25 to 1.84 mV |
+
+A sample took 1.24 to 1.57 CPU-minutes (1.39 on average, 55.7 in all). 24 samples needed one
+bracket run and 16 a second, short one, because the chosen code lay at the low end of the first
+run's four codes or a code already read sat inside them. From the same runs, the first-stage trip
+has a mean of 1.5 mV and a sigma of 6.5 mV in U - L with the LO running (20.7 mV over 40 samples on
+the schematic before, and 16.8 mV over 11 samples of the earlier extracted run), while U - L
+at code 0 has a sigma of 22.7 mV. The untrimmed sigma therefore stays above the budget's 20 mV, and
+what is left of it lies in the Gilbert cells and the summers. The samples cannot be compared one by
+one with the earlier runs, since the netlist changed.
+
+The data pin cannot be judged from the sweep, whose 4 ns holds are shorter than the drawn decision
+stage's 8 to 10 ns, so there it mostly turns at the second code of a carry pair. In the bracket runs,
+where each code holds 8 ns, it turned between two adjacent codes in 8 samples, from 1 code below to
+4 codes above the chosen code. The pin's own trip was not measured on the extracted core.
+
 ## Crossed corners
 
 Each block's shortest bench was run once at the crossings that the ranges allow, with
@@ -834,8 +947,9 @@ right. The cell measures 142.35 um by 110.2 um (15,687 um²).
 Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
 Mgu2, Mgl1, Mgl2) are drawn as parallel single-finger units of the same finger width, which LVS
 merges, so the extracted netlist has one mismatch draw per unit. The input pair is drawn ABBA
-(M1 M2 M2 M1) between two dummies, and Md1 and Md2 and the loads Ma to Mb and Mda to Mdb sit
-between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
+(M1 M2 M2 M1) between two dummies, and so are the data pair Md1 and Md2 (two 4 um by 1 um units
+each) and their loads Mda and Mdb (two 4 um by 0.5 um units each), each row with dummies of its
+own size. The loads Ma to Mb sit between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
 Rd2p and Rd2q) are interleaved segment by segment, with R2 beside them. The tracks of u and l, p
 and q, pd and qd, and a and b lie between vss or vdd shield tracks, in mirrored order. `draw_cmp`
 ends with a spacing check of its own wires and stops with a list of clashes if wires of two nets
@@ -847,7 +961,7 @@ The extracted wiring capacitance of the matched nets, from Magic's capacitance-o
 | --- | --- | --- | --- |
 | u | 66.9 | l | 60.8 |
 | p | 68.4 | q | 66.0 |
-| pd | 11.7 | qd | 12.1 |
+| pd | 19.3 | qd | 20.3 |
 | a | 60.3 | b | 62.2 |
 
 The difference between u and l is coupling to vss, from the vss riser beside the u riser. Before
@@ -907,9 +1021,24 @@ deck, not the loop model's comparator delay.
   in the same channel, which the spacing check reported. They now rise between bank columns,
   where no resistor end drops.
 
+- With the data path's longer devices the rows end further right, and the bank, with the
+  dividers cut to 15 kohm, ended before the east corridor. The spacing check then found pd and
+  qd rising through the tune resistor Rser. The dividers are now drawn as six 4.8 um segments a
+  side, so that the bank keeps its former 24 columns, and the east risers stand 1.2 um apart.
+- The first extraction of the new data path gave `od` 35 fF of wiring, 13 fF of it to `odb` and
+  11 fF to `dx`, and the comparator alone took 12 ns at tt to turn `data` on 60 mV of U - L. The
+  east risers were spaced and reordered so that `od` lay beside `da` and `data`, which gave
+  5.1 ns. But the 9 fF from `od` to `da` fed the output's swing back into the first stage, and in
+  one trim sample the first read of a bracket run, taken while `data` was turning, lay 2 mV of
+  first-stage output above the line through the other reads. The risers
+  and tracks now run `da db dx od data odb`, with no `od` track beside `da` or `db`, and `od` and
+  `odb` are kept apart by a spare track in each gate group. `od` now carries 27 fF and `da` and
+  `db` 34 and 39 fF, and the same step takes 7.9 ns at tt and 9.8 ns at ss_cold.
+
 DRC and LVS of `cmp` pass with a scratch configuration of kind analog on this cell alone, and
-the core script draws with this cell in place. The extracted netlist has not been run in the lock,
-demod or trim benches.
+the core script draws with this cell in place (`signoff run signoff/core.toml` passes DRC, LVS,
+pex and core_gain). The extracted netlist has not been run in the lock or demod benches since the
+data path changed.
 
 ## Lock at the window edges
 
