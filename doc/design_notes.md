@@ -652,6 +652,12 @@ stage's 8 to 10 ns, so there it mostly turns at the second code of a carry pair.
 where each code holds 8 ns, it turned between two adjacent codes in 8 samples, from 1 code below to
 4 codes above the chosen code. The pin's own trip was not measured on the extracted core.
 
+On the same extracted core, `signoff sim signoff/demod.toml band --corner tt` gave a window of
+2372.7 to 2538.5 MHz, and the lock bench at tt with the VCO started 10 MHz off (`--at foff_mhz=10`)
+acquired in 20.2 ns with no bit error, a kick of 24.8 deg and a ring ratio of 0.081. Not run with
+this comparator: the lock and band benches at ss_cold and ff_hot, the demodulation bench, and the
+trim bench at any corner but tt.
+
 ## Crossed corners
 
 Each block's shortest bench was run once at the crossings that the ranges allow, with
