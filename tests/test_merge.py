@@ -44,6 +44,16 @@ def test_units_gather_into_the_schematic_instances(tmp_path):
     assert "Cx0 p vss 5e-15" in text
 
 
+def test_shorted_dummy_resistor_is_dropped(tmp_path):
+    print("a dummy resistor with both ends on vss, and a resistor that carries current")
+    lines = [unit(f"X{index}", "p") for index in range(4)]
+    lines += ["X7 vss vss vss rppd l=15.73u w=2u", "X8 p q vss rppd l=4u w=1u"]
+    text, figures = merge(extracted(lines), counts(tmp_path))
+    assert figures["dropped"] == 1
+    assert "X8 p q vss rppd l=4u w=1u" in text
+    assert "X7 " not in text
+
+
 def test_source_and_drain_swapped_still_gather(tmp_path):
     print("a unit drawn with source and drain exchanged")
     lines = [unit("X0", "p"), "X1 x1_s bias p vss sg13_lv_nmos ad=3p pd=8u as=1p ps=4u w=2u l=0.5u"]

@@ -7,6 +7,7 @@ from pathlib import Path
 from twinloop.spice import SimError, value
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rppd", "rsil", "rhigh")
 # Capacitors below this are dropped; 261 of Magic's 1707 in the core, 2.6 fF in all
 SMALLEST_F = 1e-17
 
@@ -147,6 +148,9 @@ def merge(extracted, counts):
         elif words[0][0] in "Cc" or words[0].lower().startswith("rfloat"):
             capacitors.append(words)
         elif words[0][0] in "XxRr":
+            if len(words) > 4 and words[4] in RESISTORS and words[1] == words[2]:
+                dropped += 1
+                continue
             others.append(" ".join(words))
         else:
             raise SimError(f"unexpected line in the extracted core: {' '.join(words)}")

@@ -837,7 +837,8 @@ read on it ran more than twice as long as on the schematic. `twinloop/merge.py` 
 shorted dummies and gathers parallel units back into as many devices as the schematic has instances
 on the same terminals, each with m units and their mean junction areas, so that every schematic
 instance keeps its own mismatch draw. Every unit of the core matched a schematic instance. The
-resistors are kept as Magic wrote them. Magic also leaves the body of each of the 88 rppd resistors
+resistors are kept as Magic wrote them, except dummy resistors with both ends on one net, which are
+dropped like the MOS dummies (four, at the ends of the Gilbert load rows). Magic also leaves the body of each of the 88 rppd resistors
 as a net of its own, joined only by capacitance and tied to ground through 1e15 ohm, and those nets
 still made it nearly twice as long. They are removed by the star-mesh transform, which is exact for a net
 joined only by capacitors, and the 261 capacitors under 0.01 fF (2.6 fF in all) are dropped. The
