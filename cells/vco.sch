@@ -16,12 +16,12 @@ C {ipin.sym} -600 240 0 0 {name=p9 lab=band4}
 C {ipin.sym} -600 270 0 0 {name=p10 lab=pvco}
 C {iopin.sym} -600 300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -600 330 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=8u l=1u ng=1 m=50 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=4u l=0.5u ng=1 m=66 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pvco}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 50 units of the vgs/R line: 0.26 to 0.35 V a side over corners} 40 40 0 0 0.2 0.2 {}
+T {tail, 66 units of the vgs/R line: 0.26 to 0.35 V a side; half length keeps pvco's load light for the start} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tn}
@@ -54,14 +54,14 @@ C {lab_pin.sym} 880 300 0 0 {name=l22 lab=gn}
 C {lab_pin.sym} 920 330 0 0 {name=l23 lab=tune}
 C {lab_pin.sym} 920 300 0 0 {name=l24 lab=vss}
 T {varactor, Ko near 1 GHz/V so the window spans 150 MHz at ss} 940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 model=rppd w=0.5u l=60u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=R1 model=rppd w=1u l=6u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l25 lab=gp}
 C {lab_pin.sym} 0 630 0 0 {name=l26 lab=gbias}
-T {gate feed, 31 kohm} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R2 model=rppd w=0.5u l=60u m=1 b=0 body=vss spiceprefix=X}
+T {gate feed, 1.6 kohm: the gates' mean settles in a few ns} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R2 model=rppd w=1u l=6u m=1 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l27 lab=gn}
 C {lab_pin.sym} 300 630 0 0 {name=l28 lab=gbias}
-T {gate feed, 31 kohm} 340 640 0 0 0.2 0.2 {}
+T {gate feed, 1.6 kohm: the gates' mean settles in a few ns} 340 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l34 lab=vss}
@@ -208,27 +208,27 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l118 lab=band4}
 C {lab_pin.sym} 1220 2430 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=l120 lab=vss}
 T {DC path only} 1240 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M25 w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M25 w=4u l=0.5u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l344 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l345 lab=pvco}
 C {lab_pin.sym} 1220 630 0 0 {name=l346 lab=gbias}
 C {lab_pin.sym} 1220 600 0 0 {name=l347 lab=vdd}
-T {20 uA copy of the vgs/R line into M26} 1240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M26 w=4u l=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {200 uA copy of the vgs/R line into M26, so gbias holds when the gates' mean steps} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M26 w=4u l=1.5u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l368 lab=gbias}
 C {lab_pin.sym} 1480 600 0 0 {name=l369 lab=gbias}
 C {lab_pin.sym} 1520 630 0 0 {name=l370 lab=gs}
 C {lab_pin.sym} 1520 600 0 0 {name=l371 lab=vss}
-T {varactor gate bias: one vgs tracks the varactor's vth} 1540 640 0 0 0.2 0.2 {}
+T {varactor gate bias: one vgs tracks the varactor's vth, 10 units for 200 uA} 1540 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 600 0 0 {name=C8 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 570 0 0 {name=l392 lab=gbias}
 C {lab_pin.sym} 1800 630 0 0 {name=l393 lab=vss}
 T {holds gbias against the 2f ripple} 1840 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2100 600 0 0 {name=R5 model=rsil w=0.5u l=196u m=1 b=0 body=vss spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 2100 600 0 0 {name=R5 model=rsil w=0.5u l=196u m=10 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 0 {name=l300 lab=gs}
 C {lab_pin.sym} 2100 630 0 0 {name=l301 lab=gr}
-T {rsil like R7, so the two lift gbias by 110 mV and by 0.34 mV/K against the window's drift} 2140 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2400 600 0 0 {name=R7 model=rsil w=0.5u l=190u m=1 b=0 body=vss spiceprefix=X}
+T {rsil like R7, 10 in parallel, so the two lift gbias by 110 mV and by 0.34 mV/K against the window's drift} 2140 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2400 600 0 0 {name=R7 model=rsil w=0.5u l=190u m=10 b=0 body=vss spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l302 lab=gr}
 C {lab_pin.sym} 2400 630 0 0 {name=l303 lab=vss}
 T {rsil, +3100 ppm/K raises gbias at 85 C with the window's tune} 2440 640 0 0 0.2 0.2 {}
