@@ -65,11 +65,11 @@ T {gate feed, 1.6 kohm: the gates' mean settles in a few ns} 340 640 0 0 0.2 0.2
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l34 lab=vss}
-T {fixed, 2.45 GHz near code 13 at tt} 40 940 0 0 0.2 0.2 {}
+T {fixed; the settled reads trim tt to code 3 and ss_cold to code 0, the bank's top} 40 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C4 model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l35 lab=tn}
 C {lab_pin.sym} 300 930 0 0 {name=l36 lab=vss}
-T {fixed, 2.45 GHz near code 13 at tt} 340 940 0 0 0.2 0.2 {}
+T {fixed; the settled reads trim tt to code 3 and ss_cold to code 0, the bank's top} 340 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l37 lab=tp}
 C {lab_pin.sym} 600 930 0 0 {name=l38 lab=vss}

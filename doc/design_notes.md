@@ -1114,3 +1114,121 @@ The first CI run with every bench on the extracted core (`.ci/run` in a clean cl
 - The band at ss_cold covered 2406.6 to 2538.0 MHz, so band_low misses by 6.6 MHz. At tt it covers
   2365.8 to 2534.5 MHz. demod_tt recovered the 16-bit pattern with no error at 12.59 mW, and the
   core's own row, A from two static LO phases, held 0.392 to 0.421 V.
+
+## Varactor bias settling
+
+Each varactor gate (gp, gn) is fed from gbias through an rppd resistor, and gbias is a diode (M26)
+over two rsil resistors, fed from a PMOS copy (M25) of the vgs/R line. When the tank starts, the
+gates' mean level steps away from gbias, and before this change it returned only through the 31 kohm
+gate resistors and the 20 uA that M25 supplies, with a time constant near 100 ns (see "VCO
+frequency that falls at a held tune"). The gate resistors are now 1.6 kohm (rppd, 1 um by 6 um), and
+M25, M26, R5 and R7 are ten units each, so gbias keeps its level and temperature slope at 200 uA and
+a tenth of the impedance. The tail units are now 4 um by 0.5 um, a quarter of the old gate area at
+the same W/L, and there are 66 of them.
+
+The settling was read with blocks.vco_frequency and stop=400e-9, loaded by the whole extracted core,
+from a scratch script that builds the corner's header as signoff does. The frequency is taken over
+each span from the rising crossings of tp - tn, and the swing is half the largest |tp - tn| there.
+
+| Corner, band, tune | Attempt | 15 to 35 ns | 380 to 400 ns | Difference | Swing a side at 400 ns |
+|---|---|---|---|---|---|
+| ss_cold, 11, 0.100 V | 0, as before | 2283.8 MHz | 2223.4 MHz | 60.4 MHz | 0.252 V |
+| ss_cold, 11, 0.100 V | 1, gate feed 1.6 kohm, gbias at 200 uA | 2217.9 MHz | 2214.8 MHz | 3.1 MHz | 0.223 V |
+| ss_cold, 11, 0.100 V | 4, as 1 with 66 short tail units (kept) | 2250.6 MHz | 2246.1 MHz | 4.5 MHz | 0.279 V |
+| tt, 16, 0.180 V | 4 | 2281.4 MHz | 2278.6 MHz | 2.8 MHz | 0.310 V |
+| ff_hot, 21, 0.250 V | 4 | 2286.8 MHz | 2286.0 MHz | 0.8 MHz | 0.336 V |
+
+From 30 ns on, every read lies within 0.4 MHz of the 400 ns read at all three corners, so the
+30 ns reads of blocks.vco_frequency (15 to 30 ns) are kept. Attempt 1 costs 11.5 % of the swing at
+ss_cold at the same tail, close to the 1.6 kohm seen through the coupling divider, (1 + Cvar / C1)^2
+times larger, in parallel with the tank. The tail was raised to make that up. A side effect is that
+the gate loss scales with rppd like the tail current, so it narrows the swing's spread between ss
+with worst-case passives and ff with best-case passives.
+
+The frequency at the same code and tune is 23 MHz higher at ss_cold in attempt 4 than in attempt 1,
+because the shorter M25 copies a different current, and gbias sits lower. The band trim absorbs
+this.
+
+### Start-up with a heavier pvco line
+
+The vgs/R line pvco is pulled down from the supply at power-up by the bias cell's follower, which
+carries about 20 uA, so its settling is a slew into the gates hung on it. Attempt 2 kept the 8 um by
+1 um units, with 60 in the tail and 10 in M25 (70 against 51 before). At ss_cold and 85 C pvco
+was still 0.94 V at 100 ns and reached 0.47 V only at 280 ns, so the tank started after 280 ns and
+the vco_start post stopped with 'still outside the tolerance at the end of the run'. Attempt 3 draws
+every unit on pvco at 4 um by 0.5 um, with the same W/L, which cuts the gate area from about 560 to
+280 um^2 and the start to 212 ns.
+
+| Attempt | Tail | ss_cold, 85 C: start, swing | ff_hot, -20 C: start, swing |
+|---|---|---|---|
+| 0 (CI run) | 50 x 8/1 um | 252 ns, 0.242 V | |
+| 2 | 60 x 8/1 um, M25 10 x 8/1 um | no start within 300 ns | 192.5 ns, 0.3426 V |
+| 3 | 60 x 4/0.5 um, M25 10 x 4/0.5 um | 212 ns, 0.2264 V | 112 ns, 0.3179 V |
+| 4 (kept) | 66 x 4/0.5 um, M25 as 3 | 200.5 ns, 0.2583 V | 112 ns, 0.3450 V |
+
+These come from `signoff sim signoff/demod.toml vco_start --corner X --at temp=T`. The short units
+copy the 8/1 um diode of the bias cell less exactly, and the swing at 60 units came out 7 % below
+that of the 8/1 um units at ff_hot. At 66 units the swing's spread over the two extreme corners is
+1.34, inside the 1.4 that the 0.25 to 0.35 V budget allows.
+
+With attempt 4 the vco_start bench gives:
+
+| Corner | -20 C: start, swing | 85 C: start, swing | Stress, worse end |
+|---|---|---|---|
+| tt | 138.5 ns, 0.3133 V | 145 ns, 0.3139 V | 1.2304 V |
+| ss_cold | 182.5 ns, 0.2687 V | 200.5 ns, 0.2583 V | 1.1140 V |
+| ff_hot | 112 ns, 0.3450 V | 119 ns, 0.3483 V | 1.3462 V |
+
+Every start and stress row is met, and every swing lies inside 0.25 to 0.35 V. The margin is
+smallest at ff_hot and 85 C, 1.7 mV under 0.35 V, where the swing is slightly larger than at -20 C.
+
+The VCO draws 1.378 mA at tt (its own supply pin in a 30 ns copy of the vco_frequency deck at band
+16 and 0.18 V, read from 15 to 30 ns), against about 1.03 mA before, so the macro's power at tt rises
+by about 0.4 mW to near 13.0 mW. The demod bench, which prints the power, was not rerun.
+
+### Band and lock with the settled VCO
+
+`signoff sim signoff/demod.toml band --corner X` with attempt 4:
+
+| Corner | Band code | -20 C window | 85 C window | band_low, band_high |
+|---|---|---|---|---|
+| tt | 3 | 2357.3 to 2546.8 MHz | 2387.4 to 2559.4 MHz | 2387.4, 2546.8 MHz |
+| ss_cold | 0 | 2370.5 to 2533.6 MHz | 2413.0 to 2546.2 MHz | 2413.0, 2533.6 MHz |
+| ff_hot | 7 | 2352.8 to 2561.6 MHz | 2377.0 to 2572.1 MHz | 2377.0, 2561.6 MHz |
+
+tt and ff_hot meet both rows, tt's low end with 12.6 MHz of margin against the 15 MHz band step.
+band_low at ss_cold still misses 2400 MHz, by 13.0 MHz. A at 85 C is 0.320 V there, and the tune
+window at 85 C runs only from 0.180 to 0.307 V, so this is the drawn core's loss of A (see "Balun
+drive into the drawn core"), not the VCO's drift. The trimmed codes are now far lower than before
+(tt 3 against 10, ss_cold 0 against 3 in the CI run), because the reads now give the settled
+frequency, which lies about 60 MHz under the old early reads. At ss_cold the trim runs out of bank:
+code 0 gives 2446.4 MHz at the window's middle, below the 2450 MHz target, so no code is left there
+for mismatch or for a crossing with more capacitance. Taking about 170 fF off each fixed capacitor
+(C3, C4, about 14 um square) would bring tt back near code 13, but it moves every band figure, and
+the band and lock benches have not been rerun with it.
+
+`signoff sim signoff/demod.toml lock --corner ss_cold --at foff_mhz=-10` (band 0, VCO started at
+2443.7 MHz) gave bit_errors 0, ring_ratio 0.105, kick_deg 52.67 and acq_ns 410.63, in 28.7
+CPU-minutes. The loop now acquires where it beat before (4 bit errors in the CI run). The carrier
+phase, read every 15 ns from the lock run's waveform, holds at 160.8 deg from 55 ns on and leaves it
+only at the three flips. After the flip at 400 ns it is still 4 deg short of its final value 15 to
+20 ns later, beyond the bench's 10 ns blank, so the printed acq_ns marks the end of that recovery,
+not the acquisition, and lock_time misses on it. The slow recovery goes with the large kick, which
+comes from the drawn comparator's slow handover (see "Drawn core in the CI run").
+
+### Crossed corners
+
+`signoff sim signoff/crossed.toml vco_start --corner X` with attempt 4 gives a swing of 0.3923 V a side
+at ss with best-case passives (0.368 V in the CI run) and 0.2531 V at ff with worst-case passives
+(0.242 V), which now meets 0.25 V. The larger tail takes ss with best-case passives further over 0.35 V, since the
+gate loss tracks rppd but the tail's rise outweighs it there. The other crossings were not run.
+
+### Failures met
+
+- The scratch script that calls blocks.vco_frequency outside signoff stopped with 'Unable to find
+  definition of model', because ngspice loads the kit's OSDI models only from signoff's start-up
+  file. The script now points SPICE_USERINIT_DIR at a copy of that file.
+- Two `signoff sim` runs of one bench at different corners share one folder, and the second stops
+  with 'another run is using build/signoff/demod.sim.vco_start'. Each parallel run needs its own
+  `--out`.
+- Attempt 2's start beyond 300 ns, above.
