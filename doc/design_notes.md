@@ -1138,15 +1138,15 @@ each span from the rising crossings of tp - tn, and the swing is half the larges
 | tt, 16, 0.180 V | 4 | 2281.4 MHz | 2278.6 MHz | 2.8 MHz | 0.310 V |
 | ff_hot, 21, 0.250 V | 4 | 2286.8 MHz | 2286.0 MHz | 0.8 MHz | 0.336 V |
 
-From 30 ns on, every read lies within 0.4 MHz of the 400 ns read at all three corners, so the
+From 30 ns on, every read lies within 0.7 MHz of the 400 ns read at all three corners, so the
 30 ns reads of blocks.vco_frequency (15 to 30 ns) are kept. Attempt 1 costs 11.5 % of the swing at
-ss_cold at the same tail, close to the 1.6 kohm seen through the coupling divider, (1 + Cvar / C1)^2
-times larger, in parallel with the tank. The tail was raised to make that up. A side effect is that
+ss_cold at the same tail. Seen from the tank, each gate resistor is (1 + Cvar / C1)^2 times
+larger, about 3.5 kohm a side, in parallel with the coil's loss. The tail was raised to make that up. A side effect is that
 the gate loss scales with rppd like the tail current, so it narrows the swing's spread between ss
 with worst-case passives and ff with best-case passives.
 
 The frequency at the same code and tune is 23 MHz higher at ss_cold in attempt 4 than in attempt 1,
-because the shorter M25 copies a different current, and gbias sits lower. The band trim absorbs
+probably because the shorter M25 copies a different current into gbias. The band trim absorbs
 this.
 
 ### Start-up with a heavier pvco line
@@ -1156,8 +1156,8 @@ carries about 20 uA, so its settling is a slew into the gates hung on it. Attemp
 1 um units, with 60 in the tail and 10 in M25 (70 against 51 before). At ss_cold and 85 C pvco
 was still 0.94 V at 100 ns and reached 0.47 V only at 280 ns, so the tank started after 280 ns and
 the vco_start post stopped with 'still outside the tolerance at the end of the run'. Attempt 3 draws
-every unit on pvco at 4 um by 0.5 um, with the same W/L, which cuts the gate area from about 560 to
-280 um^2 and the start to 212 ns.
+every unit on pvco at 4 um by 0.5 um, with the same W/L, which cuts the gate area from 560 to
+140 um^2 and the start to 212 ns.
 
 | Attempt | Tail | ss_cold, 85 C: start, swing | ff_hot, -20 C: start, swing |
 |---|---|---|---|
@@ -1231,4 +1231,5 @@ gate loss tracks rppd but the tail's rise outweighs it there. The other crossing
 - Two `signoff sim` runs of one bench at different corners share one folder, and the second stops
   with 'another run is using build/signoff/demod.sim.vco_start'. Each parallel run needs its own
   `--out`.
-- Attempt 2's start beyond 300 ns, above.
+- With attempt 2 the tank had not started by the end of the 300 ns vco_start run at ss_cold and
+  85 C (see "Start-up with a heavier pvco line").
