@@ -96,13 +96,13 @@ def test_modulator_keeps_its_carrier_by_default():
     assert moved.replace("2509800000.0", str(blocks.CARRIER_HZ)) == default
 
 
-def lock_wave(carrier_hz, tank_hz, kick_deg=10.0, step=10e-12):
+def lock_wave(carrier_hz, tank_hz, kick_deg=10.0, step=10e-12, tau=5e-9):
     """Tank locked at tank_hz with a damped ring after each flip, and the data pin sending 1, 0, 1, 0.
 
     The error after a flip is a exp(-t / tau) sin(w t), whose extrema of opposite sign are pi / w apart,
-    so their ratio is exp(-pi / (w tau)), which is exp(-2) here; a is set so that the first is kick_deg.
+    so their ratio is exp(-pi / (w tau)), which is exp(-2) at 5 ns; a is set so that the first is kick_deg.
     """
-    tau, omega = 5e-9, 2 * np.pi / 20e-9
+    omega = 2 * np.pi / 20e-9
     first = np.arctan(omega * tau) / omega
     scale = kick_deg / (np.exp(-first / tau) * np.sin(omega * first))
     t = np.arange(0, bench_lock.STOP_S, step)
@@ -115,6 +115,14 @@ def lock_wave(carrier_hz, tank_hz, kick_deg=10.0, step=10e-12):
     bit = np.clip(((t - 100e-9) // blocks.BIT_S).astype(int), 0, 3)
     data = np.where(np.array(bench_lock.SENT)[bit] == 1, 1.2, 0.0)
     return {"time": t, "v(tp)": tank / 2, "v(tn)": -tank / 2, "v(data)": data}
+
+
+def test_slow_recovery_after_a_flip_is_not_acquisition():
+    print("locked from the start, 60 degree kicks that take tens of ns to decay")
+    bench = SimpleNamespace(vdd=1.2)
+    found = bench_lock.figures(bench, lock_wave(2450e6, 2450e6, kick_deg=60.0, tau=20e-9), need_lock=True)
+    assert found["acq_ns"] < 1.0
+    assert found["kick_deg"] == pytest.approx(60.0, abs=3.0)
 
 
 def test_figures_of_a_locked_run_at_a_moved_carrier():

@@ -11,7 +11,7 @@ STEP_S = 4e-12
 FLIPS_S = [200e-9, 300e-9, 400e-9]
 # preamble bit (unmodulated carrier) then bits 0, 1, 0
 SENT = [1, 0, 1, 0]
-BLANK_S = 10e-9
+FINAL_S = 40e-9
 CARRIER_DEG = 30.0
 
 
@@ -63,8 +63,9 @@ def figures(bench, wave, carrier_hz=blocks.CARRIER_HZ, need_lock=False):
     if early.size >= 3:
         print(f"start_offset_mhz = {((early.size - 1) / (early[-1] - early[0]) - carrier_hz) / 1e6:.2f}")
 
-    blanks = [(flip - 1e-9, flip + BLANK_S) for flip in FLIPS_S]
-    settled, final = measure.acquisition(rising, phase, (STOP_S - 40e-9, STOP_S), blanks=blanks)
+    # Judge the acquisition up to the first data edge, so that a slow recovery after a flip is the kick's
+    before = rising < FLIPS_S[0]
+    settled, final = measure.acquisition(rising[before], phase[before], (FLIPS_S[0] - FINAL_S, FLIPS_S[0]))
     print(f"phase at lock: {final:.1f} deg modulo 180")
     if settled is not None:
         found["acq_ns"] = settled * 1e9
