@@ -16,14 +16,14 @@ CARRIER_DEG = 30.0
 
 
 def trim_band(bench):
-    """Band code at 25 C and 1.20 V that puts the carrier at the middle of the lock window."""
+    """Band code at 25 C and 1.20 V that puts the carrier at the middle of the lock window over temperature."""
     _, amplitude, centre = blocks.vco_frequency(bench, 16, 0.18, temp=25, vdd=1.2, tag="trim")
     top, bottom, gain, offset = blocks.pd_characteristic(bench, amplitude, centre, temp=25, vdd=1.2, tag="trim")
     middle = (top + bottom) / 2
     print(f"window at 25 C: tune {top:.3f} to {bottom:.3f} V, A {gain:.3f} V, Vdc {offset:.3f} V")
     code, reads = trim.band_code(
         lambda value: blocks.vco_frequency(bench, value, middle, temp=25, vdd=1.2, tag="band")[0],
-        blocks.CARRIER_HZ)
+        blocks.CARRIER_HZ - blocks.WINDOW_LIFT_HZ)
     for value in sorted(reads):
         print(f"band code {value}: {reads[value] / 1e6:.1f} MHz")
     return code
