@@ -86,6 +86,18 @@ def test_trimmed_code_rejects_garbled_reads(reads):
         trim.trimmed_code(reads)
 
 
+def test_several_crossings_name_the_codes_between_them():
+    print("the first stage crosses at -7 to -6 and again at -5 to -4")
+    reads = {-8: (-1.5e-3, -0.8e-3), -7: (-0.2e-3, -0.03e-3), -6: (1.2e-3, 0.7e-3), -5: (2.6e-3, -0.2e-3),
+             -4: (3.8e-3, 2.5e-3), -3: (5.1e-3, 3.2e-3)}
+    with pytest.raises(trim.SeveralCrossings) as caught:
+        trim.trimmed_code(reads)
+    assert caught.value.codes == [-7, -6, -5, -4]
+    reads[-5] = (2.6e-3, 1.4e-3)
+    code, residual, trip = trim.trimmed_code(reads)
+    assert code == -7 and trip == pytest.approx(-0.2e-3 + 1.4e-3 * 0.03 / 0.73)
+
+
 def test_predicted_code_interpolates_between_sparse_reads():
     sparse = {code: value for code, value in line_reads(22.6).items() if code in (-63, 0, 15, 16, 31, 63)}
     assert trim.predicted_code(sparse) == 22

@@ -150,12 +150,25 @@ def main():
     settled = {code: reads[code] for code in steady}
 
     # Read around the predicted trip until two adjacent settled codes bracket it
-    beyond = None
+    beyond, trip = None, None
+    alone = False
     try:
         for attempt in range(EXTRA_RUNS + 1):
             try:
                 code, residual, trip = trim.trimmed_code(settled)
                 near = [value for value in (code - 1, code + 1) if -63 <= value <= 63 and value not in reads]
+            except trim.SeveralCrossings as error:
+                # Read each code between the crossings once more in a run of its own, because a read that
+                # follows another code can keep a millivolt of its history
+                if alone:
+                    raise
+                alone = True
+                print(f"{error}; codes {error.codes[0]} to {error.codes[-1]} read again, one a run")
+                for value in error.codes:
+                    more, _, _ = read_codes(bench, f"alone{value}".replace("-", "m"), [value], lo,
+                                            TRIP_START_HOLD_S + TRIP_HOLD_S)
+                    settled[value] = reads[value] = more[value]
+                continue
             except trim.TrimError:
                 if attempt == EXTRA_RUNS:
                     raise
@@ -175,6 +188,8 @@ def main():
             settled.update({value: more[value] for value in more_steady})
     except trim.BeyondRange as error:
         beyond = str(error)
+    if beyond is None and trip is None:
+        code, residual, trip = trim.trimmed_code(settled)
 
     if beyond is not None:
         # Extrapolate the trip beyond the end code

@@ -64,6 +64,14 @@ class BeyondRange(TrimError):
     """The first stage does not cross zero anywhere in the balance range."""
 
 
+class SeveralCrossings(TrimError):
+    """The first stage crosses zero between more than one pair of adjacent codes."""
+
+    def __init__(self, message, codes):
+        super().__init__(message)
+        self.codes = codes
+
+
 def _checked(reads):
     if not reads:
         raise TrimError("no balance reads")
@@ -98,8 +106,11 @@ def first_stage_trip(reads):
     codes = _checked(reads)
     brackets = [code for code in codes
                 if code + 1 in reads and reads[code][1] < 0 <= reads[code + 1][1]]
-    if len(brackets) != 1:
-        raise TrimError(f"{len(brackets)} adjacent pairs of codes bracket the first-stage trip, not one")
+    if len(brackets) > 1:
+        raise SeveralCrossings(f"{len(brackets)} adjacent pairs of codes bracket the first-stage trip, not one",
+                               list(range(brackets[0], brackets[-1] + 2)))
+    if not brackets:
+        raise TrimError("no adjacent pair of codes brackets the first-stage trip")
     low = brackets[0]
     (ul_low, stage_low), (ul_high, stage_high) = reads[low], reads[low + 1]
     return low, ul_low + (ul_high - ul_low) * -stage_low / (stage_high - stage_low)
