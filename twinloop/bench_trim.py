@@ -150,10 +150,11 @@ def main():
     settled = {code: reads[code] for code in steady}
 
     # Read around the predicted trip until two adjacent settled codes bracket it
-    beyond, trip = None, None
+    beyond = None
     alone = False
+    attempt = 0
     try:
-        for attempt in range(EXTRA_RUNS + 1):
+        while True:
             try:
                 code, residual, trip = trim.trimmed_code(settled)
                 near = [value for value in (code - 1, code + 1) if -63 <= value <= 63 and value not in reads]
@@ -186,10 +187,9 @@ def main():
             reads.update(more)
             data.update(more_data)
             settled.update({value: more[value] for value in more_steady})
+            attempt += 1
     except trim.BeyondRange as error:
         beyond = str(error)
-    if beyond is None and trip is None:
-        code, residual, trip = trim.trimmed_code(settled)
 
     if beyond is not None:
         # Extrapolate the trip beyond the end code
