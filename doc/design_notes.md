@@ -658,6 +658,18 @@ at code 0 has a sigma of 22.7 mV. The untrimmed sigma therefore stays above the 
 what is left of it lies in the Gilbert cells and the summers. The samples cannot be compared one by
 one with the earlier runs, since the netlist changed.
 
+### Reads that cross more than once
+
+With the new Gilbert loads and the settled VCO, sample 4 failed because its first stage crossed
+zero twice among the four codes of its bracket run: -0.03, +0.71, -0.16 and +2.54 mV at codes -7 to
+-4, while U - L rose evenly from -0.17 to 3.76 mV. The read at -5 follows a step that turns two bits,
+and it lies 1.5 mV under the line through its neighbours. When the first stage crosses more than
+once, the bench now reads each code between the crossings again, each as the first read of a run of
+its own, and takes the trip from those reads. These runs do not count against the bracket runs. On
+sample 4 the fresh reads cross once, at -0.11 mV of U - L, and the trimmed residual is -0.02 mV in
+2.67 CPU-minutes, against about 1.8 for a sample without them. A second set of crossings after the
+fresh reads still fails the sample.
+
 The data pin cannot be judged from the sweep, whose 4 ns holds are shorter than the drawn decision
 stage's 8 to 10 ns, so there it mostly turns at the second code of a carry pair. In the bracket runs,
 where each code holds 8 ns, it turned between two adjacent codes in 8 samples, from 1 code below to
