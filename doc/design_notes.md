@@ -1505,3 +1505,33 @@ gate loss tracks rppd but the tail's rise outweighs it there. The other crossing
   `--out`.
 - With attempt 2 the tank had not started by the end of the 300 ns vco_start run at ss_cold and
   85 C (see "Start-up with a heavier pvco line").
+
+## Window centred over temperature
+
+With the VCO's reads settled, the band trim at 25 C still put the carrier at the middle of the 25 C
+window, but the window does not keep its place over temperature. At 85 C A falls (0.318 V at
+ss_cold against 0.374 V at -20 C) and the window loses its low end, so the part that both
+temperature ends hold lies above the 25 C middle. The band trim therefore aims the window's middle
+at 25 C below the carrier by a fixed lift (`WINDOW_LIFT_HZ` in `twinloop/blocks.py`). The lift is
+taken from the windows that the band bench read on the drawn core. The centre of the part that both
+temperatures hold lies 12.6 MHz above the 25 C middle at tt, 11.5 MHz at ff_hot and 26.4 MHz at
+ss_cold. The lift is set at 26 MHz, because ss_cold has the narrowest window (about 120 MHz held
+over temperature against the 100 MHz band), and the other corners have room for it.
+
+`signoff sim signoff/demod.toml band --corner X` on the merged circuit (settled VCO, new Gilbert
+loads and data comparator):
+
+| Attempt | Corner | Band code, frequency at the middle | -20 C window | 85 C window | band_low, band_high |
+|---|---|---|---|---|---|
+| 10, settled VCO, no lift (old loads and comparator) | ss_cold | 0, 2446.4 MHz | 2370.5 to 2533.6 MHz | 2413.0 to 2546.2 MHz | 2413.0, 2533.6 MHz |
+| 11, lift 22 MHz | tt | 5, 2431.1 MHz | 2337.4 to 2521.6 MHz | 2365.8 to 2531.7 MHz | 2365.8, 2521.6 MHz |
+| 11, lift 22 MHz | ss_cold | 1, 2436.1 MHz | 2361.6 to 2522.4 MHz | 2402.5 to 2533.4 MHz | 2402.5, 2522.4 MHz |
+| 11, lift 22 MHz | ff_hot | 10, 2425.0 MHz | 2324.7 to 2525.6 MHz | 2347.3 to 2532.2 MHz | 2347.3, 2525.6 MHz |
+| 12, lift 26 MHz | ss_cold | 2, 2419.8 MHz | 2346.1 to 2505.4 MHz | 2387.5 to 2516.2 MHz | 2387.5, 2505.4 MHz |
+
+With a lift of 26 MHz tt and ff_hot choose the same codes as with 22 MHz (5 and 10), so their
+windows are those of attempt 11, and both band rows are met at every corner. The margin of one band
+step at each end is met at tt and ff_hot but not at ss_cold, where the window held over temperature
+leaves 12.5 MHz at the low end and 5.4 MHz at the high end. Band steps are 15 to 16 MHz there, so a
+search that lands one code away from the reference's choice can miss one end at ss_cold. More A at
+85 C, which means more LO at the Gilbert quads on the drawn core, is what would widen it.
