@@ -145,6 +145,9 @@ C-V step, where Ko falls, so the low end of the band is lost first.
 | 7 | As 6, with the VCO tail cut from 51 to 50 units | 2349.3 / 2377.6 / 2350.4 | 2554.5 / 2558.7 / 2565.1 |
 | 8 | As 7, on the drawn and extracted core | not run / 2413.3 / not run | not run / 2502.6 / not run |
 | 9 | As 8, with the balun's follower sinks driven push-pull | 2379.1 / 2413.5 / 2369.8 | 2551.7 / 2546.6 / 2560.1 |
+| 10 | As 9, with the varactor gate bias settling within the VCO reads (see "Varactor bias settling") | 2387.4 / 2413.0 / 2377.0 | 2546.8 / 2533.6 / 2561.6 |
+| 11 | As 10, with the new Gilbert loads and data comparator, and the band trim aiming 22 MHz under the carrier | 2365.8 / 2402.5 / 2347.3 | 2521.6 / 2522.4 / 2525.6 |
+| 12 | As 11, with a lift of 26 MHz (see "Window centred over temperature") | 2365.8 / 2387.5 / 2347.3 | 2521.6 / 2505.4 / 2525.6 |
 
 At ss_cold the tank swings only 0.20 to 0.22 V at -20 C and Vdc is only 0.31 to 0.43 V, so A is
 small and the summer cannot make it up. More VCO current at ss, or amplitude control, is the next
