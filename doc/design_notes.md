@@ -147,7 +147,7 @@ C-V step, where Ko falls, so the low end of the band is lost first.
 | 9 | As 8, with the balun's follower sinks driven push-pull | 2379.1 / 2413.5 / 2369.8 | 2551.7 / 2546.6 / 2560.1 |
 | 10 | As 9, with the varactor gate bias settling within the VCO reads (see "Varactor bias settling") | 2387.4 / 2413.0 / 2377.0 | 2546.8 / 2533.6 / 2561.6 |
 | 11 | As 10, with the new Gilbert loads and data comparator, and the band trim aiming 22 MHz under the carrier | 2365.8 / 2402.5 / 2347.3 | 2521.6 / 2522.4 / 2525.6 |
-| 12 | As 11, with a lift of 26 MHz (see "Window centred over temperature") | 2365.8 / 2387.5 / 2347.3 | 2521.6 / 2505.4 / 2525.6 |
+| 12 | As 11, with a lift of 26 MHz (see "Window centred over temperature"); tt and ff_hot choose the codes of attempt 11, so their figures are those runs' | 2365.8 / 2387.5 / 2347.3 | 2521.6 / 2505.4 / 2525.6 |
 
 At ss_cold the tank swings only 0.20 to 0.22 V at -20 C and Vdc is only 0.31 to 0.43 V, so A is
 small and the summer cannot make it up. More VCO current at ss, or amplitude control, is the next
