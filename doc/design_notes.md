@@ -1290,6 +1290,14 @@ The first CI run with every bench on the extracted core (`.ci/run` in a clean cl
   2365.8 to 2534.5 MHz. demod_tt recovered the 16-bit pattern with no error at 12.59 mW, and the
   core's own row, A from two static LO phases, held 0.392 to 0.421 V.
 
+Four of these were closed afterwards. The varactor bias now settles within the VCO's reads, so the
+band trim places the carrier where the loop holds it and the VCO starts within 200.5 ns (see
+"Varactor bias settling"). The Gilbert loads and the data comparator's first stage bring the
+untrimmed sigma to 18.3 mV, and sample 12 inside the range (see "Gilbert loads and the offset" and
+"Data comparator first stage"). Sample 11's reads were the bench's, and are mended in "Trim bench
+reads". band_low is met by centring the window over temperature (see "Window centred over
+temperature"). The kick at a flip is still open.
+
 ## Gilbert loads and the offset
 
 Each Gilbert load is now two rppd halves in parallel, 2 um by 15.73 um each (R6 with R8 on ifp, R7
