@@ -152,20 +152,22 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks band_low
      - The VCO tail and the PD and summer tails copy a reference of one NMOS gate-source voltage
        across rppd instead of the constant-gm current, and the cross-coupled pair is wider.
-     - ``vco_start`` prints ``swing_v``: 0.264 to 0.348 V over the locked corners and both
-       temperatures on the schematic, after the VCO tail was cut to 50 units. At ss with best-case
-       passives the tank swings 0.368 V, and at ff with worst-case passives 0.242 V, in the CI run
-       (``crossed:spec:tank_swing_high`` and ``tank_swing_low``, pending).
+     - ``vco_start`` prints ``swing_v``: 0.258 to 0.348 V over the locked corners and both
+       temperatures with the drawn core as the tank's load, after the varactor gate feed was made
+       stiff and the tail set to 66 short units. At ss with best-case passives the tank swings
+       0.392 V (``crossed:spec:tank_swing_high``, pending), and at ff with worst-case passives
+       0.253 V, now met.
    * - CR2
      - The window moves by about 0.1 V of tune from -20 to 85 C because Vdc follows the
        constant-gm current into rppd, and at 85 C it reaches the varactor's flat top.
      - Blocks band_low
      - Vdc from the same gate-source reference; the varactor gate bias from a diode on that
        reference with an rsil share that rises about 0.25 mV/K, on the steep part of the C-V step.
-     - ``band_low`` and ``band_high``: on the schematic, with varactors widened to 200 um, met with
-       at least 22 MHz of margin at every locked corner (ss_cold 2377.6 to 2558.7 MHz). On the
-       extracted core ss_cold covers only 2413.3 to 2502.6 MHz, because A falls at 85 C
-       (``demod:spec:band_low``, pending).
+     - ``band_low`` and ``band_high`` on the extracted core, with the VCO's reads settled and the
+       band trim aiming the window's middle 26 MHz under the carrier: met at every locked corner
+       (ss_cold 2387.5 to 2505.4 MHz, tt 2365.8 to 2521.6 MHz, ff_hot 2347.3 to 2525.6 MHz). The
+       margin of one band step is not met at ss_cold, where A falls to 0.317 V at 85 C
+       (``band_margin``, pending).
    * - CR3
      - Untrimmed offset sigma of 39 mV and 7 of 40 samples beyond the balance range, mostly from
        the summers' 0.13 um output mirrors.
@@ -173,11 +175,12 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Summer mirrors and tails as separate instances so that their draws average, and a cascoded
        balance DAC of larger cells with a 1.31 mV step. The output mirrors stay 0.13 um long,
        because a 0.5 um mirror drops the summer's pole from 380 to 143 MHz.
-     - Trim rows over 40 samples on the extracted core in the CI run: 38 samples trimmed to -1.05
-       to 1.16 mV (mean +- 3 sigma) with a largest step of 1.76 mV and an untrimmed sigma of 22.7
-       mV; one sample lies at -102 mV, beyond the range, and one did not settle to a bracketing
-       pair, so the four trim rows are pending. The 0.5 um rule (``summer_mirror``) and the 20 mV
-       sigma budget (``offset_sigma``) are in the pending list.
+     - Trim rows over 40 samples on the extracted core, met after the Gilbert loads were split
+       into larger halves and the data comparator's first stage was given long matched devices:
+       every sample trimmed, -1.29 to 1.04 mV (mean +- 3 sigma), largest step 1.70 mV, untrimmed
+       sigma 18.3 mV. The untrimmed mean of -6.2 mV is outside the budget's 5 mV
+       (``offset_sigma``), and the summers' mirrors stay under the 0.5 um rule
+       (``summer_mirror``), both pending.
    * - CR4
      - The trimmed offset was half the local step by construction and measured nothing.
      - Makes offset_trimmed meaningless
@@ -207,12 +210,11 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks loop_stability
      - The switches drive the tune through 2 kohm with a 0.8 pF lead, into a lag-lead of 500 ohm
        and 14 pF, which brings the crossover to about 80 MHz, clear of the path's 0.5 ns delay.
-     - Project row ``ring_ratio`` (at most 0.16): 0.056 to 0.094 in the five CI lock runs that
-       locked on the extracted core; at ss_cold with the VCO started 10 MHz below the carrier the
-       loop did not lock (0.97, pending). ``make lock-edges`` ran the window edges on the schematic at ss_cold
+     - Project row ``ring_ratio`` (at most 0.16): 0.093 to 0.103 in the lock runs on the extracted
+       core at tt and ss_cold, every one locked. ``make lock-edges`` ran the window edges on the schematic at ss_cold
        and ff_hot (ring ratio 0.055 to 0.092 where the loop locked); at the ss_cold low-|c| edge
        the loop does not lock (``lock_low_edge``), and the kick at the ss_cold high-|c| edge is
-       22.8 deg (``flip_kick``).
+       22.8 deg; on the extracted core the kick is 30.8 to 46.6 deg (``flip_kick``).
    * - CR8
      - The leaf schematics are devices on a grid tied by net labels only.
      - Review and reuse
@@ -234,7 +236,7 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks the band over the supply range and the passives
      - The references of CR1 and CR2 hold A and Vdc against temperature, but not yet against the
        supply and the passives' spread.
-     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.368 V) and at ff with worst-case passives (0.242 V), both pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.392 V with the 66-unit tail, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
 
 Review of the revised plan
 --------------------------
@@ -275,4 +277,4 @@ Review of the revised plan
        benches.
      - Crossed corners pass while the window fails
      - The band bench's window and a levels deck run at the crossings too.
-     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.368 V) and at ff with worst-case passives (0.242 V), both pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.392 V with the 66-unit tail, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
