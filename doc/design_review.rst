@@ -154,9 +154,9 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
        across rppd instead of the constant-gm current, and the cross-coupled pair is wider.
      - ``vco_start`` prints ``swing_v``: 0.258 to 0.348 V over the locked corners and both
        temperatures with the drawn core as the tank's load, after the varactor gate feed was made
-       stiff and the tail set to 66 short units. At ss with best-case passives the tank swings
-       0.392 V (``crossed:spec:tank_swing_high``, pending), and at ff with worst-case passives
-       0.253 V, now met.
+       stiff and the tail set to 66 short units. In the levels deck the tank swings 0.3945 V at ss
+       with best-case passives and 0.3517 V at tt and 1.32 V (``crossed:spec:tank_swing_high``,
+       pending), and 0.260 V at ff with worst-case passives, now met.
    * - CR2
      - The window moves by about 0.1 V of tune from -20 to 85 C because Vdc follows the
        constant-gm current into rppd, and at 85 C it reaches the varactor's flat top.
@@ -236,7 +236,7 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks the band over the supply range and the passives
      - The references of CR1 and CR2 hold A and Vdc against temperature, but not yet against the
        supply and the passives' spread.
-     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.392 V with the 66-unit tail, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+     - s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.3945 V) and at tt and 1.32 V (0.3517 V) with the 66-unit tail, pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
 
 Review of the revised plan
 --------------------------
@@ -277,4 +277,4 @@ Review of the revised plan
        benches.
      - Crossed corners pass while the window fails
      - The band bench's window and a levels deck run at the crossings too.
-     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.392 V with the 66-unit tail, pending). With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.3945 V) and at tt and 1.32 V (0.3517 V) with the 66-unit tail, pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
