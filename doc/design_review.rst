@@ -210,11 +210,11 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
      - Blocks loop_stability
      - The switches drive the tune through 2 kohm with a 0.8 pF lead, into a lag-lead of 500 ohm
        and 14 pF, which brings the crossover to about 80 MHz, clear of the path's 0.5 ns delay.
-     - Project row ``ring_ratio`` (at most 0.16): 0.093 to 0.103 in the lock runs on the extracted
-       core at tt and ss_cold, every one locked. ``make lock-edges`` ran the window edges on the schematic at ss_cold
+     - Project row ``ring_ratio`` (at most 0.16): 0.093 to 0.103 in the six lock runs on the extracted
+       core, every one locked. ``make lock-edges`` ran the window edges on the schematic at ss_cold
        and ff_hot (ring ratio 0.055 to 0.092 where the loop locked); at the ss_cold low-|c| edge
        the loop does not lock (``lock_low_edge``), and the kick at the ss_cold high-|c| edge is
-       22.8 deg; on the extracted core the kick is 30.8 to 46.6 deg (``flip_kick``).
+       22.8 deg; on the extracted core the kick is 19.0 to 46.6 deg (``flip_kick``).
    * - CR8
      - The leaf schematics are devices on a grid tied by net labels only.
      - Review and reuse
