@@ -25,42 +25,44 @@ best-case passives). The core (both Gilbert cells, both summers, the balance DAC
 the comparator with its switches and tune network) is drawn, and the benches simulate its extracted
 netlist; the pad, balun, VCO, coil and bias are schematic. The column "Netlist" says which core a
 figure comes from, and "Run" names the run that made it: "CI run" is `.ci/run` in a clean clone of
-commit 0bc91ed, and "single run" is `signoff sim signoff/demod.toml BENCH --corner X`.
+commit 34f9dc1 (60 minutes on 8 cores).
 
 | Row | Limit | Result | Worst at | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| lock_time: acquisition from 10 MHz off | at most 200 ns | 19.1 to 43.8 ns in five runs; no lock at ss_cold, -10 MHz | ss_cold, -10 MHz | missed, pending | extracted | CI run |
-| lock_bits: errors in the preamble and 3 bits | 0 | 0 in five runs, 4 at ss_cold, -10 MHz | ss_cold, -10 MHz | missed, pending | extracted | CI run |
-| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.056 to 0.094 where locked, 0.97 in the beating run | ss_cold, -10 MHz | missed, pending | extracted | CI run |
+| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.5 to 72.1 ns in six runs | ss_cold, +10 MHz | met | extracted | CI run |
+| lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run |
+| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.093 to 0.103 | tt, -10 MHz | met | extracted | CI run |
 | lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
-| band_low: highest low end of the window | at most 2400 MHz | 2406.6 MHz (2359.0 to 2406.6) | ss_cold, 85 C | missed, pending | extracted | CI run |
-| band_high: lowest high end of the window | at least 2500 MHz | 2534.5 MHz (2534.5 to 2545.5) | tt | met | extracted | CI run |
-| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.05 to 1.16 mV over 38 samples; 2 gave no value | tt | pending | extracted | CI run |
-| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.76 mV over 38 samples | tt | pending | extracted | CI run |
-| trim_reach_high, trim_reach_low | at least 0, at most 0 | +10.3 mV, -18.0 mV over 38 samples; sample 12 at -102 mV is beyond the range | tt | pending | extracted | CI run |
-| offset_untrimmed (reported) | none | mean -2.4 mV, sigma 22.7 mV over 38 samples | tt | reported | extracted | CI run |
-| demod_tt: 16-bit pattern from power-up | 0 bits | 0 | tt | met | extracted | CI run |
-| power | at most 18 mW | 12.59 mW | tt | met | extracted | CI run |
+| band_low: highest low end of the window | at most 2400 MHz | 2387.5 MHz (2347.3 to 2387.5) | ss_cold, 85 C | met | extracted | CI run |
+| band_high: lowest high end of the window | at least 2500 MHz | 2505.4 MHz (2505.4 to 2525.6) | ss_cold, -20 C | met | extracted | CI run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.29 to 1.04 mV, every sample trimmed | tt | met | extracted | CI run |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.70 mV | tt | met | extracted | CI run |
+| trim_reach_high, trim_reach_low | at least 0, at most 0 | +17.3 mV, -33.5 mV | tt | met | extracted | CI run |
+| offset_untrimmed (reported) | none | mean -6.2 mV, sigma 18.3 mV (-61.1 to 48.8 mV at 3 sigma) | tt | reported | extracted | CI run |
+| demod_tt: 16-bit pattern from power-up | 0 bits | 17: the loop does not acquire from power-up, data beats at about 43 MHz | tt | missed, pending | extracted | CI run |
+| power | at most 18 mW | 12.95 mW | tt | met | extracted | CI run |
 | s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
 | bias_start | at most 100 ns | 14.7 ns | ss_cold, 85 C | met | schematic (bias) | CI run |
-| vco_start | at most 250 ns | 252 ns (156.5 to 252) | ss_cold, 85 C | missed by 2 ns, pending | extracted core as the tank's load | CI run |
-| vco_stress | at most 1.65 V | 1.338 V | ff_hot, 85 C | met | extracted core as the tank's load | CI run |
-| core_a (project row, core alone): A from two static LO phases | at least 0.35 V | 0.392 to 0.421 V | ff_hot | met | extracted | CI run (core.toml) |
+| vco_start | at most 250 ns | 200.5 ns (112.0 to 200.5) | ss_cold, 85 C | met | extracted core as the tank's load | CI run |
+| vco_stress | at most 1.65 V | 1.346 V | ff_hot | met | extracted core as the tank's load | CI run |
+| core_a (project row, core alone): A from two static LO phases | at least 0.35 V | 0.390 to 0.418 V | ff_hot | met | extracted | CI run (core.toml) |
 | pattern, first_bit, ber_loss | 0 bits, 1.0 us, 3 dB | not measured | | pending, no model yet | | |
 
 The crossed corners (`signoff/crossed.toml`: ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08
 and 1.32 V, ss with best-case and ff with worst-case passives) run on the schematic core and hold
-S11, start-up, stress, the balun swing and the IF headroom. The tank swings 0.368 V a side at ss with
-best-case passives and 0.242 V at ff with worst-case passives, against its 0.25 to 0.35 V budget. With a band code trimmed at 1.20 V the window misses
-2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz), and
-covers the band at the other five crossings. The design notes hold the whole crossing table.
+S11, start-up, stress, the balun swing and the IF headroom. In the levels deck the tank swings
+0.3945 V a side at ss with best-case passives and 0.3517 V at tt and 1.32 V, against its 0.35 V
+budget, and 0.260 V at ff with worst-case passives. The band at the crossings was last run on the
+schematic before the VCO's varactor bias was made to settle (2407.5 MHz at ss, 1.08 V and 85 C and
+2431.0 MHz at ss with best-case passives, against 2400 MHz). The design notes hold the whole
+crossing table.
 
 The datasheet (`doc/datasheet.md`) has the pins, the characteristics and the main curves. The design
 review is in `doc/design_review.rst`, and each failure met while designing is in `doc/design_notes.md`.
 The rows that are not met, and every part that is not built yet, are in `signoff/pending` with their
-reasons. The main ones are the loop model, the lock at ss_cold and the window at ss and 85 C on the
-drawn core, the VCO's slow settling at a held tune (the 30 ns VCO reads of the band trim read high),
-the phase kick of the drawn comparator, and the data comparator's gain.
+reasons. The main ones are the loop model, the demodulation from power-up (the lock bench acquires
+at every corner, but from power-up at tt the loop beats), the phase kick of the drawn comparator,
+the band margin at ss_cold and the CPU time of CI.
 
 ## Layout
 
@@ -114,14 +116,15 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 ## Bench time
 
 Every command bench prints the CPU time of its ngspice runs (`cpu_min`). The figures below come from
-the CI run of commit 0bc91ed, which took 52 minutes on 8 cores and about 305 CPU-minutes in all,
+the CI run of commit 34f9dc1, which took 60 minutes on 8 cores and about 445 CPU-minutes in all,
 against the plan's budget of 200 (`ci_cpu` in the pending list).
 
 | Bench | Runs | CPU time a run | What a run holds |
 |---|---|---|---|
-| lock | 3 corners x 2 offsets | 23 to 24 min | Band trim (VCO reads with the whole core as the tank's load, and the static PD characteristic), 7 reads to start the VCO off the carrier, and a 500 ns transient of the whole macro at a 4 ps step |
-| demod | tt | 37 min | Band trim and a 2.2 us transient of the whole macro from power-up at an 8 ps step |
-| band | 3 corners | 16 min | Band trim, then the window at -20 and 85 C |
-| trim | 40 samples at tt | 1.1 to 1.5 min | One VCO read for the LO level, then transients of the PD path over the balance codes |
+| lock | 3 corners x 2 offsets | 27.1 to 28.5 min | Band trim (VCO reads with the whole core as the tank's load, and the static PD characteristic), up to 5 reads to start the VCO off the carrier, and a 500 ns transient of the whole macro at a 4 ps step |
+| demod | tt | 47.3 min | Band trim and a 2.2 us transient of the whole macro from power-up at an 8 ps step |
+| band | 3 corners | 18.8 to 19.9 min | Band trim, then the window at -20 and 85 C |
+| trim | 40 samples at tt | 1.5 to 2.2 min | One VCO read for the LO level, then transients of the PD path over the balance codes |
 | core_gain | 3 corners | about 0.5 min | 80 ns of the core alone with the bias cell |
-| levels, s11, bias_start, vco_start | crossed and locked corners | seconds to about 2 min | The decks; about 25 CPU-minutes together |
+| vco_start | 3 corners x 2 temperatures, and 7 crossings | about 4 to 5 min | 300 ns of the VCO from power-up with the whole core as its load |
+| levels, s11, bias_start | crossed and locked corners | seconds to about 2 min | The decks |
