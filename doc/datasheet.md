@@ -4,9 +4,8 @@ The macro recovers 10 Mb/s BPSK data from a 2.45 GHz carrier at -15 dBm on 50 oh
 loops share one NMOS LC VCO, and the second loop sees the LO with its wires swapped, so no quadrature
 oscillator is needed. The comparator that picks the lower loop output also delivers the data, which
 is valid up to one overall polarity. The core (both Gilbert cells, both summers, the balance DAC,
-both filters and the comparator) is drawn, and the README's results table gives the figures of its
-extracted netlist. The characteristics table below still comes from an earlier run on the schematic
-netlists of the leaf cells, as its heading says.
+both filters and the comparator) is drawn, and the figures below come from its extracted netlist,
+with the pad, balun, VCO, coil and bias as schematics.
 
 ## Pins
 
@@ -31,42 +30,46 @@ netlists of the leaf cells, as its heading says.
 
 ## Characteristics
 
-Figures from the CI sign-off run of commit 1532773, on the schematic netlists. Lock figures are the
+Figures from the CI sign-off run of commit 34f9dc1 on the extracted core. Lock figures are the
 worst over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above the carrier.
 
 | Quantity | Conditions | Value | Unit |
 |---|---|---|---|
-| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, every corner | 4.8 to 25.7 | ns |
+| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, every corner | 12.5 to 72.1 | ns |
 | Bit errors after lock | preamble and 3 bits, every corner | 0 | bits |
-| Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot, middle of the window | 17.7 / 26.8 / 11.4 | deg |
-| Bit errors in the 16-bit pattern from power-up | tt | 0 | bits |
-| Data valid after power-up | tt, read from the plot below | about 0.15 | us |
-| Supply power while demodulating | tt | 12.73 | mW |
-| Input match S11, 2.40 to 2.50 GHz | worst over corners, -20 and 85 C | -11.09 | dB |
-| Lock window after trim, covered at -20 and 85 C | tt / ss_cold / ff_hot | 2395.8 to 2521.7 / 2413.7 to 2512.0 / 2381.8 to 2517.8 | MHz |
-| Bias settling after a 100 ns ramp | worst | 16.9 | ns |
-| VCO start-up from power-up | worst | 190.5 | ns |
+| Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot | 31.5 / 46.6 / 19.0 | deg |
+| Ring ratio after a flip | every corner | 0.093 to 0.103 | |
+| Bit errors in the 16-bit pattern from power-up | tt | 17, the loop does not acquire | bits |
+| Supply power while running | tt | 12.95 | mW |
+| Input match S11, 2.40 to 2.50 GHz | worst over corners, -20 and 85 C | -11.08 | dB |
+| Lock window after trim, covered at -20 and 85 C | tt / ss_cold / ff_hot | 2365.8 to 2521.6 / 2387.5 to 2505.4 / 2347.3 to 2525.6 | MHz |
+| Bias settling after a 100 ns ramp | worst | 14.7 | ns |
+| VCO start-up from power-up | worst | 200.5 | ns |
+| Tank swing a side | every corner, -20 and 85 C | 0.258 to 0.348 | V |
 | Largest voltage across a VCO device | worst, bulk included | 1.35 | V |
-| Untrimmed comparator-input offset | tt, 33 of 40 samples | 8.2 mean, 39 sigma | mV |
-| Trimmed offset | tt, 33 of 40 samples | 0.67 to 0.87 | mV |
+| Untrimmed comparator-input offset | tt, 40 samples | -6.2 mean, 18.3 sigma | mV |
+| Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.29 to 1.04 | mV |
+| Largest balance step | tt, 40 samples | 1.70 | mV |
 
-Note that 7 of the 40 mismatch samples have an offset beyond the balance DAC's range of about
-+-96 mV, so they cannot be trimmed. The band's low end misses 2400 MHz at ss_cold. Both are open
-items of the design.
+Note that the whole demodulator does not yet recover the pattern from power-up at tt: the loop keeps
+beating at about 43 MHz, although it acquires in every lock run that starts the VCO 10 MHz off the
+carrier. The phase kick at a flip exceeds the 15 deg that the loop budget allows, and every bit is
+still recovered in the lock runs.
 
 ## Main curves
 
 ![Lock transient at tt](lock_tt.png)
 
 The lock transient starts with the tank kicked to its swing and the tune at the voltage that puts the
-VCO 10 MHz above the carrier. The loop settles within 26 ns, then each carrier flip at 200, 300 and
-400 ns turns the data over and kicks the phase by about 18 degrees, which settles in about 10 ns.
+VCO 10 MHz above the carrier. The loop settles within 46 ns, then each carrier flip at 200, 300 and
+400 ns turns the data over and kicks the phase by about 31 degrees, which settles in about 10 ns.
 
 ![Demodulation from power-up at tt](demod_tt.png)
 
 The whole macro is powered up by a 100 ns supply ramp with en tied to vdd, and the carrier is present
-from the start. The data is valid from about 0.15 us, and the 16-bit pattern sent from 0.5 us is
-recovered without error.
+from the start. In this run the loop does not acquire: `data` toggles about every 12 ns through the
+whole run, the beat of a VCO about 43 MHz from the carrier, so the pattern sent from 0.5 us is not
+recovered. This is an open item of the design.
 
 ## Layout
 
