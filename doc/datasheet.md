@@ -104,7 +104,7 @@ the code that the reference search picks with the tune held, and the window at t
 `doc/trim_search.md`. The procedure takes about 1.5 us of whole-macro transient per part, which is too
 long for every CI run, so the benches in CI take the band code from the reference search.
 
-Note that the data comparator's first stage has little gain today, so the code at which `data` turns
-can lie tens of codes away from the code that the trim rows judge at the first stage. Until the data
-path is redesigned, a balance code trimmed through the pin alone does not reach the trimmed offset of
-the characteristics table.
+Note that the trim rows judge the balance code at the data comparator's first stage. Its first stage
+now has gain and long matched devices, but where `data` itself turns has not been measured on the
+drawn core, so a balance code trimmed through the pin alone is not yet shown to reach the trimmed
+offset of the characteristics table.
