@@ -1546,3 +1546,24 @@ step at each end is met at tt and ff_hot but not at ss_cold, where the window he
 leaves 12.5 MHz at the low end and 5.4 MHz at the high end. Band steps are 15 to 16 MHz there, so a
 search that lands one code away from the reference's choice can miss one end at ss_cold. More A at
 85 C, which means more LO at the Gilbert quads on the drawn core, is what would widen it.
+
+## No acquisition from power-up
+
+In the CI run of commit 34f9dc1 the demod bench at tt counted 17 bit errors: from power-up `data`
+toggles about every 12 ns through the whole 2.2 us, while every lock run acquires. Two 700 ns copies
+of that run's deck, with the waveforms of the tank, the tune and both branches saved, show why.
+
+| Band code | VCO at 150 to 200 ns | VCO at 650 to 700 ns | Tune | U, L at 650 to 700 ns |
+|---|---|---|---|---|
+| 5 (the CI run's code, with the 26 MHz lift) | 2391.5 MHz | 2407.1 MHz | 0.150 to 0.169 V | 0.408, 0.448 V |
+| 4 (the code without the lift) | 2406.7 MHz | 2414.2 MHz | 0.151 to 0.162 V | 0.394, 0.468 V |
+
+From power-up the tune settles near 0.16 V and the VCO runs 36 to 43 MHz below the carrier. The beat
+at that offset lies beyond the filters, so |U - L| stays under about 0.07 V, the handover never
+closes a switch, and the tune holds where power-up left it. The lock bench presets the tune to 10 MHz
+from the carrier and so never meets this. Before the varactor bias was made to settle, the VCO fell
+by about 60 MHz over its first few hundred ns, and that sweep carried it through the carrier, where
+the beat slowed enough to close a switch. The lift is not the cause, since code 4 beats as well. A
+defined power-up state for the tune near the window's middle, or a handover that closes on a slow
+beat as well as on a large |U - L|, is the repair to try, and the first_bit row of the model will
+depend on it.
