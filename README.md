@@ -78,7 +78,9 @@ planted layout fault, one LO-quad gate dropped to the wrong track, is caught by 
 
 The benches simulate Magic's extraction (capacitance only) with the shorted dummies dropped, the
 single-finger units gathered back into the schematic's instances and the floating resistor-body nets
-removed exactly (`twinloop/merge.py`). The drawn wiring moved these figures:
+removed exactly (`twinloop/merge.py`). The drawn wiring moved these figures. Here "CI run" means
+the CI run of commit 0bc91ed, before this circuit's VCO, Gilbert load and data comparator changes,
+which were not run again on the schematic core:
 
 | Figure | Schematic | Extracted | Runs |
 |---|---|---|---|
