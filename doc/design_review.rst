@@ -228,8 +228,8 @@ netlists, the lock, band, trim, start-up and S11 runs, and their waveforms.
        step moved the acquisition time at tt by 28 % (14.24 against 10.26 ns).
      - CPU time of each bench in the README. The PD-path reads moved to an 8 ps step (within
        0.1 mV of 4 ps), and the drawn core is simulated from a netlist with its dummies dropped and
-       its units gathered (924 MOS devices down to 230). The whole of CI is still about twice the
-       budget (``ci_cpu``).
+       its units gathered (924 MOS devices down to 230). The whole of CI took about 445 CPU-minutes in
+       the CI run of commit 34f9dc1, over twice the budget (``ci_cpu``, pending).
    * - CR10
      - At the crossings the window misses the band: ff at 1.08 V, ss with best-case passives, ff
        with worst-case passives.

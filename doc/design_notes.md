@@ -1527,7 +1527,9 @@ at 25 C below the carrier by a fixed lift (`WINDOW_LIFT_HZ` in `twinloop/blocks.
 taken from the windows that the band bench read on the drawn core. The centre of the part that both
 temperatures hold lies 12.6 MHz above the 25 C middle at tt, 11.5 MHz at ff_hot and 26.4 MHz at
 ss_cold. The lift is set at 26 MHz, because ss_cold has the narrowest window (about 120 MHz held
-over temperature against the 100 MHz band), and the other corners have room for it.
+over temperature against the 100 MHz band), and the other corners have room for it. The lift was
+fitted from the same band runs that judge band_low and band_high, so those rows are not an
+independent check of it, and a part whose window shifts differently would need it refitted.
 
 `signoff sim signoff/demod.toml band --corner X` on the merged circuit (settled VCO, new Gilbert
 loads and data comparator):
@@ -1546,6 +1548,18 @@ step at each end is met at tt and ff_hot but not at ss_cold, where the window he
 leaves 12.5 MHz at the low end and 5.4 MHz at the high end. Band steps are 15 to 16 MHz there, so a
 search that lands one code away from the reference's choice can miss one end at ss_cold. More A at
 85 C, which means more LO at the Gilbert quads on the drawn core, is what would widen it.
+
+## Acquisition read through the flips
+
+In the lock run at ss_cold with the VCO started 10 MHz below the carrier (see "Band and lock with the
+settled VCO") the bench printed an acq_ns of 410.63, although the phase held from about 55 ns. The
+bench judged the phase over the whole 500 ns with a 10 ns blank after each flip, so a flip response
+that lasted longer than the blank counted as acquisition. The lock bench now judges the acquisition
+only up to the first data edge at 200 ns, as the plan defines it, with the final value taken over the
+40 ns before that edge. The response to the flips is judged by kick_deg, ring_ratio and the bit
+errors. A test holds the phase from the start and adds 60 degree kicks that take tens of ns to decay,
+and the acquisition must stay below 1 ns. A time after 160 ns can no longer be measured; a run that
+settles that late prints no acq_ns and fails lock_time.
 
 ## No acquisition from power-up
 
