@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlists layout extract layout-plot demo test pytest signoff trim-search lock-edges clean
+.PHONY: all netlists layout extract layout-plot demo test pytest signoff trim-search lock-edges powerup clean
 
 all: netlists
 
@@ -86,6 +86,13 @@ lock-edges: netlists layout extract
 	signoff sim sweeps/lock_edges.toml edge_high -j 1 & \
 	wait
 	$(PYTHON) -m twinloop.edge_report > doc/lock_edges.md
+
+# Whole macro from power-up at the three corners, both temperature ends, three carriers and a late carrier, outside CI
+POWERUP_JOBS ?= 8
+powerup: netlists layout extract
+	-signoff sim sweeps/powerup.toml present_2400 present_2450 present_2500 arriving_2400 arriving_2500 \
+	  -j $(POWERUP_JOBS) --out build/signoff/powerup
+	$(PYTHON) -m twinloop.powerup_report > doc/powerup.md
 
 clean:
 	rm -rf build spec
