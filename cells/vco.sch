@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pvco}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ct}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {tail, 66 units of the vgs/R line: 0.26 to 0.35 V a side; half length keeps pvco's load light for the start} 40 40 0 0 0.2 0.2 {}
+T {tail, 66 units of the vgs/R line: 0.29 to 0.37 V a side at band 16, and fewer lose band_low at ss_cold; half length keeps pvco's load light for the start} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 w=28u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=tn}
@@ -62,14 +62,14 @@ C {sg13g2_pr/rppd.sym} 300 600 0 0 {name=R2 model=rppd w=1u l=6u m=1 b=0 body=vs
 C {lab_pin.sym} 300 570 0 0 {name=l27 lab=gn}
 C {lab_pin.sym} 300 630 0 0 {name=l28 lab=gbias}
 T {gate feed, 1.6 kohm: the gates' mean settles in a few ns} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C3 model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l33 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l34 lab=vss}
-T {fixed; the settled reads trim tt to code 3 and ss_cold to code 0, the bank's top} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C4 model=cap_cmim w=17.7u l=17.7u m=1 spiceprefix=X}
+T {fixed, 300 fF: tt trims to band 16, ss_cold to 12 and ff_hot to 20, so every locked corner stays at least four codes inside the bank} 40 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C4 model=cap_cmim w=14.1u l=14.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 870 0 0 {name=l35 lab=tn}
 C {lab_pin.sym} 300 930 0 0 {name=l36 lab=vss}
-T {fixed; the settled reads trim tt to code 3 and ss_cold to code 0, the bank's top} 340 940 0 0 0.2 0.2 {}
+T {fixed, 300 fF: tt trims to band 16, ss_cold to 12 and ff_hot to 20, so every locked corner stays at least four codes inside the bank} 340 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C5 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 600 870 0 0 {name=l37 lab=tp}
 C {lab_pin.sym} 600 930 0 0 {name=l38 lab=vss}

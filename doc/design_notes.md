@@ -148,6 +148,7 @@ C-V step, where Ko falls, so the low end of the band is lost first.
 | 10 | As 9, with the varactor gate bias settling within the VCO reads (see "Varactor bias settling") | 2387.4 / 2413.0 / 2377.0 | 2546.8 / 2533.6 / 2561.6 |
 | 11 | As 10, with the new Gilbert loads and data comparator, and the band trim aiming 22 MHz under the carrier | 2365.8 / 2402.5 / 2347.3 | 2521.6 / 2522.4 / 2525.6 |
 | 12 | As 11, with a lift of 26 MHz (see "Window centred over temperature"); tt and ff_hot choose the codes of attempt 11, so their figures are those runs' | 2365.8 / 2387.5 / 2347.3 | 2521.6 / 2505.4 / 2525.6 |
+| 13 | As 12, with the fixed tank capacitors cut from 17.7 to 14.1 um square to centre the bank (see "Band bank off-centre") | 2357.0 / 2394.3 / 2350.8 | 2511.9 / 2514.7 / 2529.9 |
 
 At ss_cold the tank swings only 0.20 to 0.22 V at -20 C and Vdc is only 0.31 to 0.43 V, so A is
 small and the summer cannot make it up. More VCO current at ss, or amplitude control, is the next
@@ -259,9 +260,10 @@ With a band code trimmed at 1.20 V, the crossing tt at 1.08 V covers 2388.1 to 2
 (`signoff sim sweeps/crossed_band.toml band --corner tt_low`, band 13), against 2405.2 to 2512.2 MHz
 before and 2399.1 to 2537.0 MHz with attempt 5 and a 50-unit tail. The crossing ff at 1.08 V and 85 C covers 2387.4 to
 2565.2 MHz (band 12), against 2408.2 to 2524.8 MHz before. Both now meet 2400 and 2500 MHz. The
-crossing ss with best-case passives (`--corner ss_bcs`, band 20) still misses, at 2431.0 to
-2545.6 MHz against 2440.1 to 2512.9 MHz before. There A falls to 0.300 V at 85 C, and the window's
-tune at 85 C runs only from 0.192 to 0.312 V, so the low end at 85 C (2431.0 MHz) sets it.
+crossing ss with best-case passives (`--corner ss_bcs`) still misses. With the bank centred (see
+"Band bank off-centre") it trims to band 27 and covers 2408.2 to 2519.6 MHz, against 2431.0 to
+2545.6 MHz at band 20 before. There A is 0.354 V at 85 C and the window's tune at 85 C runs only from
+0.145 to 0.286 V, so the low end at 85 C sets it.
 
 The supply still moves the window. At tt and 85 C its tune runs from 0.169 to 0.317 V at 1.08 V and
 from 0.137 to 0.325 V at 1.20 V, so the low end rises by 39 MHz while the high end stays put. A gbias
@@ -694,12 +696,12 @@ crossing's supply. Swing and IF level come from the levels deck, locked to an un
 
 | Crossing | S11 (dB) | Bias settling (ns) | VCO start (ns) | VCO stress (V) | Tank swing a side (V) | Lowest IF level (V) | Window (MHz) |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C | -13.47 | 15.7 | 213.5 | 1.114 | 0.312 | 0.704 | not run |
+| ss, 1.08 V, 85 C | -13.47 | 15.7 | 213.5 | 1.114 | 0.312 | 0.704 | 2380.7 to 2514.8 at band 21, met |
 | ff, 1.32 V, -20 C | -15.36 | 0 | 168.0 | 1.339 | 0.315 | 0.943 | not run |
 | ff, 1.08 V, 85 C | -14.12 | 11.5 | 216.0 | 1.103 | 0.267 | 0.701 | 2408.2 to 2524.8, misses 2400 |
 | tt, 1.08 V | -13.46 | 0 | 201.0 | 1.110 | 0.320 | 0.731 | 2405.2 to 2512.2, misses 2400 |
 | tt, 1.32 V | -14.97 | 0 | 175.0 | 1.345 | 0.341 | 0.962 | 2356.7 to 2523.1 before the tune network changed |
-| ss, best-case passives | -13.47 | 0 | 181.5 | 1.124 | 0.407, over 0.35 | 0.776 | 2440.1 to 2512.9, misses 2400 |
+| ss, best-case passives | -13.47 | 0 | 181.5 | 1.124 | 0.407, over 0.35 | 0.776 | 2408.2 to 2519.6 at band 27, misses 2400 |
 | ff, worst-case passives | -14.32 | 0 | 216.0 | 1.336 | 0.253 | 0.972 | 2345.8 to 2540.7, met |
 
 S11, bias start-up, VCO start-up and stress, the balun swing and the IF headroom hold at every
@@ -708,8 +710,9 @@ The tank swings 0.407 V a side at ss with best-case passives, because the gate-s
 current rises as rppd falls, so that row is pending. The window misses 2.40 GHz wherever the supply is
 1.08 V with a code trimmed at 1.20 V, because A falls by about 18 % and Vdc by 12 % from 1.20 to
 1.08 V while the varactor bias does not follow, and at ss with best-case passives, where the window
-sits 40 MHz high. The band's supply rejection is the next repair. The two crossings not run for the
-window lie between the locked corners in process and differ from them only in the passives.
+sits high. The band's supply rejection is the next repair. The two windows at ss were read with the
+bank centred (see "Band bank off-centre"), the others before it, at codes about ten steps lower.
+The window at ff, 1.32 V and -20 C was not run.
 The levels deck starts from an operating point that ngspice reaches only by its transient fallback,
 so its levels are read over the second half of the 80 ns run, after the tank and the filters settle.
 
@@ -1454,7 +1457,8 @@ copy the 8/1 um diode of the bias cell less exactly, and the swing at 60 units c
 that of the 8/1 um units at ff_hot. At 66 units the swing's spread over the two extreme corners is
 1.34, inside the 1.4 that the 0.25 to 0.35 V budget allows.
 
-With attempt 4 the vco_start bench gives:
+With attempt 4 and the fixed tank capacitors of that time (17.7 um square, band 16 near 2280 MHz at
+tt) the vco_start bench gave:
 
 | Corner | -20 C: start, swing | 85 C: start, swing | Stress, worse end |
 |---|---|---|---|
@@ -1462,8 +1466,9 @@ With attempt 4 the vco_start bench gives:
 | ss_cold | 182.5 ns, 0.2687 V | 200.5 ns, 0.2583 V | 1.1140 V |
 | ff_hot | 112 ns, 0.3450 V | 119 ns, 0.3483 V | 1.3462 V |
 
-Every start and stress row is met, and every swing lies inside 0.25 to 0.35 V. The margin is
-smallest at ff_hot and 85 C, 1.7 mV under 0.35 V, where the swing is slightly larger than at -20 C.
+Every start and stress row was met, and every swing lay inside 0.25 to 0.35 V, with the least
+margin at ff_hot and 85 C (1.7 mV). Once the bank was centred, band 16 runs about 145 MHz higher and
+these figures changed (see "Band bank off-centre").
 
 The VCO draws 1.378 mA at tt (its own supply pin in a 30 ns copy of the vco_frequency deck at band
 16 and 0.18 V, read from 15 to 30 ns), against about 1.03 mA before, so the macro's power at tt rises
@@ -1484,11 +1489,10 @@ band_low at ss_cold still misses 2400 MHz, by 13.0 MHz. A at 85 C is 0.320 V the
 window at 85 C runs only from 0.180 to 0.307 V, so this is the drawn core's loss of A (see "Balun
 drive into the drawn core"), not the VCO's drift. The trimmed codes are now far lower than before
 (tt 3 against 10, ss_cold 0 against 3 in the CI run), because the reads now give the settled
-frequency, which lies about 60 MHz under the old early reads. At ss_cold the trim runs out of bank:
-code 0 gives 2446.4 MHz at the window's middle, below the 2450 MHz target, so no code is left there
-for mismatch or for a crossing with more capacitance. Taking about 170 fF off each fixed capacitor
-(C3, C4, about 14 um square) would bring tt back near code 13, but it moves every band figure, and
-the band and lock benches have not been rerun with it.
+frequency, which lies about 60 MHz under the old early reads. At ss_cold the trim ran out of bank:
+code 0 gave 2446.4 MHz at the window's middle, below the 2450 MHz target, so no code was left there
+for mismatch or for a crossing with more capacitance. The fixed capacitors were later cut to centre
+the bank (see "Band bank off-centre").
 
 `signoff sim signoff/demod.toml lock --corner ss_cold --at foff_mhz=-10` (band 0, VCO started at
 2443.7 MHz) gave bit_errors 0, ring_ratio 0.105, kick_deg 52.67 and acq_ns 410.63, in 28.7
@@ -1542,12 +1546,117 @@ loads and data comparator):
 | 11, lift 22 MHz | ff_hot | 10, 2425.0 MHz | 2324.7 to 2525.6 MHz | 2347.3 to 2532.2 MHz | 2347.3, 2525.6 MHz |
 | 12, lift 26 MHz | ss_cold | 2, 2419.8 MHz | 2346.1 to 2505.4 MHz | 2387.5 to 2516.2 MHz | 2387.5, 2505.4 MHz |
 
-With a lift of 26 MHz tt and ff_hot choose the same codes as with 22 MHz (5 and 10), so their
-windows are those of attempt 11, and both band rows are met at every corner. The margin of one band
-step at each end is met at tt and ff_hot but not at ss_cold, where the window held over temperature
-leaves 12.5 MHz at the low end and 5.4 MHz at the high end. Band steps are 15 to 16 MHz there, so a
-search that lands one code away from the reference's choice can miss one end at ss_cold. More A at
+With a lift of 26 MHz tt and ff_hot chose the same codes as with 22 MHz (5 and 10), and both band
+rows were met at every corner. These runs were made on the off-centre bank. Once the bank was
+centred, the window held over temperature centres 35 MHz above the 25 C middle at ss_cold, so the
+lift no longer centres it there, and the current codes, windows and margins are those of "Band bank
+off-centre". At ss_cold the window held over temperature is only about 120 MHz wide, so a search
+that lands one code (15 to 17 MHz) away from the reference's choice can miss one end. More A at
 85 C, which means more LO at the Gilbert quads on the drawn core, is what would widen it.
+
+## Band bank off-centre
+
+The band trim put tt at code 5, ss_cold at 2 and ff_hot at 10 of the bank's 0 to 31, so a crossing
+or a part with more capacitance would have needed a code below 0, where the bank has no capacitor
+left to remove. The fixed tank
+capacitors had been sized against the early VCO reads, which lay about 60 MHz above the settled
+frequency (see "Varactor bias settling"), and were not cut when the reads settled.
+
+C3 and C4 are now 14.1 um square (300 fF a side) against 17.7 um (473 fF). One LSB step is worth
+about 16 fF a side, less than its 19 fF capacitor because the open switch's drain sits in series, so
+the cut moves every corner by about ten codes. The trimmed codes are now 16 at tt, 12 at ss_cold and
+20 at ff_hot, which leaves 12 codes below ss_cold and 11 above ff_hot.
+
+The runs were `signoff sim signoff/demod.toml band --corner X` and `signoff sim signoff/demod.toml
+vco_start --corner X` (with `--at temp=85` where only that end was read), with the drawn core's extraction as the tank's
+load.
+
+| Attempt | C3, C4 | Tail | Corner | Band code, frequency at the middle | -20 C window | 85 C window | band_low, band_high |
+|---|---|---|---|---|---|---|---|
+| 1 | 12.7 um | 66 | tt | 19, 2424.3 MHz | not run | not run | stopped after the trim |
+| 2 | 13.9 um | 66 | tt | 16, 2425.7 MHz | 2335.8 to 2519.7 MHz | 2363.6 to 2527.8 MHz | 2363.6, 2519.7 MHz |
+| 3 | 13.9 um | 60 | tt | 16, 2428.2 MHz | 2330.6 to 2526.9 MHz | 2368.1 to 2536.6 MHz | 2368.1, 2526.9 MHz |
+| 3 | 13.9 um | 60 | ss_cold | 12, 2429.6 MHz | 2351.8 to 2531.4 MHz | 2407.7 to 2542.1 MHz | 2407.7 MHz, missed; 2531.4 MHz |
+| 3 | 13.9 um | 60 | ff_hot | 21, 2426.8 MHz | 2323.4 to 2531.9 MHz | 2351.9 to 2538.4 MHz | 2351.9, 2531.9 MHz |
+| 4 | 13.9 um | 66 | ss_cold | 12, 2427.3 MHz | 2357.1 to 2523.3 MHz | 2402.0 to 2534.1 MHz | 2402.0 MHz, missed; 2523.3 MHz |
+| 5 (kept) | 14.1 um | 66 | tt | 16, 2418.5 MHz | 2329.1 to 2511.9 MHz | 2357.0 to 2519.9 MHz | 2357.0, 2511.9 MHz |
+| 5 (kept) | 14.1 um | 66 | ss_cold | 12, 2419.3 MHz | 2349.4 to 2514.7 MHz | 2394.3 to 2525.3 MHz | 2394.3, 2514.7 MHz |
+| 5 (kept) | 14.1 um | 66 | ff_hot | 20, 2428.8 MHz | 2331.9 to 2529.9 MHz | 2350.8 to 2533.6 MHz | 2350.8, 2529.9 MHz |
+
+Attempt 1 overshot to code 19. At the trimmed code the band step is 14.1 to 15.2 MHz at tt, 16.0 to
+17.0 MHz at ss_cold and 12.3 to 13.4 MHz at ff_hot, against about 15 to 16 MHz at ss_cold before, so
+the step in MHz rose slightly at ss_cold. The step stays below the window's coverage less 100 MHz at
+every corner, but only by 3.4 MHz at ss_cold (17.0 MHz against 120.4 - 100 MHz).
+
+The cut moved ss_cold's window up. The window that both temperature ends hold now centres 35 MHz above
+the 25 C middle at ss_cold, 16 MHz at tt and 12 MHz at ff_hot, against 26.4, 12.6 and 11.5 MHz
+before, so the 26 MHz lift of the band trim leaves ss_cold's window high. The cause was not
+isolated; what changed is the share of the tank's capacitance behind the bank's switches. Which code
+the trim picks then decides the row. In attempt 4 ss_cold's code sat 3.3 MHz above the trim's
+target and band_low missed by 2.0 MHz. The 0.2 um added in attempt 5 lowers every code by 7 to
+8 MHz, so ss_cold's code 12 lies 4.7 MHz under the target and tt still picks code 16 (5.5 MHz under,
+against 9.7 MHz over at code 15). That placement is a matter of where the steps fall: a part at
+ss_cold whose code lands half a step higher misses band_low, as band_margin already records. A lift
+refitted on the centred bank cannot centre all three corners at once, since ss_cold wants about
+35 MHz and tt and ff_hot 12 to 16 MHz.
+
+### Tank swing and start-up
+
+The vco_start bench holds band 16, which now runs about 145 MHz higher than before (2427 MHz against
+2281 MHz at tt and 0.18 V). The coil's loss is in series, so its parallel resistance rises with the
+square of the frequency, and the swing and the start-up gain rise with it.
+
+| Attempt | C3, C4 | Tail | Corner, temperature | Start | Swing a side |
+|---|---|---|---|---|---|
+| 1 | 12.7 um | 66 | ss_cold, 85 C | 183.5 ns | 0.3043 V |
+| 2 | 13.9 um | 66 | ss_cold, -20 C | 175.0 ns | 0.3041 V |
+| 2 | 13.9 um | 66 | ss_cold, 85 C | 185.5 ns | 0.2943 V |
+| 2 | 13.9 um | 66 | ff_hot, -20 C | 110.0 ns | 0.3702 V |
+| 2 | 13.9 um | 66 | ff_hot, 85 C | 118.5 ns | 0.3722 V |
+| 2a | 13.9 um | 61 | ss_cold, 85 C | 191.0 ns | 0.2672 V |
+| 2a | 13.9 um | 61 | ff_hot, 85 C | 116.5 ns | 0.3504 V |
+| 3 | 13.9 um | 60 | ff_hot, 85 C | 116.5 ns | 0.3458 V |
+| 5 (kept) | 14.1 um | 66 | tt, -20 C | 133.5 ns | 0.3443 V |
+| 5 (kept) | 14.1 um | 66 | tt, 85 C | 138.5 ns | 0.3431 V |
+| 5 (kept) | 14.1 um | 66 | ss_cold, -20 C | 171.0 ns | 0.3023 V |
+| 5 (kept) | 14.1 um | 66 | ss_cold, 85 C | 186.0 ns | 0.2926 V |
+| 5 (kept) | 14.1 um | 66 | ff_hot, -20 C | 110.0 ns | 0.3690 V |
+| 5 (kept) | 14.1 um | 66 | ff_hot, 85 C | 118.5 ns | 0.3711 V, over 0.35 V |
+
+The stress stays at 1.117 to 1.351 V against 1.65 V, and every start is met.
+
+At band 16 ff_hot now swings 0.371 V, over the 0.35 V of the Levels table. Cutting the tail to
+60 units brought it back to 0.3458 V (attempt 3), but the smaller LO cost A at ss_cold and 85 C
+(0.303 V against 0.315 V) and moved band_low there up by 5.7 MHz, to a miss (attempts 3 and 4 of
+the band table). band_low is a locked row, so the tail stays at 66 units and the swing at band 16
+and ff_hot is open. At the code that ff_hot trims to, the band bench's reads give about 3 % less
+swing than at band 16 (0.312 against 0.322 V, half the peak of tp - tn, attempt 3). The same reads
+at tt rise by about 8 % from 2318 to 2468 MHz, so before the cut, when band 16 ran about 145 MHz
+below the trimmed code, the vco_start bench probably understated the swing at the trimmed code as
+well. An amplitude loop, or a tail that does not rise as rppd falls, is the repair, and it would
+also serve tank_swing_high at the crossings.
+
+Start-up became faster at every corner (186.0 ns against 200.5 ns at ss_cold and 85 C), because the
+higher parallel resistance at band 16 adds loop gain. Moving capacitance from the fixed capacitors
+into the bank also lowers the tank's Q at the trimmed code, since each switched branch has a Q near
+30. That was not measured on its own. With the same tail, A at ss_cold and 85 C in the band bench is
+0.314 V against 0.317 V before the cut.
+
+### Crossed corners
+
+`signoff sim sweeps/crossed_band.toml band --corner X` on the schematic core, with the code trimmed
+at 25 C and 1.20 V at the crossing's process and passives:
+
+| Crossing | Band code, frequency at the middle | -20 C window | 85 C window | Low end, high end |
+|---|---|---|---|---|
+| ss, 1.08 V, 85 C | 21, 2419.5 MHz | 2370.4 to 2514.8 MHz | 2380.7 to 2529.4 MHz | 2380.7, 2514.8 MHz, met (2407.5 MHz low end before) |
+| ss, best-case passives | 27, 2425.8 MHz | 2384.8 to 2519.6 MHz | 2408.2 to 2536.4 MHz | 2408.2 MHz, missed (2431.0 MHz before); 2519.6 MHz |
+
+Both crossings at ss now meet 2500 MHz, and the one at 1.08 V and 85 C meets 2400 MHz as well. With
+best-case passives the window still misses 2400 MHz by 8.2 MHz, at 85 C, and the trim lands on
+code 27, the last that keeps four codes to the bank's end. The MIM capacitors' corners move the
+code by about 15 steps between worst-case and best-case passives at ss (12 at ss_cold against 27
+here), so the crossings use most of the bank.
 
 ## Acquisition read through the flips
 
