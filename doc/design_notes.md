@@ -1558,8 +1558,7 @@ that lands one code (15 to 17 MHz) away from the reference's choice can miss one
 
 The band trim put tt at code 5, ss_cold at 2 and ff_hot at 10 of the bank's 0 to 31, so a crossing
 or a part with more capacitance would have needed a code below 0, where the bank has no capacitor
-left to remove. The fixed tank
-capacitors had been sized against the early VCO reads, which lay about 60 MHz above the settled
+left to remove. The fixed tank capacitors had been sized against the early VCO reads, which lay about 60 MHz above the settled
 frequency (see "Varactor bias settling"), and were not cut when the reads settled.
 
 C3 and C4 are now 14.1 um square (300 fF a side) against 17.7 um (473 fF). One LSB step is worth
@@ -1568,8 +1567,8 @@ the cut moves every corner by about ten codes. The trimmed codes are now 16 at t
 20 at ff_hot, which leaves 12 codes below ss_cold and 11 above ff_hot.
 
 The runs were `signoff sim signoff/demod.toml band --corner X` and `signoff sim signoff/demod.toml
-vco_start --corner X` (with `--at temp=85` where only that end was read), with the drawn core's extraction as the tank's
-load.
+vco_start --corner X` (with `--at temp=85` where only that end was read), with the drawn core's
+extraction as the tank's load.
 
 | Attempt | C3, C4 | Tail | Corner | Band code, frequency at the middle | -20 C window | 85 C window | band_low, band_high |
 |---|---|---|---|---|---|---|---|
@@ -1586,7 +1585,8 @@ load.
 Attempt 1 overshot to code 19. At the trimmed code the band step is 14.1 to 15.2 MHz at tt, 16.0 to
 17.0 MHz at ss_cold and 12.3 to 13.4 MHz at ff_hot, against about 15 to 16 MHz at ss_cold before, so
 the step in MHz rose slightly at ss_cold. The step stays below the window's coverage less 100 MHz at
-every corner, but only by 3.4 MHz at ss_cold (17.0 MHz against 120.4 - 100 MHz).
+every corner, but at ss_cold only by 3.4 MHz: the window held over temperature there is 120.4 MHz
+wide, which leaves 20.4 MHz beyond the band against a step of up to 17.0 MHz.
 
 The cut moved ss_cold's window up. The window that both temperature ends hold now centres 35 MHz above
 the 25 C middle at ss_cold, 16 MHz at tt and 12 MHz at ff_hot, against 26.4, 12.6 and 11.5 MHz
@@ -1602,8 +1602,8 @@ refitted on the centred bank cannot centre all three corners at once, since ss_c
 
 ### Tank swing and start-up
 
-The vco_start bench holds band 16, which now runs about 145 MHz higher than before (2427 MHz against
-2281 MHz at tt and 0.18 V). The coil's loss is in series, so its parallel resistance rises with the
+The vco_start bench holds band 16, which now runs about 140 MHz higher than before (2419.7 MHz
+against 2281.4 MHz at tt and 0.18 V). The coil's loss is in series, so its parallel resistance rises with the
 square of the frequency, and the swing and the start-up gain rise with it.
 
 | Attempt | C3, C4 | Tail | Corner, temperature | Start | Swing a side |
@@ -1629,11 +1629,11 @@ At band 16 ff_hot now swings 0.371 V, over the 0.35 V of the Levels table. Cutti
 60 units brought it back to 0.3458 V (attempt 3), but the smaller LO cost A at ss_cold and 85 C
 (0.303 V against 0.315 V) and moved band_low there up by 5.7 MHz, to a miss (attempts 3 and 4 of
 the band table). band_low is a locked row, so the tail stays at 66 units and the swing at band 16
-and ff_hot is open. At the code that ff_hot trims to, the band bench's reads give about 3 % less
-swing than at band 16 (0.312 against 0.322 V, half the peak of tp - tn, attempt 3). The same reads
-at tt rise by about 8 % from 2318 to 2468 MHz, so before the cut, when band 16 ran about 145 MHz
-below the trimmed code, the vco_start bench probably understated the swing at the trimmed code as
-well. An amplitude loop, or a tail that does not rise as rppd falls, is the repair, and it would
+and ff_hot is open. At the code that ff_hot trims to, the band bench's 30 ns reads give about 2 %
+less swing than at band 16 (0.337 against 0.344 V, half the peak of tp - tn). The same reads at tt
+rise by about 6 % from 2318 to 2426 MHz (attempt 2), so before the cut, when band 16 ran about
+140 MHz below the trimmed code, the vco_start bench probably understated the swing at the trimmed
+code. An amplitude loop, or a tail that does not rise as rppd falls, is the repair, and it would
 also serve tank_swing_high at the crossings.
 
 Start-up became faster at every corner (186.0 ns against 200.5 ns at ss_cold and 85 C), because the
@@ -1652,8 +1652,7 @@ at 25 C and 1.20 V at the crossing's process and passives:
 | ss, 1.08 V, 85 C | 21, 2419.5 MHz | 2370.4 to 2514.8 MHz | 2380.7 to 2529.4 MHz | 2380.7, 2514.8 MHz, met (2407.5 MHz low end before) |
 | ss, best-case passives | 27, 2425.8 MHz | 2384.8 to 2519.6 MHz | 2408.2 to 2536.4 MHz | 2408.2 MHz, missed (2431.0 MHz before); 2519.6 MHz |
 
-Both crossings at ss now meet 2500 MHz, and the one at 1.08 V and 85 C meets 2400 MHz as well. With
-best-case passives the window still misses 2400 MHz by 8.2 MHz, at 85 C, and the trim lands on
+At ss, 1.08 V and 85 C the window now covers the band. With best-case passives the window still misses 2400 MHz by 8.2 MHz, at 85 C, and the trim lands on
 code 27, the last that keeps four codes to the bank's end. The MIM capacitors' corners move the
 code by about 15 steps between worst-case and best-case passives at ss (12 at ss_cold against 27
 here), so the crossings use most of the bank.
