@@ -701,20 +701,20 @@ crossing's supply. Swing and IF level come from the levels deck, locked to an un
 | ff, 1.08 V, 85 C | -14.12 | 11.5 | 216.0 | 1.103 | 0.267 | 0.701 | 2408.2 to 2524.8, misses 2400 |
 | tt, 1.08 V | -13.46 | 0 | 201.0 | 1.110 | 0.320 | 0.731 | 2405.2 to 2512.2, misses 2400 |
 | tt, 1.32 V | -14.97 | 0 | 175.0 | 1.345 | 0.341 | 0.962 | 2356.7 to 2523.1 before the tune network changed |
-| ss, best-case passives | -13.47 | 0 | 181.5 | 1.124 | 0.407, over 0.35 | 0.776 | 2408.2 to 2519.6 at band 27, misses 2400 |
-| ff, worst-case passives | -14.32 | 0 | 216.0 | 1.336 | 0.253 | 0.972 | 2345.8 to 2540.7, met |
+| ss, best-case passives | -13.47 | 0 | 181.5 | 1.124 | 0.420, over 0.35 | 0.782 | 2408.2 to 2519.6 at band 27, misses 2400 |
+| ff, worst-case passives | -14.32 | 0 | 216.0 | 1.336 | 0.302 | 0.978 | 2345.8 to 2540.7, met |
 
 S11, bias start-up, VCO start-up and stress, the balun swing and the IF headroom hold at every
 crossing, and they are kept as rows of `signoff/crossed.toml` with the tank swing. Two things fail.
-The tank swings 0.407 V a side at ss with best-case passives, because the gate-source reference's
-current rises as rppd falls, so that row is pending. The window misses 2.40 GHz wherever the supply is
-1.08 V with a code trimmed at 1.20 V, because A falls by about 18 % and Vdc by 12 % from 1.20 to
-1.08 V while the varactor bias does not follow, and at ss with best-case passives, where the window
-sits high. The band's supply rejection is the next repair. The two windows at ss were read with the
-bank centred (see "Band bank off-centre"), the others before it, at codes about ten steps lower.
-The window at ff, 1.32 V and -20 C was not run.
-The levels deck starts from an operating point that ngspice reaches only by its transient fallback,
-so its levels are read over the second half of the 80 ns run, after the tank and the filters settle.
+The tank swings 0.420 V a side at ss with best-case passives (band 16 with the bank centred),
+because the gate-source reference's current rises as rppd falls, so that row is pending. The window
+misses 2.40 GHz wherever the supply is 1.08 V with a code trimmed at 1.20 V, because A falls by
+about 18 % and Vdc by 12 % from 1.20 to 1.08 V while the varactor bias does not follow, and at ss
+with best-case passives, where the window sits high. The band's supply rejection is the next repair.
+The two windows at ss were read with the bank centred (see "Band bank off-centre"), the others
+before it, at codes about ten steps lower. The window at ff, 1.32 V and -20 C was not run. The
+levels deck starts from an operating point that ngspice reaches only by its transient fallback, so
+its levels are read over the second half of the 80 ns run, after the tank and the filters settle.
 
 ## Stale window offset in the production band search
 
@@ -1558,8 +1558,9 @@ that lands one code (15 to 17 MHz) away from the reference's choice can miss one
 
 The band trim put tt at code 5, ss_cold at 2 and ff_hot at 10 of the bank's 0 to 31, so a crossing
 or a part with more capacitance would have needed a code below 0, where the bank has no capacitor
-left to remove. The fixed tank capacitors had been sized against the early VCO reads, which lay about 60 MHz above the settled
-frequency (see "Varactor bias settling"), and were not cut when the reads settled.
+left to remove. The fixed tank capacitors had been sized against the early VCO reads, which lay
+about 60 MHz above the settled frequency (see "Varactor bias settling"), and were not cut when the
+reads settled.
 
 C3 and C4 are now 14.1 um square (300 fF a side) against 17.7 um (473 fF). One LSB step is worth
 about 16 fF a side, less than its 19 fF capacitor because the open switch's drain sits in series, so
@@ -1588,23 +1589,23 @@ the step in MHz rose slightly at ss_cold. The step stays below the window's cove
 every corner, but at ss_cold only by 3.4 MHz: the window held over temperature there is 120.4 MHz
 wide, which leaves 20.4 MHz beyond the band against a step of up to 17.0 MHz.
 
-The cut moved ss_cold's window up. The window that both temperature ends hold now centres 35 MHz above
-the 25 C middle at ss_cold, 16 MHz at tt and 12 MHz at ff_hot, against 26.4, 12.6 and 11.5 MHz
+The cut moved ss_cold's window up. The window that both temperature ends hold now centres 35 MHz
+above the 25 C middle at ss_cold, 16 MHz at tt and 12 MHz at ff_hot, against 26.4, 12.6 and 11.5 MHz
 before, so the 26 MHz lift of the band trim leaves ss_cold's window high. The cause was not
 isolated; what changed is the share of the tank's capacitance behind the bank's switches. Which code
-the trim picks then decides the row. In attempt 4 ss_cold's code sat 3.3 MHz above the trim's
-target and band_low missed by 2.0 MHz. The 0.2 um added in attempt 5 lowers every code by 7 to
-8 MHz, so ss_cold's code 12 lies 4.7 MHz under the target and tt still picks code 16 (5.5 MHz under,
-against 9.7 MHz over at code 15). That placement is a matter of where the steps fall: a part at
-ss_cold whose code lands half a step higher misses band_low, as band_margin already records. A lift
-refitted on the centred bank cannot centre all three corners at once, since ss_cold wants about
-35 MHz and tt and ff_hot 12 to 16 MHz.
+the trim picks then decides the row. In attempt 4 ss_cold's code sat 3.3 MHz above the trim's target
+and band_low missed by 2.0 MHz. The 0.2 um added in attempt 5 lowers every code by 7 to 8 MHz, so
+ss_cold's code 12 lies 4.7 MHz under the target and tt still picks code 16 (5.5 MHz under, against
+9.7 MHz over at code 15). That placement is a matter of where the steps fall: a part at ss_cold
+whose code lands half a step higher misses band_low, as band_margin already records. A lift refitted
+on the centred bank cannot centre all three corners at once, since ss_cold wants about 35 MHz and tt
+and ff_hot 12 to 16 MHz.
 
 ### Tank swing and start-up
 
 The vco_start bench holds band 16, which now runs about 140 MHz higher than before (2419.7 MHz
-against 2281.4 MHz at tt and 0.18 V). The coil's loss is in series, so its parallel resistance rises with the
-square of the frequency, and the swing and the start-up gain rise with it.
+against 2281.4 MHz at tt and 0.18 V). The coil's loss is in series, so its parallel resistance rises
+with the square of the frequency, and the swing and the start-up gain rise with it.
 
 | Attempt | C3, C4 | Tail | Corner, temperature | Start | Swing a side |
 |---|---|---|---|---|---|
@@ -1625,16 +1626,18 @@ square of the frequency, and the swing and the start-up gain rise with it.
 
 The stress stays at 1.117 to 1.351 V against 1.65 V, and every start is met.
 
-At band 16 ff_hot now swings 0.371 V, over the 0.35 V of the Levels table. Cutting the tail to
-60 units brought it back to 0.3458 V (attempt 3), but the smaller LO cost A at ss_cold and 85 C
-(0.303 V against 0.315 V) and moved band_low there up by 5.7 MHz, to a miss (attempts 3 and 4 of
-the band table). band_low is a locked row, so the tail stays at 66 units and the swing at band 16
-and ff_hot is open. At the code that ff_hot trims to, the band bench's 30 ns reads give about 2 %
-less swing than at band 16 (0.337 against 0.344 V, half the peak of tp - tn). The same reads at tt
-rise by about 6 % from 2318 to 2426 MHz (attempt 2), so before the cut, when band 16 ran about
-140 MHz below the trimmed code, the vco_start bench probably understated the swing at the trimmed
-code. An amplitude loop, or a tail that does not rise as rppd falls, is the repair, and it would
-also serve tank_swing_high at the crossings.
+At band 16 ff_hot now swings 0.371 V, over the 0.35 V of the Levels table. Cutting the tail to 60
+units brought it back to 0.3458 V (attempt 3), but the smaller LO cost A at ss_cold and 85 C (0.303
+V against 0.315 V) and moved band_low there up by 5.7 MHz, to a miss (attempts 3 and 4 of the band
+table). band_low is a locked row, so the tail stays at 66 units and the swing at band 16 and ff_hot
+is open. At the code that ff_hot trims to, the band bench's 30 ns reads give about 2 % less swing
+than at band 16 (0.337 against 0.344 V, half the peak of tp - tn). The same reads at tt rise by
+about 6 % from 2318 to 2426 MHz (attempt 2), so before the cut, when band 16 ran about 140 MHz below
+the trimmed code, the vco_start bench probably understated the swing at the trimmed code. The levels
+deck of the crossings (`signoff sim signoff/crossed.toml levels --corner X`, band 16, locked to the
+carrier) gives 0.3015 V at ff with worst-case passives, against 0.2531 V before, and 0.4201 V at ss
+with best-case passives, against 0.3945 V, where tank_swing_high was already missed. An amplitude
+loop, or a tail that does not rise as rppd falls, is the repair for both.
 
 Start-up became faster at every corner (186.0 ns against 200.5 ns at ss_cold and 85 C), because the
 higher parallel resistance at band 16 adds loop gain. Moving capacitance from the fixed capacitors
@@ -1652,10 +1655,10 @@ at 25 C and 1.20 V at the crossing's process and passives:
 | ss, 1.08 V, 85 C | 21, 2419.5 MHz | 2370.4 to 2514.8 MHz | 2380.7 to 2529.4 MHz | 2380.7, 2514.8 MHz, met (2407.5 MHz low end before) |
 | ss, best-case passives | 27, 2425.8 MHz | 2384.8 to 2519.6 MHz | 2408.2 to 2536.4 MHz | 2408.2 MHz, missed (2431.0 MHz before); 2519.6 MHz |
 
-At ss, 1.08 V and 85 C the window now covers the band. With best-case passives the window still misses 2400 MHz by 8.2 MHz, at 85 C, and the trim lands on
-code 27, the last that keeps four codes to the bank's end. The MIM capacitors' corners move the
-code by about 15 steps between worst-case and best-case passives at ss (12 at ss_cold against 27
-here), so the crossings use most of the bank.
+At ss, 1.08 V and 85 C the window now covers the band. With best-case passives the window still
+misses 2400 MHz by 8.2 MHz, at 85 C, and the trim lands on code 27, the last that keeps four codes
+to the bank's end. The MIM capacitors' corners move the code by about 15 steps between worst-case
+and best-case passives at ss (12 at ss_cold against 27 here), so the crossings use most of the bank.
 
 ## Acquisition read through the flips
 
