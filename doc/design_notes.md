@@ -702,7 +702,7 @@ crossing's supply. Swing and IF level come from the levels deck, locked to an un
 | tt, 1.08 V | -13.46 | 0 | 201.0 | 1.110 | 0.320 | 0.731 | 2405.2 to 2512.2, misses 2400 |
 | tt, 1.32 V | -14.97 | 0 | 175.0 | 1.345 | 0.341 | 0.962 | 2356.7 to 2523.1 before the tune network changed |
 | ss, best-case passives | -13.47 | 0 | 181.5 | 1.124 | 0.420, over 0.35 | 0.782 | 2408.2 to 2519.6 at band 27, misses 2400 |
-| ff, worst-case passives | -14.32 | 0 | 216.0 | 1.336 | 0.302 | 0.978 | 2345.8 to 2540.7, met |
+| ff, worst-case passives | -14.32 | 0 | 216.0 | 1.336 | 0.302 | 0.978 | 2351.3 to 2556.4 at band 15, met |
 
 S11, bias start-up, VCO start-up and stress, the balun swing and the IF headroom hold at every
 crossing, and they are kept as rows of `signoff/crossed.toml` with the tank swing. Two things fail.
@@ -711,10 +711,11 @@ because the gate-source reference's current rises as rppd falls, so that row is 
 misses 2.40 GHz wherever the supply is 1.08 V with a code trimmed at 1.20 V, because A falls by
 about 18 % and Vdc by 12 % from 1.20 to 1.08 V while the varactor bias does not follow, and at ss
 with best-case passives, where the window sits high. The band's supply rejection is the next repair.
-The two windows at ss were read with the bank centred (see "Band bank off-centre"), the others
-before it, at codes about ten steps lower. The window at ff, 1.32 V and -20 C was not run. The
-levels deck starts from an operating point that ngspice reaches only by its transient fallback, so
-its levels are read over the second half of the 80 ns run, after the tank and the filters settle.
+The windows at ss and at ff with worst-case passives were read with the bank centred (see "Band bank
+off-centre"), the others before it, at codes about ten steps lower. The window at ff, 1.32 V and -20
+C was not run. The levels deck starts from an operating point that ngspice reaches only by its
+transient fallback, so its levels are read over the second half of the 80 ns run, after the tank and
+the filters settle.
 
 ## Stale window offset in the production band search
 
@@ -1654,11 +1655,14 @@ at 25 C and 1.20 V at the crossing's process and passives:
 |---|---|---|---|---|
 | ss, 1.08 V, 85 C | 21, 2419.5 MHz | 2370.4 to 2514.8 MHz | 2380.7 to 2529.4 MHz | 2380.7, 2514.8 MHz, met (2407.5 MHz low end before) |
 | ss, best-case passives | 27, 2425.8 MHz | 2384.8 to 2519.6 MHz | 2408.2 to 2536.4 MHz | 2408.2 MHz, missed (2431.0 MHz before); 2519.6 MHz |
+| ff, worst-case passives | 15, 2430.7 MHz | 2351.3 to 2568.8 MHz | 2336.4 to 2556.4 MHz | 2351.3, 2556.4 MHz, met |
 
-At ss, 1.08 V and 85 C the window now covers the band. With best-case passives the window still
-misses 2400 MHz by 8.2 MHz, at 85 C, and the trim lands on code 27, the last that keeps four codes
-to the bank's end. The MIM capacitors' corners move the code by about 15 steps between worst-case
-and best-case passives at ss (12 at ss_cold against 27 here), so the crossings use most of the bank.
+At ss, 1.08 V and 85 C the window now covers the band, and ff with worst-case passives keeps it with
+room at both ends. With best-case passives the window still misses 2400 MHz by 8.2 MHz, at 85 C, and
+the trim lands on code 27, the last that keeps four codes to the bank's end. The MIM capacitors'
+corners move the code by about 15 steps between worst-case and best-case passives at ss (12 at
+ss_cold against 27 here), so over the locked corners and these three crossings the trimmed codes run
+from 12 to 27.
 
 ## Acquisition read through the flips
 
