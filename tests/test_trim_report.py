@@ -30,6 +30,12 @@ def test_stopped_search_keeps_what_it_printed():
     assert "| 11 | 11 | +0 | -8, -7 | -20 C: 2376.3 to 2515.7 | no summary; last line: search timed out |" in text
 
 
+def test_run_times_are_not_the_last_line():
+    print("a search stopped right after a run printed its CPU time")
+    case = partial("search tt", "band code 16: 2284.9 MHz\nrunning pd_t85\npd_t85: 0.50 CPU-minutes\n")
+    assert case["failed"] == "band code 16: 2284.9 MHz"
+
+
 def test_reference_is_the_read_nearest_the_carrier():
     print("reference code from reads on both sides, unequal distances in both orders")
     above = partial("a", "band code 3: 2458.0 MHz\nband code 4: 2441.0 MHz\n")

@@ -27,7 +27,8 @@ def cases(runs):
             found.append(case)
             continue
         log = run / "command.log"
-        lines = [line for line in log.read_text().splitlines() if line.strip()] if log.is_file() else []
+        lines = [line for line in log.read_text().splitlines()
+                 if line.strip() and not line.endswith(" CPU-minutes")] if log.is_file() else []
         edge, _, carrier = run.parent.name.removeprefix("edge_").partition("_")
         found.append({"corner": run.name, "edge": edge, "carrier": carrier or "read",
                       "failed": f"no record, log ends '{lines[-1]}'" if lines else "no record and no log"})

@@ -92,7 +92,11 @@ class Bench:
         log = self.folder / f"{name}.log"
         self.count += 1
         print(f"running {name}", flush=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"{name}: {spent / 60:.2f} CPU-minutes", flush=True)
         text = done.stdout + done.stderr
         log.write_text(text)
         found = _ERROR.search(text)

@@ -27,7 +27,8 @@ def cases(runs):
 
 def partial(name, text):
     """What a search that stopped early had printed: the codes, the reference reads and any window read."""
-    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("running ")]
+    lines = [line for line in text.splitlines()
+             if line.strip() and not line.startswith("running ") and not line.endswith(" CPU-minutes")]
     case = {"case": name, "failed": lines[-1] if lines else "no log"}
     balances = [int(value) for value in re.findall(r"(?m)^balance at band \d+: (-?\d+)$", text)]
     chosen = re.findall(r"(?m)^band step [0-9.]+ MHz, chosen band (\d+)$", text)
