@@ -19,7 +19,7 @@ xrf_gate rfg vss cap_cmim w=10u l=10u m=1
 xlo_load vlo log vss rppd w=1u l=40u m=1 b=0
 xlo_gate log vss cap_cmim w=10u l=10u m=1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(xbias.ns) v(nbal) v(npd) v(nsum) v(ncmp) v(ndac) v(pvco) v(vrf) v(vlo) i(vsupply)
 .tran 0.2n 1.2u
 

@@ -16,9 +16,9 @@ blon lon 0 v = 0.45 - 0.30 * sin(2*pi*2.45g*time + v(phase))
 xcore rfp rfn lop lon lon lop tune data 0 0 0 0 0 0 0 vrf vlo npd nsum ncmp ndac vdd 0 core
 xctune tune 0 cap_cmim w=16u l=16u m=1
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(xcore.u) v(xcore.l)
-.tran 2p 80n 0 4p
+.tran 2p 80n 0 8p
 
 * U - L = 2 A c(phase) with c close to a cosine, so A follows from the reads at 0 and 90 degrees
 .control

@@ -18,12 +18,12 @@ rsource source rf_in 50
 * kick the tank so that the VCO starts at once
 ikick xdemod.tp xdemod.tn pulse(0 2m 0 20p 20p 200p 1)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(rf_in) v(xdemod.op) v(xdemod.on) v(xdemod.xcore.xpdu.grp) v(xdemod.xcore.xpdu.grn)
 + v(xdemod.tp) v(xdemod.tn) v(xdemod.ct) v(xdemod.xcore.xpdu.glp) v(xdemod.xcore.xpdu.gln)
 + v(xdemod.xcore.ifup) v(xdemod.xcore.ifun) v(xdemod.xcore.ifdp) v(xdemod.xcore.ifdn)
 + v(xdemod.xcore.u) v(xdemod.xcore.l) v(xdemod.tune)
-.tran 2p 80n 0 4p
+.tran 2p 80n 0 8p
 
 .control
 run

@@ -26,12 +26,13 @@ Xctune coretune 0 cap_cmim w=16u l=16u m=1
 Xwtp tp 0 cparasitic C=25f
 Xwtn tn 0 cparasitic C=25f
 
-* Tank noise from .noise at tt is 7.3 pA/sqrt(Hz) across tp-tn near 2.45 GHz, so a 10 ps Gaussian sequence needs sigma = 7.3p/sqrt(2*10p) = 1.63 uA.
-Inoise tp tn dc 0 trrandom(2 10p 0 1.63u 0)
+* Tank noise from .noise at tt is 7.3 pA/sqrt(Hz) across tp-tn near 2.45 GHz, so a 20 ps Gaussian sequence needs sigma = 7.3p/sqrt(2*20p) = 1.15 uA.
+* Each draw is a breakpoint, so draws at 10 ps held an 8 ps step limit to about 2 ps
+Inoise tp tn dc 0 trrandom(2 20p 0 1.15u 0)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .save v(tp) v(tn) v(ct) v(tune) v(pvco) v(vdd) v(xvco.gbias) v(xvco.gs) v(xvco.gr) v(xvco.gn) v(xvco.gp) v(xvco.xn0) v(xvco.xn1) v(xvco.xn2) v(xvco.xn3) v(xvco.xn4) v(xvco.xp0) v(xvco.xp1) v(xvco.xp2) v(xvco.xp3) v(xvco.xp4)
-.tran 4p 300n
+.tran 8p 300n
 
 .control
 run
