@@ -1,5 +1,7 @@
 """Tests of the trim searches."""
 
+import math
+
 import pytest
 
 from twinloop import trim
@@ -9,10 +11,42 @@ def line(code):
     return 2.60e9 - 10e6 * code
 
 
+def bank(code):
+    return 1 / (2 * math.pi * math.sqrt(6e-9 * (0.62e-12 + 8e-15 * code)))
+
+
 def test_band_code_finds_nearest():
     code, reads = trim.band_code(line, 2.45e9)
     assert code == 15
     assert len(reads) <= 7
+
+
+def test_band_code_from_four_reads_of_an_even_bank():
+    print("a bank of equal capacitor steps: two fit reads, the predicted code and one neighbour")
+    for target in (2.30e9, 2.45e9, 2.52e9):
+        code, reads = trim.band_code(bank, target)
+        assert code == min(range(32), key=lambda value: abs(bank(value) - target))
+        assert len(reads) <= 4
+
+
+@pytest.mark.parametrize("bow", [-0.3, 0.0, 0.3])
+def test_band_code_matches_a_full_scan_on_a_bent_bank(bow):
+    print(f"a bank whose steps grow or shrink by {bow:+.0%} across the range")
+
+    def bent(code):
+        return bank(code * (1 + bow * code / 31))
+
+    for target in [2.20e9 + index * 10e6 for index in range(45)]:
+        code, _ = trim.band_code(bent, target)
+        assert code == min(range(32), key=lambda value: abs(bent(value) - target))
+
+
+def test_band_code_refuses_a_rising_or_garbled_bank():
+    print("a bank whose frequency rises with the code, and a read that is not a number")
+    with pytest.raises(trim.TrimError):
+        trim.band_code(lambda code: 2.3e9 + 5e6 * code, 2.45e9)
+    with pytest.raises(trim.TrimError):
+        trim.band_code(lambda code: float("nan") if code == 8 else line(code), 2.45e9)
 
 
 def test_band_code_at_the_ends():

@@ -12,7 +12,6 @@ STOP_S = 2.2e-6
 # Tank noise: .noise at tt gives 7.3 pA/sqrt(Hz) across the tank near 2.45 GHz, so a draw every
 # 20 ps needs sigma = 7.3p / sqrt(2 * 20p) = 1.15 uA (as in the vco_start deck).
 NOISE_RMS_A = 1.15e-6
-# An 8 ps step limit runs 2.6 times faster than 4 ps and gave the same data in a 300 ns trial.
 
 
 def demod_run(bench, code):
@@ -34,7 +33,7 @@ def demod_run(bench, code):
         + "* tank noise: the transient has no device noise, so the oscillator starts from this draw\n"
         + f"inoise tp tn dc 0 trrandom(2 20p 0 {NOISE_RMS_A:g} 0)\n"
         + blocks.OPTIONS
-        + f".tran 8p {STOP_S:g} 0 8p\n.save v(data) i(vsupply) v(vdd)\n"
+        + f".tran {blocks.STEP_S:g} {STOP_S:g} 0 {blocks.STEP_S:g}\n.save v(data) i(vsupply) v(vdd)\n"
         ".control\nrun\n" + blocks.SAVE + "wrdata demod.txt v(data) i(vsupply) v(vdd)\n.endc\n")
     bench.run("demod", body)
     return waves.read(bench.folder / "demod.txt", ["time", "v(data)", "i(vsupply)", "v(vdd)"])

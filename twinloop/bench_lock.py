@@ -7,25 +7,36 @@ from twinloop import blocks, measure, trim, waves
 from twinloop.spice import Bench, run_bench
 
 STOP_S = 500e-9
-STEP_S = 4e-12
 FLIPS_S = [200e-9, 300e-9, 400e-9]
 # preamble bit (unmodulated carrier) then bits 0, 1, 0
 SENT = [1, 0, 1, 0]
 FINAL_S = 40e-9
 CARRIER_DEG = 30.0
+TRIM_TEMP = 25.0
+TRIM_VDD = 1.2
 
 
-def trim_band(bench):
-    """Band code at 25 C and 1.20 V that puts the carrier at the middle of the lock window over temperature."""
-    _, amplitude, centre = blocks.vco_frequency(bench, 16, 0.18, temp=25, vdd=1.2, tag="trim")
-    top, bottom, gain, offset = blocks.pd_characteristic(bench, amplitude, centre, temp=25, vdd=1.2, tag="trim")
+def trim_band(bench, found=None):
+    """Band code at 25 C and 1.20 V that puts the carrier at the middle of the lock window over temperature.
+
+    With found given, the read at the chosen code is stored there as (tune, frequency, amplitude).
+    """
+    _, amplitude, centre = blocks.vco_frequency(bench, 16, 0.18, temp=TRIM_TEMP, vdd=TRIM_VDD, tag="trim")
+    top, bottom, gain, offset = blocks.pd_characteristic(bench, amplitude, centre, temp=TRIM_TEMP, vdd=TRIM_VDD,
+                                                         tag="trim")
     middle = (top + bottom) / 2
     print(f"window at 25 C: tune {top:.3f} to {bottom:.3f} V, A {gain:.3f} V, Vdc {offset:.3f} V")
-    code, reads = trim.band_code(
-        lambda value: blocks.vco_frequency(bench, value, middle, temp=25, vdd=1.2, tag="band")[0],
-        blocks.CARRIER_HZ - blocks.WINDOW_LIFT_HZ)
+    full = {}
+
+    def read(value):
+        full[value] = blocks.vco_frequency(bench, value, middle, temp=TRIM_TEMP, vdd=TRIM_VDD, tag="band")
+        return full[value][0]
+
+    code, reads = trim.band_code(read, blocks.CARRIER_HZ - blocks.WINDOW_LIFT_HZ)
     for value in sorted(reads):
         print(f"band code {value}: {reads[value] / 1e6:.1f} MHz")
+    if found is not None:
+        found.update(tune=middle, frequency=full[code][0], amplitude=full[code][1])
     return code
 
 
@@ -41,7 +52,7 @@ def lock_run(bench, code, tune, amplitude, carrier_hz=blocks.CARRIER_HZ):
         + f"* start the tank near its steady swing\nikick tp tn pulse(0 {2e-3 * amplitude / 0.3:.4g} 0 20p 20p 200p 1)\n"
         + f".ic v(tune)={tune:.5f}\n"
         + blocks.OPTIONS
-        + f".tran 2p {STOP_S:g} 0 {STEP_S:g}\n.save v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n"
+        + f".tran 2p {STOP_S:g} 0 {blocks.STEP_S:g}\n.save v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n"
         ".control\nrun\n" + blocks.SAVE + "wrdata lock.txt v(tp) v(tn) v(data) v(tune) v(xcore.u) v(xcore.l)\n.endc\n")
     bench.run("lock", body)
     return waves.read(bench.folder / "lock.txt", ["time", "v(tp)", "v(tn)", "v(data)"])
@@ -95,8 +106,19 @@ def main():
         print("SIGNOFF_FOFF_MHZ is not set", file=sys.stderr)
         return 2
 
-    code = trim_band(bench)
-    tune, start_hz, amplitude, _ = blocks.tune_for(bench, code, blocks.CARRIER_HZ + offset_hz)
+    # Start the VCO off the carrier from two reads at the corner; the band read serves as one where
+    # the corner runs at the trim's own temperature and supply
+    known = {}
+    code = trim_band(bench, known)
+
+    def read(tune):
+        return blocks.vco_frequency(bench, code, tune, tag="tune")
+
+    if (bench.temp, bench.vdd) == (TRIM_TEMP, TRIM_VDD):
+        first = (known["tune"], known["frequency"], known["amplitude"])
+    else:
+        first = (known["tune"],) + read(known["tune"])[:2]
+    tune, start_hz, amplitude = blocks.start_tune(read, first, blocks.CARRIER_HZ + offset_hz)
     print(f"start: band {code}, tune {tune:.4f} V gives {start_hz / 1e6:.1f} MHz, swing {amplitude:.3f} V")
 
     wave = lock_run(bench, code, tune, amplitude)

@@ -18,13 +18,20 @@ PATTERN = 0xB385
 SOURCE_PEAK_V = 0.1125
 
 SAVE = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-OPTIONS = ".option method=gear reltol=1e-4\n"
+# KLU solves the transients faster than ngspice's default sparse solver; it breaks .noise, so keep it
+# out of any noise deck
+OPTIONS = ".option method=gear reltol=1e-4 klu\n"
+
+# One step limit for every read and every whole-macro run. The integration lowers an LC oscillator's
+# frequency by about (w h)^2 / 12, 3 MHz at 8 ps, so a band trim read and a lock run agree only when
+# both take the same step.
+STEP_S = 8e-12
+
+# Tune gain near the window's middle at tt, used only to place the second read of the start tune
+TUNE_GAIN_HZ_PER_V = 700e6
 
 # Estimated wire from the tank to the core, as in the macro's netlist
 TANK_WIRE_F = 25e-15
-
-# The PD path's filtered outputs read the same at 8 ps as at 4 ps within 0.1 mV, at half the CPU time
-PD_STEP_S = 8e-12
 
 
 def pattern_bits(word=PATTERN, count=16):
@@ -90,7 +97,7 @@ def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
         "* kick the tank so that it starts at once\n"
         "ikick tp tn pulse(0 2m 0 20p 20p 200p 1)\n"
         + OPTIONS +
-        f".tran 2p {stop:g} 0 4p\n.save v(tp) v(tn) v(ct)\n"
+        f".tran 2p {stop:g} 0 {STEP_S:g}\n.save v(tp) v(tn) v(ct)\n"
         ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(tp) v(tn) v(ct)\n.endc\n")
     bench.run(name, body, temp, vdd)
     wave = waves.read(bench.folder / f"{name}.txt", ["time", "v(tp)", "v(tn)"])
@@ -113,8 +120,13 @@ def _pd_deck(lo_source, stop, name):
         "* tune node loaded as by the varactors\n"
         "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
         + modulator([]) + OPTIONS +
-        f".tran 2p {stop:g} 0 {PD_STEP_S:g}\n.save v(xcore.u) v(xcore.l)\n"
+        f".tran 2p {stop:g} 0 {STEP_S:g}\n.save v(xcore.u) v(xcore.l)\n"
         ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(xcore.u) v(xcore.l)\n.endc\n")
+
+
+# Turn the held LO phase over 1 ns, because a 0.1 ns turn stopped the KLU solver with 'timestep too
+# small' at the jump from |c| = 0.7 to 0.3
+PHASE_RAMP_S = 1e-9
 
 
 def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hold=30e-9, tag=""):
@@ -146,8 +158,8 @@ def pd_characteristic(bench, lo_peak, lo_dc, temp=None, vdd=None, beat=20e6, hol
     static = f"{name}_static"
     levels = [0.70, 0.70, -0.70, 0.30, 0.30, -0.30]
     angles = [peak + np.arccos(level) for level in levels]
-    steps = " ".join(f"{index * hold + (0.1e-9 if index else 0):.6g} {angle:.6f} {(index + 1) * hold:.6g} {angle:.6f}"
-                     for index, angle in enumerate(angles))
+    steps = " ".join(f"{index * hold + (PHASE_RAMP_S if index else 0):.6g} {angle:.6f} "
+                     f"{(index + 1) * hold:.6g} {angle:.6f}" for index, angle in enumerate(angles))
     held = (f"vlophase lophase 0 pwl({steps})\n"
             f"blop lops 0 v = {lo_dc} + {lo_peak} * sin(2*pi*{CARRIER_HZ}*time + v(lophase))\n"
             f"blon lons 0 v = {lo_dc} - {lo_peak} * sin(2*pi*{CARRIER_HZ}*time + v(lophase))\n")
@@ -198,6 +210,27 @@ def find_tune(read, target_hz, low=0.0, high=0.6, reads=5, tolerance_hz=1e6):
         take(guess)
     best = nearest()
     return (best,) + tuple(taken[best])
+
+
+def start_tune(read, known, target_hz, gain_hz_per_v=TUNE_GAIN_HZ_PER_V, low=0.0, high=0.6):
+    """Tune for a VCO start at target_hz, interpolated between a known read and one more.
+
+    known is (tune, frequency, amplitude) of a read at the same band code. The second read sits where
+    the nominal tune gain puts the target, and the tune is then interpolated (or extrapolated) along
+    the line through both reads. Returns the tune, the frequency that the line gives there and the
+    amplitude of the read that lies nearer the target.
+    """
+    first, first_hz, first_amplitude = known
+    second = min(max(first + (target_hz - first_hz) / gain_hz_per_v, low), high)
+    if abs(second - first) < 1e-4:
+        return first, first_hz, first_amplitude
+    second_hz, second_amplitude = read(second)[:2]
+    if not (second_hz - first_hz) * (second - first) > 0:
+        raise measure.MeasureError(f"the frequency does not rise with the tune from {first:g} to {second:g} V")
+    tune = min(max(first + (target_hz - first_hz) * (second - first) / (second_hz - first_hz), low), high)
+    frequency = first_hz + (tune - first) * (second_hz - first_hz) / (second - first)
+    nearer = first_amplitude if abs(first_hz - target_hz) < abs(second_hz - target_hz) else second_amplitude
+    return tune, frequency, nearer
 
 
 def tune_for(bench, code, target_hz, low=0.0, high=0.6, reads=5, temp=None, vdd=None):

@@ -6,23 +6,33 @@ import math
 def band_code(read_frequency, target_hz, bits=5):
     """Band code whose frequency lies nearest the target; the frequency falls as the code rises.
 
-    A successive-approximation search, one read per bit, then the two neighbours of its result.
+    Two reads at a quarter and three quarters of the bank fit 1 / f^2 as a line in the code, because the
+    bank adds capacitance in equal steps. The search reads the predicted code and then walks one code
+    at a time until two adjacent codes bracket the target, so the pick is that of a full scan.
     """
-    code = 0
+    top = (1 << bits) - 1
     reads = {}
 
     def frequency(value):
         if value not in reads:
             reads[value] = read_frequency(value)
+            if not reads[value] > 0:
+                raise TrimError(f"band code {value} read {reads[value]!r} Hz")
         return reads[value]
 
-    for bit in reversed(range(bits)):
-        trial = code | (1 << bit)
-        if frequency(trial) >= target_hz:
-            code = trial
-    for neighbour in (code - 1, code, code + 1):
-        if 0 <= neighbour < (1 << bits):
-            frequency(neighbour)
+    # Predict the code from two reads
+    low, high = (top + 1) // 4, 3 * (top + 1) // 4
+    if not frequency(low) > frequency(high):
+        raise TrimError(f"the frequency does not fall from band code {low} to {high}")
+    slope = (frequency(high) ** -2 - frequency(low) ** -2) / (high - low)
+    code = min(max(round(low + (target_hz ** -2 - frequency(low) ** -2) / slope), 0), top)
+
+    # Walk toward the target until it is bracketed or the bank ends
+    step = 1 if frequency(code) >= target_hz else -1
+    while 0 <= code + step <= top:
+        if (frequency(code + step) >= target_hz) != (step == 1):
+            break
+        code += step
     best = min(reads, key=lambda value: abs(reads[value] - target_hz))
     return best, reads
 
