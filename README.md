@@ -117,9 +117,14 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 
 ## Bench time
 
-Every command bench prints the CPU time of its ngspice runs (`cpu_min`). The figures below come from
-the CI run of commit 34f9dc1, which took 60 minutes on 8 cores and about 445 CPU-minutes in all,
-against the plan's budget of 200 (`ci_cpu` in the pending list).
+Every command bench prints the CPU time of each ngspice run and of the whole bench (`cpu_min`). The
+figures below come from the CI run of commit 34f9dc1, which took 60 minutes on 8 cores and about
+445 CPU-minutes in all, against the plan's budget of 200 (`ci_cpu` in the pending list). Since then
+the VCO reads, the lock run and the decks take an 8 ps step with the KLU solver, the reference trim
+reads fewer codes, and vco_start draws its noise every 20 ps. Single runs of every bench after these
+changes sum to about 198 CPU-minutes against about 280 before, and the CI run took 1.5 to 1.8 times
+the single runs' CPU time, so the next CI run is expected near 320 (see "CPU budget of the benches"
+in the design notes).
 
 | Bench | Runs | CPU time a run | What a run holds |
 |---|---|---|---|
