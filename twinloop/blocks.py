@@ -18,13 +18,13 @@ PATTERN = 0xB385
 SOURCE_PEAK_V = 0.1125
 
 SAVE = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
-# KLU solves the transients faster than ngspice's default sparse solver; it breaks .noise, so keep it
-# out of any noise deck
+# KLU runs the transients a few percent faster than ngspice's default solver. It breaks .noise, so
+# keep it out of any noise deck.
 OPTIONS = ".option method=gear reltol=1e-4 klu\n"
 
 # One step limit for every read and every whole-macro run. The integration lowers an LC oscillator's
-# frequency by about (w h)^2 / 12, 3 MHz at 8 ps, so a band trim read and a lock run agree only when
-# both take the same step.
+# frequency with the step (6.8 MHz more at 8 ps than at 4 ps near 2.28 GHz), so a band trim read and
+# a lock run agree only when both take the same step.
 STEP_S = 8e-12
 
 # Tune gain near the window's middle at tt, used only to place the second read of the start tune
