@@ -1703,26 +1703,31 @@ power moves by 0.1 %. The trim figures move by at most 0.04 mV, against a 2 mV s
 moves with the band code, because the 8 ps reads run about 8 MHz lower and the code nearest the
 target changes where that shift crosses half a band step. At tt the code stays 5 and the window moves
 down by 8 to 10 MHz. At ss_cold the code moves from 2 to 1, and the margin below 2400 MHz falls
-from 12.5 to 6.0 MHz while the margin above 2500 MHz grows from 5.4 to 15.8 MHz. Both band rows hold
-at both corners. ff_hot was not rerun.
+from 12.5 to 6.0 MHz while the margin above 2500 MHz grows from 5.4 to 15.8 MHz. At ff_hot
+(`signoff sim signoff/demod.toml band --corner ff_hot`, 9.35 CPU-minutes) the code stays 10 and the
+window covers 2339.60 to 2517.12 MHz, so its margin above 2500 MHz is 17.1 MHz against at least 21.6
+before. Both band rows hold at all three corners.
 
 The lock bench was also run at ss_cold, where the band code moved from 2 to 1 (`signoff sim
 signoff/demod.toml lock --corner ss_cold -j 2`). At -10 and +10 MHz it acquired in 37.2 and 25.6 ns
 with no bit error, a kick of 47.8 and 47.7 deg and a ring ratio of 0.096, in 11.5 and 11.4
 CPU-minutes. The CI run of commit 34f9dc1 had 72.1 ns at +10 MHz and a kick of 46.6 deg there. The
-start tune takes two reads at the corner, which cost 0.55 to 0.61 CPU-minutes each at -20 C.
+start tune takes two reads at the corner, which cost 0.55 to 0.61 CPU-minutes each at -20 C. At
+ff_hot and -10 MHz (`signoff sim signoff/demod.toml lock --corner ff_hot --at foff_mhz=-10`) it
+acquired in 12.0 ns with no bit error, a kick of 18.5 deg and a ring ratio of 0.093, in 10.4
+CPU-minutes.
 
 ### Estimated CI time
 
-The sum below takes each bench's single runs after the levers, at tt and ss_cold where both were
-run. ff_hot was not run and is taken between them. The core's DRC, LVS and extraction and the
-faults were not timed and keep their budget.
+The sum below takes each bench's single runs after the levers at the corners where they were run,
+and the same cost for the runs not made. The core's DRC, LVS and extraction and the faults were not
+timed and keep their budget.
 
 | Part | Runs | Single run before | Single run after | After, all runs |
 |---|---|---|---|---|
-| lock | 6 | 15.6 (tt) | 9.2 (tt), 11.4 to 11.5 (ss_cold) | 61 |
+| lock | 6 | 15.6 (tt) | 9.2 (tt), 11.4 to 11.5 (ss_cold), 10.4 (ff_hot) | 62 |
 | demod | 1 | 28.2 | 25.8 | 26 |
-| band | 3 | 12.0 (tt), 12.6 (ss_cold) | 10.1 (tt), 9.8 (ss_cold) | 30 |
+| band | 3 | 12.0 (tt), 12.6 (ss_cold) | 10.1 (tt), 9.8 (ss_cold), 9.4 (ff_hot) | 29 |
 | trim | 40 | 1.11 to 1.12 | 0.82 to 0.90 | 34 |
 | model | 3 | not built | not built | 0 |
 | vco_start at the locked corners | 6 | 4.0 | 2.2 to 2.5 | 14 |
