@@ -11,7 +11,6 @@ from twinloop.bench_demod import NOISE_RMS_A, RAMP_S
 from twinloop.bench_lock import trim_band
 from twinloop.spice import Bench, run_bench
 
-STEP_S = 8e-12
 PRESENT_STOP_S = 1.0e-6
 ARRIVING_STOP_S = 1.2e-6
 # bits counted from 0.5 us when the carrier is there from the start, as in the demod bench, and
@@ -66,7 +65,7 @@ def powerup_run(bench, code, temp, carrier_hz, arrive_s, bits_start, stop, name)
         + "rsource source rf_in 50\n"
         + f"inoise tp tn dc 0 trrandom(2 20p 0 {NOISE_RMS_A:g} 0)\n"
         + blocks.OPTIONS
-        + f".tran {STEP_S:g} {stop:g} 0 {STEP_S:g}\n.save {' '.join(SAVED)}\n"
+        + f".tran {blocks.STEP_S:g} {stop:g} 0 {blocks.STEP_S:g}\n.save {' '.join(SAVED)}\n"
         ".control\nrun\n" + blocks.SAVE + f"wrdata {name}.txt {' '.join(SAVED)}\n.endc\n")
     bench.run(name, body, temp=temp)
     wave = waves.read(bench.folder / f"{name}.txt", ["time"] + SAVED)
