@@ -205,14 +205,6 @@ C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=Cff model=cap_cmim w=23.1u l=23.1
 C {lab_pin.sym} 2000 1470 0 0 {name=l185 lab=sw}
 C {lab_pin.sym} 2000 1530 0 0 {name=l186 lab=tune}
 T {0.8 pF across Rser, twice Rll times the varactor load over Rser, a lead that keeps the tune pole fast} 2040 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=Rll w=2u l=3.85u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1620 0 0 {name=l119 lab=tune}
-C {lab_pin.sym} 0 1680 0 0 {name=l120 lab=mid}
-T {lag-lead resistor, 500 ohm, high-frequency gain 0.17 puts the crossover below the PD and summer poles} 40 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1650 0 0 {name=Cll model=cap_cmim w=96.6u l=96.6u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1620 0 0 {name=l121 lab=mid}
-C {lab_pin.sym} 400 1680 0 0 {name=l122 lab=vss}
-T {lag-lead capacitor, 14 pF, zero near 23 MHz} 440 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rd1u w=0.5u l=28.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l123 lab=u}
 C {lab_pin.sym} 0 1830 0 0 {name=l124 lab=pd}
@@ -307,3 +299,102 @@ C {lab_pin.sym} 1580 2400 0 0 {name=l180 lab=odb}
 C {lab_pin.sym} 1620 2430 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1620 2400 0 0 {name=l182 lab=vss}
 T {data driver} 1640 2440 0 0 0.2 0.2 {}
+T {acquisition aid: fast handover cycles short Rser and open the lag-lead until lock} 0 2560 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=Rll w=2u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2670 0 0 {name=l187 lab=tune}
+C {lab_pin.sym} 0 2730 0 0 {name=l188 lab=mid}
+T {lag-lead resistor, 443 ohm, with Mcl the 500 ohm of the damped loop} 40 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=Mcl w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l189 lab=mid}
+C {lab_pin.sym} 380 2700 0 0 {name=l190 lab=wb}
+C {lab_pin.sym} 420 2730 0 0 {name=l191 lab=cl}
+C {lab_pin.sym} 420 2700 0 0 {name=l192 lab=vss}
+T {opens the lag-lead in the wide mode, 57 ohm at tt and 89 ohm at ss_cold when closed} 440 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2700 0 0 {name=Rslow w=1u l=7.7u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2670 0 0 {name=l193 lab=mid}
+C {lab_pin.sym} 800 2730 0 0 {name=l194 lab=cl}
+T {2 kohm, Cll follows the tune within 28 ns while the lag-lead is open} 840 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2700 0 0 {name=Cll model=cap_cmim w=96.6u l=96.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2670 0 0 {name=l195 lab=cl}
+C {lab_pin.sym} 1200 2730 0 0 {name=l196 lab=vss}
+T {lag-lead capacitor, 14 pF, zero near 23 MHz} 1240 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=Mbyp w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l197 lab=sw}
+C {lab_pin.sym} 1580 2700 0 0 {name=l198 lab=w}
+C {lab_pin.sym} 1620 2730 0 0 {name=l199 lab=tune}
+C {lab_pin.sym} 1620 2700 0 0 {name=l200 lab=vss}
+T {shorts Rser in the wide mode, 114 ohm at tt, so the gain at the beat rises from 0.17 to about 0.8} 1640 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2700 0 0 {name=Mg1p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2670 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 1980 2700 0 0 {name=l202 lab=gu}
+C {lab_pin.sym} 2020 2730 0 0 {name=l203 lab=gub}
+C {lab_pin.sym} 2020 2700 0 0 {name=l204 lab=vdd}
+T {minimum load on the switch gate} 2040 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=Mg1n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l205 lab=gub}
+C {lab_pin.sym} -20 3000 0 0 {name=l206 lab=gu}
+C {lab_pin.sym} 20 3030 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 20 3000 0 0 {name=l208 lab=vss}
+T {minimum load on the switch gate} 40 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3000 0 0 {name=Mg2p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2970 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 380 3000 0 0 {name=l210 lab=gl}
+C {lab_pin.sym} 420 3030 0 0 {name=l211 lab=glb}
+C {lab_pin.sym} 420 3000 0 0 {name=l212 lab=vdd}
+T {minimum load on the switch gate} 440 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=Mg2n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2970 0 0 {name=l213 lab=glb}
+C {lab_pin.sym} 780 3000 0 0 {name=l214 lab=gl}
+C {lab_pin.sym} 820 3030 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 820 3000 0 0 {name=l216 lab=vss}
+T {minimum load on the switch gate} 840 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=Mp1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 1180 3000 0 0 {name=l218 lab=gub}
+C {lab_pin.sym} 1220 3030 0 0 {name=l219 lab=x}
+C {lab_pin.sym} 1220 3000 0 0 {name=l220 lab=vdd}
+T {charges Cs while the upper switch is closed} 1240 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3000 0 0 {name=Mp2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2970 0 0 {name=l221 lab=x}
+C {lab_pin.sym} 1580 3000 0 0 {name=l222 lab=glb}
+C {lab_pin.sym} 1620 3030 0 0 {name=l223 lab=det}
+C {lab_pin.sym} 1620 3000 0 0 {name=l224 lab=vdd}
+T {dumps Cs into Cdet while the lower switch is closed, once per handover cycle} 1640 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 3000 0 0 {name=Cs model=cap_cmim w=3.7u l=3.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2970 0 0 {name=l225 lab=x}
+C {lab_pin.sym} 2000 3030 0 0 {name=l226 lab=vss}
+T {21 fF, about a quarter of vdd on det per handover cycle, whatever the hold's length} 2040 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3300 0 0 {name=Cdet model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3270 0 0 {name=l227 lab=det}
+C {lab_pin.sym} 0 3330 0 0 {name=l228 lab=vss}
+T {60 fF, so that one cycle of data flips stays below the trip} 40 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3300 0 0 {name=Mlk w=0.5u l=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3270 0 0 {name=l229 lab=det}
+C {lab_pin.sym} 380 3300 0 0 {name=l230 lab=ncmp}
+C {lab_pin.sym} 420 3330 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 420 3300 0 0 {name=l232 lab=vss}
+T {leak of about half a microampere, so that one cycle of data flips has decayed before the next} 440 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3300 0 0 {name=Mw1p w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3270 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 780 3300 0 0 {name=l234 lab=det}
+C {lab_pin.sym} 820 3330 0 0 {name=l235 lab=wb}
+C {lab_pin.sym} 820 3300 0 0 {name=l236 lab=vdd}
+T {trip below half of vdd, for the smaller swing of det at ss_cold} 840 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=Mw1n w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 3270 0 0 {name=l237 lab=wb}
+C {lab_pin.sym} 1180 3300 0 0 {name=l238 lab=det}
+C {lab_pin.sym} 1220 3330 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 1220 3300 0 0 {name=l240 lab=vss}
+T {trip below half of vdd, for the smaller swing of det at ss_cold} 1240 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3300 0 0 {name=Mw2p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 3270 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 1580 3300 0 0 {name=l242 lab=wb}
+C {lab_pin.sym} 1620 3330 0 0 {name=l243 lab=w}
+C {lab_pin.sym} 1620 3300 0 0 {name=l244 lab=vdd}
+T {drives Mbyp} 1640 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3300 0 0 {name=Mw2n w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3270 0 0 {name=l245 lab=w}
+C {lab_pin.sym} 1980 3300 0 0 {name=l246 lab=wb}
+C {lab_pin.sym} 2020 3330 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 2020 3300 0 0 {name=l248 lab=vss}
+T {drives Mbyp, while wb drives Mcl} 2040 3340 0 0 0.2 0.2 {}

@@ -4,6 +4,10 @@ namespace eval cmp {
     variable shapes {}
     variable taps [dict create]
     variable tracky [dict create]
+
+    # Acquisition aid nets of the PMOS row, whose tracks lie above the well tie so that every PMOS
+    # stays within the latch-up distance of it
+    variable above {gub glb x det wb w}
 }
 
 # Paint a wire of a net and keep it for the spacing check
@@ -178,7 +182,7 @@ proc draw_cmp {} {
     set cmp::placed_units {}
 
     # Name the risers of the west corridor, left to right
-    set west {vss u p q l ncmp vdd sw sel dly a b selb dlyb seld gu gl}
+    set west {vss u p q l ncmp vdd sw sel dly a b selb dlyb seld gu gl tune mid cl gub glb x det wb w}
     set riserx [dict create]
     set x 2.0
     foreach net $west {
@@ -188,24 +192,26 @@ proc draw_cmp {} {
     set rowx [expr {$x + 0.8}]
 
     # Name the track heights of the four transistor groups and the resistor channel
-    set y [cmp::tracks nsd {t dt vss:3 a b vss:4 selb sel dlyb seld gu gl vss:1 u l vss:2 sw da db dx od data odb} 3.6]
+    set y [cmp::tracks nsd {t dt vss:3 a b vss:4 selb sel dlyb seld gu gl vss:1 u l vss:2 sw da db dx od data odb tune mid cl gub glb det wb w} 3.6]
     set nmosy [expr {$y + 0.4}]
     set y [expr {$nmosy + 4.55 + 1.1}]
     set ngvss $y
-    set y [cmp::tracks ng {p q vss:1 ncmp vss:4 a b vss:5 dly dlyb selb sel seld gu gl vss:2 qd pd vss:3 od gap odb gap dx} [expr {$y + 0.8}]]
-    set y [cmp::tracks pg {vdd a b vdd:1 selb sel dly dlyb seld da db od gap odb} [expr {$y + 0.3}]]
+    set y [cmp::tracks ng {p q vss:1 ncmp vss:4 a b vss:5 dly dlyb selb sel seld gu gl vss:2 qd pd vss:3 od gap odb gap dx det wb w} [expr {$y + 0.8}]]
+    set y [cmp::tracks pg {vdd a b vdd:1 selb sel dly dlyb seld da db od gap odb gu gl gub glb det wb} [expr {$y + 0.3}]]
     set pmosy [expr {$y + 0.5}]
     set y [expr {$pmosy + 8.68 + 0.7}]
     set y [cmp::tracks psd {vdd:1 a b vdd:2 selb sel dlyb seld gu1 gu gl1 gl da db dx od data odb} $y]
     set vddy [expr {$y + 0.5}]
     set y [expr {$vddy + 1.3}]
-    set y [cmp::tracks r {mid sel dly sw tune vss:1 pd u p vss q l qd vss:2 vdd} $y]
+    set y [cmp::tracks pa {gub glb x det wb w} $y]
+    set y [cmp::tracks r {mid sel dly sw tune vss:1 pd u p vss q l qd vss:2 vdd cl x det} $y]
     set banky [expr {$y + 1.5}]
 
     # Place the NMOS row, gates up, handover logic next to the corridor, pairs between dummies
     set nparams {topc 1 botc 0 viagate 0}
-    set units {{mi1n 0.5 0.13 selb a vss} {mi2n 0.5 0.13 sel b vss} \
-        {mi3n 0.5 0.13 dlyb dly vss} {mi4n 0.5 0.13 seld dlyb vss}}
+    set units {{mbyp0 4 0.13 sw w tune} {mbyp1 4 0.13 sw w tune} {mg1n 0.5 0.13 gub gu vss} \
+        {mg2n 0.5 0.13 glb gl vss} {mi1n 0.5 0.13 selb a vss} \
+        {mi2n 0.5 0.13 sel b vss} {mi3n 0.5 0.13 dlyb dly vss} {mi4n 0.5 0.13 seld dlyb vss}}
     lappend units {mgu3 3 0.13 gu selb vss} {mgu4 3 0.13 gu dlyb vss} \
         {mgl3 3 0.13 gl sel vss} {mgl4 3 0.13 gl seld vss}
     for {set i 0} {$i < 4} {incr i} {lappend units [list msu$i 3 0.13 u gu sw]}
@@ -217,12 +223,15 @@ proc draw_cmp {} {
     lappend units {dn2 4 1 vss vss vss} {md1a 4 1 da qd dt} {md2a 4 1 db pd dt} \
         {md2b 4 1 db pd dt} {md1b 4 1 da qd dt} {dn3 4 1 vss vss vss}
     lappend units {mdx 2 0.5 dx dx vss} {mdo 2 0.5 od dx vss} {md5n 1.5 0.13 odb od vss} {md6n 1 0.13 data odb vss}
+    for {set i 0} {$i < 4} {incr i} {lappend units [list mcl$i 4 0.13 mid wb cl]}
+    lappend units {mw1n 1 0.13 wb det vss} \
+        {mw2n 0.5 0.13 w wb vss} {mlk 0.5 12 det ncmp vss}
     set nend [cmp::row nmos $units $rowx $nmosy 0.5 $nparams]
 
     # Place the PMOS row, gates down, handover logic first, loads between dummies
     set pparams {topc 0 botc 1 viagate 0}
-    set units {{mi1p 8 0.13 selb a vdd} {mi2p 8 0.13 sel b vdd} \
-        {mi3p 1 0.13 dlyb dly vdd} {mi4p 1 0.13 seld dlyb vdd}}
+    set units {{mg1p 1 0.13 gub gu vdd} {mg2p 1 0.13 glb gl vdd} {mi1p 8 0.13 selb a vdd} \
+        {mi2p 8 0.13 sel b vdd} {mi3p 1 0.13 dlyb dly vdd} {mi4p 1 0.13 seld dlyb vdd}}
     lappend units {mgu1a 3 0.13 gu1 selb vdd} {mgu1b 3 0.13 gu1 selb vdd} \
         {mgu2a 3 0.13 gu dlyb gu1} {mgu2b 3 0.13 gu dlyb gu1}
     lappend units {mgl1a 3 0.13 gl1 sel vdd} {mgl1b 3 0.13 gl1 sel vdd} \
@@ -232,6 +241,8 @@ proc draw_cmp {} {
     lappend units {dp2 4 0.5 vdd vdd vdd} {mdaa 4 0.5 da da vdd} {mdba 4 0.5 db db vdd} \
         {mdbb 4 0.5 db db vdd} {mdab 4 0.5 da da vdd} {dp3 4 0.5 vdd vdd vdd}
     lappend units {mdax 8 0.5 dx da vdd} {mdbo 8 0.5 od db vdd} {md5p 1 0.13 odb od vdd} {md6p 2 0.13 data odb vdd}
+    lappend units {mp1 1 0.13 x gub vdd} \
+        {mp2 1 0.13 det glb x} {mw1p 0.5 0.13 wb det vdd} {mw2p 1 0.13 w wb vdd}
     set pend [cmp::row pmos $units $rowx $pmosy 0.3 $pparams]
     set rowend [expr {max($nend, $pend)}]
 
@@ -262,6 +273,8 @@ proc draw_cmp {} {
             } else {
                 if {$net eq "vdd"} {
                     lappend ends [cmp::drop vdd $inst $label rail $vddy]
+                } elseif {$net in $cmp::above} {
+                    cmp::drop $net $inst $label pa [cmp::y pa $net]
                 } else {
                     cmp::drop $net $inst $label psd [cmp::y psd $net]
                 }
@@ -313,7 +326,8 @@ proc draw_cmp {} {
     }
 
     # Place the tune network resistors and bring their upper ends down beside them
-    foreach {name params bottom top} {rser {w 1 l 7.7 bar 0 guard 0} sw tune rll {w 2 l 3.85 bar 0 guard 0} tune mid} {
+    foreach {name params bottom top} {rser {w 1 l 7.7 bar 0 guard 0} sw tune rll {w 2 l 3.4 bar 0 guard 0} tune mid \
+        rslow {w 1 l 7.7 bar 0 guard 0} cl mid} {
         set x [expr {$x + 0.8}]
         lay::device $name sg13g2::rppd $params $x $banky
         lassign [lay::bounds $name] bx1 by1 bx2 by2
@@ -335,20 +349,21 @@ proc draw_cmp {} {
     # Its bottom plate on vss shields the block below, and Metal1 to Metal4 stay free under it
     lay::device cll sg13g2::cap_cmim {w 24.15 l 24.15 nx 4 ny 4} 1.0 3.4
     lassign [lay::bounds cll] lx1 ly1 lx2 ly2
-    set height [expr {$ly2 + 3.0}]
+    lassign [lay::bounds r2_0] bx1 by1 bx2 by2
+    set height [expr {max($ly2, $by2 + 0.6) + 3.0}]
 
     # Place the small capacitors in a column to the right, each plate with its own riser
-    set risex [expr {$lx2 + 5.0}]
-    set capx [expr {$risex + 8 * 0.6 + 1.5}]
+    set risex [expr {max($lx2 + 5.0, [dict get $riserx qd] + 1.0)}]
+    set capx [expr {$risex + 12 * 0.6 + 1.5}]
     set y 4.0
     set feeds {}
-    foreach {name size top bottom} {cff 23.1 sw tune c1u 11.5 u p c1l 11.5 l q cdel 8 dly vss} {
+    foreach {name size top bottom} {cff 23.1 sw tune c1u 11.5 u p c1l 11.5 l q cdel 8 dly vss cs 3.7 x vss cdet 6.3 det vss} {
         lay::device $name sg13g2::cap_cmim [list w $size l $size] $capx $y
         lassign [lay::bounds $name] cx1 cy1 cx2 cy2
         lassign [lay::term $name C1] tx ty
 
         # Tie the bottom plate through a Metal5 tab
-        set by [expr {$cy1 + 2.0}]
+        set by [expr {$cy1 + min(2.0, 0.25 * $size)}]
         lay::wire metal5 [expr {$cx1 + 0.6}] $by $risex $by 1.0
         cmp::via $bottom metal2 metal5 $risex $by
         lappend feeds $bottom $risex $by
@@ -386,20 +401,20 @@ proc draw_cmp {} {
     cmp::keep vss metal1 [expr {[dict get $riserx vss] - 0.15}] [expr {$ngvss - 0.3}] $nend [expr {$ngvss + 0.3}]
     lay::wire metal1 [dict get $riserx vss] $ngvss $rowx $ngvss 0.6
 
-    # Tie the load capacitor's plates to vss and to the mid track
+    # Tie the load capacitor's plates to vss and to the cl track
     foreach column {0 1 2 3} {
         set ux [expr {$lx1 + 12.675 + $column * 25.95}]
         lay::wire metal5 $ux 1.2 $ux [expr {$ly1 + 0.8}] 1.0
         cmp::via vss metal2 metal5 $ux 1.2
     }
-    set midy [cmp::y r mid]
-    set stackx [expr {$lx2 + 1.6}]
-    set leady [expr {$ly1 + 12.675 + 26.55 * round(($midy - $ly1 - 12.675) / 26.55)}]
+    set cly [cmp::y r cl]
+    set stackx [expr {max($lx2 + 1.6, $bankend + 0.4)}]
+    set leady [expr {$ly1 + 12.675 + 26.55 * round(($cly - $ly1 - 12.675) / 26.55)}]
     lay::wire metal6 [expr {$lx1 + 12.675}] $leady $stackx $leady 1.64
-    cmp::via mid metal2 metal6 $stackx $leady
-    cmp::wire mid metal2 $stackx $leady $stackx $midy 0.3
-    cmp::via mid metal1 metal2 $stackx $midy
-    dict lappend cmp::taps [list r mid] $stackx
+    cmp::via cl metal2 metal6 $stackx $leady
+    cmp::wire cl metal2 $stackx $leady $stackx $cly 0.3
+    cmp::via cl metal1 metal2 $stackx $cly
+    dict lappend cmp::taps [list r cl] $stackx
 
     # Draw the pins on the cell edges
     foreach net {u l} {
