@@ -9,9 +9,9 @@ from twinloop.spice import ROOT, SimError
 
 CARRIER_HZ = 2.45e9
 # Aim the 25 C window's middle below the carrier, because A falls at 85 C and the window there loses its
-# low end; the window held from -20 to 85 C centres 12 to 26 MHz above the 25 C middle, the most at
-# ss_cold, whose window is the narrowest
-WINDOW_LIFT_HZ = 26e6
+# low end; with the centred bank the window held from -20 to 85 C centres 12 to 16 MHz above the 25 C
+# middle at tt and ff_hot and about 35 MHz at ss_cold, whose window is the narrowest
+WINDOW_LIFT_HZ = 35e6
 BIT_S = 100e-9
 PATTERN = 0xB385
 # -15 dBm available from 50 ohm is 56.2 mV peak across a matched load
