@@ -65,7 +65,8 @@ about 30 deg of phase.
 
 The tune network now puts the crossover near 80 MHz. The switches drive a common node, which
 reaches the tune through 2 kohm (Rser) with 0.8 pF (Cff) across it, and the lag-lead on the tune is
-500 ohm (Rll) and 14 pF (Cll).
+500 ohm and 14 pF (Cll). The 500 ohm is now Rll (443 ohm) in series with the closed switch Mcl of
+the acquisition aid (see "No acquisition from power-up").
 
 | Quantity | Value at tt |
 |---|---|
@@ -983,11 +984,17 @@ row, PMOS drains and sources above it), and each net that spans groups climbs on
 the corridor at the left end of the rows. The data path nets rise at the right end of the rows,
 and pd and qd between the bank's columns. The handover logic sits next to the corridor, so that
 its tracks stay short. The resistor bank sits above the rows on its own channel, the load
-capacitor Cll covers the rows and the bank, and the four small capacitors stand in a column to its
-right. The cell measures 142.35 um by 110.2 um (15,687 um²).
+capacitor Cll covers the rows and the bank, and the six small capacitors stand in a column to its
+right. The acquisition aid sits at both ends of the rows: Mbyp and the inverters on `gu` and `gl`
+next to the corridor, to keep the tune track and the switch gates' tracks short, and the pump, the
+leak, the trip inverters and Mcl at the right end. The aid's PMOS drains rise past the well tie to
+tracks of their own above it, because tracks below it put the row's small PMOS more than 20 um from
+the tie (LU.a). Rslow stands beside Rll, and Cs and Cdet at the top of the capacitor column, which now stands
+right of the pd and qd risers. The cell measures 160.4 um by 112.39 um (18,027 um²), and the core
+609.32 um by 289.01 um (176,100 um², 2.19 um taller).
 
 Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
-Mgu2, Mgl1, Mgl2) are drawn as parallel single-finger units of the same finger width, which LVS
+Mgu2, Mgl1, Mgl2, Mbyp, Mcl) are drawn as parallel single-finger units of the same finger width, which LVS
 merges, so the extracted netlist has one mismatch draw per unit. The input pair is drawn ABBA
 (M1 M2 M2 M1) between two dummies, and so are the data pair Md1 and Md2 (two 4 um by 1 um units
 each) and their loads Mda and Mdb (two 4 um by 0.5 um units each), each row with dummies of its
@@ -1563,21 +1570,124 @@ settles that late prints no acq_ns and fails lock_time.
 
 ## No acquisition from power-up
 
-In the CI run of commit 34f9dc1 the demod bench at tt counted 17 bit errors: from power-up `data`
-toggles about every 12 ns through the whole 2.2 us, while every lock run acquires. Two 700 ns copies
-of that run's deck, with the waveforms of the tank, the tune and both branches saved, show why.
+### Failure
 
-| Band code | VCO at 150 to 200 ns | VCO at 650 to 700 ns | Tune | U, L at 650 to 700 ns |
-|---|---|---|---|---|
-| 5 (the CI run's code, with the 26 MHz lift) | 2391.5 MHz | 2407.1 MHz | 0.150 to 0.169 V | 0.408, 0.448 V |
-| 4 (the code without the lift) | 2406.7 MHz | 2414.2 MHz | 0.151 to 0.162 V | 0.394, 0.468 V |
+From power-up at tt the demod bench on the extracted core counted 17 bit errors, because `data`
+beat at about 43 MHz through the whole 2.2 us. A 700 ns copy of that bench's deck (band code 5, the
+carrier present from the start, only the tune, U, L, both switch gates, `data` and the tank saved)
+shows the loop settling into the beat as a steady state once the VCO's amplitude is up at about
+150 ns. The figures below are from 50 ns windows of that run.
 
-From power-up the tune settles near 0.16 V and the VCO runs 36 to 43 MHz below the carrier. The beat
-at that offset lies beyond the filters, so |U - L| stays under about 0.07 V, the handover never
-closes a switch, and the tune holds where power-up left it. The lock bench presets the tune to 10 MHz
-from the carrier and so never meets this. Before the varactor bias was made to settle, the VCO fell
-by about 60 MHz over its first few hundred ns, and that sweep carried it through the carrier, where
-the beat slowed enough to close a switch. The lift is not the cause, since code 4 beats as well. A
-defined power-up state for the tune near the window's middle, or a handover that closes on a slow
-beat as well as on a large |U - L|, is the repair to try, and the first_bit row of the model will
-depend on it.
+| Figure (tt, extracted core, 200 to 700 ns) | Value |
+|---|---|
+| VCO frequency | 2404.4 to 2408.3 MHz, 42 to 46 MHz below the carrier |
+| Upper switch closed, lower switch closed, both open | 35 to 45 %, 30 to 41 %, 24 to 30 % |
+| Peak of U - L | 0.71 V |
+| Mean of min(U, L) | 0.185 to 0.206 V |
+| Mean tune, and its swing | 0.167 to 0.170 V, 34 mV rms |
+| Tune at lock for 2.45 GHz (same core and code, from the runs below) | 0.213 to 0.218 V |
+
+The same copy at ss_cold (band code 2) beat at 31 MHz with the tune at 0.145 V. The former note
+blamed a switch that never closed, which these runs do not show.
+
+### Cause
+
+The comparator closes the switch of the lower branch, so the tune follows min(U, L) through the
+tune network: Rser (2 kohm with Cff across it) from the switch node, and the lag-lead Rll and Cll to
+ground. Above the lag-lead's zero only Rll over the whole series resistance reaches the tune, a
+gain of 0.17, chosen for the damping and for a small kick at a carrier flip (see "Loop damping").
+During a beat Cll settles at the beat's average, near Vdc - 0.64 A and lowered further by the
+holds, which lies below the lock point of a carrier near the window's middle. The beat lifts that
+average only through the asymmetry of the VCO's swing, which scales with the network's gain at the
+beat, and 0.17 is too little to close the gap of about 45 mV. The lock bench never met this,
+because it presets the tune and Cll together 10 MHz from the carrier.
+
+The schematic core does not show the failure. At its own trimmed code (10) the same run locked by
+157 ns, and at code 5 by 150 ns, so the design below was worked out on the extracted core, with the
+comparator's new devices patched into the extraction for the first runs.
+
+### Fix
+
+The comparator now has an acquisition aid. A charge pump counts handover cycles: Cs is charged to
+vdd while the upper switch is closed (Mp1, gated through an inverter on `gu`) and shared into Cdet
+while the lower switch is closed (Mp2, through an inverter on `gl`), so each full cycle of the two
+switches adds about a quarter of vdd to `det` whatever the hold's length, and a leak (Mlk, a
+12 um long device on `ncmp`) drains it. While the cycles come fast, `det` passes the trip of an
+inverter and the tune network goes into a wide mode: Mbyp shorts Rser and Mcl opens
+the lag-lead, so that Cll follows the tune only through Rslow (2 kohm, 28 ns). The gain at the beat
+rises from 0.17 to about 0.8. Once the switches stop cycling, `det` decays and the damped network
+returns, with Cll already near the lock tune. A data flip at 10 Mb/s makes at most one cycle in
+200 ns, which adds less than the trip.
+
+Rll is cut from 500 to 443 ohm, so that with Mcl closed (57 ohm at tt, 89 ohm at ss_cold) the
+damped network is as before.
+
+| Device | Size | Reason |
+|---|---|---|
+| Mbyp | 8 um / 0.13 um | 114 ohm across Rser at tt, against a source of 456 ohm |
+| Mcl | 16 um / 0.13 um | 57 ohm in series with Rll when closed |
+| Rslow | 2 kohm | Cll follows the tune within 28 ns in the wide mode |
+| Cs, Cdet | 21 fF, 60 fF | one cycle lifts `det` by about a quarter of vdd |
+| Mlk | 0.5 um / 12 um | `det` falls by about 2 mV/ns on the extracted core, so that one cycle has decayed before the next data cycle, 200 ns later at the earliest |
+| Mw1p, Mw1n | 0.5 um, 1 um | trip near 0.52 V at tt, below half of vdd, for the smaller swing of `det` at ss_cold |
+
+### Runs
+
+Each run is a 700 ns copy of the demod bench's deck from power-up on the extracted core, with the
+carrier at 2.45 GHz and no data, at the band code that the bench's trim chooses on the first
+drawn core (tt 5, ss_cold 2, ff_hot 10). Lock is the last edge of `data`. These copies and the
+lock run copies below were made with scripts outside the project, which are not committed, because
+`make powerup` is not built yet.
+
+| Attempt | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| None (the first drawn core) | beats 43 MHz below, no lock | beats 31 MHz below, no lock | not run |
+| 1: Rser shorted and the lag-lead opened (gain 0.8), pump on every hold (both switch gates low) | frequency locked near 165 ns, then rings at 155 MHz, every ring fires a hold, so the wide mode never ends | not run | not run |
+| 2: as 1, pump charged while `sel` and `dly` are high and emptied while both are low, Mlk 30 um long | lock at 199 ns, wide mode 199 to 258 ns | not run | not run |
+| 3: as 2 with Rser shorted only (gain 0.44) | lock at 213 ns | lock at 316 ns, the wide mode on only after lock | beats 62 MHz below with the wide mode on, no lock |
+| 4: as 2, Mlk 40 um long | lock at 174 ns, wide mode 171 to 239 ns | lock at 267 ns, the trip never reached | lock at 138 ns, wide mode 138 to 227 ns |
+| 5: as 2, Mlk 25 um long | lock at 213 ns, ringing until the wide mode ends at 325 ns | lock at 283 ns, the trip never reached | lock at 159 ns, wide mode 139 to 337 ns |
+| 6: as 5 with the trip lowered | frequency locked at 166 ns, but short `sel` pulses in the ringing kept charging the pump and the wide mode never ended | lock at 270 ns, wide mode 289 to 391 ns | lock at 133 ns, wide mode 132 to 214 ns |
+| 7: as 6, pump charged through `gu` and emptied through `gl` | lock at 168 ns, wide mode 160 to 297 ns | lock at 257 ns, `w` reaching only 0.43 V | lock at 134 ns, wide mode 131 to 296 ns |
+| 8: as 7, Mlk 12 um long (the design) | lock at 186 ns, wide mode 170 to 360 ns | lock at 286 ns, wide mode 275 to 334 ns, fully on only from 298 ns | lock at 133 ns, wide mode 132 to 183 ns |
+
+Attempts 1 to 5 were run with the new devices patched into the extraction of the first drawn core,
+so their own wiring was missing. Attempts 6 and 7 ran on the extraction of the drawn aid, before
+the inverters on `gu` and `gl` and Mbyp were moved next to the corridor (see "Layout of cmp"), and
+attempt 8 on the extraction of the design. In attempt 7 at tt `det` still stood at 0.30 V at 500 ns,
+and a data cycle adds about 0.3 V, against a trip near 0.52 V, so the leak was doubled. In
+attempt 1 the ringing holds the lower switch's gate low for about 2.5 ns every 6.4 ns while the
+upper one never closes, so a pump that needs both switches to close in turn ignores it. The ringing
+of the wide mode after lock lasts until `det` has decayed below the trip, and it moves neither the
+VCO's mean frequency nor `data`.
+
+Shorter holds and a lock point nearer the beat's average were not tried. The hold is set by the
+kick at a carrier flip (see "Phase kick at a carrier flip"), and moving the lock point towards
+Vdc - 0.64 A would move the band trim's window and its band rows.
+
+### Checks of the design
+
+These runs are on the extraction of the design at tt. The copies of the lock run take band code
+5, which the demod bench's trim also picks on this core, instead of running the trim.
+
+| Run | Result |
+|---|---|
+| 700 ns from power-up (attempt 8) | `data` still from 186 ns, the wide mode and its ringing over at 360 ns, then the VCO at 2450.0 MHz with the tune at 0.213 V, and `det` at 0.24 V at 500 ns |
+| Copy of the lock bench's run, VCO started 10 MHz below, with `det` and `w` saved | acq_ns 37.7, bit_errors 0, kick_deg 39.69, ring_ratio 0.110; `det` at most 0.37 V, `w` at most 0.01 V, so the flips at 200, 300 and 400 ns leave the damped network in place |
+| Same copy on the first drawn core | acq_ns 32.0, bit_errors 0, kick_deg 30.77, ring_ratio 0.103 |
+| Same copy, VCO started 10 MHz above | acq_ns 64.7, bit_errors 0, kick_deg 39.68, ring_ratio 0.110; `det` at most 0.52 V during the acquisition and 0.30 V after the flips, `w` at most 0.01 V |
+| `signoff sim signoff/demod.toml demod --corner tt` | band code 5, the pattern recovered as sent, bit_errors 0, power_mw 12.991, 33.4 CPU-minutes |
+| `signoff run signoff/core.toml` | SIGNOFF PASS: DRC, LVS, pex, core_a (0.381 V at the worst corner) and the planted layout fault |
+
+### Open points
+
+- At ss_cold the wide mode came on only near the end of the pull-in in attempts 7 and 8, so that
+  corner's margin is not shown. The band edges (2.40 and 2.50 GHz), a carrier that arrives at
+  0.6 us and the `make powerup` table are not run.
+- The new tracks add wiring capacitance to the comparator's nets on the extracted core: u and l
+  about 20 fF more, p and q 13 fF, a and b 17 fF, `sel`, `selb`, `dlyb` and `seld` 13 to 18 fF,
+  `gu` and `gl` 16 and 20 fF, and `tune` 57 fF. Moving Mbyp to the far end of the rows changed
+  these by under 2 fF. With this wiring the kick at tt rose from 30.8 to 39.7 deg (VCO started
+  10 MHz below), and the ring ratio from 0.103 to 0.110. The lock runs at ss_cold, where the kick
+  was already 46.6 deg, and at ff_hot were not rerun. Shorter tracks for the handover nets, or a
+  stronger drive of `gu` and `gl`, are still to be tried.
