@@ -1676,14 +1676,16 @@ These runs are on the extraction of the design at tt. The copies of the lock run
 | Copy of the lock bench's run, VCO started 10 MHz below, with `det` and `w` saved | acq_ns 37.7, bit_errors 0, kick_deg 39.69, ring_ratio 0.110; `det` at most 0.37 V, `w` at most 0.01 V, so the flips at 200, 300 and 400 ns leave the damped network in place |
 | Same copy on the first drawn core | acq_ns 32.0, bit_errors 0, kick_deg 30.77, ring_ratio 0.103 |
 | Same copy, VCO started 10 MHz above | acq_ns 64.7, bit_errors 0, kick_deg 39.68, ring_ratio 0.110; `det` at most 0.52 V during the acquisition and 0.30 V after the flips, `w` at most 0.01 V |
+| 700 ns from power-up, carrier at 2.40 GHz | `data` still from 165 ns, wide mode 193 to 226 ns, then 2400.0 MHz with the tune at 0.162 V |
+| 700 ns from power-up, carrier at 2.50 GHz | `data` still from 199 ns, wide mode 182 to 340 ns, then 2500.0 MHz with the tune at 0.265 V |
 | `signoff sim signoff/demod.toml demod --corner tt` | band code 5, the pattern recovered as sent, bit_errors 0, power_mw 12.991, 33.4 CPU-minutes |
 | `signoff run signoff/core.toml` | SIGNOFF PASS: DRC, LVS, pex, core_a (0.381 V at the worst corner) and the planted layout fault |
 
 ### Open points
 
 - At ss_cold the wide mode came on only near the end of the pull-in in attempts 7 and 8, so that
-  corner's margin is not shown. The band edges (2.40 and 2.50 GHz), a carrier that arrives at
-  0.6 us and the `make powerup` table are not run.
+  corner's margin is not shown. The band edges were run at tt only, and a carrier that arrives
+  at 0.6 us and the `make powerup` table are not run.
 - The new tracks add wiring capacitance to the comparator's nets on the extracted core: u and l
   about 20 fF more, p and q 13 fF, a and b 17 fF, `sel`, `selb`, `dlyb` and `seld` 13 to 18 fF,
   `gu` and `gl` 16 and 20 fF, and `tune` 57 fF. Moving Mbyp to the far end of the rows changed
