@@ -1598,6 +1598,30 @@ whose code lands half a step higher misses band_low, as band_margin already reco
 on the centred bank cannot centre all three corners at once, since ss_cold wants about 35 MHz and tt
 and ff_hot 12 to 16 MHz.
 
+### Lift refitted with the 8 ps reads
+
+The bank above was sized with the VCO reads at 4 ps. Once every read took 8 ps (see "CPU budget of
+the benches"), the reads came out about 7 MHz lower, ss_cold's trim picked code 11 (2425.7 MHz
+against the target of 2424 MHz) in place of 12, and band_low missed at ss_cold: the 85 C window
+began at 2408.85 MHz. The lift of the band trim is now 35 MHz, where the window held over
+temperature centres at ss_cold, so that the target is 2415 MHz. tt keeps code 16, ss_cold takes 12
+and ff_hot takes 21 (2413.8 MHz against 2426.1 MHz at code 20), and both band rows are met at every
+corner. tt and ff_hot then sit 20 to 23 MHz below the centre of their own windows held over
+temperature, which their wider windows leave room for. These are single runs of `signoff sim
+signoff/demod.toml band --corner X` on the extracted core with the acquisition aid in the
+comparator.
+
+| Lift | Corner | Band code, frequency at the middle | -20 C window | 85 C window | band_low, band_high |
+|---|---|---|---|---|---|
+| 26 MHz | tt | 16, 2417.2 MHz | 2332.2 to 2505.3 MHz | 2356.4 to 2512.7 MHz | 2356.4, 2505.3 MHz |
+| 26 MHz | ss_cold | 11, 2425.7 MHz | 2355.2 to 2525.8 MHz | 2408.9 to 2535.4 MHz | 2408.9 MHz, missed; 2525.8 MHz |
+| 26 MHz | ff_hot | 20, 2426.1 MHz | 2332.0 to 2522.7 MHz | 2349.4 to 2526.3 MHz | 2349.4, 2522.7 MHz |
+| 35 MHz | ss_cold | 12, 2408.8 MHz | 2339.0 to 2508.5 MHz | 2393.6 to 2516.9 MHz | 2393.6, 2508.5 MHz |
+| 35 MHz | ff_hot | 21, 2413.8 MHz | 2320.8 to 2509.6 MHz | 2338.8 to 2513.4 MHz | 2338.8, 2509.6 MHz |
+
+tt picks code 16 with either lift, so its row is the first one. The margins left at each end are in
+band_margin of the pending list, and tt's high end now keeps only 5.3 MHz.
+
 ### Tank swing and start-up
 
 The vco_start bench holds band 16, which now runs about 140 MHz higher than before (2419.7 MHz
