@@ -278,3 +278,113 @@ Review of the revised plan
      - Crossed corners pass while the window fails
      - The band bench's window and a levels deck run at the crossings too.
      - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.3945 V) and at tt and 1.32 V (0.3517 V) with the 66-unit tail, pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+
+Review of the drawn core
+------------------------
+
+The first drawn core was read as at a design review: a clean-clone CI run, its netlists, its
+pending list and a power-up run with the tune, the branches and the switch gates saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - CR11
+     - From power-up at tt the loop never acquires: the tune settles at the beat's average (0.168 V
+       against a lock tune of about 0.21 V), because the lag-lead passes only 0.17 of the branch's
+       swing at the beat, and the VCO beats 43 MHz below the carrier for the whole 2.2 us
+       (17 bit errors). The lock bench presets the tune and the lag-lead together, so it never met
+       this.
+     - Blocks demod_tt, pattern, first_bit
+     - An acquisition aid in the comparator: a charge pump counts full handover cycles, and while
+       they come faster than data can make them it shorts Rser and opens the lag-lead, so that the
+       tune network's gain at the beat rises from 0.17 to about 0.8. Once the switches stop
+       cycling the damped network returns with Cll near the lock tune.
+     - ``demod_tt``: 0 bit errors at tt on the extracted core (single run, 12.99 mW); 700 ns
+       power-up runs lock at tt, ss_cold and ff_hot at 2.45 GHz and at tt at 2.40 and 2.50 GHz
+       (design notes, No acquisition from power-up). ``make powerup`` writes the whole table.
+   * - CR12
+     - The phase kick at a carrier flip is 19 to 47 degrees on the extracted core against the
+       15 degree budget. The extraction's wiring capacitance explains the whole slow-down of the
+       handover: the first stage's outputs and the hold's delay chain carry most of it.
+     - Erodes the margin to a slip
+     - Open. The acquisition aid's tracks added 13 to 20 fF to each handover net and raised the
+       kick (58 to 63 degrees at ss_cold). The attempts are in the design notes, Phase kick at a
+       carrier flip.
+     - ``lock`` prints ``kick_deg``; ``flip_kick`` pending with its best figure.
+   * - CR13
+     - The balance code is chosen from the comparator's first stage, an internal node.
+     - The trim rows describe a part that no tester can trim
+     - Not yet built: reads of ``data`` alone, with a data path that moves the trip by at most half
+       a step.
+     - ``data_pin_trip`` pending.
+   * - CR14
+     - CI took about 445 CPU-minutes against the 200 budget.
+     - Breaks landing on a smaller machine
+     - One 8 ps step for every read and bench, KLU in every transient, tank noise drawn every 20 ps,
+       and a reference trim predicted from two reads. Lumping small couplings to ground and a
+       capacitance threshold gave no gain above the spread of the runs and were not kept.
+     - The README's CPU table from a clean-clone CI run; ``ci_cpu`` pending while the sum stays
+       above 200.
+   * - CR15
+     - The band bank is off-centre: tt trims to code 5 and ss_cold to code 2 of 0 to 31.
+     - Blocks the band at the crossings
+     - Fixed tank capacitors cut from 17.7 to 14.1 um square, and the band trim's lift refitted to
+       35 MHz. tt trims to code 16, ss_cold to 12 and ff_hot to 21.
+     - ``band`` at every corner: band_low and band_high met; ``band_margin`` pending for the
+       margin of one step.
+   * - CR16
+     - The levels deck of the crossings reads its levels from an 80 ns run with nothing to show that
+       they had settled.
+     - Makes the crossing levels unreliable
+     - Not yet built: each level read over the last stretch with its drift printed.
+     - Open.
+
+Review of the third revision
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR15
+     - Until the LO is up the tune stands near Vdc, and once it is up the tune falls to the beat's
+       average, so pull-in must be budgeted from that state, not from the lock bench's preset.
+     - Blocks first_bit, pattern and demod_tt
+     - Pull-in designed from power-up with the acquisition aid (CR11). No rest state is used.
+     - ``demod_tt``; ``make powerup`` prints the tune and the VCO frequency when the amplitude is up
+       and the beat's tune.
+   * - DR16
+     - A hold started by the detected crossing freezes the tune after the old branch has passed Vdc,
+       and a hold retriggered by every crossing traps acquisition.
+     - Blocks lock_bits and the kick
+     - The hold starts on the lead network's predicted crossing and ends by its delay; the
+       acquisition aid counts full handover cycles, not holds, because counting every hold kept the
+       wide mode on through the loop's own ringing after lock.
+     - ``lock_bits`` and ``ring_ratio`` at every corner; the kick stays open (CR12).
+   * - DR17
+     - demod_tt counts every bit from 0.5 us, so the loop must lock at tt by 0.4 us.
+     - Blocks demod_tt
+     - The acquisition aid locks at tt by about 190 ns from power-up.
+     - ``demod_tt``; ``make powerup`` prints the lock time.
+   * - DR18
+     - A rest pull faster than 30 ns drains the tune during the hold.
+     - Breaks the kick
+     - No rest pull is used. In the wide mode Cll follows the tune through 2 kohm (28 ns), and the
+       wide mode does not fire at a single data flip.
+     - ``kick_deg`` in the lock bench.
+   * - DR19
+     - At the measured unit costs the budget cannot be met by shortening runs alone.
+     - Breaks the 200 CPU-minute budget
+     - The levers of CR14. No row, sample or corner was dropped.
+     - The README's CPU table; ``ci_cpu`` pending with the measured sum.
