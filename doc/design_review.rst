@@ -368,9 +368,11 @@ Review of the third revision
      - A hold started by the detected crossing freezes the tune after the old branch has passed Vdc,
        and a hold retriggered by every crossing traps acquisition.
      - Blocks lock_bits and the kick
-     - The hold starts on the lead network's predicted crossing and ends by its delay; the
-       acquisition aid counts full handover cycles, not holds, because counting every hold kept the
-       wide mode on through the loop's own ringing after lock.
+     - Partly built. The hold starts when the lead network's output crosses, ahead of U and L,
+       and lasts the RC delay of ``sel``; its lead was not set from the 1 ns flip nor checked at
+       |c| = 0.3 on the extracted core, and a crossing during the hold was not checked. The
+       acquisition aid counts full handover cycles, not holds, because counting every hold kept
+       the wide mode on through the loop's own ringing after lock.
      - ``lock_bits`` and ``ring_ratio`` at every corner; the kick stays open (CR12).
    * - DR17
      - demod_tt counts every bit from 0.5 us, so the loop must lock at tt by 0.4 us.
