@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-FOLDER = Path("build/signoff/powerup/spec")
+FOLDER = Path("build/signoff")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BENCHES = ("present_2400", "present_2450", "present_2500", "arriving_2400", "arriving_2500")
 # the demod row counts every bit from 0.5 us, so tt must lock by 0.4 us; the first correct bit by 1.0 us
@@ -82,7 +82,7 @@ def order(case):
 
 
 def main():
-    runs = [Path(name) for name in sys.argv[1:]] or sorted(FOLDER.glob("*/*"))
+    runs = [Path(name) for name in sys.argv[1:]] or sorted(FOLDER.glob("powerup*/spec/*/*"))
     found = records(runs)
     seen = {(case["bench"], case["corner"]) for case in found}
     found += [{"bench": bench, "corner": corner, "temp": None, "failed": "not run"}
