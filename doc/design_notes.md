@@ -24,8 +24,8 @@ directly, and no source sits in the ground return.
 ## Phase kick at a carrier flip
 
 At each carrier flip the selected branch rises from its lock value towards Vdc before the comparator
-opens its switch, and the tune follows it. These attempts were made on the whole macro in the 500 ns
-lock transient, with the carrier in the middle of the window unless stated.
+opens its switch, and the tune follows it. Attempts 1 to 8 were made on the schematic of the whole
+macro in the 500 ns lock transient, with the carrier in the middle of the window unless stated.
 
 | Attempt | Handover | Kick at tt | Result |
 |---|---|---|---|
@@ -52,6 +52,70 @@ step on U that reaches the tune), because the selected branch rises for 0.5 ns a
 ss_cold before its switch opens. It also falls with the time the lifted tune takes to relax through
 the lag-lead resistor during the hold, which lasts about 1.5 ns at tt and 3 ns at ss_cold. Half of
 the kick at ss_cold builds up during that hold, with the tune 8 mV above its lock value.
+
+### On the extracted core
+
+The drawn comparator hands over more slowly than its schematic, so the extracted core kicks several
+times as much. With the comparator as drawn, the lock bench at ss_cold and +10 MHz (`signoff sim
+signoff/demod.toml lock --corner ss_cold --at foff_mhz=10`) gave a kick of 63.39 deg, 62.4 to
+63.4 deg at each of the three flips, with acq_ns 86.60, no bit error and a ring ratio of 0.109.
+At tt the same copy of the bench as the attempts below, with the comparator as drawn, gave a
+kick of 36.69 deg (33.5 to 36.7 deg at the three flips), with acq_ns 49.65, no bit error and a ring
+ratio of 0.105.
+
+Attempts 9 to 12 change only the comparator, in a copy of the flat extracted core, and leave the
+layout as drawn. Each ran the lock bench's own script in a copy of the bench's run folder, whose
+`cells.spice` carries the change, with a copy of signoff's start-up file and the bench's
+environment:
+
+```
+SPICE_USERINIT_DIR=<folder of the start-up file> SIGNOFF_HEADER=header.spice \
+SIGNOFF_NETLIST=cells.spice SIGNOFF_DIR=. SIGNOFF_CORNER=ss_cold SIGNOFF_TEMP=-20 \
+SIGNOFF_VDD=1.08 SIGNOFF_FOFF_MHZ=10 python3 -m twinloop.bench_lock
+```
+
+At tt the header is the tt one, with a temperature of 25 C and a supply of 1.2 V. The band trim and
+the start tune are the bench's own, so a change in the comparator can move the band code. Every run
+took 8.2 to 11.2 CPU-minutes.
+
+| Attempt | Change in the extracted comparator | Corner | Band | acq_ns | bit_errors | kick_deg | ring_ratio |
+|---|---|---|---|---|---|---|---|
+| As drawn | none | ss_cold | 11 | 86.60 | 0 | 63.39 | 0.109 |
+| As drawn | none | tt | 16 | 49.65 | 0 | 36.69 | 0.105 |
+| 9 | Cdel cut from 8 to 6 um square (96 to 54 fF), so that with the wiring on dly (about 42 fF) the hold is as long as the schematic's | ss_cold | 11 | 27.06 | 0 | 57.96 | 0.102 |
+| 10 | Tail Mt from m = 10 to 14 and the cross-coupled loads Mac and Mbc from 3 to 2 um (more first-stage current, less hysteresis), Cdel as in attempt 9 | ss_cold | 11 | 83.51 | 0 | 41.47 | 0.104 |
+| 11 | Wiring capacitance of a, b, sel, selb, dly, dlyb and seld scaled by 0.4 (what a tighter layout would give), tail Mt at m = 14 | ss_cold | 12 | 21.21 | 0 | 28.56 | 0.111 |
+| 11 | as above | tt | 16 | 33.58 | 0 | 16.83 | 0.116 |
+| 12 | Attempt 11 with Mac and Mbc at 2 um | ss_cold | 11 | 22.56 | 0 | 26.88 | 0.111 |
+
+No attempt meets the 15 deg budget at ss_cold. Attempt 11, the best of the three, also misses it at
+tt, and attempt 12 (beyond the three) shows that less hysteresis on top of it saves only 1.7 deg. Every
+run acquired well within 200 ns with no bit error and a ring ratio of at most 0.116, and each
+attempt's kick is the same within 1.5 deg at its three flips. Attempt 10's weaker hysteresis did not open a
+switch on the loop's own settling in the middle of the window, but the window's |c| = 0.3 edge,
+where that hazard lies, was not run, nor were ff_hot and the -10 MHz start. `cells/cmp.sch` is
+unchanged.
+
+The comparator loses its speed in the extraction's wiring capacitance, not in its devices. An
+open-loop run of the comparator alone at tt (the bias cell, U and L from the lpf cells driven
+through 300 ohm by a +-0.2 V step of 0.75 ns, the tune loaded by 1.5 pF) shows it. The schematic
+turns the closed switch's gate off as U and L cross and the other gate on 1.6 to 1.9 ns later. With
+every extracted wiring capacitor added it takes 0.37 ns to turn the gate off and 2.9 to 3.8 ns to
+turn the other on, as slow as the extracted netlist. The first stage's outputs a and b carry 61 to
+63 fF each, a third of it between a and b, and alone delay the turn-off by 0.18 to 0.20 ns. The
+hold's chain (sel, selb, dly, dlyb, seld) carries 32 to 42 fF a node, against a few fF of gate on
+0.5 um pull-downs, and alone lengthens the turn-on by about 1 ns. The switch node sw adds the rest.
+In the closed loop the turn-off counts most, because the selected branch lifts the tune until its
+switch opens. Restoring the hold's length (attempt 9) saves 5 deg at ss_cold, more first-stage
+current (attempt 10) another 16 deg, and the shorter wiring on a, b and the hold's chain (attempt 11)
+brings the kick to 28.6 deg at ss_cold and 16.8 deg at tt, still about twice the budget at
+ss_cold.
+
+The kick therefore cannot be met by resizing the drawn comparator. A redrawn first stage and hold
+chain with about 0.4 times the wiring capacitance is needed, and even then the first stage must be
+faster still (more current into smaller output nodes) or open the switch earlier, and a stronger
+lead must be checked in the closed loop at |c| = 0.3 because of the hazard of a switch opened on the
+loop's own settling.
 
 ## Loop damping
 
@@ -1289,7 +1353,7 @@ band trim places the carrier where the loop holds it and the VCO starts within 2
 untrimmed sigma to 18.3 mV, and sample 12 inside the range (see "Gilbert loads and the offset" and
 "Data comparator first stage"). Sample 11's reads were the bench's, and are mended in "Trim bench
 reads". band_low is met by centring the window over temperature (see "Window centred over
-temperature"). The kick at a flip is still open.
+temperature"). The kick at a flip is still open (see "Phase kick at a carrier flip").
 
 ## Gilbert loads and the offset
 
