@@ -5,14 +5,15 @@ neural-implant transceiver. It recovers 10 Mb/s data from -15 dBm on a 50 ohm so
 1.32 V and -20 to 85 C, within 18 mW. The carrier is recovered by the anti-parallel synchronisation
 loop (Zheng and Saavedra, "Coherent BPSK Demodulator MMIC Using an Anti-Parallel Synchronization
 Loop", section II). Two phase-locked loops share one NMOS LC VCO, the second loop sees the LO with its
-wires swapped, and a comparator closes the loop whose output is lower and delivers the data.
+wires swapped, and a comparator closes the loop whose output is lower and delivers the data. While
+the loop beats, an acquisition aid in the comparator widens the tune network until it locks.
 
 ```
 rf_in ─► pad ─► balun ══(MIM)══► gilbert U ─► summer U ─► lpf U ──U──┬──────────► cmp ─► data
                   ║                ▲ LO straight        ▲ bal        │             │
                   ╚══(MIM)══► gilbert L ─► summer L ─► lpf L ──L──┬──┼─────────────┘
-                                   ▲ LO swapped          baldac    │  │  switches, dead zone, hold
-                  vco ══(MIM)═════╩══► LO                          └──┴──► lead-lag ─► tune ─► varactors
+                                   ▲ LO swapped          baldac    │  │  switches, hold, acquisition aid
+                  vco ══(MIM)═════╩══► LO                          └──┴──► lag-lead ─► tune ─► varactors
                   ▲ band[4:0]   coil 6 nH, Q 10
 bias (constant-gm and gate-source references, start-up, en) ─► every block
 ```
@@ -60,16 +61,15 @@ crossing table.
 The datasheet (`doc/datasheet.md`) has the pins, the characteristics and the main curves. The design
 review is in `doc/design_review.rst`, and each failure met while designing is in `doc/design_notes.md`.
 The rows that are not met, and every part that is not built yet, are in `signoff/pending` with their
-reasons. The main ones are the loop model, the demodulation from power-up (the lock bench acquires
-at every corner, but from power-up at tt the loop beats), the phase kick of the drawn comparator,
-the band margin at ss_cold and the CPU time of CI.
+reasons. The main ones are the loop model, the phase kick of the drawn comparator, the band margin of
+one step, the tank swing at the crossings and the CPU time of CI.
 
 ## Layout
 
 ![Drawn core](doc/core_layout.png)
 
-The picture is made by `make layout-plot` from the core that `make layout` draws. The core is 174,770
-um² (about 600 by 290 um). The twins lie either side of the comparator, mirrored about its axis, with
+The picture is made by `make layout-plot` from the core that `make layout` draws. The core is 176,100
+um² (609.3 by 289.0 um). The twins lie either side of the comparator, mirrored about its axis, with
 the balance DAC above the comparator, and every port enters on the bottom edge at the axis. Each
 matched group is interleaved or in common centroid with dummies at the row ends, and the long
 comparator resistors are straight segments in series. `signoff/core.toml` passes DRC, LVS and the
@@ -79,8 +79,8 @@ planted layout fault, one LO-quad gate dropped to the wrong track, is caught by 
 The benches simulate Magic's extraction (capacitance only) with the shorted dummies dropped, the
 single-finger units gathered back into the schematic's instances and the floating resistor-body nets
 removed exactly (`twinloop/merge.py`). The drawn wiring moved these figures. Here "CI run" means
-the CI run of commit 0bc91ed, before this circuit's VCO, Gilbert load and data comparator changes,
-which were not run again on the schematic core:
+the CI run of commit 0bc91ed, before this circuit's VCO, Gilbert load, data comparator and
+acquisition aid changes and the 8 ps step, which were not run again on the schematic core:
 
 | Figure | Schematic | Extracted | Runs |
 |---|---|---|---|
@@ -112,6 +112,7 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 | `make layout-plot` | Writes `doc/core_layout.png` from the drawn core |
 | `make trim-search` | Runs the production trim through the pins on the whole macro at the three corners and two mismatch samples, and writes `doc/trim_search.md`; it takes one to two hours a case and is not part of CI |
 | `make lock-edges` | Runs the lock bench with the carrier at each edge of the window at ss_cold and ff_hot, and writes `doc/lock_edges.md`; not part of CI |
+| `make powerup` | Runs the whole macro from power-up at 2.40, 2.45 and 2.50 GHz at the three corners and both temperature ends, and with the carrier arriving at 0.6 us, and writes `doc/powerup.md`; about 400 CPU-minutes, not part of CI |
 
 `.ci/run` installs what these need, builds, runs `make test` and prints the pending list.
 
