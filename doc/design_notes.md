@@ -1828,8 +1828,8 @@ damped network is as before.
 Each run is a 700 ns copy of the demod bench's deck from power-up on the extracted core, with the
 carrier at 2.45 GHz and no data, at the band code that the bench's trim chooses on the first
 drawn core (tt 5, ss_cold 2, ff_hot 10). Lock is the last edge of `data`. These copies and the
-lock run copies below were made with scripts outside the project, which are not committed, because
-`make powerup` is not built yet.
+lock run copies below were made with scripts outside the project, which are not committed, before
+`make powerup` was built. Its runs on the centred bank are in "Power-up runs" below.
 
 | Attempt | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -1876,15 +1876,14 @@ These runs are on the extraction of the design at tt. The copies of the lock run
 ### Open points
 
 - At ss_cold the wide mode came on only near the end of the pull-in in attempts 7 and 8, so that
-  corner's margin is not shown. The band edges were run at tt only, and a carrier that arrives
-  at 0.6 us and the `make powerup` table are not run.
+  corner's margin is not shown by these runs.
 - The new tracks add wiring capacitance to the comparator's nets on the extracted core: u and l
   about 20 fF more, p and q 13 fF, a and b 17 fF, `sel`, `selb`, `dlyb` and `seld` 13 to 18 fF,
   `gu` and `gl` 16 and 20 fF, and `tune` 57 fF. Moving Mbyp to the far end of the rows changed
   these by under 2 fF. With this wiring the kick at tt rose from 30.8 to 39.7 deg (VCO started
-  10 MHz below), and the ring ratio from 0.103 to 0.110. The lock runs at ss_cold, where the kick
-  was already 46.6 deg, and at ff_hot were not rerun. Shorter tracks for the handover nets, or a
-  stronger drive of `gu` and `gl`, are still to be tried.
+  10 MHz below), and the ring ratio from 0.103 to 0.110. On the centred bank the lock bench gives
+  36.7 to 37.2 deg at tt, 57.4 to 58.1 deg at ss_cold and 20.3 deg at ff_hot (see "Phase kick at a
+  carrier flip").
 
 ## CPU budget of the benches
 
