@@ -23,40 +23,46 @@ bias (constant-gm and gate-source references, start-up, en) ─► every block
 Each figure is the worst over the corners and conditions that its row names. The corners are tt
 (1.20 V, 25 C), ss_cold (ss, 1.08 V, -20 C, worst-case passives) and ff_hot (ff, 1.32 V, 85 C,
 best-case passives). The core (both Gilbert cells, both summers, the balance DAC, both filters and
-the comparator with its switches and tune network) is drawn, and the benches simulate its extracted
-netlist; the pad, balun, VCO, coil and bias are schematic. The column "Netlist" says which core a
-figure comes from, and "Run" names the run that made it: "CI run" is `.ci/run` in a clean clone of
-commit 34f9dc1 (60 minutes on 8 cores).
+the comparator with its switches, acquisition aid and tune network) is drawn, and the benches
+simulate its extracted netlist; the pad, balun, VCO, coil and bias are schematic. The column
+"Netlist" says which core a figure comes from, and "Run" names the run that made it: "CI run" is
+`.ci/run` in a clean clone of commit 61181ea with an empty HOME (61 minutes on 8 cores, which it
+shared with the power-up and lock-edge sweeps). The commits after it change no circuit, layout or
+bench.
 
 | Row | Limit | Result | Worst at | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.5 to 72.1 ns in six runs | ss_cold, +10 MHz | met | extracted | CI run |
+| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 49.7 ns in six runs | tt, +10 MHz | met | extracted | CI run |
 | lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run |
-| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.093 to 0.103 | tt, -10 MHz | met | extracted | CI run |
+| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.104 to 0.107 | ss_cold, +10 MHz | met | extracted | CI run |
 | lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
-| band_low: highest low end of the window | at most 2400 MHz | 2387.5 MHz (2347.3 to 2387.5) | ss_cold, 85 C | met | extracted | CI run |
-| band_high: lowest high end of the window | at least 2500 MHz | 2505.4 MHz (2505.4 to 2525.6) | ss_cold, -20 C | met | extracted | CI run |
-| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.29 to 1.04 mV, every sample trimmed | tt | met | extracted | CI run |
-| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.70 mV | tt | met | extracted | CI run |
-| trim_reach_high, trim_reach_low | at least 0, at most 0 | +17.3 mV, -33.5 mV | tt | met | extracted | CI run |
-| offset_untrimmed (reported) | none | mean -6.2 mV, sigma 18.3 mV (-61.1 to 48.8 mV at 3 sigma) | tt | reported | extracted | CI run |
-| demod_tt: 16-bit pattern from power-up | 0 bits | 17: the loop does not acquire from power-up, data beats at about 43 MHz | tt | missed, pending | extracted | CI run |
-| power | at most 18 mW | 12.95 mW | tt | met | extracted | CI run |
+| band_low: highest low end of the window | at most 2400 MHz | 2393.6 MHz (2338.8 to 2393.6) | ss_cold, 85 C | met | extracted | CI run |
+| band_high: lowest high end of the window | at least 2500 MHz | 2505.3 MHz (2505.3 to 2509.6) | tt, -20 C | met | extracted | CI run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.16 to 0.84 mV, every sample trimmed | tt | met | extracted | CI run |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.78 mV | tt | met | extracted | CI run |
+| trim_reach_high, trim_reach_low | at least 0, at most 0 | +30.6 mV, -27.5 mV | tt | met | extracted | CI run |
+| offset_untrimmed (reported) | none | mean 1.95 mV, sigma 16.9 mV (-48.9 to 52.8 mV at 3 sigma) | tt | reported | extracted | CI run |
+| demod_tt: 16-bit pattern from power-up | 0 bits | 0, the pattern recovered as sent | tt | met | extracted | CI run |
+| power | at most 18 mW | 12.99 mW | tt | met | extracted | CI run |
 | s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
 | bias_start | at most 100 ns | 14.7 ns | ss_cold, 85 C | met | schematic (bias) | CI run |
-| vco_start | at most 250 ns | 200.5 ns (112.0 to 200.5) | ss_cold, 85 C | met | extracted core as the tank's load | CI run |
-| vco_stress | at most 1.65 V | 1.346 V | ff_hot | met | extracted core as the tank's load | CI run |
-| core_a (project row, core alone): A from two static LO phases | at least 0.35 V | 0.390 to 0.418 V | ff_hot | met | extracted | CI run (core.toml) |
+| vco_start | at most 250 ns | 186.0 ns (111.5 to 186.0) | ss_cold, 85 C | met | extracted core as the tank's load | CI run |
+| vco_stress | at most 1.65 V | 1.351 V | ff_hot, -20 C | met | extracted core as the tank's load | CI run |
+| core_a (project row, core alone): A from two static LO phases | at least 0.35 V | 0.381 to 0.407 V | ff_hot | met | extracted | CI run (core.toml) |
 | pattern, first_bit, ber_loss | 0 bits, 1.0 us, 3 dB | not measured | | pending, no model yet | | |
+
+The phase kick at a carrier flip, held by the plan to 15 deg, is 20.3 deg at ff_hot, 36.7 to 37.2
+deg at tt and 57.4 to 58.1 deg at ss_cold in the same lock runs (`flip_kick` in the pending list).
+The band trim puts tt at band code 16, ss_cold at 12 and ff_hot at 21 of 0 to 31.
 
 The crossed corners (`signoff/crossed.toml`: ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08
 and 1.32 V, ss with best-case and ff with worst-case passives) run on the schematic core and hold
-S11, start-up, stress, the balun swing and the IF headroom. In the levels deck the tank swings
-0.3945 V a side at ss with best-case passives and 0.3517 V at tt and 1.32 V, against its 0.35 V
-budget, and 0.260 V at ff with worst-case passives. The band at the crossings was last run on the
-schematic before the VCO's varactor bias was made to settle (2407.5 MHz at ss, 1.08 V and 85 C and
-2431.0 MHz at ss with best-case passives, against 2400 MHz). The design notes hold the whole
-crossing table.
+S11, start-up, stress, the balun swing, the IF headroom and the smallest tank swing (0.305 V at ff
+with worst-case passives). The tank swings more than its 0.35 V budget at four of them, the most at
+ss with best-case passives (0.417 V), because the centred bank puts band 16 higher in frequency
+(`crossed:spec:tank_swing_high`). With the centred bank the band at the crossings covers 2.40 GHz
+at ss, 1.08 V and 85 C, and misses it by 8.2 MHz at ss with best-case passives (single runs before
+the 8 ps step). The design notes hold the whole crossing table.
 
 The datasheet (`doc/datasheet.md`) has the pins, the characteristics and the main curves. The design
 review is in `doc/design_review.rst`, and each failure met while designing is in `doc/design_notes.md`.
@@ -119,20 +125,19 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 ## Bench time
 
 Every command bench prints the CPU time of each ngspice run and of the whole bench (`cpu_min`). The
-figures below come from the CI run of commit 34f9dc1, which took 60 minutes on 8 cores and about
-445 CPU-minutes in all, against the plan's budget of 200 (`ci_cpu` in the pending list). Since then
-the VCO reads, the lock run and the decks take an 8 ps step with the KLU solver, the reference trim
-reads fewer codes, and vco_start draws its noise every 20 ps. Single runs of every bench after these
-changes sum to about 198 CPU-minutes against about 280 before, and the CI run took 1.5 to 1.8 times
-the single runs' CPU time, so the next CI run is expected near 320 (see "CPU budget of the benches"
-in the design notes).
+figures below come from the CI run of commit 61181ea, which took 61 minutes on 8 cores and 240
+CPU-minutes in all (user and system time of `.ci/run`, install, build and tests included), against
+the plan's budget of 200 (`ci_cpu` in the pending list). That run shared the machine with up to nine
+sweep runs, and a run's CPU time rises when every core is busy, so on an idle machine it should be
+lower. Every read and run takes an 8 ps step with the KLU solver, the reference trim reads four band
+codes, and vco_start draws its noise every 20 ps (see "CPU budget of the benches" in the design
+notes).
 
-| Bench | Runs | CPU time a run | What a run holds |
-|---|---|---|---|
-| lock | 3 corners x 2 offsets | 27.1 to 28.5 min | Band trim (VCO reads with the whole core as the tank's load, and the static PD characteristic), up to 5 reads to start the VCO off the carrier, and a 500 ns transient of the whole macro at a 4 ps step |
-| demod | tt | 47.3 min | Band trim and a 2.2 us transient of the whole macro from power-up at an 8 ps step |
-| band | 3 corners | 18.8 to 19.9 min | Band trim, then the window at -20 and 85 C |
-| trim | 40 samples at tt | 1.5 to 2.2 min | One VCO read for the LO level, then transients of the PD path over the balance codes |
-| core_gain | 3 corners | about 0.5 min | 80 ns of the core alone with the bias cell |
-| vco_start | 3 corners x 2 temperatures, and 7 crossings | about 4 to 5 min | 300 ns of the VCO from power-up with the whole core as its load |
-| levels, s11, bias_start | crossed and locked corners | seconds to about 2 min | The decks |
+| Bench | Runs | CPU time a run | CPU-minutes in the CI run | Plan's budget | What a run holds |
+|---|---|---|---|---|---|
+| lock | 3 corners x 2 offsets | 12.2 to 13.7 min | 78.8 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
+| demod | tt | 32.8 min | 32.8 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
+| band | 3 corners | 11.2 to 12.3 min | 35.6 | 24 | Band trim, then the window at -20 and 85 C |
+| trim | 40 samples at tt | 1.0 to 1.3 min | 44.4 | 40 | One VCO read for the LO level, then transients of the PD path over the balance codes |
+| model | 3 corners | | not built | 12 | |
+| the rest | vco_start at 6 corners and temperatures and 7 crossings, core_gain, levels, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | about 48, by difference | 25 | The decks and the core's checks |
