@@ -3,7 +3,8 @@
 The macro recovers 10 Mb/s BPSK data from a 2.45 GHz carrier at -15 dBm on 50 ohm. Two phase-locked
 loops share one NMOS LC VCO, and the second loop sees the LO with its wires swapped, so no quadrature
 oscillator is needed. The comparator that picks the lower loop output also delivers the data, which
-is valid up to one overall polarity. The core (both Gilbert cells, both summers, the balance DAC,
+is valid up to one overall polarity. While the loop beats, for example after power-up, an
+acquisition aid in the comparator widens the tune network until it locks. The core (both Gilbert cells, both summers, the balance DAC,
 both filters and the comparator) is drawn, and the figures below come from its extracted netlist,
 with the pad, balun, VCO, coil and bias as schematics.
 
@@ -30,52 +31,52 @@ with the pad, balun, VCO, coil and bias as schematics.
 
 ## Characteristics
 
-Figures from the CI sign-off run of commit 34f9dc1 on the extracted core. Lock figures are the
+Figures from the CI sign-off run of commit 61181ea on the extracted core. Lock figures are the
 worst over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above the carrier.
 
 | Quantity | Conditions | Value | Unit |
 |---|---|---|---|
-| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, every corner | 12.5 to 72.1 | ns |
+| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, every corner | 12.0 to 49.7 | ns |
 | Bit errors after lock | preamble and 3 bits, every corner | 0 | bits |
-| Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot | 31.5 / 46.6 / 19.0 | deg |
-| Ring ratio after a flip | every corner | 0.093 to 0.103 | |
-| Bit errors in the 16-bit pattern from power-up | tt | 17, the loop does not acquire | bits |
-| Supply power while running | tt | 12.95 | mW |
+| Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot | 37.2 / 58.1 / 20.3 | deg |
+| Ring ratio after a flip | every corner | 0.104 to 0.107 | |
+| Bit errors in the 16-bit pattern from power-up | tt | 0 | bits |
+| Supply power while running | tt | 12.99 | mW |
 | Input match S11, 2.40 to 2.50 GHz | worst over corners, -20 and 85 C | -11.08 | dB |
-| Lock window after trim, covered at -20 and 85 C | tt / ss_cold / ff_hot | 2365.8 to 2521.6 / 2387.5 to 2505.4 / 2347.3 to 2525.6 | MHz |
+| Band code chosen by the trim | tt / ss_cold / ff_hot | 16 / 12 / 21 | |
+| Lock window after trim, covered at -20 and 85 C | tt / ss_cold / ff_hot | 2356.4 to 2505.3 / 2393.6 to 2508.5 / 2338.8 to 2509.6 | MHz |
 | Bias settling after a 100 ns ramp | worst | 14.7 | ns |
-| VCO start-up from power-up | worst | 200.5 | ns |
-| Tank swing a side | every corner, -20 and 85 C | 0.258 to 0.348 | V |
+| VCO start-up from power-up | worst | 186.0 | ns |
+| Tank swing a side at band 16 | every corner, -20 and 85 C | 0.290 to 0.369 | V |
 | Largest voltage across a VCO device | worst, bulk included | 1.35 | V |
-| Untrimmed comparator-input offset | tt, 40 samples | -6.2 mean, 18.3 sigma | mV |
-| Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.29 to 1.04 | mV |
-| Largest balance step | tt, 40 samples | 1.70 | mV |
+| Untrimmed comparator-input offset | tt, 40 samples | 1.95 mean, 16.9 sigma | mV |
+| Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.16 to 0.84 | mV |
+| Largest balance step | tt, 40 samples | 1.78 | mV |
 
-Note that the whole demodulator does not yet recover the pattern from power-up at tt: the loop keeps
-beating at about 43 MHz, although it acquires in every lock run that starts the VCO 10 MHz off the
-carrier. The phase kick at a flip exceeds the 15 deg that the loop budget allows, and every bit is
-still recovered in the lock runs.
+Note that the phase kick at a flip exceeds the 15 deg that the loop budget allows, and that every bit
+is still recovered in the lock runs. The tank swings 0.369 V a side at ff_hot at band 16, above the
+0.35 V of the plan's levels.
 
 ## Main curves
 
 ![Lock transient at tt](lock_tt.png)
 
 The lock transient starts with the tank kicked to its swing and the tune at the voltage that puts the
-VCO 10 MHz above the carrier. The loop settles within 46 ns, then each carrier flip at 200, 300 and
-400 ns turns the data over and kicks the phase by about 31 degrees, which settles in about 10 ns.
+VCO 10 MHz above the carrier. The loop settles within 50 ns, then each carrier flip at 200, 300 and
+400 ns turns the data over and kicks the phase by about 37 degrees.
 
 ![Demodulation from power-up at tt](demod_tt.png)
 
 The whole macro is powered up by a 100 ns supply ramp with en tied to vdd, and the carrier is present
-from the start. In this run the loop does not acquire: `data` toggles about every 12 ns through the
-whole run, the beat of a VCO about 43 MHz from the carrier, so the pattern sent from 0.5 us is not
-recovered. This is an open item of the design.
+from the start. The VCO's amplitude is up at about 150 ns, the loop beats while the acquisition aid
+widens the tune network, and `data` holds from about 190 ns. The pattern sent from 0.5 us is
+recovered as sent. The power-up runs at the other corners and carriers are in `doc/powerup.md`.
 
 ## Layout
 
 ![Drawn core](core_layout.png)
 
-The core measures about 600 by 290 um (174,770 um²). The two loops' Gilbert cells, summers and
+The core measures 609.3 by 289.0 um (176,100 um²). The two loops' Gilbert cells, summers and
 filters lie either side of the comparator, mirrored about its axis, and the balance DAC sits above
 the comparator. Every port of the core is a Metal3 pin on its bottom edge at the axis, with the twin
 inputs (RF, the two LO pairs, the supplies) at mirrored places. The picture is made by
