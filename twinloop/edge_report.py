@@ -96,7 +96,7 @@ def main():
         "held tune still falls in frequency for a few hundred nanoseconds. A case marked settled has its",
         "carrier at that later frequency. The VCO starts 10 MHz beyond the carrier, on the side away from",
         "the window, where a tune from 0 to 0.6 V reaches it (the VCO start column gives the start read).",
-        "The 500 ns run at a 4 ps step flips the carrier at 200, 300 and 400 ns.",
+        "The 500 ns run at an 8 ps step flips the carrier at 200, 300 and 400 ns.",
         "A case is met when it acquires within 200 ns with no bit error, the kick at each flip stays",
         "within 15 deg and the ring ratio within 0.16. The core column says whether the core was the",
         "hand-written schematic level or the drawn core from the netlist. The tune at lock is the mean of",

@@ -10,7 +10,7 @@ reads, as in the band bench. The edge's tune is read once more over 400 ns, beca
 held tune still falls in frequency for a few hundred nanoseconds. A case marked settled has its
 carrier at that later frequency. The VCO starts 10 MHz beyond the carrier, on the side away from
 the window, where a tune from 0 to 0.6 V reaches it (the VCO start column gives the start read).
-The 500 ns run at a 4 ps step flips the carrier at 200, 300 and 400 ns.
+The 500 ns run at an 8 ps step flips the carrier at 200, 300 and 400 ns.
 A case is met when it acquires within 200 ns with no bit error, the kick at each flip stays
 within 15 deg and the ring ratio within 0.16. The core column says whether the core was the
 hand-written schematic level or the drawn core from the netlist. The tune at lock is the mean of
@@ -19,11 +19,7 @@ at lock places it on the line through the static read's tunes at |c| = 0.7 and 0
 
 | Corner | Edge | Core | Band | Window (MHz) | Edge at 400 ns (MHz) | Carrier (MHz) | VCO start (MHz) | acq_ns | bit_errors | kick_deg | ring_ratio | \|c\| at lock | Tune at the edge and at lock (V) | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | low | schematic | 11 | 2376.8 to 2515.7 | 2457.3 | 2515.7 | 2526.3 | not measured | 4 | not measured | not measured | not measured | 0.185, not measured | missed: no acquisition, bit errors over 0, no kick, no ring ratio |
-| ss_cold | low, settled | schematic | 11 | 2376.8 to 2515.7 | 2457.3 | 2457.3 | 2468.1 | 25.23 | 0 | 13.97 | 0.030 | 0.28 | 0.185, 0.193 | met |
-| ss_cold | high | schematic | 11 | 2376.8 to 2515.7 | 2322.3 | 2376.8 | 2366.4 | 39.83 | 0 | 22.81 | 0.055 | 0.51 | 0.034, 0.104 | missed: kick over 15 |
-| ss_cold | high, settled | schematic | 11 | 2376.8 to 2515.7 | 2322.3 | 2322.3 | 2347.9 | 499.44 | 4 | 89.05 | 0.979 | 0.29 | 0.034, 0.187 | missed: acquisition over 200, bit errors over 0, kick over 15, ring ratio over 0.16 |
-| ff_hot | low | schematic | 21 | 2376.4 to 2535.4 | 2509.3 | 2535.4 | 2547.1 | 11.14 | 0 | 1.92 | 0.080 | 0.20 | 0.361, 0.414 | met |
-| ff_hot | high | schematic | 21 | 2376.4 to 2535.4 | 2350.4 | 2376.4 | 2364.0 | 11.49 | 0 | 9.32 | 0.092 | 0.62 | 0.142, 0.184 | met |
-
-Every case that ran used the schematic core, not the drawn and extracted one.
+| ss_cold | low | drawn | 12 | 2339.0 to 2508.5 | 2503.0 | 2508.5 | 2519.2 | not measured | 1 | not measured | not measured | not measured | 0.215, not measured | missed: no acquisition, bit errors over 0, no kick, no ring ratio |
+| ss_cold | high | drawn | 12 | 2339.0 to 2508.5 | 2332.5 | 2339.0 | 2328.9 | not measured | 2 | not measured | not measured | not measured | 0.061, not measured | missed: no acquisition, bit errors over 0, no kick, no ring ratio |
+| ff_hot | low | drawn | 21 | 2338.8 to 2513.4 | 2510.3 | 2513.4 | 2523.3 | 12.16 | 0 | 10.49 | 0.110 | 0.28 | 0.375, 0.384 | met |
+| ff_hot | high | drawn | 21 | 2338.8 to 2513.4 | 2338.8 | 2338.8 | 2328.3 | 21.08 | 0 | 26.95 | 0.224 | 0.70 | 0.179, 0.181 | missed: kick over 15, ring ratio over 0.16 |
