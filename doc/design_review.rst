@@ -305,18 +305,22 @@ pending list and a power-up run with the tune, the branches and the switch gates
        they come faster than data can make them it shorts Rser and opens the lag-lead, so that the
        tune network's gain at the beat rises from 0.17 to about 0.8. Once the switches stop
        cycling the damped network returns with Cll near the lock tune.
-     - ``demod_tt``: 0 bit errors at tt on the extracted core (single run, 12.99 mW); 700 ns
-       power-up runs lock at tt, ss_cold and ff_hot at 2.45 GHz and at tt at 2.40 and 2.50 GHz
-       (design notes, No acquisition from power-up). ``make powerup`` writes the whole table.
+     - ``demod_tt``: met in the CI run of commit 61181ea (0 bit errors, 12.99 mW). ``make
+       powerup`` at 2.45 GHz locks at every corner and both temperature ends, but at ff_hot and
+       85 C only at 923 ns with 1 bit error; its other carriers ran at tt only
+       (``powerup_table``, pending).
    * - CR12
      - The phase kick at a carrier flip is 19 to 47 degrees on the extracted core against the
        15 degree budget. The extraction's wiring capacitance explains the whole slow-down of the
        handover: the first stage's outputs and the hold's delay chain carry most of it.
      - Erodes the margin to a slip
-     - Open. The acquisition aid's tracks added 13 to 20 fF to each handover net and raised the
-       kick (58 to 63 degrees at ss_cold). The attempts are in the design notes, Phase kick at a
-       carrier flip.
-     - ``lock`` prints ``kick_deg``; ``flip_kick`` pending with its best figure.
+     - Open after three recorded attempts on the extracted netlist (the hold's delay restored,
+       more first-stage current with less hysteresis, the wiring cut as a redraw would), the best
+       28.6 degrees at ss_cold. The acquisition aid's tracks added 13 to 20 fF to each handover
+       net. A redrawn comparator with a faster first stage is what is left.
+     - ``lock`` prints ``kick_deg``: 20.3 to 58.1 degrees in the CI run of commit 61181ea;
+       ``flip_kick`` pending. ``make lock-edges``: 10.5 and 27.0 degrees at the ff_hot edges, and
+       no lock at either ss_cold edge (``lock_edges``, pending).
    * - CR13
      - The balance code is chosen from the comparator's first stage, an internal node.
      - The trim rows describe a part that no tester can trim
@@ -329,15 +333,15 @@ pending list and a power-up run with the tune, the branches and the switch gates
      - One 8 ps step for every read and bench, KLU in every transient, tank noise drawn every 20 ps,
        and a reference trim predicted from two reads. Lumping small couplings to ground and a
        capacitance threshold gave no gain above the spread of the runs and were not kept.
-     - The README's CPU table from a clean-clone CI run; ``ci_cpu`` pending while the sum stays
-       above 200.
+     - The README's CPU table from the CI run of commit 61181ea: 240 CPU-minutes on a shared
+       machine; ``ci_cpu`` pending.
    * - CR15
      - The band bank is off-centre: tt trims to code 5 and ss_cold to code 2 of 0 to 31.
      - Blocks the band at the crossings
      - Fixed tank capacitors cut from 17.7 to 14.1 um square, and the band trim's lift refitted to
        35 MHz. tt trims to code 16, ss_cold to 12 and ff_hot to 21.
-     - ``band`` at every corner: band_low and band_high met; ``band_margin`` pending for the
-       margin of one step.
+     - ``band`` in the CI run of commit 61181ea: band_low 2393.6 MHz and band_high 2505.3 MHz at
+       the worst corners; ``band_margin`` pending for the margin of one step.
    * - CR16
      - The levels deck of the crossings reads its levels from an 80 ns run with nothing to show that
        they had settled.
@@ -378,7 +382,9 @@ Review of the third revision
      - demod_tt counts every bit from 0.5 us, so the loop must lock at tt by 0.4 us.
      - Blocks demod_tt
      - The acquisition aid locks at tt by about 190 ns from power-up.
-     - ``demod_tt``; ``make powerup`` prints the lock time.
+     - ``demod_tt``, met in the CI run of commit 61181ea; ``make powerup`` prints the lock time
+       (the phase within 20 degrees of its final value at 314 ns at tt, with the first correct bit
+       from 200 ns).
    * - DR18
      - A rest pull faster than 30 ns drains the tune during the hold.
      - Breaks the kick
@@ -389,4 +395,4 @@ Review of the third revision
      - At the measured unit costs the budget cannot be met by shortening runs alone.
      - Breaks the 200 CPU-minute budget
      - The levers of CR14. No row, sample or corner was dropped.
-     - The README's CPU table; ``ci_cpu`` pending with the measured sum.
+     - The README's CPU table; ``ci_cpu`` pending with the measured sum, 240 CPU-minutes.
