@@ -4,9 +4,9 @@ The macro recovers 10 Mb/s BPSK data from a 2.45 GHz carrier at -15 dBm on 50 oh
 loops share one NMOS LC VCO, and the second loop sees the LO with its wires swapped, so no quadrature
 oscillator is needed. The comparator that picks the lower loop output also delivers the data, which
 is valid up to one overall polarity. While the loop beats, for example after power-up, an
-acquisition aid in the comparator widens the tune network until it locks. The core (both Gilbert cells, both summers, the balance DAC,
-both filters and the comparator) is drawn, and the figures below come from its extracted netlist,
-with the pad, balun, VCO, coil and bias as schematics.
+acquisition aid in the comparator widens the tune network until it locks. The core (both Gilbert
+cells, both summers, the balance DAC, both filters and the comparator) is drawn, and the figures
+below come from its extracted netlist, with the pad, balun, VCO, coil and bias as schematics.
 
 ## Pins
 
