@@ -1873,6 +1873,20 @@ These runs are on the extraction of the design at tt. The copies of the lock run
 | `signoff sim signoff/demod.toml demod --corner tt` | band code 5, the pattern recovered as sent, bit_errors 0, power_mw 12.991, 33.4 CPU-minutes |
 | `signoff run signoff/core.toml` | SIGNOFF PASS: DRC, LVS, pex, core_a (0.381 V at the worst corner) and the planted layout fault |
 
+### Power-up runs
+
+`doc/powerup.md` holds the power-up sweep on the centred bank with the 35 MHz lift (band codes 16, 12
+and 21), written by `twinloop/powerup_report.py` from two runs of the sweep's configuration:
+`signoff sim sweeps/powerup.toml present_2450 -j 3` at the three corners, and the other four
+benches with `--corner tt`. The 2.45 GHz carrier locks from power-up at every corner and both
+temperature ends, with the first correct bit from 200 to 400 ns, except at ff_hot and 85 C, where
+the tune's beat average (0.318 V) lies above the window and the loop holds only from 923 ns, with
+one bit error after 0.5 us. At tt the 2.40 GHz carrier locks by 219 ns and a late one at 719 ns,
+but 2.50 GHz, which the 35 MHz lift puts near the window's |c| = 0.3 edge, does not lock at 25 C,
+locks only at 622 ns at 85 C, and does not lock when it arrives at 0.6 us. The lock-edge runs
+(`doc/lock_edges.md`) show the same edge failing at ss_cold. These misses are open in the pending
+list (`powerup_table`, `lock_edges`).
+
 ### Open points
 
 - At ss_cold the wide mode came on only near the end of the pull-in in attempts 7 and 8, so that
