@@ -55,6 +55,13 @@ The phase kick at a carrier flip, held by the plan to 15 deg, is 20.3 deg at ff_
 deg at tt and 57.4 to 58.1 deg at ss_cold in the same lock runs (`flip_kick` in the pending list).
 The band trim puts tt at band code 16, ss_cold at 12 and ff_hot at 21 of 0 to 31.
 
+From power-up (`doc/powerup.md`, extracted core) the 2.45 GHz carrier is acquired at every corner
+and both temperature ends, with the first correct bit from 200 to 400 ns, except at ff_hot and
+85 C, where the loop holds only from 923 ns and one bit is wrong. At tt the 2.40 GHz carrier is
+acquired, but 2.50 GHz, near the window's top edge, is not, and the other carriers and the late
+carrier were not run at ss_cold and ff_hot. At the edges of the window (`doc/lock_edges.md`) the
+loop locks at ff_hot but at neither edge at ss_cold. These misses are in the pending list.
+
 The crossed corners (`signoff/crossed.toml`: ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08
 and 1.32 V, ss with best-case and ff with worst-case passives) run on the schematic core and hold
 S11, start-up, stress, the balun swing, the IF headroom and the smallest tank swing (0.305 V at ff
