@@ -97,7 +97,8 @@ where that hazard lies, was not run, nor were ff_hot and the -10 MHz start. `cel
 unchanged.
 
 The comparator loses its speed in the extraction's wiring capacitance, not in its devices. An
-open-loop run of the comparator alone at tt (the bias cell, U and L from the lpf cells driven
+open-loop run of the comparator alone at tt, with both switch gates and the tune saved and read (a
+script outside the project, not committed, on the comparator cut out of the extracted core) (the bias cell, U and L from the lpf cells driven
 through 300 ohm by a +-0.2 V step of 0.75 ns, the tune loaded by 1.5 pF) shows it. The schematic
 turns the closed switch's gate off as U and L cross and the other gate on 1.6 to 1.9 ns later. With
 every extracted wiring capacitor added it takes 0.37 ns to turn the gate off and 2.9 to 3.8 ns to
