@@ -131,6 +131,11 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 
 ## Bench time
 
+A clean-clone `.ci/run` of commit 12c9691 on an otherwise idle machine took 31.9 minutes on 8
+cores and 189.5 CPU-minutes in all (user and system time, install and build included), within the
+200 budget: lock 58.4, band 27.8 and trim 36.0 CPU-minutes. The table below is from the earlier,
+shared run.
+
 Every command bench prints the CPU time of each ngspice run and of the whole bench (`cpu_min`). The
 figures below come from the CI run of commit 61181ea, which took 61 minutes on 8 cores and 240
 CPU-minutes in all (user and system time of `.ci/run`, install, build and tests included), against
