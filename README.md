@@ -2,11 +2,12 @@
 
 This is a coherent BPSK demodulator hard macro in IHP SG13G2 for the 2.45 GHz downlink of a wireless
 neural-implant transceiver. It recovers 10 Mb/s data from -15 dBm on a 50 ohm source, from 1.08 to
-1.32 V and -20 to 85 C, within 18 mW. The carrier is recovered by the anti-parallel synchronisation
-loop (Zheng and Saavedra, "Coherent BPSK Demodulator MMIC Using an Anti-Parallel Synchronization
-Loop", section II). Two phase-locked loops share one NMOS LC VCO, the second loop sees the LO with its
-wires swapped, and a comparator closes the loop whose output is lower and delivers the data. While
-the loop beats, an acquisition aid in the comparator widens the tune network until it locks.
+1.32 V and -20 to 85 C, within 18 mW at the typical corner. At ff_hot it draws more than 18 mW. The
+carrier is recovered by the anti-parallel synchronisation loop (Zheng and Saavedra, "Coherent BPSK
+Demodulator MMIC Using an Anti-Parallel Synchronization Loop", section II). Two phase-locked loops
+share one NMOS LC VCO, the second loop sees the LO with its wires swapped, and a comparator closes
+the loop whose output is lower and delivers the data. While the loop beats, an acquisition aid in the
+comparator widens the tune network until it locks.
 
 ```
 rf_in ─► pad ─► balun ══(MIM)══► gilbert U ─► summer U ─► lpf U ──U──┬──────────► cmp ─► data

@@ -14,7 +14,7 @@ below come from its extracted netlist, with the pad, balun, VCO, coil and bias a
 |---|---|---|
 | rf_in | input | RF input, 50 ohm, AC-coupled inside |
 | data | output | Demodulated data at CMOS levels, valid up to one polarity |
-| en | input | Enable, high to run; low turns every current off |
+| en | input | Enable, high to run; low stops the bias, but the data comparator's input dividers still draw current from vdd (93 uA at tt, 77 uA at ss_cold, 128 uA at ff_hot) |
 | band0 to band4 | input | VCO band code, static, band4 is the MSB; a 1 switches a capacitor in and lowers the frequency |
 | bal0 to bal6 | input | Balance code, static, sign-magnitude with bal6 the sign; 0 is no correction, a positive code raises U - L |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -25,9 +25,12 @@ below come from its extracted netlist, with the pad, balun, VCO, coil and bias a
 |---|---|---|---|---|
 | Supply | 1.08 | 1.20 | 1.32 | V |
 | Temperature | -20 | 25 | 85 | C |
-| Carrier | 2400 | 2450 | 2500 | MHz |
+| Carrier | | 2450 | | MHz |
 | Input power | | -15 | | dBm |
 | Data rate | | 10 | | Mb/s |
+
+The trimmed band covers 2.40 to 2.50 GHz, but acquisition fails at 2.50 GHz from power-up at tt and at
+the window's edges at ss_cold.
 
 ## Characteristics
 
@@ -36,7 +39,7 @@ worst over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above 
 
 | Quantity | Conditions | Value | Unit |
 |---|---|---|---|
-| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, every corner | 12.0 to 49.7 | ns |
+| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, tune node preset at t = 0, every corner | 12.0 to 49.7 | ns |
 | Bit errors after lock | preamble and 3 bits, every corner | 0 | bits |
 | Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot | 37.2 / 58.1 / 20.3 | deg |
 | Ring ratio after a flip | every corner | 0.104 to 0.107 | |
@@ -53,8 +56,10 @@ worst over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above 
 | Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.16 to 0.84 | mV |
 | Largest balance step | tt, 40 samples | 1.78 | mV |
 
-Note that the phase kick at a flip exceeds the 15 deg that the loop budget allows, and that every bit
-is still recovered in the lock runs. The tank swings 0.369 V a side at ff_hot at band 16, above the
+Acquisition takes longer when the VCO has run off the carrier long enough for the whole tune
+network, the lag-lead capacitor included, to settle before the carrier arrives. Note that the phase
+kick at a flip exceeds the 15 deg that the loop budget allows, and that every bit is still recovered
+in the lock runs. The tank swings 0.369 V a side at ff_hot at band 16, above the
 0.35 V of the plan's levels.
 
 ## Main curves
@@ -95,15 +100,18 @@ Both codes are chosen at 25 C and 1.20 V with the tester's view of the macro onl
    and turns at the flip. The search scans codes until a read locks, finds the lock range of that code
    and of a code six steps away by halving a bracket of carrier frequencies, four reads a side, and
    picks the code whose window centre lies nearest 2.45 GHz. The offset between the window centre and the
-   lock range's middle is a design constant fitted from one transistor run of these reads at tt
-   (-50.6 MHz on the schematic before the VCO's varactors were widened). Refit it on the drawn core
-   before you use the procedure.
+   lock range's middle is a design constant that is still to be refitted on the drawn core.
 3. Balance again at the chosen band code.
 
 `make trim-search` runs this procedure on the whole macro at the three corners and writes the codes,
 the code that the reference search picks with the tune held, and the window at the chosen code to
 `doc/trim_search.md`. The procedure takes about 1.5 us of whole-macro transient per part, which is too
-long for every CI run, so the benches in CI take the band code from the reference search.
+long for every CI run, so the benches in CI take the band code from the reference search. The
+reference search takes the window's middle as the tune midway between min(U, L) at |c| = 0.7 and at
+|c| = 0.3, read with the LO running at the tank's level, and picks the band code whose frequency at
+that tune lies nearest 2415 MHz (2.45 GHz less the 35 MHz lift). Note that the idle U = L level with
+no carrier lies above this window, so a middle taken from that level picks a code too high in the
+bank, lower in frequency.
 
 Note that the trim rows judge the balance code at the data comparator's first stage. Its first stage
 now has gain and long matched devices, but where `data` itself turns has not been measured on the
