@@ -64,10 +64,17 @@ demo: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Sign off every configuration side by side, so that the long demodulation run starts at once, then print
+# each log whole
 signoff: netlists layout extract
-	@status=0; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 test: pytest signoff

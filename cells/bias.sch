@@ -153,10 +153,10 @@ C {lab_pin.sym} 20 1170 0 1 {name=l95 lab=ncmp}
 C {lab_pin.sym} -20 1200 0 0 {name=l96 lab=enb}
 C {lab_pin.sym} 20 1230 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 20 1200 0 1 {name=l98 lab=vss}
-T {20 uA copy of the core} 440 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M25 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.25 copies of the vgs/R line, less the two sinks below} 440 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M25 l=1u w=18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 1 {name=l99 lab=ndac}
-C {lab_pin.sym} 380 1200 0 0 {name=l100 lab=pb}
+C {lab_pin.sym} 380 1200 0 0 {name=l100 lab=pvco}
 C {lab_pin.sym} 420 1170 0 1 {name=l101 lab=vdd}
 C {lab_pin.sym} 420 1200 0 1 {name=l102 lab=vdd}
 T {NMOS unit diode} 840 1110 0 0 0.2 0.2 {}
@@ -260,6 +260,35 @@ C {lab_pin.sym} 420 2070 0 1 {name=l163 lab=vy}
 C {lab_pin.sym} 380 2100 0 0 {name=l164 lab=enb}
 C {lab_pin.sym} 420 2130 0 1 {name=l165 lab=vss}
 C {lab_pin.sym} 420 2100 0 1 {name=l166 lab=vss}
+T {DAC line, temperature and supply sinks} -400 2200 0 0 0.4 0.4 {}
+T {0.55 of the cmp line, cancels the vgs/R line's rise with temperature} 40 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M40 l=0.5u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l200 lab=ndac}
+C {lab_pin.sym} -20 2400 0 0 {name=l201 lab=ncmp}
+C {lab_pin.sym} 20 2430 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l203 lab=vss}
+T {switches the supply sense off when disabled} 440 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=M41 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 1 {name=l210 lab=nsr}
+C {lab_pin.sym} 380 2400 0 0 {name=l211 lab=enb}
+C {lab_pin.sym} 420 2370 0 1 {name=l212 lab=vdd}
+C {lab_pin.sym} 420 2400 0 1 {name=l213 lab=vdd}
+T {62 kohm from vdd, about 12 uA that rises with the supply} 840 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=R5 w=0.5u l=120u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 2370 0 0 {name=l220 lab=nsr}
+C {lab_pin.sym} 800 2430 0 0 {name=l221 lab=nsup}
+T {supply sense diode} 1240 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=M42 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l230 lab=nsup}
+C {lab_pin.sym} 1180 2400 0 0 {name=l231 lab=nsup}
+C {lab_pin.sym} 1220 2430 0 1 {name=l232 lab=vss}
+C {lab_pin.sym} 1220 2400 0 1 {name=l233 lab=vss}
+T {1:1 sink, cancels the DAC mirror's rise with the supply} 1640 2310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=M43 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l240 lab=ndac}
+C {lab_pin.sym} 1580 2400 0 0 {name=l241 lab=nsup}
+C {lab_pin.sym} 1620 2430 0 1 {name=l242 lab=vss}
+C {lab_pin.sym} 1620 2400 0 1 {name=l243 lab=vss}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=en}
 C {opin.sym} -400 30 0 0 {name=p2 lab=nbal}
 C {opin.sym} -400 60 0 0 {name=p3 lab=npd}

@@ -25,6 +25,13 @@ def test_pin_sources_step_through_the_codes():
     assert levels(sources, 6)[1] == pytest.approx([0, 0, 0, 0, 1.2])
 
 
+def test_pin_sources_at_the_corner_supply():
+    codes = [-1, 1]
+    sources = bench_trim.pin_sources(codes, bench_trim.holds(codes, 6e-9), 1.08)
+    assert levels(sources, 0)[1] == pytest.approx([1.08, 1.08, 1.08])
+    assert levels(sources, 6)[1] == pytest.approx([1.08, 1.08, 0])
+
+
 def test_crosses_sign_only_at_the_sign_pin():
     assert bench_trim.crosses_sign(-1, 0)
     assert bench_trim.crosses_sign(0, -1)

@@ -169,3 +169,47 @@ def test_end_trip_refuses_a_trip_inside_the_range():
         trim.end_trip(line_reads(10.0, codes=(-63, -48, 0, 48, 63)))
     with pytest.raises(trim.TrimError):
         trim.end_trip(line_reads(70.0, codes=(-63, 0, 63)))
+
+
+def stage_line(zero, codes, gain=0.6e-3):
+    """Reads whose first stage rises by gain a code and crosses zero at the code zero."""
+    return {code: (1.2e-3 * code, gain * (code - zero)) for code in codes}
+
+
+@pytest.mark.parametrize("zero, expected", [(10.5, 10), (-7.25, -8), (1.9, 1)])
+def test_extrapolated_code_beyond_the_reads(zero, expected):
+    assert trim.extrapolated_code(stage_line(zero, range(-2, 3))) == expected
+
+
+def test_extrapolated_code_follows_the_sign_of_the_offset():
+    above = trim.extrapolated_code(stage_line(6.5, range(-2, 3)))
+    below = trim.extrapolated_code(stage_line(-6.5, range(-2, 3)))
+    assert (above, below) == (6, -7)
+
+
+def test_extrapolated_code_follows_the_reads_nearest_the_trip():
+    # The coarse reads 16 codes apart lag their jumps; the four adjacent reads place the trip
+    reads = {-16: (-19.0e-3, 6.38e-3), 0: (3.13e-3, 16.01e-3), 16: (21.3e-3, 23.66e-3)}
+    reads.update({code: (1.2e-3 * code, 0.6e-3 * (code + 21.7)) for code in range(-29, -25)})
+    assert trim.extrapolated_code(reads) == -22
+
+
+def test_extrapolated_code_inside_the_reads_is_the_prediction():
+    reads = stage_line(0.5, range(-2, 3))
+    assert trim.extrapolated_code(reads) == trim.predicted_code(reads) == 0
+
+
+def test_extrapolated_code_stays_in_range():
+    assert trim.extrapolated_code(stage_line(200, range(60, 64))) == 62
+    assert trim.extrapolated_code(stage_line(-200, range(-63, -59))) == -63
+
+
+@pytest.mark.parametrize("reads", [
+    {},
+    {4: (1e-3, 2e-3)},
+    {3: (1e-3, 2e-3), 4: (2e-3, 1e-3)},
+    {3: (1e-3, 2e-3), 4: (2e-3, float("nan"))},
+])
+def test_extrapolated_code_rejects_garbled_reads(reads):
+    with pytest.raises(trim.TrimError):
+        trim.extrapolated_code(reads)

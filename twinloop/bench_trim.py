@@ -8,6 +8,7 @@ from twinloop import blocks, trim
 from twinloop.spice import Bench, SimError, run_bench
 
 VDD = 1.2
+TRIM_TEMP = 25.0
 BAND_CODE = 16
 # With RF off both branches rest at Vdc, and so does the tune
 VCO_TUNE_V = 0.45
@@ -29,6 +30,15 @@ EDGE_S = 50e-12
 WINDOW_PERIODS = 2
 STEP_S = 16e-12
 EXTRA_RUNS = 2
+# Away from 25 C and 1.20 V only the held offset is judged, so the trim there predicts the trip from three
+# reads 16 codes apart, the widest jump that leaves U and L clear of the switch comparator
+COARSE = [-16, 0, 16]
+# Codes read either side of the trimmed code at the corner's supply and temperature
+HELD_SPAN = 2
+# The LO's swing is within 1.3 % of a 30 ns read after 20 ns at ss_cold, and its frequency does not matter
+# with RF off, so the tank read is shorter and coarser than the band reads
+LO_READ_S = 20e-9
+LO_STEP_S = 16e-12
 
 
 @dataclass
@@ -69,17 +79,17 @@ def settled_codes(codes, times, hold=START_HOLD_S):
     return settled
 
 
-def pin_sources(codes, times):
+def pin_sources(codes, times, vdd=VDD):
     """Piecewise-linear pin sources that step through the codes, one hold each."""
     levels = [trim.sign_magnitude(code) for code in codes]
     lines = []
     for pin in range(7):
-        points = [f"0 {VDD * levels[0][pin]:g}"]
+        points = [f"0 {vdd * levels[0][pin]:g}"]
         moment = 0.0
         for index in range(1, len(codes)):
             moment += times[index - 1]
-            points.append(f"{moment:.6g} {VDD * levels[index - 1][pin]:g} "
-                          f"{moment + EDGE_S:.6g} {VDD * levels[index][pin]:g}")
+            points.append(f"{moment:.6g} {vdd * levels[index - 1][pin]:g} "
+                          f"{moment + EDGE_S:.6g} {vdd * levels[index][pin]:g}")
         lines.append(f"vbal{pin} bal{pin} 0 pwl({' '.join(points)})\n")
     return "".join(lines)
 
@@ -92,7 +102,7 @@ def measured(log, name):
     return float(found[0])
 
 
-def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hold=None):
+def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hold=None, temp=TRIM_TEMP, vdd=VDD):
     """U - L, the data comparator's first-stage output and the data pin at each code, in one transient.
 
     The codes follow one another with the LO running, and each is read over the last LO periods of its hold.
@@ -114,7 +124,7 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hol
         f"vlon lons 0 sin({lo.centre:.6g} {lo.amplitude:.6g} {lo.frequency:.6g} 0 0 180)\n"
         "rlop lops tp 100\nrlon lons tn 100\n"
         "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
-        + pin_sources(codes, times) + blocks.OPTIONS
+        + pin_sources(codes, times, vdd) + blocks.OPTIONS
         + f".tran {STEP_S:g} {stop:.6g}\n"
         f".save v(xcore.u) v(xcore.l) v({first_a}) v({first_b}) v(data)\n"
         ".control\nrun\n"
@@ -128,29 +138,35 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hol
                  f"meas tran stage_{index} avg stage {span}\n"
                  f"meas tran data_{index} avg v(data) {span}\n")
     body += ".endc\n"
-    log = bench.run(name, body, temp=25, vdd=VDD)
+    log = bench.run(name, body, temp=temp, vdd=vdd)
     reads, data = {}, {}
     for index, code in enumerate(codes):
         reads[code] = (measured(log, f"ul_{index}"), measured(log, f"stage_{index}"))
-        data[code] = int(measured(log, f"data_{index}") > VDD / 2)
+        data[code] = int(measured(log, f"data_{index}") > vdd / 2)
     return reads, data, settled_codes(codes, times)
 
 
-def main():
-    bench = Bench()
+def read_alone(bench, lo, codes, reads, settled, prefix="", temp=TRIM_TEMP, vdd=VDD):
+    """Read each code again in a run of its own, because a read that follows another code can keep a
+    millivolt of its history."""
+    for value in codes:
+        more, _, _ = read_codes(bench, f"{prefix}alone{value}".replace("-", "m"), [value], lo,
+                                TRIP_START_HOLD_S + TRIP_HOLD_S, temp=temp, vdd=vdd)
+        settled[value] = reads[value] = more[value]
 
-    # Measure the tank that drives the LO
-    frequency, amplitude, centre = blocks.vco_frequency(bench, BAND_CODE, VCO_TUNE_V, temp=25, vdd=VDD, tag="lo")
-    lo = LocalOscillator(frequency, amplitude, centre)
-    print(f"LO from the tank at band code {BAND_CODE}: {frequency / 1e9:.4f} GHz, "
+
+def local_oscillator(bench, temp, vdd, tag):
+    """LO at the tank's DC level and swing at band code 16 with the tune held."""
+    frequency, amplitude, centre = blocks.vco_frequency(bench, BAND_CODE, VCO_TUNE_V, temp=temp, vdd=vdd,
+                                                        stop=LO_READ_S, tag=tag, step=LO_STEP_S)
+    print(f"LO from the tank at band code {BAND_CODE}, {temp:g} C and {vdd:g} V: {frequency / 1e9:.4f} GHz, "
           f"{1e3 * amplitude:.1f} mV peak a side, {centre:.3f} V DC", flush=True)
+    return LocalOscillator(frequency, amplitude, centre)
 
-    # Read the range ends, code 0 and the magnitude carries
-    reads, data, steady = read_codes(bench, "sweep", SWEEP, lo)
-    settled = {code: reads[code] for code in steady}
 
-    # Read around the predicted trip until two adjacent settled codes bracket it
-    beyond = None
+def search(bench, lo, reads, data, settled, guess_code=trim.predicted_code):
+    """Trimmed code at 25 C and 1.20 V: read around the predicted trip until two adjacent settled codes
+    bracket it. Returns the code, its residual, the trip and the reason when the trip lies beyond the range."""
     alone = False
     attempt = 0
     try:
@@ -159,25 +175,20 @@ def main():
                 code, residual, trip = trim.trimmed_code(settled)
                 near = [value for value in (code - 1, code + 1) if -63 <= value <= 63 and value not in reads]
             except trim.SeveralCrossings as error:
-                # Read each code between the crossings once more in a run of its own, because a read that
-                # follows another code can keep a millivolt of its history
                 if alone:
                     raise
                 alone = True
                 print(f"{error}; codes {error.codes[0]} to {error.codes[-1]} read again, one a run")
-                for value in error.codes:
-                    more, _, _ = read_codes(bench, f"alone{value}".replace("-", "m"), [value], lo,
-                                            TRIP_START_HOLD_S + TRIP_HOLD_S)
-                    settled[value] = reads[value] = more[value]
+                read_alone(bench, lo, error.codes, reads, settled)
                 continue
             except trim.TrimError:
                 if attempt == EXTRA_RUNS:
                     raise
-                guess = trim.predicted_code(settled)
+                guess = guess_code(settled)
                 near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in settled]
             else:
                 if not near:
-                    break
+                    return code, residual, trip, None
                 if attempt == EXTRA_RUNS:
                     raise trim.TrimError(f"the neighbours of code {code} were not read")
             if not near:
@@ -189,11 +200,75 @@ def main():
             settled.update({value: more[value] for value in more_steady})
             attempt += 1
     except trim.BeyondRange as error:
-        beyond = str(error)
-
-    if beyond is not None:
-        # Extrapolate the trip beyond the end code
         code, residual, trip = trim.end_trip(reads)
+        return code, residual, trip, str(error)
+
+
+def held_offset(bench, code):
+    """Offset with the trimmed code at the corner's own supply and temperature.
+
+    U - L is read at the code and its neighbours with the LO at the tank's level there, and the trip is
+    interpolated between the two adjacent settled codes that bracket it, as at 25 C.
+    """
+    temp, vdd = bench.temp, bench.vdd
+    lo = local_oscillator(bench, temp, vdd, "held")
+    codes = [value for value in range(code - HELD_SPAN, code + HELD_SPAN + 1) if -63 <= value <= 63]
+    reads, _, steady = read_codes(bench, "held0", codes, lo, TRIP_START_HOLD_S + TRIP_HOLD_S, TRIP_HOLD_S,
+                                  SIGN_HOLD_S, temp, vdd)
+    settled = {value: reads[value] for value in steady}
+    if code not in settled:
+        raise trim.TrimError(f"the read at the trimmed code {code} did not settle at {temp:g} C")
+    alone = False
+    for attempt in range(1, EXTRA_RUNS + 2):
+        try:
+            _, trip = trim.first_stage_trip(settled)
+            return reads[code][0] - trip, trip
+        except trim.SeveralCrossings as error:
+            if alone:
+                raise
+            alone = True
+            read_alone(bench, lo, error.codes, reads, settled, "held", temp, vdd)
+            continue
+        except trim.TrimError:
+            if attempt > EXTRA_RUNS:
+                raise
+            guess = trim.extrapolated_code(settled)
+            near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in settled]
+            if not near:
+                raise trim.TrimError(f"no new code to read near code {guess} at {temp:g} C") from None
+            more, _, more_steady = read_codes(bench, f"held{attempt}", near, lo, TRIP_START_HOLD_S + TRIP_HOLD_S,
+                                              TRIP_HOLD_S, SIGN_HOLD_S, temp, vdd)
+            reads.update(more)
+            settled.update({value: more[value] for value in more_steady})
+    raise trim.TrimError(f"no adjacent pair of codes brackets the trip at {temp:g} C")
+
+
+def main():
+    bench = Bench()
+    held_corner = (bench.temp, bench.vdd) != (TRIM_TEMP, VDD)
+    lo = local_oscillator(bench, TRIM_TEMP, VDD, "lo")
+
+    # Away from 25 C and 1.20 V, trim from three coarse reads and hold the code at the corner
+    if held_corner:
+        reads, data, steady = read_codes(bench, "coarse", COARSE, lo, START_HOLD_S, START_HOLD_S, SIGN_HOLD_S)
+        settled = {code: reads[code] for code in steady}
+        code, residual, trip, _ = search(bench, lo, reads, data, settled, trim.extrapolated_code)
+        print(f"first-stage trip {1e3 * trip:.3f} mV of U - L at 25 C and {VDD:g} V, chosen code {code}")
+        held, held_trip = held_offset(bench, code)
+        print(f"first-stage trip at {bench.temp:g} C and {bench.vdd:g} V: {1e3 * held_trip:.3f} mV of U - L")
+        print(f"offset_mv = {1e3 * residual:.3f}")
+        print(f"untrimmed_mv = {1e3 * (reads[0][0] - trip):.3f}")
+        print(f"held_offset_mv = {1e3 * held:.3f}")
+        bench.summary()
+        return 0
+
+    # Read the range ends, code 0 and the magnitude carries
+    reads, data, steady = read_codes(bench, "sweep", SWEEP, lo)
+    settled = {code: reads[code] for code in steady}
+
+    # Read around the predicted trip until two adjacent settled codes bracket it
+    code, residual, trip, beyond = search(bench, lo, reads, data, settled)
+    if beyond is not None:
         print(f"the trip lies beyond the balance range ({beyond}); trip extrapolated past code {code}")
 
     # Report where the data pin turns, for comparison with the first stage
@@ -213,6 +288,9 @@ def main():
     print(f"offset_top_mv = {offset[63]:.3f}")
     print(f"offset_bottom_mv = {offset[-63]:.3f}")
     print(f"step_mv = {1e3 * step:.3f}")
+    # At 25 C and 1.20 V the held offset is the residual itself
+    if beyond is None:
+        print(f"held_offset_mv = {1e3 * residual:.3f}")
     bench.summary()
     if beyond is not None:
         print("trim bench failed: this sample's offset lies beyond the balance range", file=sys.stderr)

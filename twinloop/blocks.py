@@ -79,7 +79,7 @@ def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9, carrier_h
             "rsource source rf_in 50\n")
 
 
-def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
+def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag="", step=STEP_S):
     """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by the core."""
     name = f"vco_{tag}{code}_{tune:.4f}".replace(".", "p").replace("-", "m")
     body = (
@@ -97,7 +97,7 @@ def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag=""):
         "* kick the tank so that it starts at once\n"
         "ikick tp tn pulse(0 2m 0 20p 20p 200p 1)\n"
         + OPTIONS +
-        f".tran 2p {stop:g} 0 {STEP_S:g}\n.save v(tp) v(tn) v(ct)\n"
+        f".tran 2p {stop:g} 0 {step:g}\n.save v(tp) v(tn) v(ct)\n"
         ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(tp) v(tn) v(ct)\n.endc\n")
     bench.run(name, body, temp, vdd)
     wave = waves.read(bench.folder / f"{name}.txt", ["time", "v(tp)", "v(tn)"])

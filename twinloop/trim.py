@@ -108,6 +108,26 @@ def predicted_code(reads):
     raise TrimError("the first stage never rises through zero")
 
 
+def extrapolated_code(reads, limit=63, nearest=4):
+    """Code just below the first-stage trip from a straight line through the reads nearest to it, inside
+    or outside the codes read.
+
+    Only the nearest reads count, because a read that follows a jump of many codes lags its step by a few
+    millivolts and would bend a line through every read.
+    """
+    codes = _checked(reads)
+    if len(codes) < 2:
+        raise TrimError("a line needs reads at two codes")
+    codes = sorted(sorted(codes, key=lambda code: abs(reads[code][1]))[:nearest])
+    stage = [reads[code][1] for code in codes]
+    mean_code, mean_stage = sum(codes) / len(codes), sum(stage) / len(stage)
+    slope = sum((code - mean_code) * (value - mean_stage) for code, value in zip(codes, stage))
+    slope /= sum((code - mean_code) ** 2 for code in codes)
+    if not slope > 0:
+        raise TrimError(f"the first stage does not rise with the code (slope {slope!r})")
+    return min(max(math.floor(mean_code - mean_stage / slope), -limit), limit - 1)
+
+
 def first_stage_trip(reads):
     """U - L at which the first stage crosses zero, interpolated between the two adjacent codes that bracket it.
 
