@@ -348,6 +348,12 @@ pending list and a power-up run with the tune, the branches and the switch gates
      - Makes the crossing levels unreliable
      - Not yet built: each level read over the last stretch with its drift printed.
      - Open.
+   * - CR17
+     - A balance code trimmed at 25 C misses by up to 14.7 mV at ff_hot, because the DAC step followed
+       the constant-gm current.
+     - Breaks offset_held
+     - DAC line from the vgs/R line, less constant-gm and supply sinks.
+     - ``offset_held``: met, -7.07 to 5.62 mV at ss_cold and -5.98 to 7.91 mV at ff_hot.
 
 Review of the third revision
 ----------------------------

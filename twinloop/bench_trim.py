@@ -33,6 +33,8 @@ EXTRA_RUNS = 2
 # Away from 25 C and 1.20 V only the held offset is judged, so the trim there predicts the trip from three
 # reads 16 codes apart, the widest jump that leaves U and L clear of the switch comparator
 COARSE = [-16, 0, 16]
+# Runs that a coarse search may add after its usual ones
+RESCUE_RUNS = 2
 # Codes read either side of the trimmed code at the corner's supply and temperature
 HELD_SPAN = 2
 # The LO's swing is within 1.3 % of a 30 ns read after 20 ns at ss_cold, and its frequency does not matter
@@ -164,11 +166,16 @@ def local_oscillator(bench, temp, vdd, tag):
     return LocalOscillator(frequency, amplitude, centre)
 
 
-def search(bench, lo, reads, data, settled, guess_code=trim.predicted_code):
+def search(bench, lo, reads, data, settled, guess_code=trim.predicted_code, rescue=0):
     """Trimmed code at 25 C and 1.20 V: read around the predicted trip until two adjacent settled codes
-    bracket it. Returns the code, its residual, the trip and the reason when the trip lies beyond the range."""
+    bracket it. Returns the code, its residual, the trip and the reason when the trip lies beyond the range.
+
+    With rescue, a search that would end without a bracket reads that many more runs, each placed from the
+    last run's settled reads alone, because a coarse read that lags its jump can mislead the line.
+    """
     alone = False
     attempt = 0
+    last = {}
     try:
         while True:
             try:
@@ -182,9 +189,9 @@ def search(bench, lo, reads, data, settled, guess_code=trim.predicted_code):
                 read_alone(bench, lo, error.codes, reads, settled)
                 continue
             except trim.TrimError:
-                if attempt == EXTRA_RUNS:
+                if attempt == EXTRA_RUNS + rescue or (attempt == EXTRA_RUNS and len(last) < 2):
                     raise
-                guess = guess_code(settled)
+                guess = guess_code(settled) if attempt < EXTRA_RUNS else trim.extrapolated_code(last)
                 near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in settled]
             else:
                 if not near:
@@ -197,7 +204,8 @@ def search(bench, lo, reads, data, settled, guess_code=trim.predicted_code):
                                                       TRIP_START_HOLD_S + TRIP_HOLD_S, TRIP_HOLD_S, SIGN_HOLD_S)
             reads.update(more)
             data.update(more_data)
-            settled.update({value: more[value] for value in more_steady})
+            last = {value: more[value] for value in more_steady}
+            settled.update(last)
             attempt += 1
     except trim.BeyondRange as error:
         code, residual, trip = trim.end_trip(reads)
@@ -252,7 +260,7 @@ def main():
     if held_corner:
         reads, data, steady = read_codes(bench, "coarse", COARSE, lo, START_HOLD_S, START_HOLD_S, SIGN_HOLD_S)
         settled = {code: reads[code] for code in steady}
-        code, residual, trip, _ = search(bench, lo, reads, data, settled, trim.extrapolated_code)
+        code, residual, trip, _ = search(bench, lo, reads, data, settled, trim.extrapolated_code, RESCUE_RUNS)
         print(f"first-stage trip {1e3 * trip:.3f} mV of U - L at 25 C and {VDD:g} V, chosen code {code}")
         held, held_trip = held_offset(bench, code)
         print(f"first-stage trip at {bench.temp:g} C and {bench.vdd:g} V: {1e3 * held_trip:.3f} mV of U - L")

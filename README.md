@@ -27,32 +27,33 @@ best-case passives). The core (both Gilbert cells, both summers, the balance DAC
 the comparator with its switches, acquisition aid and tune network) is drawn, and the benches
 simulate its extracted netlist; the pad, balun, VCO, coil and bias are schematic. The column
 "Netlist" says which core a figure comes from, and "Run" names the run that made it: "CI run" is
-`.ci/run` in a clean clone of commit 61181ea with an empty HOME (61 minutes on 8 cores, which it
-shared with the power-up and lock-edge sweeps). The commits after it change no circuit, layout or
-bench.
+`.ci/run` in a clean clone of commit 28cc2b5 with an empty HOME (126.5 minutes on 8 cores). The
+held offset at ff_hot comes from `signoff sim signoff/demod.toml trim --corner ff_hot --samples 40`
+on the next commit, whose only change is a rescue of the trim search that a sample needed there.
 
 | Row | Limit | Result | Worst at | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
 | lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 49.7 ns in six runs | tt, +10 MHz | met | extracted | CI run |
 | lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run |
-| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.104 to 0.107 | ss_cold, +10 MHz | met | extracted | CI run |
+| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.103 to 0.106 | tt, -10 MHz | met | extracted | CI run |
 | lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
-| band_low: highest low end of the window | at most 2400 MHz | 2393.6 MHz (2338.8 to 2393.6) | ss_cold, 85 C | met | extracted | CI run |
-| band_high: lowest high end of the window | at least 2500 MHz | 2505.3 MHz (2505.3 to 2509.6) | tt, -20 C | met | extracted | CI run |
-| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.16 to 0.84 mV, every sample trimmed | tt | met | extracted | CI run |
-| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.78 mV | tt | met | extracted | CI run |
-| trim_reach_high, trim_reach_low | at least 0, at most 0 | +30.6 mV, -27.5 mV | tt | met | extracted | CI run |
-| offset_untrimmed (reported) | none | mean 1.95 mV, sigma 16.9 mV (-48.9 to 52.8 mV at 3 sigma) | tt | reported | extracted | CI run |
+| band_low: highest low end of the window | at most 2400 MHz | 2393.5 MHz (2338.7 to 2393.5) | ss_cold, 85 C | met | extracted | CI run |
+| band_high: lowest high end of the window | at least 2500 MHz | 2505.2 MHz (2505.2 to 2509.6) | tt, -20 C | met | extracted | CI run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.10 to 1.10 mV, every sample trimmed | tt | met | extracted | CI run |
+| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -7.07 to 5.62 mV at ss_cold, -5.98 to 7.91 mV at ff_hot | ff_hot | met | extracted | CI run; ff_hot as above |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.59 mV | tt | met | extracted | CI run |
+| trim_reach_high, trim_reach_low | at least 0, at most 0 | +13.0 mV, -19.7 mV | tt | met | extracted | CI run |
+| offset_untrimmed (reported) | none | mean -3.7 mV, sigma 18.8 mV (-60.2 to 52.7 mV at 3 sigma) | tt | reported | extracted | CI run |
 | demod_tt: 16-bit pattern from power-up | 0 bits | 0, the pattern recovered as sent | tt | met | extracted | CI run |
-| power | at most 18 mW | 12.99 mW | tt | met | extracted | CI run |
+| power | at most 18 mW | 13.01 mW | tt | met | extracted | CI run |
 | s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
-| bias_start | at most 100 ns | 14.7 ns | ss_cold, 85 C | met | schematic (bias) | CI run |
-| vco_start | at most 250 ns | 186.0 ns (111.5 to 186.0) | ss_cold, 85 C | met | extracted core as the tank's load | CI run |
-| vco_stress | at most 1.65 V | 1.351 V | ff_hot, -20 C | met | extracted core as the tank's load | CI run |
+| bias_start | at most 100 ns | 11.5 ns | ss_cold, 85 C | met | schematic (bias) | CI run |
+| vco_start | at most 250 ns | 191.0 ns (113.0 to 191.0) | ss_cold, 85 C | met | extracted core as the tank's load | CI run |
+| vco_stress | at most 1.65 V | 1.348 V | ff_hot, -20 C | met | extracted core as the tank's load | CI run |
 | core_a (project row, core alone): A from two static LO phases | at least 0.35 V | 0.381 to 0.407 V | ff_hot | met | extracted | CI run (core.toml) |
 | pattern, first_bit, ber_loss | 0 bits, 1.0 us, 3 dB | not measured | | pending, no model yet | | |
 
-The phase kick at a carrier flip, held by the plan to 15 deg, is 20.3 deg at ff_hot, 36.7 to 37.2
+The phase kick at a carrier flip, held by the plan to 15 deg, is 20.3 deg at ff_hot, 36.6 to 37.2
 deg at tt and 57.4 to 58.1 deg at ss_cold in the same lock runs (`flip_kick` in the pending list).
 The band trim puts tt at band code 16, ss_cold at 12 and ff_hot at 21 of 0 to 31.
 
@@ -132,19 +133,17 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 
 ## Bench time
 
-A clean-clone `.ci/run` of commit 12c9691 on an otherwise idle machine took 31.9 minutes on 8
-cores and 189.5 CPU-minutes in all (user and system time, install and build included), within the
-200 budget: lock 58.4, band 27.8 and trim 36.0 CPU-minutes. The table below is from the earlier,
-shared run.
+The CI run of commit 28cc2b5 took 126.5 minutes on this machine's 8 cores and 941 CPU-minutes in
+all (user and system time, install and build included), against the plan's 200 CPU-minutes and the
+120 minutes after which a CI run is stopped (`ci_cpu` in the pending list). This machine runs the
+same decks about three times slower than the one that measured 189.5 CPU-minutes for commit
+12c9691 (a 30 ns VCO read with the extracted core takes 1.0 CPU-minute here against 0.26 to 0.39),
+and the held offset adds 80 trim runs at ss_cold and ff_hot, 3.5 to 4.6 CPU-minutes each here. In
+that run a lock run took 29 to 33 CPU-minutes, a band run about 28, the demod run 89.3, a trim run
+at tt 2.8 on average and a held trim run 3.5 (ff_hot) to 4.6 (ss_cold). `make signoff` starts the
+three configurations side by side, so that the demod run starts at once.
 
-Every command bench prints the CPU time of each ngspice run and of the whole bench (`cpu_min`). The
-figures below come from the CI run of commit 61181ea, which took 61 minutes on 8 cores and 240
-CPU-minutes in all (user and system time of `.ci/run`, install, build and tests included), against
-the plan's budget of 200 (`ci_cpu` in the pending list). That run shared the machine with up to nine
-sweep runs, and a run's CPU time rises when every core is busy, so on an idle machine it should be
-lower. Every read and run takes an 8 ps step with the KLU solver, the reference trim reads four band
-codes, and vco_start draws its noise every 20 ps (see "CPU budget of the benches" in the design
-notes).
+The table below is from the earlier CI run of commit 61181ea on the faster machine.
 
 | Bench | Runs | CPU time a run | CPU-minutes in the CI run | Plan's budget | What a run holds |
 |---|---|---|---|---|---|

@@ -34,27 +34,29 @@ the window's edges at ss_cold.
 
 ## Characteristics
 
-Figures from the CI sign-off run of commit 61181ea on the extracted core. Lock figures are the
-worst over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above the carrier.
+Figures from the CI sign-off run of commit 28cc2b5 on the extracted core, except the held offset at
+ff_hot, which comes from a trim run of the next commit (see the README). Lock figures are the worst
+over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above the carrier.
 
 | Quantity | Conditions | Value | Unit |
 |---|---|---|---|
 | Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, tune node preset at t = 0, every corner | 12.0 to 49.7 | ns |
 | Bit errors after lock | preamble and 3 bits, every corner | 0 | bits |
 | Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot | 37.2 / 58.1 / 20.3 | deg |
-| Ring ratio after a flip | every corner | 0.104 to 0.107 | |
+| Ring ratio after a flip | every corner | 0.103 to 0.106 | |
 | Bit errors in the 16-bit pattern from power-up | tt | 0 | bits |
-| Supply power while running | tt | 12.99 | mW |
+| Supply power while running | tt | 13.01 | mW |
 | Input match S11, 2.40 to 2.50 GHz | worst over corners, -20 and 85 C | -11.08 | dB |
 | Band code chosen by the trim | tt / ss_cold / ff_hot | 16 / 12 / 21 | |
-| Lock window after trim, covered at -20 and 85 C | tt / ss_cold / ff_hot | 2356.4 to 2505.3 / 2393.6 to 2508.5 / 2338.8 to 2509.6 | MHz |
-| Bias settling after a 100 ns ramp | worst | 14.7 | ns |
-| VCO start-up from power-up | worst | 186.0 | ns |
+| Lock window after trim, covered at -20 and 85 C | tt / ss_cold / ff_hot | 2356.4 to 2505.2 / 2393.5 to 2508.4 / 2338.7 to 2509.6 | MHz |
+| Bias settling after a 100 ns ramp | worst | 11.5 | ns |
+| VCO start-up from power-up | worst | 191.0 | ns |
 | Tank swing a side at band 16 | every corner, -20 and 85 C | 0.290 to 0.369 | V |
 | Largest voltage across a VCO device | worst, bulk included | 1.35 | V |
-| Untrimmed comparator-input offset | tt, 40 samples | 1.95 mean, 16.9 sigma | mV |
-| Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.16 to 0.84 | mV |
-| Largest balance step | tt, 40 samples | 1.78 | mV |
+| Untrimmed comparator-input offset | tt, 40 samples | -3.7 mean, 18.8 sigma | mV |
+| Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.10 to 1.10 | mV |
+| Offset with the code trimmed at 25 C and 1.20 V | ss_cold / ff_hot, 40 samples, mean +- 3 sigma | -7.07 to 5.62 / -5.98 to 7.91 | mV |
+| Largest balance step | tt, 40 samples | 1.59 | mV |
 
 Acquisition takes longer when the VCO has run off the carrier long enough for the whole tune
 network, the lag-lead capacitor included, to settle before the carrier arrives. Note that the phase
@@ -102,6 +104,10 @@ Both codes are chosen at 25 C and 1.20 V with the tester's view of the macro onl
    picks the code whose window centre lies nearest 2.45 GHz. The offset between the window centre and the
    lock range's middle is a design constant that is still to be refitted on the drawn core.
 3. Balance again at the chosen band code.
+
+The balance DAC's unit current comes from the bias cell's DAC line, which holds the step within a few
+percent from 1.08 to 1.32 V and -20 to 85 C, so a balance code trimmed at 25 C still holds the offset
+at the other supplies and temperatures (the held offset in the characteristics table).
 
 `make trim-search` runs this procedure on the whole macro at the three corners and writes the codes,
 the code that the reference search picks with the tune held, and the window at the chosen code to

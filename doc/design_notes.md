@@ -1463,6 +1463,85 @@ Neither copy was run through the VCO, band or core_gain benches.
 - The first private deck took the LO from an older note (2.61 GHz, 385 mV). The trim bench now
   measures 2.456 GHz at 316 to 321 mV, so the shares before and after were rerun with that LO.
 
+## Balance code held away from 25 C
+
+### Failure
+
+A balance code trimmed at 25 C and 1.20 V did not cancel the offset at the corner's own supply and
+temperature. On the previous bias (a work tree of commit f56f752 with the new trim bench, `signoff
+sim signoff/demod.toml trim --corner ss_cold --samples 2`, and the same at ff_hot) the bench trimmed
+samples 1 and 2 at 25 C to codes -11 and -31 at ss and -8 and -23 at ff, and held them at 6.96 and
+10.63 mV at ss_cold and -6.37 and -14.69 mV at ff_hot, against the +-8 mV of the offset row. The
+trim bench had only trimmed and read at tt, 25 C and 1.20 V, where the two sets of conditions
+coincide.
+
+### Cause
+
+The balance DAC's step moved with supply and temperature, while the offset that it cancels did not.
+A scratch study on the extracted core (LO from sources at each condition's tank level, band 16, tune
+0.45 V, U - L and the first stage read at nine codes, eight mismatch seeds) gave untrimmed offsets
+that moved by -1.9 to +2.9 mV between ss at 25 C and 1.20 V and ss_cold, and by -5.1 to +1.6 mV
+between ff at 25 C and ff_hot, while the step moved by -27 to -33 % and +30 to +38 %.
+
+The DAC's unit current was mirrored from the constant-gm line, which rises from 16.7 to 24.4 uA
+between -20 and 85 C at tt. Its own input mirror (M1, 0.5 um) has its drain at vdd less a PMOS
+diode, so it added about +-5 % over 1.08 to 1.32 V. The summer's output mirror and load turn the
+DAC current into U - L at 1.89 mV/uA within 2 % over the same range, so the step follows the DAC
+current alone. Operating points of the bias and the DAC alone (schematic, output held at vdd less
+0.55 V) give the DAC's full-scale current:
+
+| DAC line | tt, 25 C, 1.20 V | -20 C / 85 C at 1.20 V | 1.08 / 1.32 V at 25 C | ss 25 C to ss_cold | ff 25 C to ff_hot |
+|---|---|---|---|---|---|
+| Constant-gm line (before) | 43.70 uA | -16.0 / +23.2 % | -11.4 / +10.7 % | -28.4 % | +32.7 % |
+| vgs/R line, as the summers | 43.39 uA | -4.0 / +6.5 % | -8.4 / +7.5 % | -13.7 % | +14.4 % |
+| vgs/R line, M1 at 2 um | 41.00 uA | -3.5 / +5.9 % | -6.3 / +5.3 % | -10.9 % | +12.2 % |
+| 2.25 vgs/R less 0.55 constant-gm less a supply sink (now) | 38.59 uA | +1.3 / +0.1 % | -0.9 / -1.3 % | -3.1 % | -0.9 % |
+
+### Fix
+
+The bias cell now makes the DAC line from 2.25 copies of the vgs/R line (M25), less 0.55 of the
+constant-gm line (M40, mirrored from the ncmp diode), which takes out the vgs/R line's and the DAC
+mirror's rise with temperature, less a supply sink (M43) that copies about 12 uA from a 62 kohm rppd
+from vdd (R5 through M41, which en opens), which takes out the DAC mirror's rise with the supply.
+The full-scale current is 39.3, 38.6 and 37.7 uA at ss, tt and ff at 25 C, so the step is also
+nearly process-free. The core, its layout and its extraction are unchanged. A longer M1, which would
+remove part of the supply term at its cause, needs a redrawn DAC and gave only 2 % alone.
+
+### Runs
+
+The CI run of commit 28cc2b5 on the extracted core with the new bias line, 40 samples at each corner
+that its rows name. Sample 40 at ff_hot failed there: its coarse read at code 16 lagged its jump by
+about 5 mV, the line through it placed both bracket runs above the trip, and the search stopped. A
+search that would stop so now reads up to two more runs placed from the last run's settled reads
+alone, and the ff_hot row comes from `signoff sim signoff/demod.toml trim --corner ff_hot --samples
+40` with that change (the other 39 samples took the same reads as in the CI run):
+
+| Figure | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Row |
+|---|---|---|---|---|---|---|
+| held_offset_mv | ss_cold | -0.73 mV | 2.12 mV | -7.07 mV | 5.62 mV | met |
+| held_offset_mv | ff_hot | 0.96 mV | 2.32 mV | -5.98 mV | 7.91 mV | met, 0.09 mV inside the limit |
+| offset_mv | tt | 0.00 mV | 0.37 mV | -1.10 mV | 1.10 mV | met |
+| step_mv | tt | 1.32 mV | 0.14 mV | largest 1.59 mV | | met |
+| offset_top_mv | tt | 71.3 mV | 19.4 mV | 13.0 mV | | met |
+| offset_bottom_mv | tt | -77.8 mV | 19.4 mV | | -19.7 mV | met |
+| untrimmed_mv | tt | -3.7 mV | 18.8 mV | -60.2 mV | 52.7 mV | reported |
+
+The held offset no longer follows the trimmed code. What is left is the drift of each sample's own
+offset and of the first stage's trip between 25 C and the corner, which moved by up to about 4 mV
+before the change as well. At ff_hot the row holds by only 0.09 mV, and more margin needs a smaller
+drift of the Gilbert cells' and the comparator's own offsets, which this change does not touch. The
+smaller step trims the reach at the raising end from +30.6 to +13.0 mV at 3 sigma. The new devices
+shift the kit's mismatch draws of every later device, so these samples are not the samples of the
+earlier runs.
+
+Away from 25 C and 1.20 V the bench predicts the trip from three reads 16 codes apart in place of the
+18-code sweep, because only the held offset is judged there, and it then brackets the trip exactly as
+at tt. In six samples the coarse and the full reads chose the same codes, and the held offsets agreed
+within 0.18 mV (the LO read was 30 ns in the full runs and 20 ns in the coarse ones). The trim bench
+reads the LO for 20 ns at every corner, and the tt figures above are from those reads. In the CI run a
+sample took 4.6 CPU-minutes on average at ss_cold and 3.5 at ff_hot on this machine, against 2.8 at
+tt.
+
 ## Varactor bias settling
 
 Each varactor gate (gp, gn) is fed from gbias through an rppd resistor, and gbias is a diode (M26)
