@@ -27,9 +27,11 @@ best-case passives). The core (both Gilbert cells, both summers, the balance DAC
 the comparator with its switches, acquisition aid and tune network) is drawn, and the benches
 simulate its extracted netlist; the pad, balun, VCO, coil and bias are schematic. The column
 "Netlist" says which core a figure comes from, and "Run" names the run that made it: "CI run" is
-`.ci/run` in a clean clone of commit 28cc2b5 with an empty HOME (126.5 minutes on 8 cores). The
+`.ci/run` in a clean clone of commit 28cc2b5 with an empty HOME (126.5 minutes on 8 cores). That
+run ended in SIGNOFF FAIL, because ff_hot sample 40's trim search stopped without a bracket. The
 held offset at ff_hot comes from `signoff sim signoff/demod.toml trim --corner ff_hot --samples 40`
-on the next commit, whose only change is a rescue of the trim search that a sample needed there.
+on commit 56b902e, whose only bench change is a rescue of that search. A whole CI run of 56b902e
+was not made.
 
 | Row | Limit | Result | Worst at | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
@@ -138,18 +140,18 @@ all (user and system time, install and build included), against the plan's 200 C
 120 minutes after which a CI run is stopped (`ci_cpu` in the pending list). This machine runs the
 same decks about three times slower than the one that measured 189.5 CPU-minutes for commit
 12c9691 (a 30 ns VCO read with the extracted core takes 1.0 CPU-minute here against 0.26 to 0.39),
-and the held offset adds 80 trim runs at ss_cold and ff_hot, 3.5 to 4.6 CPU-minutes each here. In
-that run a lock run took 29 to 33 CPU-minutes, a band run about 28, the demod run 89.3, a trim run
-at tt 2.8 on average and a held trim run 3.5 (ff_hot) to 4.6 (ss_cold). `make signoff` starts the
+and the held offset adds 80 trim runs at ss_cold and ff_hot, 3.5 to 4.6 CPU-minutes each on
+average here. `make signoff` starts the
 three configurations side by side, so that the demod run starts at once.
 
-The table below is from the earlier CI run of commit 61181ea on the faster machine.
+The table below is from that CI run on this machine. The plan's budgets were set for the faster one.
 
 | Bench | Runs | CPU time a run | CPU-minutes in the CI run | Plan's budget | What a run holds |
 |---|---|---|---|---|---|
-| lock | 3 corners x 2 offsets | 12.2 to 13.7 min | 78.8 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
-| demod | tt | 32.8 min | 32.8 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
-| band | 3 corners | 11.2 to 12.3 min | 35.6 | 24 | Band trim, then the window at -20 and 85 C |
-| trim | 40 samples at tt | 1.0 to 1.3 min | 44.4 | 40 | One VCO read for the LO level, then transients of the PD path over the balance codes |
+| lock | 3 corners x 2 offsets | 29.1 to 33.0 min | 187.5 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
+| demod | tt | 89.3 min | 89.3 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
+| band | 3 corners | 28.4 to 33.5 min | 93.8 | 24 | Band trim, then the window at -20 and 85 C |
+| trim at tt | 40 samples | 2.5 to 3.3 min | 113.9 | 40 | One 20 ns VCO read for the LO level, then transients of the PD path over the balance codes |
+| trim, held offset | 40 samples at ss_cold and 40 at ff_hot | 2.8 to 5.7 min | 321.0 (ff_hot sample 40 failed and is not counted) | none | Two VCO reads (25 C and the corner), three coarse reads and one or more bracket runs at 25 C, and the held code with its neighbours at the corner |
 | model | 3 corners | | not built | 12 | |
-| the rest | vco_start at 6 corners and temperatures and 7 crossings, core_gain, levels, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | about 48, by difference | 25 | The decks and the core's checks |
+| the rest | vco_start at 6 corners and temperatures and 7 crossings, core_gain, levels, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | about 134, by difference | 25 | The decks and the core's checks |

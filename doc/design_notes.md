@@ -1485,8 +1485,9 @@ between ff at 25 C and ff_hot, while the step moved by -27 to -33 % and +30 to +
 
 The DAC's unit current was mirrored from the constant-gm line, which rises from 16.7 to 24.4 uA
 between -20 and 85 C at tt. Its own input mirror (M1, 0.5 um) has its drain at vdd less a PMOS
-diode, so it added about +-5 % over 1.08 to 1.32 V. The summer's output mirror and load turn the
-DAC current into U - L at 1.89 mV/uA within 2 % over the same range, so the step follows the DAC
+diode, so it added about +-5 % over 1.08 to 1.32 V. The DAC's range in U - L from
+operating points of the core, divided by its full-scale current from operating points of the DAC
+alone, is 1.86 to 1.92 mV/uA over -20 to 85 C and 1.08 to 1.32 V at tt, so the step follows the DAC
 current alone. Operating points of the bias and the DAC alone (schematic, output held at vdd less
 0.55 V) give the DAC's full-scale current:
 
