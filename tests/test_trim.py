@@ -194,6 +194,15 @@ def test_extrapolated_code_follows_the_reads_nearest_the_trip():
     assert trim.extrapolated_code(reads) == -22
 
 
+def test_extrapolated_code_leaves_out_a_read_that_falls():
+    # An ff_hot sample's held reads: the data comparator turned during the read at code 23
+    stage = {19: 0.171e-3, 20: 0.842e-3, 21: 1.589e-3, 22: 2.292e-3, 23: -1.276e-3}
+    reads = {code: (1.2e-3 * code, value) for code, value in stage.items()}
+    assert trim.extrapolated_code(reads) == 18
+    # Mirrored, the read that falls out of the rise is the lowest code's, and only it is left out
+    assert trim.extrapolated_code({-code: (-ul, -value) for code, (ul, value) in reads.items()}) == -19
+
+
 def test_extrapolated_code_inside_the_reads_is_the_prediction():
     reads = stage_line(0.5, range(-2, 3))
     assert trim.extrapolated_code(reads) == trim.predicted_code(reads) == 0
@@ -213,3 +222,10 @@ def test_extrapolated_code_stays_in_range():
 def test_extrapolated_code_rejects_garbled_reads(reads):
     with pytest.raises(trim.TrimError):
         trim.extrapolated_code(reads)
+
+
+def test_rising_keeps_the_longest_run_that_never_falls():
+    reads = {code: (0.0, value) for code, value in {1: 1e-3, 2: 5e-3, 3: 2e-3, 4: 3e-3}.items()}
+    assert trim.rising(reads, sorted(reads)) == [1, 3, 4]
+    reads[2] = (0.0, 1.5e-3)
+    assert trim.rising(reads, sorted(reads)) == [1, 2, 3, 4]

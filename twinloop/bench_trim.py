@@ -37,9 +37,11 @@ COARSE = [-16, 0, 16]
 RESCUE_RUNS = 2
 # Codes read either side of the trimmed code at the corner's supply and temperature
 HELD_SPAN = 2
-# The LO's swing is within 1.3 % of a 30 ns read after 20 ns at ss_cold, and its frequency does not matter
-# with RF off, so the tank read is shorter and coarser than the band reads
-LO_READ_S = 20e-9
+# With RF off the LO's frequency does not matter and its swing barely does: 5 % more swing moves U - L by
+# 0.04 mV and the first-stage trip by under 0.01 mV (an ff_hot sample's held reads). The kicked tank is at
+# its swing within 2 ns and then sinks by up to 7 % over 20 ns at ss_cold, so a 6 ns read, which costs a
+# quarter of a 20 ns one, is enough
+LO_READ_S = 6e-9
 LO_STEP_S = 16e-12
 
 

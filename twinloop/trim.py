@@ -108,14 +108,25 @@ def predicted_code(reads):
     raise TrimError("the first stage never rises through zero")
 
 
+def rising(reads, codes):
+    """Longest run of the codes, in order, whose first-stage reads never fall."""
+    best = []
+    for index, code in enumerate(codes):
+        before = [chain for chain in best[:index] if reads[chain[-1]][1] <= reads[code][1]]
+        best.append(max(before, key=len, default=[]) + [code])
+    return max(best, key=len, default=[])
+
+
 def extrapolated_code(reads, limit=63, nearest=4):
     """Code just below the first-stage trip from a straight line through the reads nearest to it, inside
     or outside the codes read.
 
     Only the nearest reads count, because a read that follows a jump of many codes lags its step by a few
-    millivolts and would bend a line through every read.
+    millivolts and would bend a line through every read. Only the longest run of reads that rises with the
+    code counts too: where the data comparator turns during a read, its hysteresis pulls the first stage
+    down by up to 4 mV.
     """
-    codes = _checked(reads)
+    codes = rising(reads, _checked(reads))
     if len(codes) < 2:
         raise TrimError("a line needs reads at two codes")
     codes = sorted(sorted(codes, key=lambda code: abs(reads[code][1]))[:nearest])
