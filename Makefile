@@ -12,7 +12,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds) $(if $(wildcard layout/core.tcl),build/
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlists layout extract layout-plot demo test pytest signoff trim-search lock-edges powerup clean
+.PHONY: all netlists layout extract layout-plot demo test pytest signoff crossed trim-search lock-edges powerup clean
 
 all: netlists
 
@@ -78,6 +78,13 @@ signoff: netlists layout extract
 	done; exit $$status
 
 test: pytest signoff
+
+# Crossed corners (process, supply, temperature and passives combined as the locked corners do not), on the
+# schematic, outside CI; a miss still writes the table, and the run's verdict stands in it
+CROSSED_JOBS ?= 8
+crossed: netlists
+	-signoff run sweeps/crossed.toml -j $(CROSSED_JOBS)
+	$(PYTHON) -m twinloop.crossed_report build/signoff/crossed $$(git rev-parse --short HEAD) > doc/crossed.md
 
 # Production trim through the pins at three corners and two mismatch samples, outside CI
 trim-search: netlists

@@ -45,6 +45,12 @@ LO_READ_S = 6e-9
 LO_STEP_S = 16e-12
 
 
+# The balance reads keep ngspice's own operating point, without the shunt of the other benches: with it
+# the ss models settle the data comparator in its other state, and its turn during a bracket read at
+# ss_cold kicked the first stage so that no adjacent pair bracketed the trip (sample 35)
+READ_OPTIONS = ".option method=gear reltol=1e-4 klu\n"
+
+
 @dataclass
 class LocalOscillator:
     frequency: float
@@ -128,7 +134,7 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hol
         f"vlon lons 0 sin({lo.centre:.6g} {lo.amplitude:.6g} {lo.frequency:.6g} 0 0 180)\n"
         "rlop lops tp 100\nrlon lons tn 100\n"
         "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
-        + pin_sources(codes, times, vdd) + blocks.OPTIONS
+        + pin_sources(codes, times, vdd) + READ_OPTIONS
         + f".tran {STEP_S:g} {stop:.6g}\n"
         f".save v(xcore.u) v(xcore.l) v({first_a}) v({first_b}) v(data)\n"
         ".control\nrun\n"

@@ -19,8 +19,10 @@ SOURCE_PEAK_V = 0.1125
 
 SAVE = "set wr_singlescale\nset wr_vecnames\noption numdgt=9\n"
 # KLU runs the transients a few percent faster than ngspice's default solver. It breaks .noise, so
-# keep it out of any noise deck.
-OPTIONS = ".option method=gear reltol=1e-4 klu\n"
+# keep it out of any noise deck. A 1 Tohm shunt from every node to ground (1 pA at 1 V) lets the
+# operating point converge on the ss models, where gmin and source stepping failed and ngspice fell
+# back to a transient operating point, which cost up to 50 s a run and started from a ramped state.
+OPTIONS = ".option method=gear reltol=1e-4 klu rshunt=1e12\n"
 
 # One step limit for every read and every whole-macro run. The integration lowers an LC oscillator's
 # frequency with the step (6.8 MHz more at 8 ps than at 4 ps near 2.28 GHz), so a band trim read and
