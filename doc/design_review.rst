@@ -277,7 +277,7 @@ Review of the revised plan
        benches.
      - Crossed corners pass while the window fails
      - The band bench's window and a levels deck run at the crossings too.
-     - ``signoff/crossed.toml``, s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.3945 V) and at tt and 1.32 V (0.3517 V) with the 66-unit tail, pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
+     - ``sweeps/crossed.toml`` (``make crossed``, outside CI), s11, bias_start, vco_start and the levels deck hold at every crossing except the tank swing at ss with best-case passives (0.3945 V) and at tt and 1.32 V (0.3517 V) with the 66-unit tail, pending. With the wider VCO window the band is covered at five crossings on the schematic; it misses 2.40 GHz at ss, 1.08 V and 85 C (2407.5 MHz) and at ss with best-case passives (2431.0 MHz) (``crossed_band``).
 
 Review of the drawn core
 ------------------------

@@ -45,9 +45,10 @@ LO_READ_S = 6e-9
 LO_STEP_S = 16e-12
 
 
-# The balance reads keep ngspice's own operating point, without the shunt of the other benches: with it
-# the ss models settle the data comparator in its other state, and its turn during a bracket read at
-# ss_cold kicked the first stage so that no adjacent pair bracketed the trip (sample 35)
+# The trim bench keeps ngspice's own operating point, without the node shunt of the other benches: with
+# the shunt in its LO read the swing at ss moved by up to 2 %, and in ss_cold sample 35 the data
+# comparator then turned during the bracket read just above the trip, kicked the first stage, and no
+# adjacent pair of codes bracketed the trip
 READ_OPTIONS = ".option method=gear reltol=1e-4 klu\n"
 
 
@@ -168,7 +169,8 @@ def read_alone(bench, lo, codes, reads, settled, prefix="", temp=TRIM_TEMP, vdd=
 def local_oscillator(bench, temp, vdd, tag):
     """LO at the tank's DC level and swing at band code 16 with the tune held."""
     frequency, amplitude, centre = blocks.vco_frequency(bench, BAND_CODE, VCO_TUNE_V, temp=temp, vdd=vdd,
-                                                        stop=LO_READ_S, tag=tag, step=LO_STEP_S)
+                                                        stop=LO_READ_S, tag=tag, step=LO_STEP_S,
+                                                        options=READ_OPTIONS)
     print(f"LO from the tank at band code {BAND_CODE}, {temp:g} C and {vdd:g} V: {frequency / 1e9:.4f} GHz, "
           f"{1e3 * amplitude:.1f} mV peak a side, {centre:.3f} V DC", flush=True)
     return LocalOscillator(frequency, amplitude, centre)

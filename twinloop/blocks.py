@@ -81,7 +81,7 @@ def modulator(flips, peak=SOURCE_PEAK_V, carrier_deg=0.0, flip_s=1e-9, carrier_h
             "rsource source rf_in 50\n")
 
 
-def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag="", step=STEP_S):
+def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag="", step=STEP_S, options=OPTIONS):
     """Frequency and tank amplitude of the VCO at a band code with its tune held, loaded by the core."""
     name = f"vco_{tag}{code}_{tune:.4f}".replace(".", "p").replace("-", "m")
     body = (
@@ -98,7 +98,7 @@ def vco_frequency(bench, code, tune, temp=None, vdd=None, stop=30e-9, tag="", st
         + band_pins(code) +
         "* kick the tank so that it starts at once\n"
         "ikick tp tn pulse(0 2m 0 20p 20p 200p 1)\n"
-        + OPTIONS +
+        + options +
         f".tran 2p {stop:g} 0 {step:g}\n.save v(tp) v(tn) v(ct)\n"
         ".control\nrun\n" + SAVE + f"wrdata {name}.txt v(tp) v(tn) v(ct)\n.endc\n")
     bench.run(name, body, temp, vdd)

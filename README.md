@@ -27,25 +27,28 @@ best-case passives). The core (both Gilbert cells, both summers, the balance DAC
 the comparator with its switches, acquisition aid and tune network) is drawn, and the benches
 simulate its extracted netlist; the pad, balun, VCO, coil and bias are schematic. The column
 "Netlist" says which core a figure comes from, and "Run" names the run that made it: "CI run" is
-`.ci/run` in a clean clone of commit 28cc2b5 with an empty HOME (126.5 minutes on 8 cores). That
-run ended in SIGNOFF FAIL, because ff_hot sample 40's trim search stopped without a bracket. The
-held offset at ff_hot comes from `signoff sim signoff/demod.toml trim --corner ff_hot --samples 40`
-on commit 56b902e, whose only bench change is a rescue of that search. A whole CI run of 56b902e
-was not made.
+`.ci/run` in a clean clone of commit 28cc2b5 with an empty HOME (126.5 minutes on 8 cores), which
+ended in SIGNOFF FAIL on one trim sample. Since then the trim bench reads the LO for 6 ns in place of
+20 ns, and the VCO reads, the PD characteristic and the whole-macro runs solve their operating
+point with a 1 Tohm node shunt, which changes their start at ss. "Trim run" is `signoff sim
+signoff/demod.toml trim --corner C` at each corner on commit 4109884 (the trim bench takes no shunt,
+so its decks are the same now), and "ss run" is
+`signoff sim signoff/demod.toml lock --corner ss_cold` and the same for band on commit ee78214. The
+tt and ff_hot lock, band and demod runs were not made again after the shunt.
 
 | Row | Limit | Result | Worst at | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 49.7 ns in six runs | tt, +10 MHz | met | extracted | CI run |
-| lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run |
-| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.103 to 0.106 | tt, -10 MHz | met | extracted | CI run |
+| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 80.0 ns in six runs | ss_cold, +10 MHz | met | extracted | CI run; ss run |
+| lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run; ss run |
+| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.103 to 0.106 | tt, -10 MHz | met | extracted | CI run; ss run |
 | lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
-| band_low: highest low end of the window | at most 2400 MHz | 2393.5 MHz (2338.7 to 2393.5) | ss_cold, 85 C | met | extracted | CI run |
-| band_high: lowest high end of the window | at least 2500 MHz | 2505.2 MHz (2505.2 to 2509.6) | tt, -20 C | met | extracted | CI run |
-| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.10 to 1.10 mV, every sample trimmed | tt | met | extracted | CI run |
-| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -7.07 to 5.62 mV at ss_cold, -5.98 to 7.91 mV at ff_hot | ff_hot | met | extracted | CI run; ff_hot as above |
-| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.59 mV | tt | met | extracted | CI run |
-| trim_reach_high, trim_reach_low | at least 0, at most 0 | +13.0 mV, -19.7 mV | tt | met | extracted | CI run |
-| offset_untrimmed (reported) | none | mean -3.7 mV, sigma 18.8 mV (-60.2 to 52.7 mV at 3 sigma) | tt | reported | extracted | CI run |
+| band_low: highest low end of the window | at most 2400 MHz | 2388.6 MHz (2338.7 to 2388.6) | ss_cold, 85 C | met | extracted | CI run; ss run |
+| band_high: lowest high end of the window | at least 2500 MHz | 2505.2 MHz (2505.2 to 2509.6) | tt, -20 C | met | extracted | CI run; ss run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.06 to 0.90 mV, every sample trimmed | tt | met | extracted | trim run |
+| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -7.28 to 5.82 mV at ss_cold, -5.66 to 7.50 mV at ff_hot | ff_hot | met | extracted | trim run |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.57 mV | tt | met | extracted | trim run |
+| trim_reach_high, trim_reach_low | at least 0, at most 0 | +13.8 mV, -20.3 mV | tt | met | extracted | trim run |
+| offset_untrimmed (reported) | none | mean -3.7 mV, sigma 18.6 mV (-59.4 to 52.0 mV at 3 sigma) | tt | reported | extracted | trim run |
 | demod_tt: 16-bit pattern from power-up | 0 bits | 0, the pattern recovered as sent | tt | met | extracted | CI run |
 | power | at most 18 mW | 13.01 mW | tt | met | extracted | CI run |
 | s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
@@ -66,8 +69,9 @@ acquired, but 2.50 GHz, near the window's top edge, is not, and the other carrie
 carrier were not run at ss_cold and ff_hot. At the edges of the window (`doc/lock_edges.md`) the
 loop locks at ff_hot but at neither edge at ss_cold. These misses are in the pending list.
 
-The crossed corners (`signoff/crossed.toml`: ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08
-and 1.32 V, ss with best-case and ff with worst-case passives) run on the schematic core and hold
+The crossed corners (`sweeps/crossed.toml`, run by `make crossed` outside CI into `doc/crossed.md`:
+ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08 and 1.32 V, ss with best-case and ff with
+worst-case passives) run on the schematic core and hold
 S11, start-up, stress, the balun swing, the IF headroom and the smallest tank swing (0.305 V at ff
 with worst-case passives). The tank swings more than its 0.35 V budget at four of them, the most at
 ss with best-case passives (0.417 V), because the centred bank puts band 16 higher in frequency
@@ -123,10 +127,11 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 | Command | What it does |
 |---|---|
 | `make demo` | The main job: builds the netlists and runs the whole demodulator from power-up at the typical corner, then prints the sent and the recovered pattern |
-| `make test` | Passes the tests: the Python tests, then the layouts and their extraction, then `signoff run` on every configuration in `signoff/` (the locked corners in `demod.toml`, the drawn core in `core.toml`, the crossed corners in `crossed.toml`) |
+| `make test` | Passes the tests: the Python tests, then the layouts and their extraction, then `signoff run` on every configuration in `signoff/` (the locked corners in `demod.toml` and the drawn core in `core.toml`) |
 | `make layout` | Draws every leaf that has a script in `layout/` and the core in Magic, and writes `build/layout/CELL.gds` with the rppd markers added by KLayout's Python module (`PYTHON_EXE`) |
 | `make extract` | Extracts the drawn core and writes the netlist that the benches simulate, `build/extracted/core_sim.spice` |
 | `make layout-plot` | Writes `doc/core_layout.png` from the drawn core |
+| `make crossed` | Runs `signoff run sweeps/crossed.toml`, the crossed corners on the schematic, and writes `doc/crossed.md` from it; about 55 CPU-minutes, not part of CI |
 | `make trim-search` | Runs the production trim through the pins on the whole macro at the three corners and two mismatch samples, and writes `doc/trim_search.md`; it takes one to two hours a case and is not part of CI |
 | `make lock-edges` | Runs the lock bench with the carrier at each edge of the window at ss_cold and ff_hot, and writes `doc/lock_edges.md`; not part of CI |
 | `make powerup` | Runs the whole macro from power-up at 2.40, 2.45 and 2.50 GHz at the three corners and both temperature ends, and with the carrier arriving at 0.6 us, and writes `doc/powerup.md`; about 400 CPU-minutes, not part of CI |

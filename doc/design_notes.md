@@ -760,7 +760,8 @@ crossing's supply. Swing and IF level come from the levels deck, locked to an un
 | ff, worst-case passives | -14.32 | 0 | 216.0 | 1.336 | 0.302 | 0.978 | 2351.3 to 2556.4 at band 15, met |
 
 S11, bias start-up, VCO start-up and stress, the balun swing and the IF headroom hold at every
-crossing, and they are kept as rows of `signoff/crossed.toml` with the tank swing. Two things fail.
+crossing, and they are kept as rows of `sweeps/crossed.toml` with the tank swing, which `make crossed`
+runs outside CI into `doc/crossed.md`. Two things fail.
 The tank swings 0.420 V a side at ss with best-case passives (band 16 with the bank centred),
 because the gate-source reference's current rises as rppd falls, so that row is pending. The window
 misses 2.40 GHz wherever the supply is 1.08 V with a code trimmed at 1.20 V, because A falls by
@@ -1538,10 +1539,9 @@ earlier runs.
 Away from 25 C and 1.20 V the bench predicts the trip from three reads 16 codes apart in place of the
 18-code sweep, because only the held offset is judged there, and it then brackets the trip exactly as
 at tt. In six samples the coarse and the full reads chose the same codes, and the held offsets agreed
-within 0.18 mV (the LO read was 30 ns in the full runs and 20 ns in the coarse ones). The trim bench
-reads the LO for 20 ns at every corner, and the tt figures above are from those reads. In the CI run a
-sample took 4.6 CPU-minutes on average at ss_cold and 3.5 at ff_hot on this machine, against 2.8 at
-tt.
+within 0.18 mV (the LO read was 30 ns in the full runs and 20 ns in the coarse ones). The figures above
+are from 20 ns LO reads; the trim bench now reads 6 ns, and "LO read of the trim bench" gives the
+figures of those reads (ff_hot -5.66 to 7.50 mV).
 
 ## Varactor bias settling
 
@@ -1987,6 +1987,81 @@ below were each measured at tt on the extracted core, one bench or read at a tim
 shared the machine. Runs made side by side at the same time differ by a few percent in CPU time, and
 runs made at different times by up to about 20 %, so a gain under 10 % is not resolved unless the two
 runs were paired.
+
+### CI time on this machine
+
+The CI run of commit 28cc2b5 took 126.5 minutes and 941 CPU-minutes on this machine's 8 cores, and
+the CI run of the next submission (commit fea5560, the same benches) was stopped at 120 minutes. The
+same decks run about three times slower here than on the machine that measured 189.5 CPU-minutes (a
+30 ns VCO read 1.0 against 0.26 to 0.39 CPU-minutes, vco_start at tt and 85 C 8.3 against 2.2), the
+held offset added 80 trim samples of 3.5 to 4.6 CPU-minutes, and on the ss models ngspice's operating
+point failed gmin and source stepping in about 170 runs of the CI run and fell back to a transient
+operating point. The three changes below cut the trim bench and the ss runs, and the crossed corners
+now run outside CI as `make crossed`, as their own plan asks. The CPU time of a whole CI run stays in
+the pending list (`ci_cpu`).
+
+### LO read of the trim bench
+
+The trim bench read the tank for 20 ns at band 16 and a tune of 0.45 V to set its LO sources, once
+at tt and twice (25 C and the corner) in each held sample. It now reads 6 ns. The kicked tank
+reaches its swing within 2 ns and then sinks slowly as the varactor bias and the LO gate bias line
+(vlo) settle: at ss_cold from 353 mV at 2 ns to 321 mV at 20 ns and 315 mV at 36 ns, so neither
+read is the settled swing, and the 6 ns read lies 2 to 8 % higher. In held-read decks of the CI run
+changed one quantity at a time, U - L moved by 0.38 mV for 2.4 % less swing in ff_hot sample 4 and
+by 0.04 mV for 5 % in sample 1, by 0.02 mV for 13 MHz, and not at all for 5 mV of DC level, which
+the core's LO coupling capacitors block; the first stage moved with U - L, so the trip in U - L
+held. The held figures therefore move sample by sample:
+
+| Corner (40 samples, `signoff sim signoff/demod.toml trim --corner C`) | CPU-minutes a sample, 20 ns / 6 ns | Held offset, mean +- 3 sigma, 20 ns / 6 ns | Change of a sample's figure, sigma |
+|---|---|---|---|
+| tt | 2.85 / 2.33 | -1.10 to 1.10 / -1.06 to 0.90 mV (offset_trimmed) | |
+| ff_hot | 3.52 / 2.54 | -5.98 to 7.91 / -5.66 to 7.50 mV | 0.31 mV |
+| ss_cold | 4.60 / 4.21 | -7.07 to 5.62 / -7.28 to 5.82 mV | 0.67 mV |
+
+The 20 ns columns are the CI run of commit 28cc2b5 (ff_hot with sample 40 from the run on commit
+56b902e), and the 6 ns columns runs of commit 4109884. At ss_cold the gain is small, because each
+run there paid for the failed operating point (next section).
+
+In ff_hot sample 8 the 6 ns reads put the data comparator's turn inside the held read at code 23,
+whose first-stage read fell from about +3 mV to -1.3 mV, and the line that places the next held run
+took it among the four reads nearest the trip, found a falling slope and stopped the bench. The
+line now takes only the longest run of reads that rises with the code (`trim.rising`), and the
+sample holds at 2.79 mV.
+
+### Operating point on the ss models
+
+A copy of a ss_cold sample's corner VCO read spent 50 s of its 63 s in the operating point (gmin,
+then source stepping failed, then a transient operating point) and 13 s in the transient. With a
+1 Tohm shunt from every node to ground (`rshunt=1e12`, 1 pA at 1 V, against the microamps of the
+smallest bias) the operating point converged in 3 s, and the 6 ns read gave 2549.4 MHz, 346.5 mV and
+a 0.523 V centre against 2553.2 MHz, 352.6 mV and 0.520 V from the ramped state. The VCO reads, the
+PD characteristic and the whole-macro runs of the lock, band and demod benches now set it
+(`blocks.OPTIONS`); at tt and ff_hot the
+operating points converged before and the shunt changes nothing that a figure shows.
+
+With the shunt in the trim bench, ss_cold sample 35 failed, both with the shunt in every deck and
+with it in the LO read alone (`signoff sim signoff/demod.toml trim --corner ss_cold` in a work tree
+of commit ee78214 and of that commit with the balance reads unshunted): its LO read gave 350.2 mV
+from the solved operating point, the data comparator turned during the bracket read just above the
+trip and pulled that first-stage read from about +0.6 to -0.25 mV, and no adjacent pair of codes
+bracketed the trip. Over the other 39 samples the held offset was -7.00 to 5.22 mV and a sample took
+2.92 CPU-minutes. The trim bench therefore keeps ngspice's own operating point in all its decks
+(`READ_OPTIONS`), its figures are those of commit 4109884, and its ss_cold samples keep paying for
+the fallback. A bracket read that the data comparator's turn disturbs is still possible in any
+sample; it is listed in the pending list (`trim_kick`).
+
+| ss_cold, `signoff sim` on commit ee78214 | Before (CI run of 28cc2b5) | With the shunt |
+|---|---|---|
+| Window at 25 C, tune at \|c\| = 0.7 and 0.3 | 0.080 and 0.258 V | 0.086 and 0.259 V |
+| Band code, frequency at the window middle | 12, 2413.3 MHz | 12, 2415.2 MHz |
+| Window at -20 C / 85 C | 2339.1 to 2508.4 / 2393.5 to 2517.4 MHz | 2344.8 to 2507.3 / 2388.6 to 2516.7 MHz |
+| acq_ns at -10 / +10 MHz | 42.6 / 25.9 ns | 44.1 / 80.0 ns |
+| bit_errors, ring_ratio, kick_deg | 0, 0.104 and 0.106, 57.4 and 58.1 deg | 0, 0.105, 58.1 deg |
+
+The window moves by at most 5.7 MHz and band_low gains 4.9 MHz of margin at ss_cold. Acquisition
+from 10 MHz above took 80.0 ns against 25.9 ns, inside the 200 ns limit; why the start from the
+solved operating point acquires later was not studied. The lock, band and demod runs at tt and ff_hot
+were not made again with the shunt.
 
 ### KLU solver
 
