@@ -74,7 +74,7 @@ ss at 85 C, ff at -20 C, ff at 1.08 V, tt at 1.08 and 1.32 V, ss with best-case 
 worst-case passives) run on the schematic core and hold
 S11, start-up, stress, the balun swing, the IF headroom and the smallest tank swing (0.305 V at ff
 with worst-case passives). The tank swings more than its 0.35 V budget at four of them, the most at
-ss with best-case passives (0.417 V), because the centred bank puts band 16 higher in frequency
+ss with best-case passives (0.438 V), because the centred bank puts band 16 higher in frequency
 (`crossed:spec:tank_swing_high`). With the centred bank the band at the crossings covers 2.40 GHz
 at ss, 1.08 V and 85 C, and misses it by 8.2 MHz at ss with best-case passives (single runs before
 the 8 ps step). The design notes hold the whole crossing table.
