@@ -140,23 +140,27 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 
 ## Bench time
 
-The CI run of commit 28cc2b5 took 126.5 minutes on this machine's 8 cores and 941 CPU-minutes in
-all (user and system time, install and build included), against the plan's 200 CPU-minutes and the
-120 minutes after which a CI run is stopped (`ci_cpu` in the pending list). This machine runs the
-same decks about three times slower than the one that measured 189.5 CPU-minutes for commit
-12c9691 (a 30 ns VCO read with the extracted core takes 1.0 CPU-minute here against 0.26 to 0.39),
-and the held offset adds 80 trim runs at ss_cold and ff_hot, 3.5 to 4.6 CPU-minutes each on
-average here. `make signoff` starts the
-three configurations side by side, so that the demod run starts at once.
+The CI run of commit 28cc2b5 took 126.5 minutes on this machine's 8 cores and 941 CPU-minutes, and
+the CI run of commit fea5560 was stopped at 120 minutes. This machine runs the same decks about three
+times slower than the one that measured 189.5 CPU-minutes for commit 12c9691 (a 30 ns VCO read with
+the extracted core takes 1.0 CPU-minute here against 0.26 to 0.39), and the held offset adds 80 trim
+samples. The trim bench now reads the LO for 6 ns, the lock, band and demod benches solve their
+operating point with a node shunt, which ngspice failed to find on the ss models, and the crossed
+corners run outside CI as `make crossed`. Against the plan's 200 CPU-minutes CI still needs about
+800 here (`ci_cpu` in the pending list). `make signoff` starts the configurations side by side, so
+that the demod run starts at once.
 
-The table below is from that CI run on this machine. The plan's budgets were set for the faster one.
+The table below is from `.ci/run` in a clean clone of commit 936f98a with an empty HOME, started at
+05:02 and read at 06:48, before its end (demod: 0 bit errors, 13.01 mW); the trim bench's CPU time a sample is about 25 % higher in
+that full run than in runs alone (ff_hot 3.30 against 2.54). The plan's budgets were set for the
+faster machine.
 
-| Bench | Runs | CPU time a run | CPU-minutes in the CI run | Plan's budget | What a run holds |
+| Bench | Runs | CPU time a run | CPU-minutes | Plan's budget | What a run holds |
 |---|---|---|---|---|---|
-| lock | 3 corners x 2 offsets | 29.1 to 33.0 min | 187.5 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
-| demod | tt | 89.3 min | 89.3 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
-| band | 3 corners | 28.4 to 33.5 min | 93.8 | 24 | Band trim, then the window at -20 and 85 C |
-| trim at tt | 40 samples | 2.5 to 3.3 min | 113.9 | 40 | One 20 ns VCO read for the LO level, then transients of the PD path over the balance codes |
-| trim, held offset | 40 samples at ss_cold and 40 at ff_hot | 2.8 to 5.7 min | 321.0 (ff_hot sample 40 failed and is not counted) | none | Two VCO reads (25 C and the corner), three coarse reads and one or more bracket runs at 25 C, and the held code with its neighbours at the corner |
+| lock | 3 corners x 2 offsets | 28.9 to 32.8 min | 186.7 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
+| demod | tt | 96.6 min | 96.6 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
+| band | 3 corners | 27.8 to 35.3 min | 96.8 | 24 | Band trim, then the window at -20 and 85 C |
+| trim at tt | 40 samples | 2.1 to 3.2 min | 102.2 | 40 | One 6 ns VCO read for the LO level, then transients of the PD path over the balance codes |
+| trim, held offset | 40 samples at ss_cold and 40 at ff_hot | 2.1 to 10.3 min | 288.3 for the 78 samples ended at 06:48 | none | Two 6 ns VCO reads (25 C and the corner), three coarse reads and one or more bracket runs at 25 C, and the held code with its neighbours at the corner |
 | model | 3 corners | | not built | 12 | |
-| the rest | vco_start at 6 corners and temperatures and 7 crossings, core_gain, levels, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | about 134, by difference | 25 | The decks and the core's checks |
+| the rest | vco_start at 6 corners and temperatures, core_gain, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | not counted | 25 | The decks and the core's checks |
