@@ -47,7 +47,7 @@ tt and ff_hot lock, band and demod runs were not made again after the shunt.
 | offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.06 to 0.90 mV, every sample trimmed | tt | met | extracted | trim run |
 | offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -7.28 to 5.82 mV at ss_cold, -5.66 to 7.50 mV at ff_hot | ff_hot | met | extracted | trim run |
 | trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.57 mV | tt | met | extracted | trim run |
-| trim_reach_high, trim_reach_low | at least 0, at most 0 | +13.8 mV, -20.3 mV | tt | met | extracted | trim run |
+| trim_reach_high, trim_reach_low | at least 0, at most 0 | +13.8 mV, -20.3 mV | tt, the only corner judged; read at the data pin, the range does not cover the untrimmed 3-sigma offset at ff | met | extracted | trim run |
 | offset_untrimmed (reported) | none | mean -3.7 mV, sigma 18.6 mV (-59.4 to 52.0 mV at 3 sigma) | tt | reported | extracted | trim run |
 | demod_tt: 16-bit pattern from power-up | 0 bits | 0, the pattern recovered as sent | tt | met | extracted | CI run |
 | power | at most 18 mW | 13.01 mW | tt | met | extracted | CI run |

@@ -35,12 +35,13 @@ the window's edges at ss_cold.
 ## Characteristics
 
 Figures from the CI sign-off run of commit 28cc2b5 on the extracted core, except the held offset at
-ff_hot, which comes from a trim run of the next commit (see the README). Lock figures are the worst
+ff_hot, which comes from a trim run of the next commit, and the acquisition's upper end, which comes
+from the ss_cold lock run of commit ee78214 (see the README). Lock figures are the worst
 over tt, ss_cold and ff_hot and over a VCO started 10 MHz below and above the carrier.
 
 | Quantity | Conditions | Value | Unit |
 |---|---|---|---|
-| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, tune node preset at t = 0, every corner | 12.0 to 49.7 | ns |
+| Acquisition to within 20 deg of the lock phase | VCO started 10 MHz off, tune node preset at t = 0, every corner | 12.0 to 80.0 | ns |
 | Bit errors after lock | preamble and 3 bits, every corner | 0 | bits |
 | Phase kick at a 1 ns carrier flip | tt / ss_cold / ff_hot | 37.2 / 58.1 / 20.3 | deg |
 | Ring ratio after a flip | every corner | 0.103 to 0.106 | |
@@ -122,4 +123,5 @@ bank, lower in frequency.
 Note that the trim rows judge the balance code at the data comparator's first stage. Its first stage
 now has gain and long matched devices, but where `data` itself turns has not been measured on the
 drawn core, so a balance code trimmed through the pin alone is not yet shown to reach the trimmed
-offset of the characteristics table.
+offset of the characteristics table. Read at the data pin, the balance range does not cover the
+untrimmed 3-sigma offset at ff; the trim reach is judged at tt only.
