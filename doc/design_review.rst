@@ -44,9 +44,11 @@ First review
        both frequency offsets would run the same case.
      - Blocks lock_time, lock_agreement
      - The tank is kicked at t = 0 to its swing and the tune is held at the voltage that gives
-       fc +- 10 MHz, found by bisection on the loaded VCO at the corner.
-     - ``lock`` prints ``start_offset_mhz`` over the first cycles. It reads -14 to +7 MHz, less
-       than 10 MHz because the loop starts pulling within the first nanoseconds.
+       fc +- 10 MHz, found from reads of the loaded VCO at the corner.
+     - ``lock`` prints ``start_offset_mhz`` over the first 3 ns. In the CI run of commit 26a8ffe
+       it reads 35.5 to 85.4 MHz above the carrier at both offsets, because the VCO settles for
+       about 20 ns after the kick, as its own read with the tune held shows; not met, listed as
+       ``lock_start``.
    * - DR4
      - Varactor capacitance of 0.4 to 1.2 pF behind 1.4 to 3.3 kohm puts the tune pole at 45 to
        170 MHz and the phase margin at 20 to 39 degrees.

@@ -27,28 +27,24 @@ best-case passives). The core (both Gilbert cells, both summers, the balance DAC
 the comparator with its switches, acquisition aid and tune network) is drawn, and the benches
 simulate its extracted netlist; the pad, balun, VCO, coil and bias are schematic. The column
 "Netlist" says which core a figure comes from, and "Run" names the run that made it: "CI run" is
-`.ci/run` in a clean clone of commit 28cc2b5 with an empty HOME (126.5 minutes on 8 cores), which
-ended in SIGNOFF FAIL on one trim sample. Since then the trim bench reads the LO for 6 ns in place of
-20 ns, and the VCO reads, the PD characteristic and the whole-macro runs solve their operating
-point with a 1 Tohm node shunt, which changes their start at ss. "Trim run" is `signoff sim
-signoff/demod.toml trim --corner C` at each corner on commit 4109884 (the trim bench takes no shunt,
-so its decks are the same now), and "ss run" is
-`signoff sim signoff/demod.toml lock --corner ss_cold` and the same for band on commit ee78214. The
-tt and ff_hot lock, band and demod runs were not made again after the shunt.
+`.ci/run` in a clean clone of commit 26a8ffe with an empty HOME (45.0 minutes on 8 cores), which
+ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the demodulator, every failure on the
+pending list. The lock, band and demod runs in it solve their operating point with a 1 Tohm node
+shunt; the trim bench takes none.
 
 | Row | Limit | Result | Worst at | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 80.0 ns in six runs | ss_cold, +10 MHz | met | extracted | CI run; ss run |
-| lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run; ss run |
-| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.103 to 0.106 | tt, -10 MHz | met | extracted | CI run; ss run |
+| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 80.0 ns in six runs | ss_cold, +10 MHz | met | extracted | CI run |
+| lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run |
+| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.103 to 0.106 | tt, -10 MHz | met | extracted | CI run |
 | lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
-| band_low: highest low end of the window | at most 2400 MHz | 2388.6 MHz (2338.7 to 2388.6) | ss_cold, 85 C | met | extracted | CI run; ss run |
-| band_high: lowest high end of the window | at least 2500 MHz | 2505.2 MHz (2505.2 to 2509.6) | tt, -20 C | met | extracted | CI run; ss run |
-| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.06 to 0.90 mV, every sample trimmed | tt | met | extracted | trim run |
-| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -7.28 to 5.82 mV at ss_cold, -5.66 to 7.50 mV at ff_hot | ff_hot | met | extracted | trim run |
-| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.57 mV | tt | met | extracted | trim run |
-| trim_reach_high, trim_reach_low | at least 0, at most 0 | +13.8 mV, -20.3 mV | tt, the only corner judged; read at the data pin, the range does not cover the untrimmed 3-sigma offset at ff | met | extracted | trim run |
-| offset_untrimmed (reported) | none | mean -3.7 mV, sigma 18.6 mV (-59.4 to 52.0 mV at 3 sigma) | tt | reported | extracted | trim run |
+| band_low: highest low end of the window | at most 2400 MHz | 2388.6 MHz (2338.2 to 2388.6) | ss_cold, 85 C | met | extracted | CI run |
+| band_high: lowest high end of the window | at least 2500 MHz | 2504.7 MHz (2504.7 to 2509.5) | tt, -20 C | met | extracted | CI run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.06 to 0.90 mV, every sample trimmed | tt | met | extracted | CI run |
+| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -7.28 to 5.82 mV at ss_cold, -5.66 to 7.50 mV at ff_hot | ff_hot | met | extracted | CI run |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.57 mV | tt | met | extracted | CI run |
+| trim_reach_high, trim_reach_low | at least 0, at most 0 | +13.8 mV, -20.3 mV | tt, the only corner judged; read at the data pin, the range does not cover the untrimmed 3-sigma offset at ff | met | extracted | CI run |
+| offset_untrimmed (reported) | none | mean -3.7 mV, sigma 18.6 mV (-59.4 to 52.0 mV at 3 sigma) | tt | reported | extracted | CI run |
 | demod_tt: 16-bit pattern from power-up | 0 bits | 0, the pattern recovered as sent | tt | met | extracted | CI run |
 | power | at most 18 mW | 13.01 mW | tt | met | extracted | CI run |
 | s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
@@ -59,7 +55,7 @@ tt and ff_hot lock, band and demod runs were not made again after the shunt.
 | pattern, first_bit, ber_loss | 0 bits, 1.0 us, 3 dB | not measured | | pending, no model yet | | |
 
 The phase kick at a carrier flip, held by the plan to 15 deg, is 20.3 deg at ff_hot, 36.6 to 37.2
-deg at tt and 57.4 to 58.1 deg at ss_cold in the same lock runs (`flip_kick` in the pending list).
+deg at tt and 58.1 deg at ss_cold in the same lock runs (`flip_kick` in the pending list).
 The band trim puts tt at band code 16, ss_cold at 12 and ff_hot at 21 of 0 to 31.
 
 From power-up (`doc/powerup.md`, extracted core) the 2.45 GHz carrier is acquired at every corner
@@ -140,27 +136,24 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 
 ## Bench time
 
-The CI run of commit 28cc2b5 took 126.5 minutes on this machine's 8 cores and 941 CPU-minutes, and
-the CI run of commit fea5560 was stopped at 120 minutes. This machine runs the same decks about three
-times slower than the one that measured 189.5 CPU-minutes for commit 12c9691 (a 30 ns VCO read with
-the extracted core takes 1.0 CPU-minute here against 0.26 to 0.39), and the held offset adds 80 trim
-samples. The trim bench now reads the LO for 6 ns, the lock, band and demod benches solve their
-operating point with a node shunt, which ngspice failed to find on the ss models, and the crossed
-corners run outside CI as `make crossed`. Against the plan's 200 CPU-minutes CI still needs about
-800 here (`ci_cpu` in the pending list). `make signoff` starts the configurations side by side, so
-that the demod run starts at once.
+The CI run of commit 26a8ffe took 45.0 minutes on this machine's 8 cores and 341 CPU-minutes
+(user and system time of `.ci/run`). The CI run of commit 936f98a, whose decks are the same (the
+commits between change only documents), took 114.8 minutes and 832 CPU-minutes in an earlier
+session on a machine of this kind, so the speed varies by a factor of about 2.4 between sessions.
+Against the plan's 200 CPU-minutes CI needs 341 here, and on a 2-core machine at this speed it would take
+at least 170 minutes against the 120-minute stop (`ci_cpu` in the pending list). The held offset adds
+80 trim samples to what the plan counted. `make signoff` starts the configurations side by side,
+so that the demod run starts at once.
 
-The table below is from `.ci/run` in a clean clone of commit 936f98a with an empty HOME, started at
-05:02 and read at 06:48, before its end (demod: 0 bit errors, 13.01 mW); the trim bench's CPU time a sample is about 25 % higher in
-that full run than in runs alone (ff_hot 3.30 against 2.54). The plan's budgets were set for the
-faster machine.
+The table below gives the `cpu_min` that each run of that CI run printed (demod: 0 bit errors,
+13.01 mW).
 
 | Bench | Runs | CPU time a run | CPU-minutes | Plan's budget | What a run holds |
 |---|---|---|---|---|---|
-| lock | 3 corners x 2 offsets | 28.9 to 32.8 min | 186.7 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
-| demod | tt | 96.6 min | 96.6 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
-| band | 3 corners | 27.8 to 35.3 min | 96.8 | 24 | Band trim, then the window at -20 and 85 C |
-| trim at tt | 40 samples | 2.1 to 3.2 min | 102.2 | 40 | One 6 ns VCO read for the LO level, then transients of the PD path over the balance codes |
-| trim, held offset | 40 samples at ss_cold and 40 at ff_hot | 2.1 to 10.3 min | 288.3 for the 78 samples ended at 06:48 | none | Two 6 ns VCO reads (25 C and the corner), three coarse reads and one or more bracket runs at 25 C, and the held code with its neighbours at the corner |
+| lock | 3 corners x 2 offsets | 13.4 to 15.8 min | 88.8 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
+| demod | tt | 38.9 min | 38.9 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
+| band | 3 corners | 13.7 to 14.0 min | 41.5 | 24 | Band trim, then the window at -20 and 85 C |
+| trim at tt | 40 samples | 0.81 to 1.24 min | 39.1 | 40 | One 6 ns VCO read for the LO level, then transients of the PD path over the balance codes |
+| trim, held offset | 40 samples at ss_cold and 40 at ff_hot | 0.88 to 3.47 min | 108.9 (65.1 at ss_cold, 43.8 at ff_hot) | none | Two 6 ns VCO reads (25 C and the corner), three coarse reads and one or more bracket runs at 25 C, and the held code with its neighbours at the corner |
 | model | 3 corners | | not built | 12 | |
-| the rest | vco_start at 6 corners and temperatures, core_gain, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | not counted | 25 | The decks and the core's checks |
+| the rest | vco_start at 6 corners and temperatures, core_gain, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | 24 (the whole run less the benches above) | 25 | The decks and the core's checks |

@@ -1980,6 +1980,26 @@ list (`powerup_table`, `lock_edges`).
   36.7 to 37.2 deg at tt, 57.4 to 58.1 deg at ss_cold and 20.3 deg at ff_hot (see "Phase kick at a
   carrier flip").
 
+## Lock runs start above the carrier
+
+Failure: the lock bench presets the tune where a settled 30 ns VCO read gives the carrier less or
+plus 10 MHz, but its `start_offset_mhz`, taken from the tank's crossings 0.3 to 3 ns after the kick,
+reads 35.5 to 85.4 MHz above the carrier in all six lock runs of the CI run of commit 26a8ffe, the
+two runs preset for 10 MHz below included (tt: 59.99 and 85.44 MHz).
+
+Cause, read from that run's saved `tp`, `tn`, `tune` and `ct`: the bench's own VCO read at the start
+tune (tt, band 16, tune held at 0.2185 V) runs 60.4 MHz above its settled frequency over 0.3 to 3
+ns, 46.0 MHz over 3 to 6 ns, 14.2 MHz over 10 to 15 ns and 0.7 MHz below it over 20 to 30 ns; at ss_cold it
+starts 49.0 MHz high. The centre tap moves from 0.498 to 0.486 V in the first 3 ns and then stays, so
+the slower part of the drift comes from a node that the read does not save. In the lock run at
+ss_cold, preset for 10 MHz below, the tune stays within 2 mV of its preset over the first 6 ns
+while the tank runs 44 to 60 MHz high, so the shift is the VCO's settling, not the loop's pull. The
+loop then acquires from a VCO that sweeps down through the carrier in all six runs.
+
+Fix: not made. A lock run that holds the tune and keeps the carrier off until the VCO has settled
+(about 20 ns) would start at the offset that the rows name; it changes the lock rows' runs, so it
+waits for the next change of the lock bench. Listed as `lock_start`.
+
 ## CPU budget of the benches
 
 The CI run of the first drawn core took about 445 CPU-minutes against the plan's 200. The levers
@@ -1990,15 +2010,16 @@ runs were paired.
 
 ### CI time on this machine
 
-The CI run of commit 28cc2b5 took 126.5 minutes and 941 CPU-minutes on this machine's 8 cores, and
-the CI run of the next submission (commit fea5560, the same benches) was stopped at 120 minutes. The
-same decks run about three times slower here than on the machine that measured 189.5 CPU-minutes (a
-30 ns VCO read 1.0 against 0.26 to 0.39 CPU-minutes, vco_start at tt and 85 C 8.3 against 2.2), the
-held offset added 80 trim samples of 3.5 to 4.6 CPU-minutes, and on the ss models ngspice's operating
-point failed gmin and source stepping in about 170 runs of the CI run and fell back to a transient
+The CI run of commit 28cc2b5 took 126.5 minutes and 941 CPU-minutes on 8 cores, and the CI run of the
+next submission (commit fea5560, the same benches) was stopped at 120 minutes. The held offset had
+added 80 trim samples of 3.5 to 4.6 CPU-minutes, and on the ss models ngspice's operating point
+failed gmin and source stepping in about 170 runs of the CI run and fell back to a transient
 operating point. The three changes below cut the trim bench and the ss runs, and the crossed corners
-now run outside CI as `make crossed`, as their own plan asks. The CPU time of a whole CI run stays in
-the pending list (`ci_cpu`).
+now run outside CI as `make crossed`, as their own plan asks. With these, the CI run of commit
+936f98a took 832 CPU-minutes in one session, and the CI run of commit 26a8ffe, whose decks are the
+same, 341 CPU-minutes and 45.0 minutes in a later one (the 30 ns VCO reads of its tt band run 0.39
+to 0.56 CPU-minutes against 1.0 before), so the machine's speed varies about 2.4 times between sessions. 341 is still
+over the plan's 200, and `ci_cpu` stays in the pending list.
 
 ### LO read of the trim bench
 
