@@ -121,3 +121,27 @@ def test_settled_reads_place_the_bracket_read():
     settled = {code: LAGGING[code] for code in steady}
     assert trim.predicted_code(LAGGING) == -9
     assert trim.predicted_code(settled) == -4
+
+
+def probe_bench(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    environ = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+               "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "1.2"}
+    return bench_trim.Bench(environ)
+
+
+def test_exposed_core_adds_u_and_l_as_ports(tmp_path):
+    bench = probe_bench(tmp_path, ".subckt core rfp rfn\n+ vdd vss\nr1 u x 1k\nr2 l vss 1k\n.ends\n"
+                                  ".subckt other a\n.ends\n")
+    text = bench_trim.exposed_core(bench)
+    assert text.splitlines()[0] == ".subckt core_probe rfp rfn  vdd vss u l"
+    assert text.count(".ends") == 1 and "other" not in text
+
+
+def test_exposed_core_without_u_fails(tmp_path):
+    bench = probe_bench(tmp_path, ".subckt core rfp rfn\nr1 uu x 1k\nr2 l vss 1k\n.ends\n")
+    with pytest.raises(SimError):
+        bench_trim.exposed_core(bench)

@@ -229,3 +229,44 @@ def test_rising_keeps_the_longest_run_that_never_falls():
     assert trim.rising(reads, sorted(reads)) == [1, 3, 4]
     reads[2] = (0.0, 1.5e-3)
     assert trim.rising(reads, sorted(reads)) == [1, 2, 3, 4]
+
+
+def pin(**change):
+    values = dict(ul_code0=-8e-3, ul_top=72e-3, ul_bottom=-88e-3, stage_trip=2e-3, pin_up=7e-3, pin_down=5e-3)
+    values.update(change)
+    return trim.PinReads(**values)
+
+
+def test_pin_offsets_take_the_data_path_shift_and_the_code_steps():
+    # the data path adds 4 mV (pin trip 6 mV, first stage 2 mV), codes +-63 add +80 and -80 mV
+    offsets, pin_trip = trim.pin_offsets(pin(), -10e-3, 3e-3)
+    assert pin_trip == pytest.approx(7e-3)
+    assert offsets[0] == pytest.approx(-17e-3)
+    assert offsets[63] == pytest.approx(63e-3)
+    assert offsets[-63] == pytest.approx(-97e-3)
+
+
+def test_pin_offsets_average_both_sweep_directions_in_either_order():
+    one, trip_one = trim.pin_offsets(pin(pin_up=9e-3, pin_down=1e-3), 0.0, 0.0)
+    two, trip_two = trim.pin_offsets(pin(pin_up=1e-3, pin_down=9e-3), 0.0, 0.0)
+    assert trip_one == pytest.approx(3e-3) and trip_two == pytest.approx(3e-3)
+    assert one == pytest.approx(two)
+
+
+def test_pin_offsets_follow_the_sign_of_the_data_path_shift():
+    # a data path that trips below the first stage raises every offset
+    offsets, pin_trip = trim.pin_offsets(pin(pin_up=-4e-3, pin_down=-4e-3), 0.0, 0.0)
+    assert pin_trip == pytest.approx(-6e-3)
+    assert offsets[63] == pytest.approx(86e-3)
+
+
+@pytest.mark.parametrize("change", [dict(ul_top=-90e-3), dict(ul_bottom=0.1), dict(pin_up=math.nan),
+                                    dict(stage_trip=None), dict(pin_down="5e-3")])
+def test_pin_offsets_reject_garbled_reads(change):
+    with pytest.raises(trim.TrimError):
+        trim.pin_offsets(pin(**change), 0.0, 0.0)
+
+
+def test_pin_offsets_reject_a_garbled_anchor():
+    with pytest.raises(trim.TrimError):
+        trim.pin_offsets(pin(), math.inf, 0.0)

@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass
 
 from twinloop import blocks, trim
-from twinloop.spice import Bench, SimError, run_bench
+from twinloop.spice import ROOT, Bench, SimError, run_bench
 
 VDD = 1.2
 TRIM_TEMP = 25.0
@@ -50,6 +50,16 @@ LO_STEP_S = 16e-12
 # comparator then turned during the bracket read just above the trip, kicked the first stage, and no
 # adjacent pair of codes bracketed the trip
 READ_OPTIONS = ".option method=gear reltol=1e-4 klu\n"
+
+# The data pin's trip comes from DC sweeps of a current from L into U at the operating point, where U - L
+# moves about 0.52 mV per uA at tt: 10 uA steps over +-300 uA (+-150 mV of U - L, past the 3-sigma offset
+# and the balance range) find the turn, and 0.2 uA steps (about 0.1 mV) over 11 uA either side place it.
+# The sweep is DC, so the shunt that lets an operating point converge on the ss models costs nothing here
+PIN_SPAN_A = 300e-6
+PIN_COARSE_A = 10e-6
+PIN_WINDOW_A = 11e-6
+PIN_FINE_A = 0.2e-6
+PIN_OPTIONS = ".option method=gear reltol=1e-4 klu rshunt=1e12\n"
 
 
 @dataclass
@@ -113,6 +123,16 @@ def measured(log, name):
     return float(found[0])
 
 
+def macro(core="xcore op on tp tn tn tp tune data bal0 bal1 bal2 bal3 bal4 bal5 bal6 "
+                "vrf vlo npd nsum ncmp ndac vdd 0 core\n"):
+    """The macro with RF off: bias, pad and balun with rf_in in 50 ohm, and the core, whose lower loop sees
+    the LO wires swapped."""
+    return ("vsupply vdd 0 {vdd}\n"
+            "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
+            "xpad rf_in pad 0 pad\nrsource rf_in 0 50\n"
+            "xbalun pad op on nbal vdd 0 balun\n" + core)
+
+
 def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hold=None, temp=TRIM_TEMP, vdd=VDD):
     """U - L, the data comparator's first-stage output and the data pin at each code, in one transient.
 
@@ -124,13 +144,7 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hol
     window = WINDOW_PERIODS / lo.frequency
     stop = sum(times)
     body = (
-        "vsupply vdd 0 {vdd}\n"
-        "xbias vdd nbal npd nsum ncmp ndac pvco vrf vlo vdd 0 bias\n"
-        "xpad rf_in pad 0 pad\nrsource rf_in 0 50\n"
-        "xbalun pad op on nbal vdd 0 balun\n"
-        "* the lower loop sees the LO wires swapped\n"
-        "xcore op on tp tn tn tp tune data bal0 bal1 bal2 bal3 bal4 bal5 bal6 "
-        "vrf vlo npd nsum ncmp ndac vdd 0 core\n"
+        macro() +
         f"vlop lops 0 sin({lo.centre:.6g} {lo.amplitude:.6g} {lo.frequency:.6g} 0 0 0)\n"
         f"vlon lons 0 sin({lo.centre:.6g} {lo.amplitude:.6g} {lo.frequency:.6g} 0 0 180)\n"
         "rlop lops tp 100\nrlon lons tn 100\n"
@@ -155,6 +169,73 @@ def read_codes(bench, name, codes, lo, start=START_HOLD_S, hold=HOLD_S, sign_hol
         reads[code] = (measured(log, f"ul_{index}"), measured(log, f"stage_{index}"))
         data[code] = int(measured(log, f"data_{index}") > vdd / 2)
     return reads, data, settled_codes(codes, times)
+
+
+def exposed_core(bench):
+    """The core's subcircuit again, named core_probe, with its nets u and l as two more ports."""
+    for path in [bench.netlist] + [ROOT / path for path in bench.upper()]:
+        found = re.search(r"(?ms)^\.subckt core\b([^\n]*(?:\n\+[^\n]*)*)\n(.*?^\.ends\b)", path.read_text())
+        if found:
+            body = found.group(2)
+            for net in ("u", "l"):
+                if not re.search(rf"(?m)[ \t]{net}(?=[ \t]|$)", body):
+                    raise SimError(f"the core in {path} has no net {net}")
+            ports = found.group(1).replace("\n+", " ")
+            return f".subckt core_probe{ports} u l\n{body}\n"
+    raise SimError("no subcircuit core in the netlists")
+
+
+def pin_reads(bench, lo, temp=TRIM_TEMP, vdd=VDD):
+    """U - L at codes 0 and +-63, the first-stage trip and the data pin's trip, from DC sweeps at the
+    operating point with the LO held at its DC level and a current from L into U.
+
+    A coarse sweep finds where the data pin turns, and fine sweeps upwards and downwards place the turn.
+    """
+    stage = f"v({bench.node('xcore.xcmp.da')}) - v({bench.node('xcore.xcmp.db')})"
+    top = "".join(f"alter vbal{pin} = {vdd:g}\n" for pin in range(6))
+    body = (
+        exposed_core(bench)
+        + macro("xcore op on tp tn tn tp tune data bal0 bal1 bal2 bal3 bal4 bal5 bal6 "
+                "vrf vlo npd nsum ncmp ndac vdd 0 u l core_probe\n") +
+        "* the LO held at the tank's DC level, as at one instant of its swing\n"
+        f"vlop tp 0 {lo.centre:.6g}\nvlon tn 0 {lo.centre:.6g}\n"
+        "xctune tune 0 cap_cmim w=16u l=16u m=1\n"
+        + "".join(f"vbal{pin} bal{pin} 0 0\n" for pin in range(7)) +
+        "iul l u 0\n" + PIN_OPTIONS +
+        ".control\n"
+        "op\nlet ul_code0 = v(u) - v(l)\nprint ul_code0\n"
+        + top + "op\nlet ul_top = v(u) - v(l)\nprint ul_top\n"
+        f"alter vbal6 = {vdd:g}\nop\nlet ul_bottom = v(u) - v(l)\nprint ul_bottom\n"
+        + "".join(f"alter vbal{pin} = 0\n" for pin in range(7)) +
+        f"dc iul {-PIN_SPAN_A:g} {PIN_SPAN_A:g} {PIN_COARSE_A:g}\n"
+        f"let ul = v(u) - v(l)\nlet stage = {stage}\n"
+        f"meas dc coarse_pin when v(data)={vdd / 2:g} rise=1\n"
+        "meas dc stage_trip find ul when stage=0 rise=1\n"
+        f"let ilow = coarse_pin - {PIN_WINDOW_A:g}\nlet ihigh = coarse_pin + {PIN_WINDOW_A:g}\n"
+        "set ilow = $&ilow\nset ihigh = $&ihigh\n"
+        f"dc iul $ilow $ihigh {PIN_FINE_A:g}\nlet ul = v(u) - v(l)\n"
+        f"meas dc pin_up find ul when v(data)={vdd / 2:g} rise=1\n"
+        f"dc iul $ihigh $ilow {-PIN_FINE_A:g}\nlet ul = v(u) - v(l)\n"
+        f"meas dc pin_down find ul when v(data)={vdd / 2:g} fall=1\n"
+        ".endc\n")
+    log = bench.run("pin", body, temp=temp, vdd=vdd)
+    if "Transient op finished" in log:
+        raise SimError("the pin reads' operating point converged only through the transient fallback")
+    return trim.PinReads(*(measured(log, name) for name in
+                           ("ul_code0", "ul_top", "ul_bottom", "stage_trip", "pin_up", "pin_down")))
+
+
+def report_pin(bench, lo, ul_zero, trip):
+    """Print where the data pin turns and the offsets at code 0 and the range ends with that trip."""
+    reads = pin_reads(bench, lo)
+    offsets, pin_trip = trim.pin_offsets(reads, ul_zero, trip)
+    print(f"DC sweeps at the operating point: the first stage crosses at {1e3 * reads.stage_trip:.3f} mV of U - L "
+          f"({1e3 * (reads.stage_trip - trip):+.3f} mV from its trip with the LO running), the data pin turns at "
+          f"{1e3 * reads.pin_up:.3f} mV upwards and {1e3 * reads.pin_down:.3f} mV downwards; "
+          f"the data pin's trip is {1e3 * pin_trip:.3f} mV of U - L")
+    print(f"pin_untrimmed_mv = {1e3 * offsets[0]:.3f}")
+    print(f"pin_offset_top_mv = {1e3 * offsets[63]:.3f}")
+    print(f"pin_offset_bottom_mv = {1e3 * offsets[-63]:.3f}")
 
 
 def read_alone(bench, lo, codes, reads, settled, prefix="", temp=TRIM_TEMP, vdd=VDD):
@@ -277,6 +358,7 @@ def main():
         print(f"offset_mv = {1e3 * residual:.3f}")
         print(f"untrimmed_mv = {1e3 * (reads[0][0] - trip):.3f}")
         print(f"held_offset_mv = {1e3 * held:.3f}")
+        report_pin(bench, lo, reads[0][0], trip)
         bench.summary()
         return 0
 
@@ -309,6 +391,7 @@ def main():
     # At 25 C and 1.20 V the held offset is the residual itself
     if beyond is None:
         print(f"held_offset_mv = {1e3 * residual:.3f}")
+    report_pin(bench, lo, reads[0][0], trip)
     bench.summary()
     if beyond is not None:
         print("trim bench failed: this sample's offset lies beyond the balance range", file=sys.stderr)

@@ -1,6 +1,7 @@
 """Production trim: band and balance codes picked from tester-style reads."""
 
 import math
+from dataclasses import dataclass
 
 
 def band_code(read_frequency, target_hz, bits=5):
@@ -196,3 +197,40 @@ def end_trip(reads, inner=48, end=63):
         raise TrimError(f"the first stage does not change between codes {near} and {outer}")
     trip = ul_outer - stage_outer * (ul_outer - ul_near) / (stage_outer - stage_near)
     return outer, ul_outer - trip, trip
+
+
+@dataclass
+class PinReads:
+    """Slow DC sweeps at the operating point, with the LO held at its DC level.
+
+    U - L at codes 0, +63 and -63 with nothing injected; U - L where the first stage crosses zero; and U - L
+    where the data pin crosses half the supply, swept upwards and downwards.
+    """
+
+    ul_code0: float
+    ul_top: float
+    ul_bottom: float
+    stage_trip: float
+    pin_up: float
+    pin_down: float
+
+
+def pin_offsets(reads, ul_zero, trip):
+    """Offsets at codes 0, +63 and -63 with the trip taken where the data pin turns.
+
+    ul_zero is U - L at code 0 and trip the first stage's trip, both with the LO running. The data path after
+    the first stage moves the trip by the DC sweep's pin trip (the mean of both directions) less its
+    first-stage trip, and the codes at the range ends add what they add at the operating point. Returns the
+    offsets by code and the pin trip.
+    """
+    values = [getattr(reads, name) for name in PinReads.__dataclass_fields__] + [ul_zero, trip]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in values):
+        raise TrimError(f"pin reads are not all finite numbers: {reads!r}, {ul_zero!r}, {trip!r}")
+    if not reads.ul_bottom < reads.ul_code0 < reads.ul_top:
+        raise TrimError(f"U - L does not rise from code -63 through 0 to +63: {reads!r}")
+    pin_trip = trip + (reads.pin_up + reads.pin_down) / 2 - reads.stage_trip
+    offsets = {0: ul_zero - pin_trip,
+               63: ul_zero + reads.ul_top - reads.ul_code0 - pin_trip,
+               -63: ul_zero + reads.ul_bottom - reads.ul_code0 - pin_trip}
+    return offsets, pin_trip
