@@ -251,42 +251,42 @@ C {lab_pin.sym} 780 2100 0 0 {name=l148 lab=db}
 C {lab_pin.sym} 820 2070 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 820 2100 0 0 {name=l150 lab=vdd}
 T {diode load, W/L 16 for headroom at 1.08 V, PMOS spread counts at 0.6} 840 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=Mdax w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=Mdax w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2130 0 0 {name=l151 lab=dx}
 C {lab_pin.sym} 1180 2100 0 0 {name=l152 lab=da}
 C {lab_pin.sym} 1220 2070 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1220 2100 0 0 {name=l154 lab=vdd}
-T {copy of the load, 0.5 um so the copy error stays small} 1240 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=Mdx w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {copy of the load into the NMOS mirror, 16 um2 so its copy error is about 1 mV} 1240 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=Mdx w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 0 {name=l155 lab=dx}
 C {lab_pin.sym} 1580 2100 0 0 {name=l156 lab=dx}
 C {lab_pin.sym} 1620 2130 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1620 2100 0 0 {name=l158 lab=vss}
-T {NMOS mirror, the size of Mdo} 1640 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS mirror, 16 um2 like Mdo and Md5n, W/L 4 keeps dx near 0.5 V} 1640 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2070 0 0 {name=l159 lab=od}
 C {lab_pin.sym} 1980 2100 0 0 {name=l160 lab=dx}
 C {lab_pin.sym} 2020 2130 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 2020 2100 0 0 {name=l162 lab=vss}
-T {NMOS mirror, small so that od carries little capacitance} 2040 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mdbo w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {NMOS mirror output, 16 um2 so the mirror adds about 1 mV} 2040 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mdbo w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l163 lab=od}
 C {lab_pin.sym} -20 2400 0 0 {name=l164 lab=db}
 C {lab_pin.sym} 20 2370 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 20 2400 0 0 {name=l166 lab=vdd}
-T {copy of the load, 0.5 um so the copy error stays small} 40 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=Md5p w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copy of the load onto od, 16 um2 like Mdax} 40 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=Md5a w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 2430 0 0 {name=l167 lab=odb}
-C {lab_pin.sym} 380 2400 0 0 {name=l168 lab=od}
+C {lab_pin.sym} 380 2400 0 0 {name=l168 lab=da}
 C {lab_pin.sym} 420 2370 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 420 2400 0 0 {name=l170 lab=vdd}
-T {trip near the balanced od level} 440 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Md5n w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of the replica's load, a copy of the da load; with Md5b it sources the mean of both branches} 440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Md5n w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l171 lab=odb}
 C {lab_pin.sym} 780 2400 0 0 {name=l172 lab=od}
 C {lab_pin.sym} 820 2430 0 0 {name=l173 lab=vss}
 C {lab_pin.sym} 820 2400 0 0 {name=l174 lab=vss}
-T {trip near the balanced od level} 840 2440 0 0 0.2 0.2 {}
+T {replica of Mdx: it sinks the load's current where od equals dx, so odb turns where da and db balance} 840 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=Md6p w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2430 0 0 {name=l175 lab=data}
 C {lab_pin.sym} 1180 2400 0 0 {name=l176 lab=odb}
@@ -299,6 +299,12 @@ C {lab_pin.sym} 1580 2400 0 0 {name=l180 lab=odb}
 C {lab_pin.sym} 1620 2430 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 1620 2400 0 0 {name=l182 lab=vss}
 T {data driver} 1640 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=Md5b w=8u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2430 0 0 {name=l249 lab=odb}
+C {lab_pin.sym} 1980 2400 0 0 {name=l250 lab=db}
+C {lab_pin.sym} 2020 2370 0 0 {name=l251 lab=vdd}
+C {lab_pin.sym} 2020 2400 0 0 {name=l252 lab=vdd}
+T {other half of the replica's load, a copy of the db load, so da and db carry equal gates} 2040 2440 0 0 0.2 0.2 {}
 T {acquisition aid: fast handover cycles short Rser and open the lag-lead until lock} 0 2560 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 2700 0 0 {name=Rll w=2u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 2670 0 0 {name=l187 lab=tune}

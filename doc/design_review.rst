@@ -356,6 +356,11 @@ pending list and a power-up run with the tune, the branches and the switch gates
      - Breaks offset_held
      - DAC line from the vgs/R line, less constant-gm and supply sinks.
      - ``offset_held``: met, -7.07 to 5.62 mV at ss_cold and -5.98 to 7.91 mV at ff_hot.
+   * - CR18
+     - Read where ``data`` turns, the balance range missed the untrimmed 3-sigma offset at ff_hot.
+     - Breaks trim_reach_pin_high
+     - Replica-biased decision stage with 16 um² mirrors.
+     - ``trim_reach_pin_high`` and ``trim_reach_pin_low`` at three corners: met.
 
 Review of the third revision
 ----------------------------

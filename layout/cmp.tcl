@@ -222,7 +222,10 @@ proc draw_cmp {} {
     lappend units {mdt0 2 0.5 dt ncmp vss} {mdt1 2 0.5 dt ncmp vss}
     lappend units {dn2 4 1 vss vss vss} {md1a 4 1 da qd dt} {md2a 4 1 db pd dt} \
         {md2b 4 1 db pd dt} {md1b 4 1 da qd dt} {dn3 4 1 vss vss vss}
-    lappend units {mdx 2 0.5 dx dx vss} {mdo 2 0.5 od dx vss} {md5n 1.5 0.13 odb od vss} {md6n 1 0.13 data odb vss}
+    # The data mirror and the replica in common centroid, each of two 4 um units, between dummies
+    lappend units {dn4 4 2 vss vss vss} {mdx0 4 2 dx dx vss} {mdo0 4 2 od dx vss} {md5n0 4 2 odb od vss} \
+        {md5n1 4 2 odb od vss} {mdo1 4 2 od dx vss} {mdx1 4 2 dx dx vss} {dn5 4 2 vss vss vss} \
+        {md6n 1 0.13 data odb vss}
     for {set i 0} {$i < 4} {incr i} {lappend units [list mcl$i 4 0.13 mid wb cl]}
     lappend units {mw1n 1 0.13 wb det vss} \
         {mw2n 0.5 0.13 w wb vss} {mlk 0.5 12 det ncmp vss}
@@ -240,7 +243,10 @@ proc draw_cmp {} {
         {mbc 3 0.13 b a vdd} {mb 4 0.13 b b vdd} {dp1 4 0.13 vdd vdd vdd}
     lappend units {dp2 4 0.5 vdd vdd vdd} {mdaa 4 0.5 da da vdd} {mdba 4 0.5 db db vdd} \
         {mdbb 4 0.5 db db vdd} {mdab 4 0.5 da da vdd} {dp3 4 0.5 vdd vdd vdd}
-    lappend units {mdax 8 0.5 dx da vdd} {mdbo 8 0.5 od db vdd} {md5p 1 0.13 odb od vdd} {md6p 2 0.13 data odb vdd}
+    # The load copies and the replica's load halves in common centroid between dummies
+    lappend units {dp4 8 1 vdd vdd vdd} {mdax0 8 1 dx da vdd} {mdbo0 8 1 od db vdd} {md5a 8 1 odb da vdd} \
+        {md5b 8 1 odb db vdd} {mdbo1 8 1 od db vdd} {mdax1 8 1 dx da vdd} {dp5 8 1 vdd vdd vdd} \
+        {md6p 2 0.13 data odb vdd}
     lappend units {mp1 1 0.13 x gub vdd} \
         {mp2 1 0.13 det glb x} {mw1p 0.5 0.13 wb det vdd} {mw2p 1 0.13 w wb vdd}
     set pend [cmp::row pmos $units $rowx $pmosy 0.3 $pparams]

@@ -145,3 +145,22 @@ def test_exposed_core_without_u_fails(tmp_path):
     bench = probe_bench(tmp_path, ".subckt core rfp rfn\nr1 uu x 1k\nr2 l vss 1k\n.ends\n")
     with pytest.raises(SimError):
         bench_trim.exposed_core(bench)
+
+
+def test_bracket_codes_fill_the_gaps_between_unsettled_codes():
+    # codes 15 and 16 were settled, so 14 and 17 are wanted and 15 and 16 are read again between them
+    assert bench_trim.bracket_codes(15, {15: 0, 16: 0, 18: 0}) == [14, 15, 16, 17]
+    assert bench_trim.bracket_codes(15, {}) == [14, 15, 16, 17]
+    assert bench_trim.bracket_codes(15, {14: 0, 15: 0}) == [16, 17]
+
+
+def test_bracket_codes_stay_in_range_and_may_be_empty():
+    assert bench_trim.bracket_codes(62, {}) == [61, 62, 63]
+    assert bench_trim.bracket_codes(-63, {}) == [-63, -62, -61]
+    assert bench_trim.bracket_codes(5, {4: 0, 5: 0, 6: 0, 7: 0}) == []
+
+
+def test_bracket_codes_read_contiguously_so_that_they_settle():
+    codes = bench_trim.bracket_codes(15, {15: 0, 16: 0})
+    times = bench_trim.holds(codes, 14e-9, 8e-9, 16e-9)
+    assert bench_trim.settled_codes(codes, times) == codes

@@ -257,6 +257,18 @@ def local_oscillator(bench, temp, vdd, tag):
     return LocalOscillator(frequency, amplitude, centre)
 
 
+def bracket_codes(guess, settled):
+    """Codes of a bracket run around a guessed code: from the lowest to the highest of guess - 1 to guess + 2
+    that has no settled read, every code between included.
+
+    A code already settled inside the span is read again, so that each read after the first follows a
+    one-code step and settles; a gap made the next read follow a jump, and in ss_cold sample 19 code 17,
+    reached after jumps in both bracket runs, never settled.
+    """
+    wanted = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in settled]
+    return list(range(wanted[0], wanted[-1] + 1)) if wanted else []
+
+
 def search(bench, lo, reads, data, settled, guess_code=trim.predicted_code, rescue=0):
     """Trimmed code at 25 C and 1.20 V: read around the predicted trip until two adjacent settled codes
     bracket it. Returns the code, its residual, the trip and the reason when the trip lies beyond the range.
@@ -283,7 +295,7 @@ def search(bench, lo, reads, data, settled, guess_code=trim.predicted_code, resc
                 if attempt == EXTRA_RUNS + rescue or (attempt == EXTRA_RUNS and len(last) < 2):
                     raise
                 guess = guess_code(settled) if attempt < EXTRA_RUNS else trim.extrapolated_code(last)
-                near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in settled]
+                near = bracket_codes(guess, settled)
             else:
                 if not near:
                     return code, residual, trip, None
@@ -332,7 +344,7 @@ def held_offset(bench, code):
             if attempt > EXTRA_RUNS:
                 raise
             guess = trim.extrapolated_code(settled)
-            near = [value for value in range(guess - 1, guess + 3) if -63 <= value <= 63 and value not in settled]
+            near = bracket_codes(guess, settled)
             if not near:
                 raise trim.TrimError(f"no new code to read near code {guess} at {temp:g} C") from None
             more, _, more_steady = read_codes(bench, f"held{attempt}", near, lo, TRIP_START_HOLD_S + TRIP_HOLD_S,

@@ -614,8 +614,10 @@ bench's CPU budget.
 
 The data comparator keeps its form: a resistive divider lifts U and L for an NMOS pair on diode
 loads, PMOS copies of the loads and an NMOS mirror turn the pair's currents into one output `od`,
-and two inverters drive `data`. Its devices are now long and matched, and the divider gain is 0.5
+and a decision stage drives `data`. Its devices are now long and matched, and the divider gain is 0.5
 instead of a third, so that the pair's own offset counts twice in U - L rather than three times.
+The copies, the mirror and the decision stage were changed again later (see "Data pin trip at the
+ends of the balance range"); the table gives the sizes of both changes.
 
 | Device | Before | Now |
 |---|---|---|
@@ -623,9 +625,9 @@ instead of a third, so that the pair's own offset counts twice in U - L rather t
 | Rd2p, Rd2q (pd and qd to vdd) | 31 kohm, 0.5 by 60 um | 15 kohm, 0.5 by 28.8 um |
 | Md1, Md2 | 4 by 0.26 um | 8 by 1 um, two fingers |
 | Mda, Mdb | 2 by 0.26 um | 8 by 0.5 um, two fingers |
-| Mdax, Mdbo | 2 by 0.26 um | 8 by 0.5 um |
-| Mdx, Mdo | 1 by 0.26 um | 2 by 0.5 um |
-| Md5p, Md5n | 0.5 and 2 um | 1 and 1.5 um |
+| Mdax, Mdbo | 2 by 0.26 um | 8 by 0.5 um, then 16 by 1 um, two fingers |
+| Mdx, Mdo | 1 by 0.26 um | 2 by 0.5 um, then 8 by 2 um, two fingers |
+| Md5p, Md5n (first inverter) | 0.5 and 2 um | 1 and 1.5 um, then the replica stage: Md5a and Md5b 8 by 1 um, Md5n 8 by 2 um, two fingers |
 
 The tail (Mdt, 40 uA) and the output inverter Md6 are unchanged. The divider now draws 24 uA from
 each of U and L at tt, against 8 uA before, and the comparator's own branches draw what they did.
@@ -636,7 +638,8 @@ kit's PMOS threshold spread (2.2 mV um) is little more than half the NMOS one.
 
 ### Comparator alone
 
-These figures come from private decks of the data path and the bias cell, with U and L from sources
+These figures come from private decks of the data path and the bias cell, with the decision stage of
+that change (copies 8 by 0.5 um, mirror 2 by 0.5 um, an inverter on `od`), and U and L from sources
 at 0.476 V through 200 ohm. The trip is the U - L at which `da - db` crosses zero in a DC sweep, and
 the pin trip the U - L at which `data` crosses half the supply. The LO ripple was read from one
 trim run of the extracted core (sample 2, tt): U and L carry 2.5 mV of common-mode ripple at twice
@@ -658,8 +661,9 @@ runs from a step of U - L from -30 to +30 mV to `data` at 90 % of the supply (ri
 With the ripple that the core carries, the trip moves by less than 0.6 mV in every sample, before
 and after the change. Rectification at the pair therefore does not explain the wider spread that an
 earlier trial saw with the LO running (14.3 mV against 8.4 mV in a DC run), and that difference is
-still unexplained. The mean of 9.3 mV between the pin and the first stage lies in the decision
-stage (copies, NMOS mirror and first inverter), and its share among them was not isolated.
+still unexplained. The mean of 9.3 mV between the pin and the first stage lay in the decision
+stage (copies, NMOS mirror and first inverter); the replica stage of "Data pin trip at the ends of
+the balance range" removes it.
 
 The decision misses the 2 ns asked of it at ss_cold by about 1.7 ns on the schematic, and more on
 the extracted cell. The `od` node slews with the difference of the two copy currents, about 4 uA
@@ -740,6 +744,94 @@ On the same extracted core, `signoff sim signoff/demod.toml band --corner tt` ga
 acquired in 20.2 ns with no bit error, a kick of 24.8 deg and a ring ratio of 0.081. Not run with
 this comparator: the lock and band benches at ss_cold and ff_hot, the demodulation bench, and the
 trim bench at any corner but tt.
+
+## Data pin trip at the ends of the balance range
+
+### Failure
+
+Read where `data` turns, the balance range did not cover the untrimmed 3-sigma offset at ff_hot.
+The trim bench's pin reads on the decision stage as it was (commit f26c4bb, `signoff sim
+signoff/demod.toml trim --corner ff_hot --samples 40`) gave the offset at code +63 a mean of 54.1 mV
+and a sigma of 18.6 mV, so mean - 3 sigma was -1.84 mV against at least 0 (trim_reach_pin_high). At
+code -63 mean + 3 sigma was -27.0 mV. The trim rows take the first stage's trip and judge the reach
+at tt only, so they did not show it.
+
+### Cause
+
+The decision stage after the first stage moved the trip by 10.8 mV mean and 9.7 mV sigma of U - L
+in that run. The first stage's outputs move only 0.61 mV per mV of U - L (the divider halves U - L,
+and the diode loads give little gain), so whatever the decision stage adds counts 1.6 times at the
+input. It added two things:
+
+- a systematic part: `od` balances where the two copy currents match, near the level of the NMOS
+  mirror's diode `dx`, but the first inverter on `od` turned at its own trip, which follows the
+  process differently, and `od` moves only about 19 mV per mV of `da - db`;
+- a random part: the copies Mdax and Mdbo (8 by 0.5 um) and the NMOS mirror Mdx and Mdo (2 by 0.5 um,
+  1 um²) carry threshold spreads of about 1 and 4 mV a device (the kit's 2.2 and 3.9 mV um).
+
+A study on the failure run's own 40 samples, with the devices resized in each sample's extracted
+netlist and the data path's shift (pin trip less first-stage trip) read by the bench's DC sweeps
+alone, parts the two:
+
+| Decision stage | Shift, mean | Shift, sigma |
+|---|---|---|
+| As drawn: inverter on `od`, copies 8 by 0.5 um, mirror 2 by 0.5 um | 10.81 mV | 9.53 mV |
+| Replica stage (below) with a single 8 by 0.5 um load copy on `da`, Md5n 2 by 0.5 um, copies and mirror as drawn | -1.06 mV | 9.29 mV |
+| Replica stage with a single 16 by 1 um load copy on `da`, copies 16 by 1 um, mirror and Md5n 8 by 2 um | -1.36 mV | 2.70 mV |
+
+With the last row, the bench's figures of that run would have moved to +8.3 mV (code +63, mean -
+3 sigma) and -9.9 mV (code -63, mean + 3 sigma).
+
+### Fix
+
+The inverter on `od` is now a replica stage. Md5n, a copy of Mdx (8 by 2 um), takes `od` on its gate
+and is loaded by two 8 by 1 um PMOS, Md5a with its gate on `da` and Md5b on `db`, which together
+source the mean of the two branch currents. Where `da` and `db` balance, `od` stands at `dx`, Md5n
+sinks exactly the load's current and `odb` turns, whatever the process, supply and temperature; the
+data driver Md6 follows `odb`. The load is split over `da` and `db` so that both carry the same gates.
+The copies Mdax and Mdbo grow to 16 by 1 um and the mirror Mdx and Mdo to 8 by 2 um, 16 um² each.
+The stage draws 20 uA more. The first stage, the divider and the tail are unchanged. The layout puts
+the new devices in common centroid (see "Layout of cmp"); the comparator is 20.4 um wider and the core
+626.62 by 289.01 um. Neither the balance range nor the DAC line was changed.
+
+The trim bench's bracket runs now read a contiguous span of codes. Before, a code already settled
+inside the span was left out, so the next read followed a jump and did not settle: in ss_cold sample
+19 of the first run with the new stage, code 17 was reached by jumps in both bracket runs and the
+search stopped with no bracket.
+
+### Runs
+
+`signoff sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot --samples 40` on the extracted core
+with the replica stage and the contiguous bracket runs; every sample gave a value:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Shift, mean and sigma | -0.56, 2.89 mV | -0.49, 2.90 mV | -0.64, 2.89 mV |
+| pin_offset_top_mv, mean - 3 sigma (at least 0) | 28.00 mV | 33.50 mV | 20.38 mV |
+| pin_offset_bottom_mv, mean + 3 sigma (at most 0) | -33.15 mV | -40.67 mV | -23.30 mV |
+| pin_untrimmed_mv, mean and sigma | -1.27, 13.76 mV | -2.26, 13.85 mV | -0.29, 14.31 mV |
+| untrimmed_mv, mean and sigma | -1.83, 13.63 mV | -2.75, 13.74 mV | -0.93, 14.21 mV |
+| offset_mv, mean +- 3 sigma | -1.14 to 1.15 mV | -1.13 to 1.21 mV | -0.98 to 0.97 mV |
+| held_offset_mv, mean +- 3 sigma | as offset_mv | -5.25 to 4.39 mV | -4.59 to 5.62 mV |
+| step_mv, largest | 1.59 mV | not read | not read |
+| offset_top_mv and offset_bottom_mv at 3 sigma | 28.69 and -32.74 mV | not read | not read |
+
+The upward and downward sweeps turn `data` at the same U - L in every sample, so the data path has no
+hysteresis at DC. The first stage's DC trip lies within 1.41 mV of its trip read with the LO running
+in every sample (mean -0.06 mV, sigma 0.30 mV over the 120). A sample took 0.91 to 1.88
+CPU-minutes, of which the pin reads took 0.09 to 0.19.
+
+The added devices move the kit's mismatch draws of every later device, so these samples are other
+draws than those of the failure run: the untrimmed sigma at tt is 13.6 mV over them against 18.6 mV
+in the CI run of commit 26a8ffe, with the circuit before the decision stage unchanged. With a pin
+sigma of 19 mV about these runs' means, both pin rows would still hold by about 10 mV at every corner,
+and on the failure run's own draws the study above gives +8.3 and -9.9 mV.
+
+`signoff sim signoff/demod.toml lock` on the same core (six runs): acquisition 12.0 to 80.4 ns, no
+bit error, ring ratio 0.096 to 0.105, and a kick of 36.7 and 37.7 deg at tt, 58.3 deg at ss_cold
+and 20.4 deg at ff_hot, against 36.6 to 37.2, 58.1 and 20.3 deg in the CI run of commit 26a8ffe.
+The decision time of the new stage alone was not measured, and the crossed corners were not run
+again with it.
 
 ## Crossed corners
 
@@ -1049,15 +1141,18 @@ next to the corridor, to keep the tune track and the switch gates' tracks short,
 leak, the trip inverters and Mcl at the right end. The aid's PMOS drains rise past the well tie to
 tracks of their own above it, because tracks below it put the row's small PMOS more than 20 um from
 the tie (LU.a). Rslow stands beside Rll, and Cs and Cdet at the top of the capacitor column, which now stands
-right of the pd and qd risers. The cell measures 160.4 um by 112.39 um (18,027 um²), and the core
-609.32 um by 289.01 um (176,100 um², 2.19 um taller).
+right of the pd and qd risers. The cell measures 180.8 um by 112.39 um (20,320 um²), and the core
+626.62 um by 289.01 um (181,099 um²).
 
 Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
-Mgu2, Mgl1, Mgl2, Mbyp, Mcl) are drawn as parallel single-finger units of the same finger width, which LVS
+Mgu2, Mgl1, Mgl2, Mbyp, Mcl, Mdax, Mdbo, Mdx, Mdo, Md5n) are drawn as parallel single-finger units of the same finger width, which LVS
 merges, so the extracted netlist has one mismatch draw per unit. The input pair is drawn ABBA
 (M1 M2 M2 M1) between two dummies, and so are the data pair Md1 and Md2 (two 4 um by 1 um units
 each) and their loads Mda and Mdb (two 4 um by 0.5 um units each), each row with dummies of its
-own size. The loads Ma to Mb sit between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
+own size. The decision stage's NMOS (Mdx, Mdo and the replica Md5n, two 4 um by 2 um units each) lie
+in common centroid (Mdx Mdo Md5n Md5n Mdo Mdx) between 4 um by 2 um dummies, and its PMOS (the copies
+Mdax and Mdbo, two 8 um by 1 um units each, and the load halves Md5a and Md5b) in the order Mdax
+Mdbo Md5a Md5b Mdbo Mdax between 8 um by 1 um dummies. The loads Ma to Mb sit between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
 Rd2p and Rd2q) are interleaved segment by segment, with R2 beside them. The tracks of u and l, p
 and q, pd and qd, and a and b lie between vss or vdd shield tracks, in mirrored order. `draw_cmp`
 ends with a spacing check of its own wires and stops with a list of clashes if wires of two nets
