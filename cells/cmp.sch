@@ -257,18 +257,18 @@ C {lab_pin.sym} 1180 2100 0 0 {name=l152 lab=da}
 C {lab_pin.sym} 1220 2070 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 1220 2100 0 0 {name=l154 lab=vdd}
 T {copy of the load into the NMOS mirror, 16 um2 so its copy error is about 1 mV} 1240 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=Mdx w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=Mdx w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 0 {name=l155 lab=dx}
 C {lab_pin.sym} 1580 2100 0 0 {name=l156 lab=dx}
 C {lab_pin.sym} 1620 2130 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1620 2100 0 0 {name=l158 lab=vss}
-T {NMOS mirror, 16 um2 like Mdo and Md5n, W/L 4 keeps dx near 0.5 V} 1640 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS mirror, 4 um2 like Mdo and Md5n, W/L 4 keeps dx near 0.5 V; one row unit, so the core keeps its width} 1640 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=Mdo w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2070 0 0 {name=l159 lab=od}
 C {lab_pin.sym} 1980 2100 0 0 {name=l160 lab=dx}
 C {lab_pin.sym} 2020 2130 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 2020 2100 0 0 {name=l162 lab=vss}
-T {NMOS mirror output, 16 um2 so the mirror adds about 1 mV} 2040 2140 0 0 0.2 0.2 {}
+T {NMOS mirror output, 4 um2 so the mirror adds about 2 mV} 2040 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=Mdbo w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 0 {name=l163 lab=od}
 C {lab_pin.sym} -20 2400 0 0 {name=l164 lab=db}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 380 2400 0 0 {name=l168 lab=da}
 C {lab_pin.sym} 420 2370 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 420 2400 0 0 {name=l170 lab=vdd}
 T {half of the replica's load, a copy of the da load; with Md5b it sources the mean of both branches} 440 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Md5n w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=Md5n w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 0 {name=l171 lab=odb}
 C {lab_pin.sym} 780 2400 0 0 {name=l172 lab=od}
 C {lab_pin.sym} 820 2430 0 0 {name=l173 lab=vss}

@@ -359,8 +359,8 @@ pending list and a power-up run with the tune, the branches and the switch gates
    * - CR18
      - Read where ``data`` turns, the balance range missed the untrimmed 3-sigma offset at ff_hot.
      - Breaks trim_reach_pin_high
-     - Replica-biased decision stage with 16 um² mirrors.
-     - ``trim_reach_pin_high`` and ``trim_reach_pin_low`` at three corners: met.
+     - Replica-biased decision stage, larger load copies and mirror.
+     - ``trim_reach_pin_high`` met; ``trim_reach_pin_low`` misses at ff_hot by 1.1 mV, pending.
 
 Review of the third revision
 ----------------------------

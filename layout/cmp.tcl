@@ -222,10 +222,9 @@ proc draw_cmp {} {
     lappend units {mdt0 2 0.5 dt ncmp vss} {mdt1 2 0.5 dt ncmp vss}
     lappend units {dn2 4 1 vss vss vss} {md1a 4 1 da qd dt} {md2a 4 1 db pd dt} \
         {md2b 4 1 db pd dt} {md1b 4 1 da qd dt} {dn3 4 1 vss vss vss}
-    # The data mirror and the replica in common centroid, each of two 4 um units, between dummies
-    lappend units {dn4 4 2 vss vss vss} {mdx0 4 2 dx dx vss} {mdo0 4 2 od dx vss} {md5n0 4 2 odb od vss} \
-        {md5n1 4 2 odb od vss} {mdo1 4 2 od dx vss} {mdx1 4 2 dx dx vss} {dn5 4 2 vss vss vss} \
-        {md6n 1 0.13 data odb vss}
+    # The data mirror's diode between its output and the replica, one 4 um unit each, so that the row
+    # and the core keep their width
+    lappend units {mdo 4 1 od dx vss} {mdx 4 1 dx dx vss} {md5n 4 1 odb od vss} {md6n 1 0.13 data odb vss}
     for {set i 0} {$i < 4} {incr i} {lappend units [list mcl$i 4 0.13 mid wb cl]}
     lappend units {mw1n 1 0.13 wb det vss} \
         {mw2n 0.5 0.13 w wb vss} {mlk 0.5 12 det ncmp vss}

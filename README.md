@@ -30,7 +30,7 @@ simulate its extracted netlist; the pad, balun, VCO, coil and bias are schematic
 `.ci/run` in a clean clone of commit 26a8ffe with an empty HOME (45.0 minutes on 8 cores), which
 ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the demodulator, every failure on the
 pending list. That run had the earlier decision stage in the data comparator. "sim run" is `signoff
-sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot --samples 40` on the replica decision stage
+sim signoff/demod.toml trim` with 40 samples at tt, ss_cold and ff_hot on the replica decision stage
 that this commit carries. The lock, band and demod runs in it solve their operating point with a 1 Tohm node
 shunt; the trim bench takes none.
 
@@ -42,12 +42,13 @@ shunt; the trim bench takes none.
 | lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
 | band_low: highest low end of the window | at most 2400 MHz | 2388.6 MHz (2338.2 to 2388.6) | ss_cold, 85 C | met | extracted | CI run |
 | band_high: lowest high end of the window | at least 2500 MHz | 2504.7 MHz (2504.7 to 2509.5) | tt, -20 C | met | extracted | CI run |
-| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.14 to 1.15 mV, every sample trimmed | tt | met | extracted | sim run |
-| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -5.25 to 4.39 mV at ss_cold, -4.59 to 5.62 mV at ff_hot | ff_hot | met | extracted | sim run |
-| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.59 mV | tt | met | extracted | sim run |
-| trim_reach_high, trim_reach_low: first-stage trip | at least 0, at most 0 | +28.7 mV, -32.7 mV | tt, the only corner these rows name | met | extracted | sim run |
-| trim_reach_pin_high, trim_reach_pin_low: trip where `data` turns, read at 25 C and 1.20 V on each corner's process | at least 0, at most 0 | +20.4 mV, -23.3 mV | ff_hot | met | extracted | sim run |
-| offset_untrimmed (reported) | none | mean -1.8 mV, sigma 13.6 mV (-42.7 to 39.1 mV at 3 sigma) | tt | reported | extracted | sim run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.10 to 1.14 mV, every sample trimmed | tt | met | extracted | sim run |
+| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -4.95 to 4.61 mV at ss_cold, -6.13 to 6.72 mV at ff_hot | ff_hot | met | extracted | sim run |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.80 mV | tt | met | extracted | sim run |
+| trim_reach_high, trim_reach_low: first-stage trip | at least 0, at most 0 | +17.7 mV, -14.6 mV | tt, the only corner these rows run at | met | extracted | sim run |
+| trim_reach_pin_high: trip where `data` turns, read at 25 C and 1.20 V on each corner's process | at least 0 | +7.9 mV | ff_hot | met | extracted | sim run |
+| trim_reach_pin_low: as above, the lowering end | at most 0 | +1.1 mV (-10.5 at tt, -21.2 at ss_cold) | ff_hot | missed, pending after two attempts | extracted | sim run |
+| offset_untrimmed (reported) | none | mean 0.4 mV, sigma 18.8 mV (-56.0 to 56.7 mV at 3 sigma) | tt | reported | extracted | sim run |
 | demod_tt: 16-bit pattern from power-up | 0 bits | 0, the pattern recovered as sent | tt | met | extracted | CI run |
 | power | at most 18 mW | 13.01 mW | tt | met | extracted | CI run |
 | s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
@@ -88,8 +89,8 @@ one step, the tank swing at the crossings and the CPU time of CI.
 
 ![Drawn core](doc/core_layout.png)
 
-The picture is made by `make layout-plot` from the core that `make layout` draws. The core is 181,099
-um² (626.6 by 289.0 um). The twins lie either side of the comparator, mirrored about its axis, with
+The picture is made by `make layout-plot` from the core that `make layout` draws. The core is 176,100
+um² (609.3 by 289.0 um). The twins lie either side of the comparator, mirrored about its axis, with
 the balance DAC above the comparator, and every port enters on the bottom edge at the axis. Each
 matched group is interleaved or in common centroid with dummies at the row ends, and the long
 comparator resistors are straight segments in series. `signoff/core.toml` passes DRC, LVS and the

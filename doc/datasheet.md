@@ -36,7 +36,7 @@ the window's edges at ss_cold.
 
 Figures from the CI sign-off run of commit 26a8ffe on the extracted core (see the README), with the
 earlier decision stage in the data comparator; the offset and balance rows come from `signoff sim
-signoff/demod.toml trim --corner tt,ss_cold,ff_hot --samples 40` on the replica decision stage. Lock
+signoff/demod.toml trim` with 40 samples at tt, ss_cold and ff_hot on the replica decision stage. Lock
 figures are the worst over tt, ss_cold and ff_hot and over a VCO whose tune is preset where a
 settled VCO read gives 10 MHz below and above the carrier.
 
@@ -55,12 +55,12 @@ settled VCO read gives 10 MHz below and above the carrier.
 | VCO start-up from power-up | worst | 191.0 | ns |
 | Tank swing a side at band 16 | every corner, -20 and 85 C | 0.290 to 0.369 | V |
 | Largest voltage across a VCO device | worst, bulk included | 1.35 | V |
-| Untrimmed comparator-input offset | tt, 40 samples | -1.8 mean, 13.6 sigma | mV |
-| Untrimmed offset where `data` turns | 25 C and 1.20 V on the tt / ss / ff process, 40 samples | -1.3 / -2.3 / -0.3 mean, 13.8 / 13.9 / 14.3 sigma | mV |
-| Offset where `data` turns, balance code +63 / -63 | 25 C and 1.20 V, worst of the three processes, 40 samples, mean - 3 sigma / mean + 3 sigma | +20.4 / -23.3 | mV |
-| Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.14 to 1.15 | mV |
-| Offset with the code trimmed at 25 C and 1.20 V | ss_cold / ff_hot, 40 samples, mean +- 3 sigma | -5.25 to 4.39 / -4.59 to 5.62 | mV |
-| Largest balance step | tt, 40 samples | 1.59 | mV |
+| Untrimmed comparator-input offset | tt, 40 samples | 0.4 mean, 18.8 sigma | mV |
+| Untrimmed offset where `data` turns | 25 C and 1.20 V on the tt / ss / ff process, 40 samples | 1.1 / 0.4 / 1.8 mean, 20.2 / 19.9 / 21.1 sigma | mV |
+| Offset where `data` turns, balance code +63 / -63 | 25 C and 1.20 V, worst of the three processes, 40 samples, mean - 3 sigma / mean + 3 sigma | +7.9 / +1.1 (ff; the second misses) | mV |
+| Trimmed offset | tt, 40 samples, mean +- 3 sigma | -1.10 to 1.14 | mV |
+| Offset with the code trimmed at 25 C and 1.20 V | ss_cold / ff_hot, 40 samples, mean +- 3 sigma | -4.95 to 4.61 / -6.13 to 6.72 | mV |
+| Largest balance step | tt, 40 samples | 1.80 | mV |
 
 Acquisition takes longer when the VCO has run off the carrier long enough for the whole tune
 network, the lag-lead capacitor included, to settle before the carrier arrives. Note that the phase
@@ -93,7 +93,7 @@ as sent. The power-up runs at the other corners and carriers are in `doc/powerup
 
 ![Drawn core](core_layout.png)
 
-The core measures 626.6 by 289.0 um (181,099 um²). The two loops' Gilbert cells, summers and
+The core measures 609.3 by 289.0 um (176,100 um²). The two loops' Gilbert cells, summers and
 filters lie either side of the comparator, mirrored about its axis, and the balance DAC sits above
 the comparator. Every port of the core is a Metal3 pin on its bottom edge at the axis, with the twin
 inputs (RF, the two LO pairs, the supplies) at mirrored places. The picture is made by
@@ -129,9 +129,10 @@ that tune lies nearest 2415 MHz (2.45 GHz less the 35 MHz lift). Note that the i
 no carrier lies above this window, so a middle taken from that level picks a code too high in the
 bank, lower in frequency.
 
-The balance range covers the untrimmed 3-sigma offset where `data` turns at 25 C and 1.20 V on each
-of the three processes (the two rows "where `data` turns" above). There the data comparator's
-decision stage moves the trip by -0.6 mV on average with 2.9 mV sigma from its first stage's, read
+Where `data` turns, at 25 C and 1.20 V, the balance range covers the untrimmed 3-sigma offset on the
+tt and ss processes, and on the ff process at the raising end only: at the lowering end it falls
+1.1 mV short (the two rows "where `data` turns" above). There the data comparator's decision stage
+moves the trip by -0.7 mV on average with 4.7 mV sigma from its first stage's, read
 by slow DC sweeps at the operating point. Note that the trimmed and held offsets are judged with the
 code chosen at the first stage, and that a balance code trimmed through the data pin alone with the
 LO running is not yet shown to reach them.

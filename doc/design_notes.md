@@ -626,8 +626,8 @@ ends of the balance range"); the table gives the sizes of both changes.
 | Md1, Md2 | 4 by 0.26 um | 8 by 1 um, two fingers |
 | Mda, Mdb | 2 by 0.26 um | 8 by 0.5 um, two fingers |
 | Mdax, Mdbo | 2 by 0.26 um | 8 by 0.5 um, then 16 by 1 um, two fingers |
-| Mdx, Mdo | 1 by 0.26 um | 2 by 0.5 um, then 8 by 2 um, two fingers |
-| Md5p, Md5n (first inverter) | 0.5 and 2 um | 1 and 1.5 um, then the replica stage: Md5a and Md5b 8 by 1 um, Md5n 8 by 2 um, two fingers |
+| Mdx, Mdo | 1 by 0.26 um | 2 by 0.5 um, then 4 by 1 um |
+| Md5p, Md5n (first inverter) | 0.5 and 2 um | 1 and 1.5 um, then the replica stage: Md5a and Md5b 8 by 1 um, Md5n 4 by 1 um |
 
 The tail (Mdt, 40 uA) and the output inverter Md6 are unchanged. The divider now draws 24 uA from
 each of U and L at tt, against 8 uA before, and the comparator's own branches draw what they did.
@@ -778,60 +778,76 @@ alone, parts the two:
 | As drawn: inverter on `od`, copies 8 by 0.5 um, mirror 2 by 0.5 um | 10.81 mV | 9.53 mV |
 | Replica stage (below) with a single 8 by 0.5 um load copy on `da`, Md5n 2 by 0.5 um, copies and mirror as drawn | -1.06 mV | 9.29 mV |
 | Replica stage with a single 16 by 1 um load copy on `da`, copies 16 by 1 um, mirror and Md5n 8 by 2 um | -1.36 mV | 2.70 mV |
+| Replica stage with a single 16 by 1 um load copy on `da`, copies 16 by 1 um, mirror and Md5n 4 by 1 um | -2.11 mV | 4.62 mV |
 
-With the last row, the bench's figures of that run would have moved to +8.3 mV (code +63, mean -
-3 sigma) and -9.9 mV (code -63, mean + 3 sigma).
+With the last two rows, the bench's figures of that run would have moved to +8.3 and +8.4 mV (code
++63, mean - 3 sigma) and to -9.9 and -7.7 mV (code -63, mean + 3 sigma).
 
 ### Fix
 
-The inverter on `od` is now a replica stage. Md5n, a copy of Mdx (8 by 2 um), takes `od` on its gate
+The inverter on `od` is now a replica stage. Md5n, a copy of Mdx (4 by 1 um), takes `od` on its gate
 and is loaded by two 8 by 1 um PMOS, Md5a with its gate on `da` and Md5b on `db`, which together
 source the mean of the two branch currents. Where `da` and `db` balance, `od` stands at `dx`, Md5n
 sinks exactly the load's current and `odb` turns, whatever the process, supply and temperature; the
 data driver Md6 follows `odb`. The load is split over `da` and `db` so that both carry the same gates.
-The copies Mdax and Mdbo grow to 16 by 1 um and the mirror Mdx and Mdo to 8 by 2 um, 16 um² each.
-The stage draws 20 uA more. The first stage, the divider and the tail are unchanged. The layout puts
-the new devices in common centroid (see "Layout of cmp"); the comparator is 20.4 um wider and the core
-626.62 by 289.01 um. Neither the balance range nor the DAC line was changed.
+The copies Mdax and Mdbo grow to 16 by 1 um (16 um²) and the mirror Mdx and Mdo to 4 by 1 um (4 um²).
+The stage draws 20 uA more. The first stage, the divider, the tail, the balance range and the DAC line
+are unchanged. The comparator is 1.2 um wider and the core keeps its 609.32 by 289.01 um.
 
 The trim bench's bracket runs now read a contiguous span of codes. Before, a code already settled
 inside the span was left out, so the next read followed a jump and did not settle: in ss_cold sample
 19 of the first run with the new stage, code 17 was reached by jumps in both bracket runs and the
 search stopped with no bracket.
 
+### Attempts
+
+1. The same stage with Md5n, Mdx and Mdo of 8 by 2 um, two units each in common centroid between
+   dummies (the third row of the study), commit 087f240. Every trim row and both pin rows were met
+   at every corner (pin rows 20.4 and -23.3 mV at ff_hot, the shift -0.6 mV mean and 2.9 mV sigma),
+   and the lock runs kept their figures. But the NMOS row sets the comparator's width, which grew by
+   20.4 um, and the core by 17.3 um, which pushes the twins apart; every band window then lay 1.0 to
+   1.4 MHz lower in the CI run of that commit (the wiring that moved it was not isolated), so the margins above 2500 MHz of the listed band_margin fell
+   from 4.7 to 3.4 MHz at tt, 7.3 to 6.0 MHz at ss_cold and 9.5 to 8.1 MHz at ff_hot, by more than a
+   tenth. The attempt was left out.
+2. The design above: single 4 by 1 um units for the NMOS, so that the core keeps its width. It meets
+   trim_reach_pin_high at every corner and misses trim_reach_pin_low at ff_hot by 1.14 mV (Runs).
+
 ### Runs
 
-`signoff sim signoff/demod.toml trim --corner tt,ss_cold,ff_hot --samples 40` on the extracted core
-with the replica stage and the contiguous bracket runs; every sample gave a value:
+`signoff sim signoff/demod.toml trim` with 40 samples on the extracted core with this stage and the
+contiguous bracket runs (tt from one run, ss_cold and ff_hot from a second, since the first was
+stopped after tt); every sample gave a value:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Shift, mean and sigma | -0.56, 2.89 mV | -0.49, 2.90 mV | -0.64, 2.89 mV |
-| pin_offset_top_mv, mean - 3 sigma (at least 0) | 28.00 mV | 33.50 mV | 20.38 mV |
-| pin_offset_bottom_mv, mean + 3 sigma (at most 0) | -33.15 mV | -40.67 mV | -23.30 mV |
-| pin_untrimmed_mv, mean and sigma | -1.27, 13.76 mV | -2.26, 13.85 mV | -0.29, 14.31 mV |
-| untrimmed_mv, mean and sigma | -1.83, 13.63 mV | -2.75, 13.74 mV | -0.93, 14.21 mV |
-| offset_mv, mean +- 3 sigma | -1.14 to 1.15 mV | -1.13 to 1.21 mV | -0.98 to 0.97 mV |
-| held_offset_mv, mean +- 3 sigma | as offset_mv | -5.25 to 4.39 mV | -4.59 to 5.62 mV |
-| step_mv, largest | 1.59 mV | not read | not read |
-| offset_top_mv and offset_bottom_mv at 3 sigma | 28.69 and -32.74 mV | not read | not read |
+| Shift, mean and sigma | -0.67, 4.72 mV | -0.54, 4.72 mV | -0.80, 4.72 mV |
+| pin_offset_top_mv, mean - 3 sigma (at least 0) | 15.71 mV | 20.51 mV | 7.94 mV |
+| pin_offset_bottom_mv, mean + 3 sigma (at most 0) | -10.54 mV | -21.16 mV | +1.14 mV, missed |
+| pin_untrimmed_mv, mean and sigma | 1.05, 20.21 mV | 0.38, 19.91 mV | 1.78, 21.09 mV |
+| untrimmed_mv, mean and sigma | 0.38, 18.77 mV | -0.16, 18.26 mV | 0.98, 19.86 mV |
+| offset_mv, mean +- 3 sigma | -1.10 to 1.14 mV | -1.06 to 1.16 mV | -1.10 to 1.01 mV |
+| held_offset_mv, mean +- 3 sigma | as offset_mv | -4.95 to 4.61 mV | -6.13 to 6.72 mV |
+| step_mv, largest | 1.80 mV | not read | not read |
+| offset_top_mv and offset_bottom_mv at 3 sigma | 17.68 and -14.60 mV | not read | not read |
 
 The upward and downward sweeps turn `data` at the same U - L in every sample, so the data path has no
-hysteresis at DC. The first stage's DC trip lies within 1.41 mV of its trip read with the LO running
-in every sample (mean -0.06 mV, sigma 0.30 mV over the 120). A sample took 0.91 to 1.88
-CPU-minutes, of which the pin reads took 0.09 to 0.19.
+hysteresis at DC. The first stage's DC trip lies within 2.12 mV of its trip read with the LO running
+in every sample. A sample took 1.11 to 1.71 CPU-minutes at tt, of which the pin reads took 0.13 to
+0.19.
 
-The added devices move the kit's mismatch draws of every later device, so these samples are other
-draws than those of the failure run: the untrimmed sigma at tt is 13.6 mV over them against 18.6 mV
-in the CI run of commit 26a8ffe, with the circuit before the decision stage unchanged. With a pin
-sigma of 19 mV about these runs' means, both pin rows would still hold by about 10 mV at every corner,
-and on the failure run's own draws the study above gives +8.3 and -9.9 mV.
+trim_reach_pin_low misses at ff_hot by 1.14 mV and stands in the pending list. The decision stage is
+no longer the cause: its shift has a mean of -0.8 mV, and its 4.7 mV sigma adds only about 1 mV to
+the 21 mV spread of the offset where `data` turns. What is left is the balance range at ff, about
++-67 mV, against an untrimmed sigma near 20 mV in these draws. The added devices move the kit's
+mismatch draws of every later device, so each netlist has other samples: the first-stage untrimmed
+sigma at tt was 18.6 mV in the CI run of commit 26a8ffe, 13.6 mV in attempt 1 and 18.8 mV here, and
+on the failure run's own draws the study above gives -7.7 mV for this stage. A wider range at ff
+needs a larger DAC step, and the largest step at tt is already 1.80 mV against 2 mV.
 
-`signoff sim signoff/demod.toml lock` on the same core (six runs): acquisition 12.0 to 80.4 ns, no
-bit error, ring ratio 0.096 to 0.105, and a kick of 36.7 and 37.7 deg at tt, 58.3 deg at ss_cold
-and 20.4 deg at ff_hot, against 36.6 to 37.2, 58.1 and 20.3 deg in the CI run of commit 26a8ffe.
-The decision time of the new stage alone was not measured, and the crossed corners were not run
-again with it.
+`signoff sim signoff/demod.toml band` on the same core gives the windows of the CI run of commit
+26a8ffe to 0.01 MHz (2354.24 to 2504.70, 2388.57 to 2507.33 and 2338.24 to 2509.54 MHz at tt,
+ss_cold and ff_hot). The lock bench was not run on this stage before its CI run, nor the decision
+time of the stage alone or the crossed corners.
 
 ## Crossed corners
 
@@ -1141,18 +1157,19 @@ next to the corridor, to keep the tune track and the switch gates' tracks short,
 leak, the trip inverters and Mcl at the right end. The aid's PMOS drains rise past the well tie to
 tracks of their own above it, because tracks below it put the row's small PMOS more than 20 um from
 the tie (LU.a). Rslow stands beside Rll, and Cs and Cdet at the top of the capacitor column, which now stands
-right of the pd and qd risers. The cell measures 180.8 um by 112.39 um (20,320 um²), and the core
-626.62 um by 289.01 um (181,099 um²).
+right of the pd and qd risers. The cell measures 161.6 um by 112.39 um (18,162 um²), and the core
+609.32 um by 289.01 um (176,100 um², 2.19 um taller).
 
 Devices that the schematic gives with several fingers or `m` (M1, M2, Mt, Mdt, Msu, Msl, Mgu1,
-Mgu2, Mgl1, Mgl2, Mbyp, Mcl, Mdax, Mdbo, Mdx, Mdo, Md5n) are drawn as parallel single-finger units of the same finger width, which LVS
+Mgu2, Mgl1, Mgl2, Mbyp, Mcl, Mdax, Mdbo) are drawn as parallel single-finger units of the same finger width, which LVS
 merges, so the extracted netlist has one mismatch draw per unit. The input pair is drawn ABBA
 (M1 M2 M2 M1) between two dummies, and so are the data pair Md1 and Md2 (two 4 um by 1 um units
 each) and their loads Mda and Mdb (two 4 um by 0.5 um units each), each row with dummies of its
-own size. The decision stage's NMOS (Mdx, Mdo and the replica Md5n, two 4 um by 2 um units each) lie
-in common centroid (Mdx Mdo Md5n Md5n Mdo Mdx) between 4 um by 2 um dummies, and its PMOS (the copies
-Mdax and Mdbo, two 8 um by 1 um units each, and the load halves Md5a and Md5b) in the order Mdax
-Mdbo Md5a Md5b Mdbo Mdax between 8 um by 1 um dummies. The loads Ma to Mb sit between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
+own size. The decision stage's NMOS (Mdo, Mdx and the replica Md5n, one 4 um by 1 um unit each) sit
+in that order beside the data pair's dummy, with Mdx between the two devices that copy it, and its
+PMOS (the copies Mdax and Mdbo, two 8 um by 1 um units each, and the load halves Md5a and Md5b) in
+common centroid, Mdax Mdbo Md5a Md5b Mdbo Mdax, between 8 um by 1 um dummies. The NMOS row sets the
+cell's width, so the NMOS stay single units. The loads Ma to Mb sit between dummies as well. The matched resistor pairs (R3p and R3q, R1u and R1l, Rd1u and Rd1l,
 Rd2p and Rd2q) are interleaved segment by segment, with R2 beside them. The tracks of u and l, p
 and q, pd and qd, and a and b lie between vss or vdd shield tracks, in mirrored order. `draw_cmp`
 ends with a spacing check of its own wires and stops with a list of clashes if wires of two nets
