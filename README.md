@@ -27,39 +27,37 @@ best-case passives). The core (both Gilbert cells, both summers, the balance DAC
 the comparator with its switches, acquisition aid and tune network) is drawn, and the benches
 simulate its extracted netlist; the pad, balun, VCO, coil and bias are schematic. The column
 "Netlist" says which core a figure comes from, and "Run" names the run that made it: "CI run" is
-`.ci/run` in a clean clone of commit 26a8ffe with an empty HOME (45.0 minutes on 8 cores), which
+`.ci/run` in a clean clone of commit cfa20f3 with an empty HOME (50.5 minutes on 8 cores), which
 ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the demodulator, every failure on the
-pending list. That run had the earlier decision stage in the data comparator. "sim run" is `signoff
-sim signoff/demod.toml trim` with 40 samples at tt, ss_cold and ff_hot on the replica decision stage
-that this commit carries. The lock, band and demod runs in it solve their operating point with a 1 Tohm node
+pending list. The lock, band and demod runs in it solve their operating point with a 1 Tohm node
 shunt; the trim bench takes none.
 
 | Row | Limit | Result | Worst at | Status | Netlist | Run |
 |---|---|---|---|---|---|---|
-| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 80.0 ns in six runs | ss_cold, +10 MHz | met | extracted | CI run |
+| lock_time: acquisition from 10 MHz off | at most 200 ns | 12.0 to 80.2 ns in six runs | ss_cold, +10 MHz | met | extracted | CI run |
 | lock_bits: errors in the preamble and 3 bits | 0 | 0 in six runs | every run | met | extracted | CI run |
-| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.103 to 0.106 | tt, -10 MHz | met | extracted | CI run |
+| ring_ratio (project row): second over first extremum after a flip | at most 0.16 | 0.101 to 0.108 | tt, +10 MHz | met | extracted | CI run |
 | lock_agreement, loop_stability | 25 %, 45 deg | not measured | | pending, no model yet | | |
 | band_low: highest low end of the window | at most 2400 MHz | 2388.6 MHz (2338.2 to 2388.6) | ss_cold, 85 C | met | extracted | CI run |
 | band_high: lowest high end of the window | at least 2500 MHz | 2504.7 MHz (2504.7 to 2509.5) | tt, -20 C | met | extracted | CI run |
-| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.10 to 1.14 mV, every sample trimmed | tt | met | extracted | sim run |
-| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -4.95 to 4.61 mV at ss_cold, -6.13 to 6.72 mV at ff_hot | ff_hot | met | extracted | sim run |
-| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.80 mV | tt | met | extracted | sim run |
-| trim_reach_high, trim_reach_low: first-stage trip | at least 0, at most 0 | +17.7 mV, -14.6 mV | tt, the only corner these rows run at | met | extracted | sim run |
-| trim_reach_pin_high: trip where `data` turns, read at 25 C and 1.20 V on each corner's process | at least 0 | +7.9 mV | ff_hot | met | extracted | sim run |
-| trim_reach_pin_low: as above, the lowering end | at most 0 | +1.1 mV (-10.5 at tt, -21.2 at ss_cold) | ff_hot | missed, pending after two attempts | extracted | sim run |
-| offset_untrimmed (reported) | none | mean 0.4 mV, sigma 18.8 mV (-56.0 to 56.7 mV at 3 sigma) | tt | reported | extracted | sim run |
+| offset_trimmed: mean +- 3 sigma over 40 samples | within +-8 mV | -1.10 to 1.14 mV, every sample trimmed | tt | met | extracted | CI run |
+| offset_held: the 25 C code at the corner's supply and temperature, mean +- 3 sigma over 40 samples | within +-8 mV | -4.95 to 4.61 mV at ss_cold, -6.13 to 6.72 mV at ff_hot | ff_hot | met | extracted | CI run |
+| trim_step: largest step near the chosen code and the carries | at most 2 mV | 1.80 mV | tt | met | extracted | CI run |
+| trim_reach_high, trim_reach_low: first-stage trip | at least 0, at most 0 | +17.7 mV, -14.6 mV | tt, the only corner these rows run at | met | extracted | CI run |
+| trim_reach_pin_high: trip where `data` turns, read at 25 C and 1.20 V on each corner's process | at least 0 | +7.9 mV | ff_hot | met | extracted | CI run |
+| trim_reach_pin_low: as above, the lowering end | at most 0 | +1.1 mV (-10.5 at tt, -21.2 at ss_cold) | ff_hot | missed, pending after two attempts | extracted | CI run |
+| offset_untrimmed (reported) | none | mean 0.4 mV, sigma 18.8 mV (-56.0 to 56.7 mV at 3 sigma) | tt | reported | extracted | CI run |
 | demod_tt: 16-bit pattern from power-up | 0 bits | 0, the pattern recovered as sent | tt | met | extracted | CI run |
-| power | at most 18 mW | 13.01 mW | tt | met | extracted | CI run |
+| power | at most 18 mW | 13.03 mW | tt | met | extracted | CI run |
 | s11 and s11_stretch | -7 dB, -10 dB | -11.08 dB | ss_cold, -20 C | met | schematic (pad and balun) | CI run |
 | bias_start | at most 100 ns | 11.5 ns | ss_cold, 85 C | met | schematic (bias) | CI run |
-| vco_start | at most 250 ns | 191.0 ns (113.0 to 191.0) | ss_cold, 85 C | met | extracted core as the tank's load | CI run |
+| vco_start | at most 250 ns | 189.0 ns (113.0 to 189.0) | ss_cold, 85 C | met | extracted core as the tank's load | CI run |
 | vco_stress | at most 1.65 V | 1.348 V | ff_hot, -20 C | met | extracted core as the tank's load | CI run |
 | core_a (project row, core alone): A from two static LO phases | at least 0.35 V | 0.381 to 0.407 V | ff_hot | met | extracted | CI run (core.toml) |
 | pattern, first_bit, ber_loss | 0 bits, 1.0 us, 3 dB | not measured | | pending, no model yet | | |
 
-The phase kick at a carrier flip, held by the plan to 15 deg, is 20.3 deg at ff_hot, 36.6 to 37.2
-deg at tt and 58.1 deg at ss_cold in the same lock runs (`flip_kick` in the pending list).
+The phase kick at a carrier flip, held by the plan to 15 deg, is 20.4 deg at ff_hot, 36.7 to 37.3
+deg at tt and 57.8 deg at ss_cold in the same lock runs (`flip_kick` in the pending list).
 The band trim puts tt at band code 16, ss_cold at 12 and ff_hot at 21 of 0 to 31.
 
 From power-up (`doc/powerup.md`, extracted core) the 2.45 GHz carrier is acquired at every corner
@@ -140,24 +138,24 @@ the `signoff` command, which is the project's sign-off tool. Only a run whose la
 
 ## Bench time
 
-The CI run of commit 26a8ffe took 45.0 minutes on this machine's 8 cores and 341 CPU-minutes
-(user and system time of `.ci/run`). The CI run of commit 936f98a, whose decks are the same (the
-commits between change only documents), took 114.8 minutes and 832 CPU-minutes in an earlier
-session on a machine of this kind, so the speed varies by a factor of about 2.4 between sessions.
-Against the plan's 200 CPU-minutes CI needs 341 here, and on a 2-core machine at this speed it would take
-at least 170 minutes against the 120-minute stop (`ci_cpu` in the pending list). The held offset adds
-80 trim samples to what the plan counted. `make signoff` starts the configurations side by side,
-so that the demod run starts at once.
+The CI run of commit cfa20f3 took 50.5 minutes on this machine's 8 cores and 384 CPU-minutes
+(user and system time of `.ci/run`). The CI run of commit 936f98a, with the decks of an earlier
+circuit, took 114.8 minutes and 832 CPU-minutes in an earlier session on a machine of this kind, so
+the speed varies by a factor of about 2.4 between sessions. Against the plan's 200 CPU-minutes CI
+needs 384 here, and on a 2-core machine at this speed it would take at least 192 minutes against the
+120-minute stop (`ci_cpu` in the pending list). The held offset adds 80 trim samples to what the
+plan counted, and the data pin's DC reads about 0.13 CPU-minutes to every trim sample. `make
+signoff` starts the configurations side by side, so that the demod run starts at once.
 
 The table below gives the `cpu_min` that each run of that CI run printed (demod: 0 bit errors,
-13.01 mW).
+13.03 mW).
 
 | Bench | Runs | CPU time a run | CPU-minutes | Plan's budget | What a run holds |
 |---|---|---|---|---|---|
-| lock | 3 corners x 2 offsets | 13.4 to 15.8 min | 88.8 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
-| demod | tt | 38.9 min | 38.9 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
-| band | 3 corners | 13.7 to 14.0 min | 41.5 | 24 | Band trim, then the window at -20 and 85 C |
-| trim at tt | 40 samples | 0.81 to 1.24 min | 39.1 | 40 | One 6 ns VCO read for the LO level, then transients of the PD path over the balance codes |
-| trim, held offset | 40 samples at ss_cold and 40 at ff_hot | 0.88 to 3.47 min | 108.9 (65.1 at ss_cold, 43.8 at ff_hot) | none | Two 6 ns VCO reads (25 C and the corner), three coarse reads and one or more bracket runs at 25 C, and the held code with its neighbours at the corner |
+| lock | 3 corners x 2 offsets | 13.8 to 15.8 min | 89.0 | 66 | Band trim (four VCO reads with the whole core as the tank's load, and the static PD characteristic), one or two reads for the start tune, and a 500 ns transient of the whole macro |
+| demod | tt | 41.6 min | 41.6 | 33 | Band trim and a 2.2 us transient of the whole macro from power-up |
+| band | 3 corners | 13.8 to 14.8 min | 43.0 | 24 | Band trim, then the window at -20 and 85 C |
+| trim at tt | 40 samples | 1.10 to 1.54 min | 50.8 | 40 | One 6 ns VCO read for the LO level, then transients of the PD path over the balance codes, and the data pin's DC sweeps |
+| trim, held offset | 40 samples at ss_cold and 40 at ff_hot | 1.29 to 2.38 min | 130.2 (71.5 at ss_cold, 58.7 at ff_hot) | none | Two 6 ns VCO reads (25 C and the corner), three coarse reads and one or more bracket runs at 25 C, and the held code with its neighbours at the corner |
 | model | 3 corners | | not built | 12 | |
-| the rest | vco_start at 6 corners and temperatures, core_gain, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | 24 (the whole run less the benches above) | 25 | The decks and the core's checks |
+| the rest | vco_start at 6 corners and temperatures, core_gain, s11, bias_start, layout, extraction, DRC, LVS, faults, install | | 30 (the whole run less the benches above) | 25 | The decks and the core's checks |
