@@ -764,8 +764,10 @@ and the diode loads give little gain), so whatever the decision stage adds count
 input. It added two things:
 
 - a systematic part: `od` balances where the two copy currents match, near the level of the NMOS
-  mirror's diode `dx`, but the first inverter on `od` turned at its own trip, which follows the
-  process differently, and `od` moves only about 19 mV per mV of `da - db`;
+  mirror's diode `dx`, but the first inverter on `od` turned at its own trip (in tt sample 1, whose `od` was read in a
+  DC sweep, `od` stood at 0.525 V where `da` equals `db`, and `data` turned with `od` between 0.525
+  and 0.586 V), and `od` moves about 19 mV per mV of `da - db`; that this part is systematic rests
+  on the study below, not on reads of `od` at each process;
 - a random part: the copies Mdax and Mdbo (8 by 0.5 um) and the NMOS mirror Mdx and Mdo (2 by 0.5 um,
   1 um²) carry threshold spreads of about 1 and 4 mV a device (the kit's 2.2 and 3.9 mV um).
 
